@@ -1,0 +1,47 @@
+from dataclasses import dataclass, field
+
+from itsy import ItsyError
+
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str  # sg13_lv_nmos or sg13_lv_pmos
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float  # um, all fingers together
+    length: float = 0.13
+    fingers: int = 1
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    """What the views need to know of a cell, apart from its drawing."""
+
+    name: str
+    kind: str  # combinational, tap, fill, latch, flop, pulse
+    inputs: tuple = ()
+    outputs: tuple = ()
+    functions: dict = field(default_factory=dict)  # Liberty function of each output
+    verilog: str = ""  # behaviour inside the module, without ports or specify
+    about: str = ""
+
+    @property
+    def ports(self):
+        return (*self.inputs, *self.outputs, *SUPPLIES)
+
+
+def known():
+    from itsy.cells import inv, tap
+    return {module.SPEC.name: module for module in (inv, tap)}
+
+
+def get(name):
+    cells = known()
+    if name not in cells:
+        raise ItsyError(f"unknown cell '{name}'; the library has {', '.join(cells)}")
+    return cells[name]

@@ -1,0 +1,170 @@
+import math
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from itsy import ItsyError
+
+REPOSITORY = Path(__file__).resolve().parents[2]
+LIMITS = REPOSITORY / "signoff" / "itsy.limits.toml"
+PROCESSES = ("tt", "ss", "ff")
+
+# The process is killed after this many seconds for each analysis in its deck. The bound is generous
+# and not tuned: a grid point of a small cell takes well under a second.
+SECONDS_PER_ANALYSIS = 60
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(.*)$")
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                        r"can't evaluate|unable to open|undefined parameter|too (few|many) parameters", re.I)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    """{name: Corner} from the [[corner]] tables of a sign-off configuration."""
+    path = Path(path)
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ItsyError(f"{path}: {error}") from None
+    found = {}
+    for entry in entries:
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise ItsyError(f"{path}: each [[corner]] needs name, process, vdd and temp, and one has {entry}") from None
+        if corner.process not in PROCESSES:
+            raise ItsyError(f"{path}: corner {corner.name} has process {corner.process!r}, not one of {', '.join(PROCESSES)}")
+        found[corner.name] = corner
+    if not found:
+        raise ItsyError(f"{path}: no [[corner]]")
+    return found
+
+
+def corner(name, path=LIMITS):
+    found = corners(path)
+    if name not in found:
+        raise ItsyError(f"{path}: no corner {name!r}; it has {', '.join(found)}")
+    return found[name]
+
+
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ItsyError("PDK_ROOT is not set")
+    folder = Path(root, "ihp-sg13g2", "libs.tech", "ngspice")
+    if not folder.is_dir():
+        raise ItsyError(f"{folder} does not exist")
+    return folder
+
+
+def model_lines(corner):
+    models = kit_folder() / "models" / "cornerMOSlv.lib"
+    if not models.is_file():
+        raise ItsyError(f"{models} does not exist")
+    return [f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}"]
+
+
+def write_spiceinit(folder):
+    """The start-up file that loads the kit's compiled device models, one thread per process."""
+    osdi = sorted((kit_folder() / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise ItsyError(f"{kit_folder() / 'osdi'} holds no .osdi file")
+    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def subcircuit_ports(path, name):
+    """The ports of .subckt NAME in a SPICE file, in order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ItsyError(f"{path}: {error.strerror}") from None
+    lines = text.split("\n")
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            for more in lines[number:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            ports = [word for word in words[2:] if "=" not in word]
+            if not ports:
+                raise ItsyError(f"{path}:{number}: .subckt {name} has no ports")
+            return ports
+    raise ItsyError(f"{path}: no .subckt {name}")
+
+
+def run(deck, analyses):
+    """Run a deck in batch in its own folder and return its standard output. Any error fails the run."""
+    deck = Path(deck)
+    folder = deck.parent
+    write_spiceinit(folder)
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
+    limit = SECONDS_PER_ANALYSIS * (analyses + 1)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, errors="replace", timeout=limit)
+    except FileNotFoundError:
+        raise ItsyError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ItsyError(f"{deck}: ngspice ran over its limit of {limit} s for {analyses} analyses") from None
+    (folder / "ngspice.log").write_text(done.stdout)
+    (folder / "ngspice.err").write_text(done.stderr)
+    if done.returncode != 0:
+        raise ItsyError(f"{deck}: ngspice ended with exit code {done.returncode}; see {folder / 'ngspice.err'}")
+    errors = [line.strip() for line in (done.stdout + "\n" + done.stderr).split("\n") if ERROR_LINE.search(line)]
+    if errors:
+        raise ItsyError(f"{deck}: ngspice reported {errors[0]!r}" + f" and {len(errors) - 1} more errors" * (len(errors) > 1))
+    return done.stdout
+
+
+def parse(text, expected, source="ngspice output"):
+    """{mark: {name: value}} from output in which each block starts with a line 'ITSY mark' and holds lines
+    'name = value', and the whole ends with 'ITSY done'. expected is {mark: names}, and every block must
+    give each of its names once, as a number."""
+    found, current, ended = {}, None, False
+    for number, line in enumerate(text.split("\n"), 1):
+        line = line.strip()
+        where = f"{source}:{number}"
+        if line.startswith("ITSY "):
+            mark = line[5:].strip()
+            if mark == "done":
+                ended, current = True, None
+            elif mark not in expected or mark in found:
+                raise ItsyError(f"{where}: unexpected block {mark!r}")
+            else:
+                current = found[mark] = {}
+            continue
+        if current is None:
+            continue
+        if line.endswith("failed!"):
+            raise ItsyError(f"{where}: a measure failed in block {mark}: {line[:160]}")
+        match = VALUE_LINE.match(line)
+        if not match or match[1].lower() not in expected[mark]:
+            continue
+        key = match[1].lower()
+        if not re.fullmatch(NUMBER, match[2]) or not math.isfinite(float(match[2])):
+            raise ItsyError(f"{where}: {key} in block {mark} is {match[2]!r}, not a number")
+        if key in current:
+            raise ItsyError(f"{where}: {key} is given twice in block {mark}")
+        current[key] = float(match[2])
+    if not ended:
+        raise ItsyError(f"{source}: the output stops before its end mark")
+    for mark, names in expected.items():
+        if mark not in found:
+            raise ItsyError(f"{source}: block {mark} is missing")
+        if missing := [name for name in names if name not in found[mark]]:
+            raise ItsyError(f"{source}: block {mark} has no {', '.join(missing)}")
+    return found
