@@ -7,7 +7,7 @@ from pathlib import Path
 from itsy import ItsyError
 from itsy import cells as library
 from itsy.layout.template import Template
-from itsy.tech import check_kit, load_rules
+from itsy.tech import check_against_deck, check_kit, kit_root, load_rules
 from itsy.views.cdl import cdl_text
 from itsy.views.lef import cell_lef, site_lef
 
@@ -24,21 +24,73 @@ def chosen(names):
 
 
 def draw(args):
-    rules = load_rules(args.rules)
-    template = Template(rules)
-    for folder in ("gds",):
-        (BUILD / folder).mkdir(parents=True, exist_ok=True)
+    names = chosen(args.cells)
+    template = Template(load_rules(args.rules))
+    drawn = []
+    for name in names:
+        module = library.get(name)
+        drawn.append((module, module.draw(template), module.devices()))
+
+    (BUILD / "gds").mkdir(parents=True, exist_ok=True)
     for folder in ("cells", "lef"):
         (VIEWS / folder).mkdir(parents=True, exist_ok=True)
     (VIEWS / "lef/itsy_site.lef").write_text(site_lef())
-    for name in chosen(args.cells):
-        module = library.get(name)
-        drawing = module.draw(template)
-        devices = module.devices()
+    for module, drawing, devices in drawn:
+        name = module.SPEC.name
         drawing.write_gds(BUILD / "gds" / f"{name}.gds")
         (VIEWS / "cells" / f"{name}.cdl").write_text(cdl_text(module.SPEC, devices))
         (VIEWS / "lef" / f"{name}.lef").write_text(cell_lef(module.SPEC, drawing, devices))
         print(f"drew {name}: {drawing.width / 1000:g} x {drawing.height / 1000:g} um")
+
+
+def corners():
+    import tomllib
+    path = Path("signoff/itsy.limits.toml")
+    if not path.is_file():
+        raise ItsyError(f"{path} is missing; it holds the corners")
+    try:
+        return [corner["name"] for corner in tomllib.loads(path.read_text())["corner"]]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise ItsyError(f"{path}: can't read the corners ({error})") from None
+
+
+def check_rules(args):
+    rules = load_rules(args.rules)
+    faults = check_against_deck(rules, args.kit)
+    for fault in faults:
+        print(fault)
+    if faults:
+        raise ItsyError(f"{len(faults)} rows of {rules.path} disagree with the kit's DRC deck")
+    print(f"{len(list(rules))} rows of {rules.path} agree with the kit's DRC deck")
+
+
+def characterise(args):
+    from itsy.char import characterise_library
+    kit_root(args.kit)
+    names = chosen(args.cells)
+    template = Template(load_rules(args.rules))
+    areas = {}
+    for name in names:
+        drawing = library.get(name).draw(template)
+        areas[name] = drawing.width * drawing.height / 1e6
+    netlists = {name: BUILD / "extracted" / f"{name}.spice" for name in names}
+    for name, path in netlists.items():
+        if not path.is_file():
+            raise ItsyError(f"{path} is missing; run signoff extract signoff/itsy.toml {name} first")
+    (VIEWS / "liberty").mkdir(parents=True, exist_ok=True)
+    for corner in args.corners or corners():
+        characterise_library(names, corner, netlists, areas, VIEWS / "liberty" / f"itsy_{corner}.lib",
+                             BUILD / "char", args.workers)
+
+
+def verilog(args):
+    from itsy.views.verilog import write_verilog
+    typical = VIEWS / "liberty" / "itsy_typ_1p20V_25C.lib"
+    if not typical.is_file():
+        raise ItsyError(f"{typical} is missing; characterise first")
+    (VIEWS / "verilog").mkdir(parents=True, exist_ok=True)
+    for name in chosen(args.cells):
+        write_verilog(name, typical, VIEWS / "verilog" / f"{name}.v")
 
 
 def update(args):
@@ -56,10 +108,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="itsy")
     parser.add_argument("--kit", default="ihp-sg13g2")
     commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("check-rules", help="compare the rule table with the kit's DRC deck")
+    command.add_argument("--rules", default=None)
+    command.set_defaults(run=check_rules)
     command = commands.add_parser("draw", help="GDS, CDL and LEF of each cell into build/")
     command.add_argument("cells", nargs="*")
     command.add_argument("--rules", default=None)
     command.set_defaults(run=draw)
+    command = commands.add_parser("char", help="Liberty of each corner from the extracted netlists")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--corner", dest="corners", action="append")
+    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--rules", default=None)
+    command.set_defaults(run=characterise)
+    command = commands.add_parser("verilog", help="Verilog models with delays from the typical Liberty")
+    command.add_argument("cells", nargs="*")
+    command.set_defaults(run=verilog)
+    command = commands.add_parser("list", help="the library's cells, in build order")
+    command.set_defaults(run=lambda args: print(" ".join(library.known())))
     command = commands.add_parser("update", help="copy the views in build/views over the committed ones")
     command.set_defaults(run=update)
     args = parser.parse_args(argv)
@@ -70,7 +136,7 @@ def main(argv=None):
             args.rules = RULES
         started = time.monotonic()
         args.run(args)
-        print(f"itsy {args.command}: {time.monotonic() - started:.1f} s")
+        print(f"itsy {args.command}: {time.monotonic() - started:.1f} s", file=sys.stderr)
     except ItsyError as error:
         print(f"itsy: error: {error}", file=sys.stderr)
         return 2

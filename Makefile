@@ -1,0 +1,58 @@
+# ITSY library build: draw, extract, characterise, sign off
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+ITSY := PYTHONPATH=$(CURDIR) $(BIN)/python -m itsy.cli
+CONFIG := signoff/itsy.toml
+BUILD_STAGES := setup draw extract char verilog
+
+.PHONY: all test setup draw extract char verilog update signoff pytest pending clean
+
+# stages in turn, each with its wall time
+define stages
+	@total=$$(date +%s); for stage in $(1); do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$stage || { echo "stage $$stage failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
+	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done; echo "all stages: $$(( $$(date +%s) - total )) s on $$(nproc) cores"
+endef
+
+all:
+	$(call stages,$(BUILD_STAGES) signoff)
+
+test:
+	$(call stages,$(BUILD_STAGES) signoff pytest)
+
+setup: $(BIN)/.installed
+
+$(BIN)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q -e ".[test]"
+	touch $@
+
+draw: setup
+	$(ITSY) draw
+
+extract: setup
+	signoff extract $(CONFIG) $$($(ITSY) list)
+
+char: setup
+	$(ITSY) char
+
+verilog: setup
+	$(ITSY) verilog
+
+update: setup
+	$(ITSY) update
+
+signoff:
+	signoff run $(CONFIG)
+
+pytest: setup
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m pytest -q
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build
