@@ -11,7 +11,7 @@ SPEC = CellSpec(
     about="inverter",
 )
 
-DEFAULTS = {"width_n": 0.74, "width_p": 1.06}
+DEFAULTS = {"width_n": 0.74, "width_p": 1.0}
 
 
 def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):

@@ -5,7 +5,8 @@ from itsy.layout.template import HEIGHT, SITE_WIDTH, WELL_EDGE, up
 
 SPEC = CellSpec(name="TAP", kind="tap", about="well and substrate ties")
 
-DEFAULTS = {"sites": 2}
+DEFAULTS = {"sites": None}
+WIDEST = 6
 
 
 def devices(**params):
@@ -13,6 +14,18 @@ def devices(**params):
 
 
 def draw(template, sites=DEFAULTS["sites"]):
+    """TAP of the given width, or of the fewest sites (two or more) that hold both ties."""
+    if sites is not None:
+        return _draw(template, sites)
+    for count in range(2, WIDEST + 1):
+        try:
+            return _draw(template, count)
+        except ItsyError as error:
+            failure = error
+    raise failure
+
+
+def _draw(template, sites):
     nm, grid = template.nm, template.grid
     width = sites * SITE_WIDTH
     drawing = template.frame(SPEC.name, width)

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 from itsy import ItsyError
 from itsy.layout import Box
-from itsy.layout.template import HEIGHT, WELL_EDGE, Template, pin_x, sites, up
+from itsy.layout.template import HEIGHT, SITE_WIDTH, WELL_EDGE, centred, pin_x, sites, up
 
 OPEN = "~"
 
@@ -230,14 +230,15 @@ def draw_sticks(template, drawing_name, sticks, rails=("VSS", "VDD")):
         if not column.gate or net not in (rows["n"][index], rows["p"][index]):
             raise ItsyError(f"{drawing_name}: column {index} is no gate of {net}")
         centre = pin_x(pin)
-        contact = Box(centre - nm("Cnt.a") // 2, WELL_EDGE - nm("Cnt.a") // 2, centre + nm("Cnt.a") // 2, WELL_EDGE + nm("Cnt.a") // 2)
+        contact = Box(*_span(centre, nm("Cnt.a"), grid, WELL_EDGE))
         _channel_fits(template, contact.grown(nm("Cnt.e")), drawing_name, net)
         poly_pad = contact.grown(nm("Cnt.d"))
         drawing.add("GatPoly", poly_pad, net)
-        bar = Box(min(column.x0, poly_pad.x0), WELL_EDGE - nm("Gat.a") // 2, max(column.x1, poly_pad.x1), WELL_EDGE + nm("Gat.a") // 2)
+        low, high = centred(WELL_EDGE, nm("Gat.a"), grid)
+        bar = Box(min(column.x0, poly_pad.x0), low, max(column.x1, poly_pad.x1), high)
         drawing.add("GatPoly", bar, net)
         drawing.add("Cont", contact, net)
-        metal = _clear_pad(template, drawing, _pin_box(template, centre), net)
+        metal = _clear_pad(template, drawing, _pin_box(template, centre), net, pin)
         drawing.add("Metal1", metal, net)
         drawing.pin(net, metal, direction="INPUT")
     return drawing, columns
@@ -246,9 +247,12 @@ def draw_sticks(template, drawing_name, sticks, rails=("VSS", "VDD")):
 def _pin_box(template, centre):
     """A Metal1 pad that holds one Via1 and one Cont, centred on the channel."""
     nm = template.nm
-    half_width = max(nm("V1.a") // 2 + nm("V1.c"), nm("M1.a") // 2, nm("Cnt.a") // 2)
-    half_height = max(nm("V1.a") // 2 + nm("V1.c1"), nm("Cnt.a") // 2 + nm("M1.c1"))
-    return Box(centre - half_width, WELL_EDGE - half_height, centre + half_width, WELL_EDGE + half_height)
+    grid = template.grid
+    width = up(max(nm("V1.a") + 2 * nm("V1.c"), nm("M1.a"), nm("Cnt.a")), 2 * grid)
+    height = up(max(nm("V1.a") + 2 * nm("V1.c1"), nm("Cnt.a") + 2 * nm("M1.c1")), 2 * grid)
+    x0, x1 = centred(centre, width, grid)
+    y0, y1 = centred(WELL_EDGE, height, grid)
+    return Box(x0, y0, x1, y1)
 
 
 def _gap(one, other):
@@ -257,35 +261,48 @@ def _gap(one, other):
     return (dx * dx + dy * dy) ** 0.5
 
 
-def _clear_pad(template, drawing, pad, net):
-    """Grow a lone pad to M1.d, taller first, keeping M1.b to every other net's Metal1."""
+def _clear_pad(template, drawing, site, net, pin):
+    """The smallest pad of M1.d that holds the via site and keeps M1.b to other nets, taller first."""
     nm, grid = template.nm, template.grid
     need = round(template.rules["M1.d"] * 1e6)
     others = [box for layer, box, owner in drawing.shapes if layer == "Metal1" and owner != net]
+    left, right = pin * SITE_WIDTH + template.half("M1.b"), (pin + 1) * SITE_WIDTH - template.half("M1.b")
 
     def clear(box):
-        return all(_gap(box, other) >= nm("M1.b") for other in others)
+        return box.x0 >= left and box.x1 <= right and all(_gap(box, other) >= nm("M1.b") for other in others)
 
-    if not clear(pad):
-        raise ItsyError(f"{drawing.name}: the {net} pin pad at {pad} is too close to other wiring")
-    best = pad
-    for grow_y in range(0, HEIGHT, grid):
-        taller = pad.grown(0, grow_y)
-        if not clear(taller):
-            break
-        wide = up(-(-need // taller.height), 2 * grid)
-        grow_x = max(0, (wide - taller.width) // 2)
-        candidate = taller.grown(grow_x, 0)
-        if candidate.width * candidate.height >= need and clear(candidate):
-            return candidate
-        best = taller
-    raise ItsyError(f"{drawing.name}: no room to give the {net} pin {template.rules['M1.d']} um2 near {best}")
+    if not clear(site):
+        raise ItsyError(f"{drawing.name}: the {net} pin at {site} is too close to other wiring")
+    tall = site
+    while clear(grown := Box(tall.x0, tall.y0 - grid, tall.x1, tall.y1)):
+        tall = grown
+    while clear(grown := Box(tall.x0, tall.y0, tall.x1, tall.y1 + grid)):
+        tall = grown
+    for width in range(site.width, right - left + 1, grid):
+        height = max(site.height, up(-(-need // width), grid))
+        if height > tall.height:
+            continue
+        y0 = min(max(tall.y0, site.y0 - (height - site.height) // 2 // grid * grid), tall.y1 - height)
+        y0 = min(y0, site.y0)
+        extra = width - site.width
+        for shift in sorted(range(0, extra + 1, grid), key=lambda shift: abs(2 * shift - extra)):
+            candidate = Box(site.x0 - shift, y0, site.x1 + extra - shift, y0 + height)
+            if clear(candidate):
+                return candidate
+    raise ItsyError(f"{drawing.name}: no room to give the {net} pin {template.rules['M1.d']} um2 at column {pin}")
+
+
+def _span(centre, size, grid, middle):
+    x0, x1 = centred(centre, size, grid)
+    y0, y1 = centred(middle, size, grid)
+    return x0, y0, x1, y1
 
 
 def _pin_on_strap(template, drawing, net, strip, pin):
     metal = _pin_box(template, pin_x(pin))
     if metal.x1 < strip.x0 or metal.x0 > strip.x1:
-        bar = Box(min(metal.x0, strip.x0), WELL_EDGE - template.nm("M1.a") // 2, max(metal.x1, strip.x1), WELL_EDGE + template.nm("M1.a") // 2)
+        low, high = centred(WELL_EDGE, template.nm("M1.a"), template.grid)
+        bar = Box(min(metal.x0, strip.x0), low, max(metal.x1, strip.x1), high)
         drawing.add("Metal1", bar, net)
     drawing.add("Metal1", metal, net)
     drawing.pin(net, metal, direction="OUTPUT")

@@ -14,6 +14,12 @@ def up(value, grid):
     return -(-value // grid) * grid
 
 
+def centred(centre, size, grid):
+    """(low, high) of a span of `size` around `centre`, both on the grid."""
+    low = centre - size // 2 // grid * grid
+    return low, low + size
+
+
 def pin_x(column):
     return SITE_WIDTH // 2 + SITE_WIDTH * column
 

@@ -132,8 +132,10 @@ def deck_values(kit=KIT):
         raise ItsyError(f"the DRC deck's rule values {values_path} are missing")
     try:
         values = json.loads(values_path.read_text())["drc_rules"]
-    except (ValueError, KeyError) as error:
-        raise ItsyError(f"{values_path}: can't read the rule values ({error})") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise ItsyError(f"{values_path}: can't read the rule values ({error!r})") from None
+    if not isinstance(values, dict):
+        raise ItsyError(f"{values_path}: drc_rules is not a table of values")
     names = set()
     decks = sorted(folder.rglob("*.drc"))
     if not decks:
@@ -148,10 +150,14 @@ def check_against_deck(rules, kit=KIT):
     values, names = deck_values(kit)
     faults = []
     for row in rules:
-        if row.deck_key not in values or not (row.rule in names or row.rule == row.deck_key):
+        printed = row.rule in names or (row.bound == "multiple" and row.rule == row.deck_key)
+        if row.deck_key not in values or not printed:
             faults.append(f"{rules.path}:{row.line}: the deck has no rule {row.key}")
             continue
-        deck = float(values[row.deck_key])
+        try:
+            deck = float(values[row.deck_key])
+        except (TypeError, ValueError):
+            raise ItsyError(f"the deck's value of {row.deck_key}, {values[row.deck_key]!r}, is not a number") from None
         if row.bound == "min" and row.value < deck - 1e-9:
             faults.append(f"{rules.path}:{row.line}: {row.key} = {row.value} is below the deck's {deck}")
         elif row.bound == "max" and row.value > deck + 1e-9:

@@ -1,3 +1,4 @@
+from itsy import ItsyError
 from itsy.layout.template import HEIGHT, SITE, SITE_WIDTH
 
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -31,6 +32,8 @@ def cell_lef(spec, drawing, devices):
              f"  SITE {SITE} ;"]
     pins = {pin.net: pin for pin in drawing.pins}
     for port in spec.ports:
+        if port not in pins:
+            raise ItsyError(f"{name}: the drawing has no pin {port}")
         pin = pins[port]
         boxes = drawing.on("Metal1", port)
         lines += [f"  PIN {port}",

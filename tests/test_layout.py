@@ -1,0 +1,339 @@
+import math
+
+import gdstk
+import pytest
+
+from itsy import ItsyError
+from itsy import cells as library
+from itsy.layout import Box
+from itsy.layout.sticks import Sticks, solve_columns
+from itsy.layout.template import Template
+from itsy.tech import load_rules
+from itsy.views.cdl import cdl_text
+from itsy.views.lef import cell_lef
+
+# row template in nm
+SITE = 480
+HEIGHT = 3360
+RAIL = 360
+WELL_EDGE = 1680
+CELLS = ["INV_X1", "TAP"]
+
+RULES = load_rules()
+
+
+def draw(name, rules=RULES, **params):
+    return library.get(name).draw(Template(rules), **params)
+
+
+def nm(key, rules=RULES):
+    return rules.nm(key)
+
+
+def gap(one, other):
+    dx = max(0, one.x0 - other.x1, other.x0 - one.x1)
+    dy = max(0, one.y0 - other.y1, other.y0 - one.y1)
+    return math.hypot(dx, dy)
+
+
+def gate(drawing, net="A"):
+    return max(drawing.on("GatPoly", net), key=lambda box: box.height)
+
+
+def first_contact(drawing, net):
+    return min(drawing.on("Cont", net), key=lambda box: box.x0)
+
+
+def nmos_activ(drawing):
+    (box,) = [box for box in drawing.on("Activ") if box.y1 <= WELL_EDGE]
+    return box
+
+
+# row frame
+@pytest.mark.parametrize("name", CELLS)
+def test_outline_is_whole_sites_and_one_row_high(name):
+    drawing = draw(name)
+    assert drawing.width > 0 and drawing.width % SITE == 0
+    assert drawing.height == HEIGHT
+    assert drawing.on("prBoundary") == [Box(0, 0, drawing.width, HEIGHT)]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_rails_span_the_cell_on_metal1(name):
+    drawing = draw(name)
+    width = drawing.width
+    assert Box(0, -RAIL // 2, width, RAIL // 2) in drawing.on("Metal1", "VSS")
+    assert Box(0, HEIGHT - RAIL // 2, width, HEIGHT + RAIL // 2) in drawing.on("Metal1", "VDD")
+    pins = {pin.net: pin.box for pin in drawing.pins}
+    assert pins["VSS"] == Box(0, -RAIL // 2, width, RAIL // 2)
+    assert pins["VDD"] == Box(0, HEIGHT - RAIL // 2, width, HEIGHT + RAIL // 2)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_well_covers_the_upper_half(name):
+    drawing = draw(name)
+    assert drawing.on("NWell") == [Box(0, WELL_EDGE, drawing.width, HEIGHT)]
+
+
+def test_inverter_implant_covers_the_upper_half():
+    drawing = draw("INV_X1")
+    assert drawing.on("pSD") == [Box(0, WELL_EDGE, drawing.width, HEIGHT)]
+
+
+def test_tap_implant_is_held_back_from_every_edge():
+    drawing = draw("TAP")
+    implants = drawing.on("pSD")
+    assert implants
+    back = max(nm("pSD.d"), nm("Cnt.g1"))
+    for box in implants:
+        assert box.x0 >= back and drawing.width - box.x1 >= back
+        assert box.y0 >= back and box.y1 <= WELL_EDGE
+        assert HEIGHT - box.y1 >= back
+
+
+# signal pins
+@pytest.mark.parametrize("name", CELLS)
+def test_signal_pins_sit_on_tracks_and_hold_a_via(name):
+    drawing = draw(name)
+    spec = library.get(name).SPEC
+    signals = [pin for pin in drawing.pins if pin.use == "SIGNAL"]
+    assert sorted(pin.net for pin in signals) == sorted(spec.inputs + spec.outputs)
+    via_width = nm("V1.a") + 2 * nm("V1.c")
+    via_height = nm("V1.a") + 2 * nm("V1.c1")
+    for pin in signals:
+        box = pin.box
+        assert (box.x0 + box.x1) % 2 == 0
+        centre = (box.x0 + box.x1) // 2
+        assert (centre - SITE // 2) % SITE == 0, f"{pin.net} at x = {centre} nm"
+        assert 0 < centre < drawing.width
+        assert box.x0 <= centre - via_width / 2 and box.x1 >= centre + via_width / 2
+        assert box.height >= via_height
+        assert box in drawing.on("Metal1", pin.net)
+
+
+# rail clearance
+def rail_faults(drawing, rules):
+    faults = []
+    rails = {"VSS": Box(0, -RAIL // 2, drawing.width, RAIL // 2),
+             "VDD": Box(0, HEIGHT - RAIL // 2, drawing.width, HEIGHT + RAIL // 2)}
+    for net, rail in rails.items():
+        wide = rail.height > nm("M1.e.w", rules)
+        for layer, box, owner in drawing.shapes:
+            if layer != "Metal1" or owner == net:
+                continue
+            run = max(0, min(box.x1, rail.x1) - max(box.x0, rail.x0))
+            need = nm("M1.e", rules) if wide and run > nm("M1.e.cr", rules) else nm("M1.b", rules)
+            if gap(box, rail) < need:
+                faults.append(f"{owner} {box} is {gap(box, rail)} nm from {net}, needs {need}")
+    return faults
+
+
+RAIL_CASES = {
+    "table": {},
+    "short run threshold": {"M1_e_cr": 0.10},
+    "short run, wider space": {"M1_e_cr": 0.10, "M1_e": 0.23},
+    "rails not wide": {"M1_e_w": 0.40},
+}
+
+
+@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("case", RAIL_CASES, ids=list(RAIL_CASES))
+def test_metal1_keeps_its_space_from_the_rails(name, case):
+    rules = RULES.replaced(**RAIL_CASES[case])
+    assert rail_faults(draw(name, rules), rules) == []
+
+
+def with_wire(box):
+    drawing = draw("INV_X1")
+    drawing.add("Metal1", box, "Y")
+    return rail_faults(drawing, RULES)
+
+
+def test_rail_check_takes_m1b_for_a_short_run():
+    top = HEIGHT - RAIL // 2 - nm("M1.b")
+    assert len(with_wire(Box(1000, top - 200, 1160, top + 5))) == 1
+    assert with_wire(Box(1000, top - 200, 1160, top)) == []
+
+
+def test_rail_check_takes_m1e_for_a_long_run():
+    bottom = RAIL // 2 + nm("M1.b")
+    run = nm("M1.e.cr")
+    assert with_wire(Box(0, bottom, run, bottom + 160)) == []
+    assert len(with_wire(Box(0, bottom, run + 5, bottom + 160))) == 1
+    bottom = RAIL // 2 + nm("M1.e")
+    assert with_wire(Box(0, bottom, run + 5, bottom + 160)) == []
+
+
+# geometry follows the table
+def test_contact_to_gate_space_moves_gate_and_next_column():
+    before, after = draw("INV_X1"), draw("INV_X1", RULES.replaced(Cnt_f=RULES["Cnt.f"] + 0.02))
+    assert first_contact(after, "Y").x0 == first_contact(before, "Y").x0
+    assert gate(after).x0 - gate(before).x0 == 20
+    assert first_contact(after, "VSS").x0 - first_contact(before, "VSS").x0 == 40
+    assert first_contact(after, "VDD").x0 - first_contact(before, "VDD").x0 == 40
+
+
+def test_gate_length_moves_next_column():
+    before, after = draw("INV_X1"), draw("INV_X1", RULES.replaced(Gat_a=RULES["Gat.a"] + 0.02))
+    assert gate(after).x0 == gate(before).x0
+    assert gate(after).width - gate(before).width == 20
+    assert first_contact(after, "VSS").x0 - first_contact(before, "VSS").x0 == 20
+
+
+def test_end_cap_lengthens_the_gate():
+    before, after = draw("INV_X1"), draw("INV_X1", RULES.replaced(Gat_c=RULES["Gat.c"] + 0.02))
+    assert before.on("Activ") == after.on("Activ")
+    assert gate(before).y0 - gate(after).y0 == 20
+    assert gate(after).y1 - gate(before).y1 == 20
+
+
+def test_contact_enclosure_widens_the_diffusion():
+    before, after = draw("INV_X1"), draw("INV_X1", RULES.replaced(Cnt_c=RULES["Cnt.c"] + 0.02))
+    assert nmos_activ(after).x0 == nmos_activ(before).x0
+    assert first_contact(after, "Y").x0 - first_contact(before, "Y").x0 == 20
+    assert nmos_activ(after).x1 - nmos_activ(before).x1 == 40
+
+
+def test_well_space_lowers_the_nmos_diffusion():
+    before, after = draw("INV_X1"), draw("INV_X1", RULES.replaced(NW_d=RULES["NW.d"] + 0.05))
+    assert nmos_activ(before).y1 == WELL_EDGE - nm("NW.d")
+    assert nmos_activ(before).y1 - nmos_activ(after).y1 == 50
+    assert nmos_activ(after).height == nmos_activ(before).height
+
+
+STEPPED = [row.key for row in RULES if row.bound == "min" and row.unit == "um"]
+
+
+@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("key", STEPPED)
+def test_cells_draw_with_one_row_raised_a_grid_step(name, key):
+    rules = RULES.replaced(**{key.replace(".", "_"): round(RULES[key] + RULES["grid"], 4)})
+    drawing = draw(name, rules)
+    assert rail_faults(drawing, rules) == []
+
+
+# parameters
+def test_wider_nmos_gives_taller_diffusion():
+    before, after = draw("INV_X1"), draw("INV_X1", width_n=0.9)
+    assert nmos_activ(before).height == 740
+    assert nmos_activ(after).height == 900
+    assert nmos_activ(after).y1 == nmos_activ(before).y1
+
+
+def test_nmos_beyond_the_template_fails():
+    with pytest.raises(ItsyError, match="exceeds the template"):
+        draw("INV_X1", width_n=2.0)
+
+
+def test_off_grid_width_fails():
+    with pytest.raises(ItsyError, match="off grid"):
+        draw("INV_X1", width_n=0.743)
+
+
+def test_second_finger_sits_one_contacted_pitch_on():
+    one = Sticks(nmos=["Y", "A", "VSS"], pmos=["Y", "A", "VDD"], width_n=740, width_p=1060)
+    two = Sticks(nmos=["Y", "A", "VSS", "A", "Y"], pmos=["Y", "A", "VDD", "A", "Y"], width_n=740, width_p=1060)
+    template = Template(RULES)
+    columns_one, islands_one = solve_columns(template, one)
+    columns, islands = solve_columns(template, two)
+    pitch = nm("Gat.a") + 2 * nm("Cnt.f") + nm("Cnt.a")
+    assert pitch == 510
+    assert [column.x0 for column in columns if column.gate] == [columns_one[1].x0, columns_one[1].x0 + pitch]
+    assert islands["n"][0][1] - islands_one["n"][0][1] == pitch
+
+
+# views from the device list and the drawing
+@pytest.mark.parametrize("name", CELLS)
+def test_cdl_names_every_device_and_the_ports_in_order(name):
+    module = library.get(name)
+    spec, devices = module.SPEC, module.devices()
+    lines = cdl_text(spec, devices).splitlines()
+    assert lines[0].startswith("*")
+    (subckt,) = [line for line in lines if line.startswith(".SUBCKT")]
+    words = subckt.split()
+    assert words[1] == name
+    assert words[2:] == [*spec.inputs, *spec.outputs, "VDD", "VSS"]
+    cards = {line.split()[0]: line.split() for line in lines if line and line[0] in "MmXx"}
+    assert sorted(cards) == sorted(device.name for device in devices)
+    for device in devices:
+        card = cards[device.name]
+        assert card[1:6] == [device.drain, device.gate, device.source, device.body, device.kind]
+        values = dict(field.split("=") for field in card[6:])
+        assert float(values["w"].rstrip("u")) == pytest.approx(device.width, abs=1e-9)
+        assert float(values["l"].rstrip("u")) == pytest.approx(device.length, abs=1e-9)
+    assert lines[-1] == ".ENDS"
+
+
+def test_cdl_follows_the_width_parameters():
+    module = library.get("INV_X1")
+    text = cdl_text(module.SPEC, module.devices(width_n=0.9, width_p=0.8))
+    assert "MN0 Y A VSS VSS sg13_lv_nmos w=0.9u l=0.13u" in text
+    assert "MP0 Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u" in text
+
+
+def as_tuple(box):
+    return (box.x0, box.y0, box.x1, box.y1)
+
+
+def parse_lef(text):
+    size, sites, pins, obs = None, [], {}, []
+    section = None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "SIZE":
+            size = (float(words[1]), float(words[3]))
+        elif words[0] == "SITE" and section is None and len(words) == 2 and line.startswith("  "):
+            sites.append(words[1])
+        elif words[0] == "PIN":
+            section = pins.setdefault(words[1], [])
+        elif words[0] == "OBS":
+            section = obs
+        elif words[0] == "END" and (len(words) == 1 and section is obs or len(words) == 2 and words[1] in pins):
+            section = None
+        elif words[0] == "RECT":
+            section.append(tuple(round(float(value) * 1000) for value in words[1:5]))
+    return size, sites, pins, obs
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_lef_pins_are_the_drawn_metal1(name):
+    module = library.get(name)
+    drawing = draw(name)
+    size, sites, pins, obs = parse_lef(cell_lef(module.SPEC, drawing, module.devices()))
+    assert size == (drawing.width / 1000, HEIGHT / 1000)
+    assert sites == ["itsy_site"]
+    assert list(pins) == list(module.SPEC.ports)
+    for port in module.SPEC.ports:
+        assert sorted(pins[port]) == sorted(as_tuple(box) for box in drawing.on("Metal1", port))
+    rest = [as_tuple(box) for layer, box, net in drawing.shapes if layer == "Metal1" and net not in module.SPEC.ports]
+    assert sorted(obs) == sorted(rest)
+
+
+def test_lef_obstructs_metal1_of_internal_nets():
+    module = library.get("INV_X1")
+    drawing = draw("INV_X1")
+    drawing.add("Metal1", Box(1000, 1000, 1200, 1200), "internal")
+    _, _, pins, obs = parse_lef(cell_lef(module.SPEC, drawing, module.devices()))
+    assert obs == [(1000, 1000, 1200, 1200)]
+    assert all((1000, 1000, 1200, 1200) not in rects for rects in pins.values())
+
+
+# GDS
+@pytest.mark.parametrize("name", CELLS)
+def test_gds_is_the_same_byte_for_byte(name, tmp_path):
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+    draw(name).write_gds(first)
+    draw(name).write_gds(second)
+    assert first.read_bytes() == second.read_bytes()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_gds_labels_every_port_on_metal1(name, tmp_path):
+    path = tmp_path / f"{name}.gds"
+    draw(name).write_gds(path)
+    (cell,) = gdstk.read_gds(str(path)).top_level()
+    assert cell.name == name
+    labels = sorted(label.text for label in cell.labels if (label.layer, label.texttype) == (8, 25))
+    assert labels == sorted(library.get(name).SPEC.ports)
