@@ -119,7 +119,7 @@ def run(deck, analyses):
     except FileNotFoundError:
         raise ItsyError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise ItsyError(f"{deck}: ngspice ran over its limit of {limit} s for {analyses} analyses") from None
+        raise ItsyError(f"{deck}: ngspice ran over its limit of {limit:g} s for {analyses} analyses") from None
     (folder / "ngspice.log").write_text(done.stdout)
     (folder / "ngspice.err").write_text(done.stderr)
     if done.returncode != 0:

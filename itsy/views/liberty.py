@@ -64,7 +64,7 @@ class Cell:
     name: str
     area: float  # um2
     kind: str = "logic"  # logic, tap or fill
-    leakage: dict = field(default_factory=dict)  # {when: pW}; the empty condition stands for a cell with one state
+    leakage: dict = field(default_factory=dict)  # {when: pW}; a cell with no inputs has one state, under ""
     pins: list = field(default_factory=list)
 
     @property
@@ -129,8 +129,8 @@ def _cell(cell):
     if cell.leakage:
         lines.append(f"    cell_leakage_power : {number(cell.cell_leakage)};")
         for when, value in cell.leakage.items():
-            condition = [f'      when : "{when}";'] if when else []
-            lines += ["    leakage_power () {", f"      value : {number(value)};", *condition, "    }"]
+            if when:
+                lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
     for pin in cell.pins:
         lines += _pin(pin)
     return lines + ["  }"]
@@ -218,8 +218,9 @@ def parse(source, where="liberty"):
     tokens = list(_tokens(source, where))
     position = 0
 
-    def fail(message):
-        line = tokens[min(position, len(tokens) - 1)][1] if tokens else 1
+    def fail(message, at=None):
+        at = position if at is None else at
+        line = tokens[max(0, min(at, len(tokens) - 1))][1] if tokens else 1
         raise ItsyError(f"{where}:{line}: {message}")
 
     def take(expected=None):
@@ -228,7 +229,8 @@ def parse(source, where="liberty"):
             fail(f"the text ends where {expected or 'more'} is due")
         token = tokens[position][0]
         if expected is not None and token != expected:
-            fail(f"expected {expected!r}, found {token!r}")
+            before = repr(tokens[position - 1][0]) if position else "the start"
+            fail(f"expected {expected!r} after {before}, found {token!r}", position - 1)
         position += 1
         return token
 
@@ -284,6 +286,7 @@ def parse(source, where="liberty"):
 
 
 def read(path):
+    """The top group of a Liberty file."""
     path = Path(path)
     try:
         source = path.read_text()
@@ -311,7 +314,7 @@ def _numbers(arguments, where, line):
         raise ItsyError(f"{where}:{line}: {arguments} holds something that is not a number") from None
 
 
-def _read_table(group, where):
+def read_table(group, where):
     for key in ("index_1", "index_2", "values"):
         if key not in group.complex:
             raise ItsyError(f"{where}:{group.line}: {group.kind} has no {key}")
@@ -327,13 +330,21 @@ def _child(group, kind, where):
     found = group.all(kind)
     if len(found) != 1:
         raise ItsyError(f"{where}:{group.line}: {group.kind} has {len(found)} {kind} tables, not one")
-    return _read_table(found[0], where)
+    return read_table(found[0], where)
 
 
 def load(path):
-    """A Library from Liberty text in the form that text() writes."""
-    top = read(path)
-    where = str(path)
+    """A Library from a Liberty file in the form that text() writes."""
+    path = Path(path)
+    try:
+        source = path.read_text()
+    except OSError as error:
+        raise ItsyError(f"{path}: {error.strerror}") from None
+    return load_text(source, str(path))
+
+
+def load_text(source, where="liberty"):
+    top = parse(source, where)
     templates = [group for group in top.groups if group.kind == "lu_table_template"]
     if not templates:
         raise ItsyError(f"{where}:{top.line}: no lu_table_template")
@@ -344,6 +355,8 @@ def load(path):
         cell = Cell(group.name, _float(group, "area", where), kind)
         for leakage in group.all("leakage_power"):
             cell.leakage[leakage.get("when", "")] = _float(leakage, "value", where)
+        if not cell.leakage and "cell_leakage_power" in group.attributes:
+            cell.leakage[""] = _float(group, "cell_leakage_power", where)
         for pin_group in group.all("pin"):
             pin = Pin(pin_group.name, pin_group.get("direction", ""), pin_group.get("function"))
             for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):

@@ -1,0 +1,244 @@
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from itsy import ItsyError
+from itsy.cells import CellSpec
+from itsy.char import characterise, logic, run_jobs, spice
+from itsy.char.jobs import ARC_VALUES, Grid, Job, arc_tables, jobs, pin_results, window
+from itsy.views import liberty
+
+CASES = Path(__file__).parent / "cases" / "char"
+FIXTURES = Path(__file__).parent / "fixtures"
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+INVERTER = CellSpec("sg13g2_inv_1", "combinational", ("A",), ("Y",), {"Y": "!A"}, "assign Y = ~A;")
+ARC_BLOCKS = {"0.0.0": ARC_VALUES, "0.0.1": ARC_VALUES}
+
+
+# ngspice output
+
+def output():
+    return (CASES / "arc_output.txt").read_text()
+
+
+def test_parse_reads_every_block():
+    found = spice.parse(output(), ARC_BLOCKS)
+    assert found["0.0.0"]["delay"] == pytest.approx(1.153806e-10)
+    assert found["0.0.1"]["vend"] == pytest.approx(1.199999)
+
+
+def test_parse_fails_on_a_missing_value():
+    text = output().replace("ivss                =  7.015329e-11\n", "")
+    with pytest.raises(ItsyError, match="block 0.0.1 has no ivss"):
+        spice.parse(text, ARC_BLOCKS)
+
+
+def test_parse_fails_on_a_failed_measure():
+    text = output().replace("ivdd                =  -4.506151e-11", " meas tran ivdd find i(vpower) at=6.49e-09 failed!")
+    with pytest.raises(ItsyError, match=r"arc_output:\d+: a measure failed in block 0.0.1"):
+        spice.parse(text, ARC_BLOCKS, "arc_output")
+
+
+def test_parse_fails_on_a_garbled_value():
+    text = output().replace("=  3.487452e-10", "=  3.48x452e-10")
+    with pytest.raises(ItsyError, match="delay in block 0.0.1 is '3.48x452e-10', not a number"):
+        spice.parse(text, ARC_BLOCKS)
+
+
+def test_parse_fails_on_a_missing_block_or_end():
+    with pytest.raises(ItsyError, match="block 0.0.2 is missing"):
+        spice.parse(output(), ARC_BLOCKS | {"0.0.2": ARC_VALUES})
+    with pytest.raises(ItsyError, match="stops before its end mark"):
+        spice.parse(output().replace("ITSY done", ""), ARC_BLOCKS)
+
+
+def test_parse_fails_on_an_unexpected_block():
+    with pytest.raises(ItsyError, match="unexpected block '0.0.1'"):
+        spice.parse(output(), {"0.0.0": ARC_VALUES})
+
+
+# Corners and netlists
+
+def test_corners_of_the_limits_file():
+    found = spice.corners()
+    assert [(corner.process, corner.vdd, corner.temp) for corner in found.values()] == [("tt", 1.2, 25), ("ss", 1.08, 125), ("ff", 1.32, -40)]
+
+
+def test_corners_fail_on_a_bad_entry(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "nokit"\nprocess = "xx"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(ItsyError, match="process 'xx'"):
+        spice.corners(path)
+    path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(ItsyError, match="needs name, process, vdd and temp"):
+        spice.corners(path)
+    with pytest.raises(ItsyError, match="no corner 'nokit'"):
+        spice.corner("nokit")
+
+
+def test_subcircuit_ports_in_netlist_order():
+    assert spice.subcircuit_ports(FIXTURES / "sg13g2_inv_1.spice", "sg13g2_inv_1") == ["Y", "A", "VDD", "VSS"]
+    with pytest.raises(ItsyError, match="no .subckt INV_X1"):
+        spice.subcircuit_ports(FIXTURES / "sg13g2_inv_1.spice", "INV_X1")
+
+
+def test_jobs_refuse_a_netlist_with_other_ports(tmp_path):
+    spec = CellSpec("sg13g2_inv_1", "combinational", ("B",), ("Y",), {"Y": "!B"})
+    with pytest.raises(ItsyError, match="has ports Y A VDD VSS"):
+        jobs(spec, FIXTURES / "sg13g2_inv_1.spice", TYPICAL, tmp_path)
+
+
+# Arcs from functions
+
+def test_arcs_of_inverter_buffer_and_nand():
+    (inverter,) = logic.arcs(("A",), {"Y": "!A"})
+    assert (inverter.sense, inverter.input_edge(1)) == ("negative_unate", 0)
+    (buffer,) = logic.arcs(("A",), {"Y": "A"})
+    assert (buffer.sense, buffer.input_edge(1)) == ("positive_unate", 1)
+    first, second = logic.arcs(("A", "B"), {"Y": "!(A & B)"})
+    assert (first.related, first.sides, second.sides) == ("A", ((("B", 1),),), ((("A", 1),),))
+
+
+def test_arcs_refuse_non_unate_and_garbled_functions():
+    with pytest.raises(ItsyError, match="non-unate"):
+        logic.arcs(("A", "B"), {"Y": "A ^ B"})
+    with pytest.raises(ItsyError, match="expected"):
+        logic.arcs(("A",), {"Y": "!(A"})
+    with pytest.raises(ItsyError, match="names C"):
+        logic.arcs(("A",), {"Y": "A + C"})
+
+
+def test_tie_outputs_have_no_arc_and_one_state():
+    assert logic.arcs((), {"HI": "1", "LO": "0"}) == []
+    assert list(logic.states(())) == [("", {})]
+
+
+# Table assembly
+
+def arc_job(sides):
+    arc = logic.Arc("A", "Y", "positive_unate", sides)
+    return Job("BUF", "A_Y_rise", Path("build/char/BUF/A_Y_rise"), "", {}, 1, arc, 1)
+
+
+def point(delay, transition=50e-12, vend=1.2, qvdd=-5e-14, qvss=1e-15):
+    return {"delay": delay, "transition": transition, "qvdd": qvdd, "qvss": qvss, "ivdd": 0.0, "ivss": 0.0, "vend": vend}
+
+
+def test_tables_take_the_slowest_side_state_in_either_order():
+    grid = Grid((0.1,), (0.01,))
+    for slow in (0, 1):
+        values = {f"{k}.0.0": point(30e-12 if k == slow else 20e-12, 70e-12 if k == slow else 40e-12) for k in (0, 1)}
+        delay, transition, _ = arc_tables(arc_job(((("B", 0),), (("B", 1),))), values, TYPICAL, grid)
+        assert (delay.values, transition.values) == (((0.03,),), ((0.07,),))
+
+
+def test_energy_is_the_mean_of_both_supplies_less_the_load():
+    grid = Grid((0.1,), (0.01,))
+    qvdd, qvss = -(0.01e-12 + 1e-15) * 1.2, 0.5e-15
+    _, _, energy = arc_tables(arc_job(((),)), {"0.0.0": point(20e-12, qvdd=qvdd, qvss=qvss)}, TYPICAL, grid)
+    expected = 1.2 * (-qvdd + qvss) / 2 - 0.01e-12 * 1.2 ** 2 / 2
+    assert energy.values[0][0] == pytest.approx(expected * 1e12)
+
+
+def test_tables_fail_on_an_output_that_did_not_settle():
+    grid = Grid((0.1,), (0.01,))
+    inside, outside = 1.2 - 0.0119, 1.2 - 0.0121
+    arc_tables(arc_job(((),)), {"0.0.0": point(20e-12, vend=inside)}, TYPICAL, grid)
+    with pytest.raises(ItsyError, match="not within 1% of 1.2 V"):
+        arc_tables(arc_job(((),)), {"0.0.0": point(20e-12, vend=outside)}, TYPICAL, grid)
+
+
+def test_pin_results_give_charge_over_swing_and_leakage():
+    grid = Grid((0.1,), (0.01,))
+    stop = window(0.1, 0.01)
+    values = {"cap.A.rise": {"qin": -3.6e-15 + 1e-12 * stop, "iin": 1e-12}, "cap.A.fall": {"qin": 3.0e-15, "iin": 0.0},
+              "leak.0": {"leak": 40e-12}, "leak.1": {"leak": 80e-12}}
+    capacitances, leakage = pin_results(None, values, INVERTER, TYPICAL, grid)
+    assert capacitances["A"] == pytest.approx((0.003, 0.0025))
+    assert leakage == pytest.approx({"!A": 40.0, "A": 80.0})
+
+
+# ngspice runs
+
+def test_a_failing_deck_fails_its_job_and_every_failure_is_reported(tmp_path):
+    deck = "* broken\n.include /nonexistent/nokit.spice\n.control\nop\necho ITSY done\nquit\n.endc\n.end\n"
+    broken = [Job("INV_X1", name, tmp_path / name, deck, {}, 1) for name in ("A_Y_rise", "A_Y_fall")]
+    with pytest.raises(ItsyError, match=r"(?s)2 of 2 characterisation jobs failed.*A_Y_rise.*A_Y_fall"):
+        run_jobs(broken, 2)
+
+
+def test_a_non_zero_exit_fails_the_run(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'ITSY done'\nexit 3\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    (tmp_path / "deck.sp").write_text("* empty\n.end\n")
+    with pytest.raises(ItsyError, match="exit code 3"):
+        spice.run(tmp_path / "deck.sp", 1)
+
+
+def test_a_run_over_its_limit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SECONDS_PER_ANALYSIS", 0.5)
+    deck = "* long\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 10u 0 1p\necho ITSY done\nquit\n.endc\n.end\n"
+    (tmp_path / "deck.sp").write_text(deck)
+    with pytest.raises(ItsyError, match="over its limit of 1 s for 1 analyses"):
+        spice.run(tmp_path / "deck.sp", 1)
+
+
+# The kit's inverter against the kit's Liberty
+
+def kit_tables():
+    cell = next(group for group in liberty.read(KIT_LIB).all("cell") if group.name == "sg13g2_inv_1")
+    (output,) = [pin for pin in cell.all("pin") if pin.name == "Y"]
+    (timing,) = output.all("timing")
+    return {table.kind: liberty.read_table(table, str(KIT_LIB)) for table in timing.groups}, cell
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    """The kit's inverter on a 2 x 2 grid of the kit's own index values."""
+    grid = Grid((0.0966, 1.263), (0.0234, 0.18))
+    folder = tmp_path_factory.mktemp("char")
+    cells, runs = characterise([INVERTER], TYPICAL, {INVERTER.name: FIXTURES / "sg13g2_inv_1.spice"}, {INVERTER.name: 5.4432}, folder, 4, grid)
+    return cells[0], runs, grid, folder
+
+
+def test_jobs_run_in_their_own_folders(inverter):
+    _, runs, _, folder = inverter
+    assert runs == 3
+    assert sorted(path.parent.name for path in folder.glob("typ_1p20V_25C/sg13g2_inv_1/*/deck.sp")) == ["A_Y_fall", "A_Y_rise", "pins"]
+    assert all((path / ".spiceinit").read_text().startswith("set num_threads=1") for path in folder.glob("*/*/*"))
+
+
+def test_tables_agree_with_the_kit_liberty(inverter):
+    # The kit's tables come from its own extraction and input waveform. Its transitions lie up to 19 % above
+    # ours where input and output slews are alike, which a straight ramp gives differently from a curved one.
+    cell, _, grid, _ = inverter
+    kit, _ = kit_tables()
+    (timing,) = cell.pins[1].timing
+    for kind in liberty.TABLES:
+        ours = getattr(timing, kind)
+        for i, slew in enumerate(grid.slews):
+            for j, load in enumerate(grid.loads):
+                theirs = kit[kind].values[kit[kind].index_1.index(slew)][kit[kind].index_2.index(load)]
+                assert ours.values[i][j] == pytest.approx(theirs, rel=0.2), (kind, slew, load)
+    # Within 15 % a swap of rise and fall could pass, so the ratio of the two is compared as well.
+    rises, falls = (getattr(timing, kind).values[0][1] for kind in ("rise_transition", "fall_transition"))
+    kit_rises, kit_falls = (kit[kind].values[1][5] for kind in ("rise_transition", "fall_transition"))
+    assert rises / falls == pytest.approx(kit_rises / kit_falls, rel=0.1)
+
+
+def test_capacitance_leakage_and_energy_agree_with_the_kit_liberty(inverter):
+    cell, _, _, _ = inverter
+    kit, group = kit_tables()
+    (kit_input,) = [pin for pin in group.all("pin") if pin.name == "A"]
+    assert cell.pins[0].capacitance == pytest.approx(float(kit_input.get("capacitance")), rel=0.15)
+    assert cell.cell_leakage == pytest.approx(float(group.get("cell_leakage_power")), rel=0.15)
+    (power,) = cell.pins[1].internal_power
+    (kit_power,) = [pin for pin in group.all("pin") if pin.name == "Y"][0].all("internal_power")
+    kit_energy = sum(liberty.read_table(table, "kit").values[1][1] for table in kit_power.groups)
+    assert power.rise_power.values[0][0] + power.fall_power.values[0][0] == pytest.approx(kit_energy, rel=0.15)
