@@ -337,3 +337,26 @@ def test_gds_labels_every_port_on_metal1(name, tmp_path):
     assert cell.name == name
     labels = sorted(label.text for label in cell.labels if (label.layer, label.texttype) == (8, 25))
     assert labels == sorted(library.get(name).SPEC.ports)
+
+
+# split gates
+def test_short_split_gate_grows_into_the_channel_to_gate_area():
+    from itsy.layout.sticks import draw_sticks
+
+    sticks = Sticks(nmos=["Y", "A", "VSS"], pmos=["Y", "B", "VDD"], width_n=300, width_p=300)
+    drawing, _ = draw_sticks(Template(RULES), "SPLIT", sticks)
+    lower, upper = drawing.on("GatPoly", "A")[0], drawing.on("GatPoly", "B")[0]
+    need = round(RULES["Gat.e"] * 1e6)
+    assert lower.width * lower.height >= need > lower.width * (300 + 2 * nm("Gat.c"))
+    assert lower.y0 == WELL_EDGE - nm("NW.d") - 300 - nm("Gat.c")
+    assert upper.y1 == WELL_EDGE + nm("NW.c") + 300 + nm("Gat.c")
+    assert gap(lower, upper) >= nm("Gat.b")
+
+
+def test_a_gate_pin_without_room_fails_clearly():
+    from itsy.layout.sticks import draw_sticks
+
+    sticks = Sticks(nmos=["Y", "A", "VSS"], pmos=["Y", "A", "VDD"], width_n=740, width_p=1000, straps=[0],
+                    gate_pins={"A": (1, 0)}, net_pins={"Y": 0})
+    with pytest.raises(ItsyError, match="pin"):
+        draw_sticks(Template(RULES), "CROWDED", sticks)

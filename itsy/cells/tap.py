@@ -35,14 +35,14 @@ def _draw(template, sites):
     back = template.tap_implant_holdback
     implant_top = WELL_EDGE - max(nm("NW.f") - nm("pSD.c1"), _corner_gap(template, back))
     implant = Box(back, back, width - back, up(implant_top, grid) - grid if implant_top % grid else implant_top)
-    if implant.width < nm("pSD.a") or implant.height < nm("pSD.a"):
+    if min(implant.width, implant.height) < nm("pSD.a") or implant.width * implant.height < template.area("pSD.k"):
         raise ItsyError(f"TAP: {sites} sites leave no room for the ptap implant")
     drawing.add("pSD", implant)
     ptap = implant.grown(-nm("pSD.c1"))
     _tie(template, drawing, ptap, "VSS", nm("Cnt.g2") - nm("pSD.c1"))
 
     # ntap inside the well, no implant
-    edge = nm("NW.e")
+    edge = max(nm("NW.e"), nm("pSD.d1"))
     ntap = Box(edge, WELL_EDGE + edge, width - edge, HEIGHT - edge)
     _tie(template, drawing, ntap, "VDD", 0)
     return drawing

@@ -174,7 +174,10 @@ def draw_sticks(template, drawing_name, sticks, rails=("VSS", "VDD")):
     for key, extents in islands.items():
         low, high = bands[key]
         for x0, x1 in extents:
-            drawing.add("Activ", Box(x0, low, x1, high))
+            island = Box(x0, low, x1, high)
+            if island.width * island.height < template.area("Act.d"):
+                raise ItsyError(f"{drawing_name}: a diffusion island of {island.width} x {island.height} nm is below Act.d; widen its devices")
+            drawing.add("Activ", island)
     for column in columns:
         if not column.gate:
             continue
@@ -184,7 +187,11 @@ def draw_sticks(template, drawing_name, sticks, rails=("VSS", "VDD")):
         else:
             for key, net in nets.items():
                 low, high = bands[key]
-                drawing.add("GatPoly", Box(column.x0, low - nm("Gat.c"), column.x1, high + nm("Gat.c")), net)
+                gate = Box(column.x0, low - nm("Gat.c"), column.x1, high + nm("Gat.c"))
+                short = max(0, up(-(-template.area("Gat.e") // gate.width), grid) - gate.height)
+                # A short gate grows into the channel, away from the rail, to reach Gat.e.
+                gate = Box(gate.x0, gate.y0, gate.x1, gate.y1 + short) if key == "n" else Box(gate.x0, gate.y0 - short, gate.x1, gate.y1)
+                drawing.add("GatPoly", gate, net)
 
     # diffusion contacts
     strips = {}
@@ -264,7 +271,7 @@ def _gap(one, other):
 def _clear_pad(template, drawing, site, net, pin):
     """The smallest pad of M1.d that holds the via site and keeps M1.b to other nets, taller first."""
     nm, grid = template.nm, template.grid
-    need = round(template.rules["M1.d"] * 1e6)
+    need = template.area("M1.d")
     others = [box for layer, box, owner in drawing.shapes if layer == "Metal1" and owner != net]
     left, right = pin * SITE_WIDTH + template.half("M1.b"), (pin + 1) * SITE_WIDTH - template.half("M1.b")
 
@@ -315,7 +322,7 @@ def _channel_fits(template, box, name, net):
 
 def _with_area(template, strip, key, on_rail):
     """Lengthen a short contact strip to M1.d, away from its rail."""
-    need = round(template.rules["M1.d"] * 1e6)
+    need = template.area("M1.d")
     if strip.width * strip.height >= need:
         return strip
     length = up(-(-need // strip.width), template.grid)

@@ -36,9 +36,15 @@ class Template:
         self.grid = rules.nm("grid")
         if RAIL < rules.nm("M1.a"):
             raise ItsyError(f"rails of {RAIL} nm are below M1.a")
+        if HEIGHT - WELL_EDGE < rules.nm("NW.a"):
+            raise ItsyError(f"the well band of {HEIGHT - WELL_EDGE} nm is below NW.a")
 
     def nm(self, key):
         return self.rules.nm(key)
+
+    def area(self, key):
+        """An area rule in square nanometres."""
+        return round(self.rules[key] * 1e6)
 
     def half(self, key):
         return up(-(-self.nm(key) // 2), self.grid)
