@@ -84,8 +84,3 @@ def write_library(specs, corner, netlists, areas, out_lib, work_dir, workers=Non
     print(f"{corner.name}: {runs} ngspice runs in {time.monotonic() - begun:.1f} s with {workers or os.cpu_count()} workers, wrote {out_lib}")
     return found
 
-
-def write_verilog(cell_name, typical_lib_path, out_path):
-    from itsy.views import verilog
-
-    return verilog.write_verilog(cell_name, typical_lib_path, out_path)

@@ -285,14 +285,16 @@ def parse(source, where="liberty"):
     return top.groups[0]
 
 
-def read(path):
-    """The top group of a Liberty file."""
-    path = Path(path)
+def _source(path):
     try:
-        source = path.read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise ItsyError(f"{path}: {error.strerror}") from None
-    return parse(source, str(path))
+
+
+def read(path):
+    """The top group of a Liberty file."""
+    return parse(_source(path), str(path))
 
 
 def _float(group, key, where, default=None):
@@ -335,12 +337,7 @@ def _child(group, kind, where):
 
 def load(path):
     """A Library from a Liberty file in the form that text() writes."""
-    path = Path(path)
-    try:
-        source = path.read_text()
-    except OSError as error:
-        raise ItsyError(f"{path}: {error.strerror}") from None
-    return load_text(source, str(path))
+    return load_text(_source(path), str(path))
 
 
 def load_text(source, where="liberty"):
