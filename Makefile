@@ -6,7 +6,7 @@ ITSY := PYTHONPATH=$(CURDIR) $(BIN)/python -m itsy.cli
 CONFIG := signoff/itsy.toml
 BUILD_STAGES := setup draw extract char verilog
 
-.PHONY: all test setup draw extract char verilog update signoff pytest pending clean
+.PHONY: all test setup draw extract char verilog update compare signoff pytest pending clean
 
 # stages in turn, each with its wall time
 define stages
@@ -33,8 +33,9 @@ $(BIN)/.installed: pyproject.toml
 draw: setup
 	$(ITSY) draw
 
+# the kit's inverter too, for results/inv_x1.md and its test
 extract: setup
-	signoff extract $(CONFIG) $$($(ITSY) list)
+	signoff extract $(CONFIG) $$($(ITSY) list) sg13g2_inv_1
 
 char: setup
 	$(ITSY) char
@@ -44,6 +45,10 @@ verilog: setup
 
 update: setup
 	$(ITSY) update
+
+# results/inv_x1.md: INV_X1 against the kit's inverter
+compare: extract
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m itsy.compare
 
 signoff:
 	signoff run $(CONFIG)

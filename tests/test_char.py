@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from itsy import ItsyError
+from itsy import ItsyError, waveform
 from itsy.cells import CellSpec
 from itsy.char import characterise, logic, run_jobs, spice
 from itsy.char.jobs import ARC_VALUES, Grid, Job, arc_tables, jobs, pin_results, window
@@ -215,8 +215,8 @@ def test_jobs_run_in_their_own_folders(inverter):
 
 
 def test_tables_agree_with_the_kit_liberty(inverter):
-    # The kit's tables come from its own extraction and input waveform. Its transitions lie up to 19 % above
-    # ours where input and output slews are alike, which a straight ramp gives differently from a curved one.
+    # The kit's tables come from its own extraction and its own input edge, which is not ours. With our driver
+    # waveform the two fall transitions differ by up to 20 % at a fast input and the lightest load.
     cell, _, grid, _ = inverter
     kit, _ = kit_tables()
     (timing,) = cell.pins[1].timing
@@ -242,3 +242,13 @@ def test_capacitance_leakage_and_energy_agree_with_the_kit_liberty(inverter):
     (kit_power,) = [pin for pin in group.all("pin") if pin.name == "Y"][0].all("internal_power")
     kit_energy = sum(liberty.read_table(table, "kit").values[1][1] for table in kit_power.groups)
     assert power.rise_power.values[0][0] + power.fall_power.values[0][0] == pytest.approx(kit_energy, rel=0.15)
+
+
+def test_each_input_edge_takes_its_own_driver_waveform(tmp_path):
+    found, _ = jobs(INVERTER, FIXTURES / "sg13g2_inv_1.spice", TYPICAL, tmp_path)
+    by_name = {job.name: job.deck for job in found}
+    # A rising output follows a falling input.
+    for name, rising in (("A_Y_rise", False), ("A_Y_fall", True)):
+        times = [float(line.split("=")[1]) for line in by_name[name].split("\n") if line.startswith("alterparam w_a_")][:len(waveform.SHARES)]
+        assert times == pytest.approx(waveform.times(rising)), name
+    assert waveform.times(True) != waveform.times(False)

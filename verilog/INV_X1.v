@@ -8,8 +8,8 @@ module INV_X1 (A, Y);
   not (Y, A);
 
   specify
-    // cell_rise and cell_fall of itsy_typ_1p20V_25C at input slew 0.3294 ns and load 0.0234 pF
-    (A -=> Y) = (0.218, 0.194);
+    // cell_rise and cell_fall of itsy_typ_1p20V_25C at input slew 0.1 ns and load 0.004 pF
+    (A -=> Y) = (0.060, 0.059);
   endspecify
 endmodule
 `endcelldefine

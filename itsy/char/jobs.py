@@ -3,11 +3,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from itsy import ItsyError
+from itsy import waveform
 from itsy.char import logic, spice
 from itsy.views.liberty import Table
 
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)  # ns, the kit's 7 x 7 template
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)  # pF
+# Denser at the light end than the kit's template, where an X1 cell's fan-out loads and slews lie
+SLEWS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.5, 1.2)  # ns
+LOADS = (0.001, 0.004, 0.01, 0.02, 0.045, 0.1, 0.25)  # pF
 SUPPLY, GROUND = "VDD", "VSS"
 
 START = 10e-12  # s, where each input edge begins
@@ -48,7 +50,8 @@ def seconds(value):
 
 def window(slew, load):
     """The length of a run, in seconds, for an input slew in ns and a load in pF."""
-    return START + slew * 1e-9 / 0.6 + SETTLE_TIME + SETTLE_PER_FARAD * load * 1e-12
+    edge = max(waveform.length(True), waveform.length(False))
+    return START + edge * slew * 1e-9 + SETTLE_TIME + SETTLE_PER_FARAD * load * 1e-12
 
 
 def node(port):
@@ -65,15 +68,19 @@ def circuit(spec, netlist, corner):
     wanted, given = {port.lower() for port in (*pins, SUPPLY, GROUND)}, {port.lower() for port in ports}
     if wanted != given:
         raise ItsyError(f"{netlist}: .subckt {spec.name} has ports {' '.join(ports)}, and the cell has {' '.join((*pins, SUPPLY, GROUND))}")
+    points = range(len(waveform.SHARES))
     parameters = ["slew=1e-11", *(f"p_{node(pin)}_{end}=0" for pin in spec.inputs for end in (0, 1)),
+                  *(f"w_{node(pin)}_{k}={time:g}" for pin in spec.inputs for k, time in zip(points, waveform.times(True))),
                   *(f"load_{node(pin)}=1e-15" for pin in spec.outputs)]
     lines = [f"* {spec.name} at {corner.name}", *spice.model_lines(corner), OPTIONS, f'.include "{netlist}"',
              f".param supply={corner.vdd:g} start={seconds(START)} " + " ".join(parameters),
              f"xdut {' '.join(map(node, ports))} {spec.name}",
              f"vpower {node(SUPPLY)} 0 {{supply}}", f"vground {node(GROUND)} 0 0"]
-    # The Liberty slew spans 20 to 80 % of the swing, so the straight ramp lasts slew / 0.6.
+    # Each input edge follows the shape in itsy.char.waveform, stretched so that 20 to 80 % takes the slew.
     for pin in map(node, spec.inputs):
-        lines.append(f"vin_{pin} {pin} 0 pwl(0 {{p_{pin}_0}} {{start}} {{p_{pin}_0}} {{start + slew / 0.6}} {{p_{pin}_1}})")
+        shape = " ".join(f"{{start + w_{pin}_{k} * slew}} {{p_{pin}_0 + {share:g} * (p_{pin}_1 - p_{pin}_0)}}"
+                         for k, share in zip(points, waveform.levels()))
+        lines.append(f"vin_{pin} {pin} 0 pwl(0 {{p_{pin}_0}} {shape})")
     lines += [f"cload_{pin} {pin} 0 {{load_{pin}}}" for pin in map(node, spec.outputs)]
     probes = [f"v({node(pin)})" for pin in pins] + ["i(vpower)", "i(vground)"] + [f"i(vin_{node(pin)})" for pin in spec.inputs]
     return lines + [f".save {' '.join(probes)}"]
@@ -84,8 +91,11 @@ def settings(spec, corner, slew, loads, levels):
     lines = [f"alterparam slew={seconds(slew * 1e-9)}"]
     lines += [f"alterparam load_{node(pin)}={seconds(loads[pin] * 1e-12)}" for pin in spec.outputs]
     for pin in spec.inputs:
-        for end, level in enumerate(levels[pin]):
-            lines.append(f"alterparam p_{node(pin)}_{end}={level * corner.vdd:g}")
+        start, end = levels[pin]
+        for k, level in enumerate((start, end)):
+            lines.append(f"alterparam p_{node(pin)}_{k}={level * corner.vdd:g}")
+        if start != end:
+            lines += [f"alterparam w_{node(pin)}_{k}={time:g}" for k, time in enumerate(waveform.times(end > start))]
     return lines + ["reset"]
 
 

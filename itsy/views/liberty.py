@@ -3,9 +3,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from itsy import ItsyError
+from itsy import waveform
 
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "power_7x7"
+WAVEFORM_TEMPLATE = "driver_waveform"
+WAVEFORMS = {"itsy_rise": True, "itsy_fall": False}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWERS = ("rise_power", "fall_power")
 
@@ -126,6 +129,7 @@ def _cell(cell):
         # Placement tools put these in, and synthesis and sizing must leave them alone.
         lines += ["    dont_touch : true;", "    dont_use : true;"] + ["    is_filler_cell : true;"] * (cell.kind == "fill")
         return lines + ["  }"]
+    lines += [f'    driver_waveform_{edge} : "{name}";' for name, edge in zip(WAVEFORMS, ("rise", "fall"))]
     if cell.leakage:
         lines.append(f"    cell_leakage_power : {number(cell.cell_leakage)};")
         for when, value in cell.leakage.items():
@@ -134,6 +138,19 @@ def _cell(cell):
     for pin in cell.pins:
         lines += _pin(pin)
     return lines + ["  }"]
+
+
+def _driver_waveforms(slews):
+    """The input edges that the tables were measured with, so that a re-simulation can use them too."""
+    shares = _index(waveform.levels())
+    lines = [f"  lu_table_template ({WAVEFORM_TEMPLATE}) {{", "    variable_1 : input_net_transition;", "    variable_2 : normalized_voltage;",
+             f"    index_1 ({_index(slews)});", f"    index_2 ({shares});", "  }"]
+    for name, rising in WAVEFORMS.items():
+        rows = [f'      "{", ".join(number(time * slew) for time in waveform.times(rising))}"' for slew in slews]
+        lines += [f"  normalized_driver_waveform ({WAVEFORM_TEMPLATE}) {{", f'    driver_waveform_name : "{name}";',
+                  f"    index_1 ({_index(slews)});", f"    index_2 ({shares});", "    values ( \\",
+                  *(row + (", \\" if at < len(rows) - 1 else " \\") for at, row in enumerate(rows)), "    );", "  }"]
+    return lines
 
 
 def text(library):
@@ -163,6 +180,7 @@ def text(library):
         f"    index_1 ({slews});", f"    index_2 ({loads});", "  }",
         f"  power_lut_template ({POWER_TEMPLATE}) {{", "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
         f"    index_1 ({slews});", f"    index_2 ({loads});", "  }",
+        *_driver_waveforms(library.slews),
     ]
     for cell in library.cells:
         lines += _cell(cell)

@@ -1,0 +1,376 @@
+import argparse
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from itsy import ItsyError
+from itsy.char import jobs, spice
+from itsy.views import liberty
+
+REPOSITORY = spice.REPOSITORY
+CORNER = "typ_1p20V_25C"
+CELL = "INV_X1"
+KIT_CELL = "sg13g2_inv_1"
+KIT_LIBERTY = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+OUR_LIBERTY = Path("liberty", f"itsy_{CORNER}.lib")
+OUR_LEF = Path("lef", f"{CELL}.lef")
+NETLIST = Path("build", "extracted", f"{CELL}.spice")
+KIT_NETLIST = Path("build", "extracted", f"{KIT_CELL}.spice")
+WORK = Path("build", "compare")
+REPORT = Path("results", "inv_x1.md")
+COMMAND = "python -m itsy.compare"
+
+FANOUT = 4
+SETTLED = 1e-4  # ns, the largest change of either slew between the last two steps
+STEPS = 100
+AGREEMENT = 0.15  # the bound that tests/test_compare.py puts on each FO4 delay, chain against Liberty
+
+# The third stage is measured, so that its input edge comes from a loaded stage and its load
+# includes the Miller capacitance of a switching fourth stage.
+STAGES = 5
+MEASURED = 3
+RAMP_SLEW = 0.05  # ns, 20 to 80 % of the first stage's input ramp
+FIRST_EDGE = 0.1e-9  # s
+SECOND_EDGE = 1.1e-9
+STOP = 2.1e-9
+CHAIN_STEP = 1e-12
+CHAIN_VALUES = ("rise", "fall", "rise_transition", "fall_transition")
+INPUT, OUTPUT = "A", "Y"
+
+
+@dataclass(frozen=True)
+class Inverter:
+    """Area in um2, input capacitance in pF and tables in ns and pF of one inverter, read from a Liberty file."""
+
+    name: str
+    source: str
+    area: float
+    capacitance: float
+    cell_rise: liberty.Table
+    rise_transition: liberty.Table
+    cell_fall: liberty.Table
+    fall_transition: liberty.Table
+
+
+@dataclass(frozen=True)
+class Delay:
+    """FO4 figures in ns: delays of a rising and a falling output, with the output slews that feed the next stage."""
+
+    rise: float
+    fall: float
+    rise_transition: float
+    fall_transition: float
+    load: float = None  # pF
+    steps: int = None
+
+    @property
+    def mean(self):
+        return (self.rise + self.fall) / 2
+
+
+# Liberty
+
+def _number(group, key, where):
+    if key not in group.attributes:
+        raise ItsyError(f"{where}:{group.line}: {group.kind} {group.name} has no {key}")
+    value, line = group.attributes[key]
+    try:
+        return float(value)
+    except ValueError:
+        raise ItsyError(f"{where}:{line}: {key} is {value!r}, not a number") from None
+
+
+def _one(groups, what, where, line):
+    if len(groups) != 1:
+        raise ItsyError(f"{where}:{line}: {len(groups)} {what}, not one")
+    return groups[0]
+
+
+def inverter(path, name, input_pin=INPUT, output_pin=OUTPUT):
+    """The Inverter named name in a Liberty file, with the arc from input_pin to output_pin."""
+    where = str(path)
+    top = liberty.read(path)
+    cell = _one([group for group in top.all("cell") if group.name == name], f"cells named {name}", where, top.line)
+    pins = cell.all("pin")
+    found = {}
+    for pin in (input_pin, output_pin):
+        found[pin] = _one([group for group in pins if group.name == pin], f"pins {pin} in cell {name}", where, cell.line)
+    timing = _one([group for group in found[output_pin].all("timing") if group.get("related_pin") == input_pin],
+                  f"timing groups of {output_pin} related to {input_pin} in cell {name}", where, found[output_pin].line)
+    if timing.get("timing_sense") != "negative_unate":
+        raise ItsyError(f"{where}:{timing.line}: the arc {input_pin} to {output_pin} of {name} is "
+                        f"{timing.get('timing_sense')}, not negative_unate as an inverter's")
+    tables = {kind: liberty.read_table(_one(timing.all(kind), f"{kind} tables", where, timing.line), where)
+              for kind in liberty.TABLES}
+    return Inverter(name, where, _number(cell, "area", where), _number(found[input_pin], "capacitance", where), **tables)
+
+
+def _segment(index, value, what):
+    if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise ItsyError(f"the {what} index {index} does not rise through two or more points")
+    if not index[0] <= value <= index[-1]:
+        raise ItsyError(f"{what} {value:.6g} lies outside the table's index, {index[0]:g} to {index[-1]:g}")
+    k = next(k for k in range(len(index) - 1) if value <= index[k + 1])
+    return k, (value - index[k]) / (index[k + 1] - index[k])
+
+
+def interpolate(table, slew, load):
+    """Bilinear interpolation in a table of slew (index_1) and load (index_2). Neither may lie outside the index."""
+    i, u = _segment(table.index_1, slew, "slew")
+    j, v = _segment(table.index_2, load, "load")
+    rows = table.values
+    return ((1 - u) * ((1 - v) * rows[i][j] + v * rows[i][j + 1])
+            + u * ((1 - v) * rows[i + 1][j] + v * rows[i + 1][j + 1]))
+
+
+def fo4(cell, fanout=FANOUT):
+    """The Delay of an inverter driving fanout copies of its own input capacitance, in a chain of like stages.
+
+    A rising output follows a falling input, so each edge's input slew is the other edge's output slew,
+    and both are iterated until neither changes by more than SETTLED."""
+    load = fanout * cell.capacitance
+
+    def look(kind, slew):
+        try:
+            return interpolate(getattr(cell, kind), slew, load)
+        except ItsyError as error:
+            raise ItsyError(f"{cell.source}: {cell.name} {kind}: {error}") from None
+
+    rise_slew, fall_slew = cell.rise_transition.index_1[0], cell.fall_transition.index_1[0]
+    for step in range(1, STEPS + 1):
+        rise_next, fall_next = look("rise_transition", fall_slew), look("fall_transition", rise_slew)
+        change = max(abs(rise_next - rise_slew), abs(fall_next - fall_slew))
+        rise_slew, fall_slew = rise_next, fall_next
+        if change <= SETTLED:
+            return Delay(look("cell_rise", fall_slew), look("cell_fall", rise_slew), rise_slew, fall_slew, load, step)
+    raise ItsyError(f"{cell.source}: the FO4 slews of {cell.name} still change by {change * 1e3:.3g} ps after {STEPS} steps, "
+                    f"more than {SETTLED * 1e3:g} ps")
+
+
+def lef_area(path, macro):
+    """Width times height in um2 from the SIZE of a LEF macro."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise ItsyError(f"{path}: {error.strerror}") from None
+    inside = False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if words[:2] == ["MACRO", macro]:
+            inside = True
+        elif inside and words[:1] == ["END"] and words[1:2] == [macro]:
+            break
+        elif inside and words[:1] == ["SIZE"]:
+            match = re.fullmatch(rf"SIZE ({spice.NUMBER}) BY ({spice.NUMBER}) ;", " ".join(words))
+            if not match:
+                raise ItsyError(f"{path}:{number}: cannot read {line.strip()!r}")
+            return float(match[1]) * float(match[2])
+    raise ItsyError(f"{path}: " + (f"macro {macro} has no SIZE" if inside else f"no MACRO {macro}"))
+
+
+# ngspice chain
+
+def chain_deck(netlist, corner, cell=CELL):
+    """A chain of STAGES inverters, each output loaded by FANOUT inverter inputs, with a rising and a falling ramp."""
+    netlist = Path(netlist).resolve()
+    ports = spice.subcircuit_ports(netlist, cell)
+    wanted = {INPUT, OUTPUT, jobs.SUPPLY, jobs.GROUND}
+    if {port.upper() for port in ports} != wanted or len(ports) != len(wanted):
+        raise ItsyError(f"{netlist}: .subckt {cell} has ports {' '.join(ports)}, not {' '.join(sorted(wanted))}")
+
+    def instance(name, source, drain):
+        nodes = {INPUT: source, OUTPUT: drain, jobs.SUPPLY: "vdd", jobs.GROUND: "vss"}
+        return f"x{name} {' '.join(nodes[port.upper()] for port in ports)} {cell}"
+
+    low, high = 0, corner.vdd
+    ramp = RAMP_SLEW * 1e-9 / 0.6
+    times = (0, FIRST_EDGE, FIRST_EDGE + ramp, SECOND_EDGE, SECOND_EDGE + ramp)
+    levels = (low, low, high, high, low)
+    lines = [f"* FO4 chain of {STAGES} {cell} at {corner.name}", *spice.model_lines(corner), jobs.OPTIONS,
+             f'.include "{netlist}"', f"vpower vdd 0 {corner.vdd:g}", "vground vss 0 0",
+             "vin n0 0 pwl(" + " ".join(f"{jobs.seconds(t)} {level:g}" for t, level in zip(times, levels)) + ")"]
+    for stage in range(1, STAGES + 1):
+        lines.append(instance(f"stage{stage}", f"n{stage - 1}", f"n{stage}"))
+    for stage in range(1, STAGES + 1):
+        extra = FANOUT - (stage < STAGES)
+        lines += [instance(f"load{stage}_{k}", f"n{stage}", f"m{stage}_{k}") for k in range(1, extra + 1)]
+
+    before, after, half = f"n{MEASURED - 1}", f"n{MEASURED}", corner.vdd / 2
+    lower, upper = 0.2 * corner.vdd, 0.8 * corner.vdd
+    lines += [f".save {' '.join(f'v(n{stage})' for stage in range(STAGES + 1))}", ".control",
+              f"tran {jobs.seconds(CHAIN_STEP)} {jobs.seconds(STOP)} 0 {jobs.seconds(CHAIN_STEP)}", "echo ITSY fo4"]
+    # An odd stage inverts the first ramp, so the measured output falls on the first edge when MEASURED is odd.
+    first, second = ("fall", "rise") if MEASURED % 2 else ("rise", "fall")
+    lines += [f"meas tran {first} trig v({before}) val={half:g} {second}=1 targ v({after}) val={half:g} {first}=1",
+              f"meas tran {second} trig v({before}) val={half:g} {first}=1 targ v({after}) val={half:g} {second}=1",
+              f"meas tran rise_transition trig v({after}) val={lower:g} rise=1 targ v({after}) val={upper:g} rise=1",
+              f"meas tran fall_transition trig v({after}) val={upper:g} fall=1 targ v({after}) val={lower:g} fall=1",
+              "echo ITSY done", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def chain(netlist, folder, corner_name=CORNER, cell=CELL):
+    """(Delay of the chain's middle stage, wall time in s) from one ngspice run in folder."""
+    corner = spice.corner(corner_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(chain_deck(netlist, corner, cell))
+    begun = time.monotonic()
+    output = spice.run(deck, 1)
+    wall = time.monotonic() - begun
+    values = spice.parse(output, {"fo4": CHAIN_VALUES}, str(folder / "ngspice.log"))["fo4"]
+    for key, value in values.items():
+        if value <= 0:
+            raise ItsyError(f"{folder / 'ngspice.log'}: {key} of stage {MEASURED} is {value:.4g} s, not positive")
+    return Delay(*(values[key] * 1e9 for key in CHAIN_VALUES)), wall
+
+
+def edge_shapes(netlist, folder, corner_name=CORNER, cell=CELL, shares=None):
+    """{"rise": times, "fall": times} of the edges at the measured stage's input, in units of their 20 to 80 % slew
+    from the first share, at each share of the swing."""
+    import numpy
+
+    from itsy import waveform
+
+    shares = waveform.SHARES if shares is None else shares
+    corner = spice.corner(corner_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = (folder / "edges.txt").resolve()
+    deck = chain_deck(netlist, corner, cell).replace("echo ITSY done", f"wrdata {data} v(n{MEASURED - 1})\necho ITSY done")
+    (folder / "deck.sp").write_text(deck)
+    spice.parse(spice.run(folder / "deck.sp", 1), {"fo4": CHAIN_VALUES}, str(folder / "ngspice.log"))
+    try:
+        table = numpy.loadtxt(data)
+    except (OSError, ValueError) as error:
+        raise ItsyError(f"{data}: cannot read the chain's waveform ({error})") from None
+    times, volts = table[:, 0], table[:, 1] / corner.vdd
+    found = {}
+    # The first input edge rises, so the input of an odd stage rises with it.
+    first_rises = (MEASURED - 1) % 2 == 0
+    for name, begin, end, rising in (("first", 0, SECOND_EDGE, first_rises), ("second", SECOND_EDGE, STOP, not first_rises)):
+        inside = (times >= begin) & (times < end)
+        share = volts[inside] if rising else 1 - volts[inside]
+        when = times[inside]
+        crossing = [when[numpy.argmax(share >= level)] if (share >= level).any() else None for level in (0.2, 0.8, *shares)]
+        if None in crossing:
+            raise ItsyError(f"{data}: the {name} edge does not cross every share of the swing")
+        slew = crossing[1] - crossing[0]
+        found["rising" if rising else "falling"] = tuple((at - crossing[2]) / slew for at in crossing[2:])
+    return found
+
+
+# Report
+
+def kit_liberty():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ItsyError("PDK_ROOT is not set")
+    return Path(root) / KIT_LIBERTY
+
+
+def ratio(ours, theirs):
+    return f"{ours / theirs:.3f}"
+
+
+def difference(value, reference):
+    return f"{(value - reference) / reference:+.1%}".replace("%", " %")
+
+
+def report(ours, kit, our_delay, kit_delay, lef, chained, kit_chained, deck, kit_deck):
+    rows = [("area, Liberty (um2)", ours.area, kit.area, 1, 3), ("area, LEF SIZE (um2)", lef, None, 1, 3),
+            ("input capacitance (fF)", ours.capacitance, kit.capacitance, 1e3, 3)]
+    rows += [(f"FO4 delay, {key}, chain (ps)", getattr(chained, key), getattr(kit_chained, key), 1e3, 1) for key in ("rise", "fall", "mean")]
+    rows += [(f"FO4 delay, {key}, Liberty (ps)", getattr(our_delay, key), getattr(kit_delay, key), 1e3, 1) for key in ("rise", "fall", "mean")]
+    lines = [f"<!-- Generated by {COMMAND} (itsy/compare.py) from the Liberty files, the LEF and two ngspice runs; do not edit. -->",
+             f"# {CELL} against {KIT_CELL}", "",
+             f"{CELL} is compared with the kit's {KIT_CELL} at the typical corner (tt, 1.2 V, 25 C) in area, input "
+             f"capacitance and fan-out-of-4 (FO4) delay. The FO4 delay of {CELL} from our Liberty is then set against "
+             f"a direct ngspice run of a chain of extracted {CELL} cells.", "",
+             "## Our inverter and the kit's", "",
+             f"| figure | {CELL} (ours) | {KIT_CELL} (kit) | ours / kit |", "|---|---|---|---|"]
+    for label, value, other, scale, digits in rows:
+        lines.append(f"| {label} | {value * scale:.{digits}f} | " + ("| |" if other is None else f"{other * scale:.{digits}f} | {ratio(value, other)} |"))
+    lines += ["",
+              f"The chain rows come from the same ngspice bench run on each extracted cell ({deck} and {kit_deck}), so they "
+              "compare the two layouts directly. "
+              f"The Liberty rows come from {OUR_LIBERTY}, which `itsy char` (run by `make char`) writes and `make update` copies, "
+              f"and from the kit's {KIT_LIBERTY.name}. Each library was measured with its own input edge (ours is the "
+              "normalized driver waveform that the file names), so the Liberty rows differ by more than the layouts do. "
+              f"Our area also comes from the SIZE of {OUR_LEF}. "
+              f"The FO4 delay is read from each cell's 7 x 7 tables by bilinear interpolation, at a load of four times the "
+              f"input capacitance ({our_delay.load * 1e3:.2f} fF for ours, {kit_delay.load * 1e3:.2f} fF for the kit's). "
+              "A rising output follows a falling input in a chain, so the input slew of each edge is the other edge's "
+              "output slew at that load, iterated until both settle within 0.1 ps "
+              f"(ours settle at {our_delay.rise_transition * 1e3:.1f} ps rising and {our_delay.fall_transition * 1e3:.1f} ps falling, "
+              f"the kit's at {kit_delay.rise_transition * 1e3:.1f} ps and {kit_delay.fall_transition * 1e3:.1f} ps).", "",
+              f"## FO4 delay of {CELL}, Liberty against ngspice", "",
+              f"| figure (ps) | our Liberty | ngspice chain | chain against Liberty |", "|---|---|---|---|"]
+    for label, key in (("delay, rise", "rise"), ("delay, fall", "fall"), ("delay, mean", "mean"),
+                       ("output slew, rise", "rise_transition"), ("output slew, fall", "fall_transition")):
+        table, simulated = getattr(our_delay, key), getattr(chained, key)
+        lines.append(f"| {label} | {table * 1e3:.1f} | {simulated * 1e3:.1f} | {difference(simulated, table)} |")
+    outside = [key for key in ("rise", "fall", "mean")
+               if abs(getattr(chained, key) - getattr(our_delay, key)) > AGREEMENT * getattr(our_delay, key)]
+    verdict = (f"and the {' and '.join(outside)} {'delay lies' if len(outside) == 1 else 'delays lie'} outside it"
+               if outside else "and all three delays lie within it")
+    lines += ["",
+              f"The check of this agreement in tests/test_compare.py allows {AGREEMENT:.0%} on each delay, {verdict}.".replace("%", " %"),
+              "",
+              f"The chain is {STAGES} inverters from build/extracted (written by `signoff extract signoff/itsy.toml {CELL} {KIT_CELL}`), each "
+              f"output loaded by the next stage and further inputs of the same cell to four in all, driven by a ramp of "
+              f"{RAMP_SLEW * 1e3:g} ps at the first stage. The delays are from 50 % to 50 % and the slews from 20 % to 80 % "
+              f"of stage {MEASURED}. Both decks run in batch by `{COMMAND}` with the kit's typical models and "
+              "one ngspice thread.", "",
+              "The slow and fast corners, leakage, internal power and the kit's LEF were not compared.", ""]
+    return "\n".join(lines)
+
+
+def compare(out=REPORT, work=WORK, root=REPOSITORY):
+    """Write the report and return (our Delay, the kit's Delay, the chain's Delay, chain wall time in s)."""
+    root = Path(root)
+    ours = inverter(root / OUR_LIBERTY, CELL)
+    kit = inverter(kit_liberty(), KIT_CELL)
+    our_delay, kit_delay = fo4(ours), fo4(kit)
+    lef = lef_area(root / OUR_LEF, CELL)
+    netlist = root / NETLIST
+    if not netlist.is_file():
+        raise ItsyError(f"{netlist} is missing; run signoff extract signoff/itsy.toml {CELL} first")
+    kit_netlist = root / KIT_NETLIST
+    if not kit_netlist.is_file():
+        raise ItsyError(f"{kit_netlist} is missing; run signoff extract signoff/itsy.toml {KIT_CELL} first")
+    folder, kit_folder = root / work / "fo4_chain", root / work / "fo4_chain_kit"
+    chained, wall = chain(netlist, folder)
+    kit_chained, _ = chain(kit_netlist, kit_folder, cell=KIT_CELL)
+    decks = [(place / "deck.sp").relative_to(root) if (place / "deck.sp").is_relative_to(root) else place / "deck.sp" for place in (folder, kit_folder)]
+    out = root / out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(report(ours, kit, our_delay, kit_delay, lef, chained, kit_chained, *decks))
+    return our_delay, kit_delay, chained, wall
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m itsy.compare", description=f"compare {CELL} with {KIT_CELL}")
+    parser.add_argument("--out", type=Path, default=REPORT)
+    parser.add_argument("--work", type=Path, default=WORK)
+    args = parser.parse_args(argv)
+    try:
+        begun = time.monotonic()
+        ours, kit, chained, wall = compare(args.out, args.work)
+        print(f"FO4 of {CELL} from Liberty: rise {ours.rise * 1e3:.1f} ps, fall {ours.fall * 1e3:.1f} ps; "
+              f"{KIT_CELL}: rise {kit.rise * 1e3:.1f} ps, fall {kit.fall * 1e3:.1f} ps; "
+              f"chain: rise {chained.rise * 1e3:.1f} ps, fall {chained.fall * 1e3:.1f} ps in {wall:.1f} s")
+        print(f"wrote {args.out} in {time.monotonic() - begun:.1f} s")
+    except ItsyError as error:
+        print(f"itsy.compare: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
