@@ -73,16 +73,6 @@ class Delay:
 
 # Liberty
 
-def _number(group, key, where):
-    if key not in group.attributes:
-        raise ItsyError(f"{where}:{group.line}: {group.kind} {group.name} has no {key}")
-    value, line = group.attributes[key]
-    try:
-        return float(value)
-    except ValueError:
-        raise ItsyError(f"{where}:{line}: {key} is {value!r}, not a number") from None
-
-
 def _one(groups, what, where, line):
     if len(groups) != 1:
         raise ItsyError(f"{where}:{line}: {len(groups)} {what}, not one")
@@ -105,7 +95,7 @@ def inverter(path, name, input_pin=INPUT, output_pin=OUTPUT):
                         f"{timing.get('timing_sense')}, not negative_unate as an inverter's")
     tables = {kind: liberty.read_table(_one(timing.all(kind), f"{kind} tables", where, timing.line), where)
               for kind in liberty.TABLES}
-    return Inverter(name, where, _number(cell, "area", where), _number(found[input_pin], "capacitance", where), **tables)
+    return Inverter(name, where, liberty.float_of(cell, "area", where), liberty.float_of(found[input_pin], "capacitance", where), **tables)
 
 
 def _segment(index, value, what):

@@ -315,7 +315,7 @@ def read(path):
     return parse(_source(path), str(path))
 
 
-def _float(group, key, where, default=None):
+def float_of(group, key, where, default=None):
     if key not in group.attributes:
         if default is not None:
             return default
@@ -367,16 +367,16 @@ def load_text(source, where="liberty"):
     cells = []
     for group in top.all("cell"):
         kind = "fill" if group.get("is_filler_cell") == "true" else "tap" if group.get("dont_use") == "true" else "logic"
-        cell = Cell(group.name, _float(group, "area", where), kind)
+        cell = Cell(group.name, float_of(group, "area", where), kind)
         for leakage in group.all("leakage_power"):
-            cell.leakage[leakage.get("when", "")] = _float(leakage, "value", where)
+            cell.leakage[leakage.get("when", "")] = float_of(leakage, "value", where)
         if not cell.leakage and "cell_leakage_power" in group.attributes:
-            cell.leakage[""] = _float(group, "cell_leakage_power", where)
+            cell.leakage[""] = float_of(group, "cell_leakage_power", where)
         for pin_group in group.all("pin"):
             pin = Pin(pin_group.name, pin_group.get("direction", ""), pin_group.get("function"))
             for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):
                 if key in pin_group.attributes:
-                    setattr(pin, key, _float(pin_group, key, where))
+                    setattr(pin, key, float_of(pin_group, key, where))
             for timing in pin_group.all("timing"):
                 pin.timing.append(Timing(timing.get("related_pin", ""), timing.get("timing_sense", ""),
                                          *(_child(timing, kind, where) for kind in TABLES)))
@@ -384,4 +384,4 @@ def load_text(source, where="liberty"):
                 pin.internal_power.append(Power(power.get("related_pin", ""), *(_child(power, kind, where) for kind in POWERS)))
             cell.pins.append(pin)
         cells.append(cell)
-    return Library(top.name, _float(top, "nom_voltage", where), _float(top, "nom_temperature", where), slews, loads, cells)
+    return Library(top.name, float_of(top, "nom_voltage", where), float_of(top, "nom_temperature", where), slews, loads, cells)

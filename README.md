@@ -11,6 +11,7 @@ On a fresh machine, from the repository root:
 | `make` | creates `.venv`, draws every cell, extracts it, characterises it at the three corners and runs `signoff run signoff/itsy.toml` |
 | `make test` | the same, then the pytest suite; this is what `.ci/run` calls |
 | `make update` | copies the views rebuilt in `build/views` over the committed ones |
+| `make compare` | writes `results/inv_x1.md`, INV_X1 against the kit's sg13g2_inv_1 |
 
 Each stage prints its wall time. GDS, extracted netlists, characterisation runs and sign-off reports stay in `build/` and are never committed.
 
@@ -33,11 +34,15 @@ The flow needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`
 
 Every spacing, width and enclosure comes from `itsy/tech/sg13g2_rules.csv`, whose rows carry the rule names that the kit's DRC deck prints. `itsy check-rules` compares each row with the deck under `$PDK_ROOT`.
 
+## Characterisation
+
+Liberty files are written for the three corners of `signoff/itsy.limits.toml` from ngspice runs on the netlists that `signoff extract` writes. Delay and slew follow the kit's thresholds (50 % delay, 20 to 80 % slew) on a 7 by 7 grid of input slew and load. The input edge is not a straight ramp. It has the shape of the edge that an INV_X1 gives in an FO4 chain, held in `itsy/waveform.py` and written into each Liberty file as its normalized driver waveform, so that a re-simulation uses the same edge.
+
 ## Cells
 
 | cell | function | status |
 |---|---|---|
-| INV_X1 | Y = !A | drawn, characterised, signed off in CI |
+| INV_X1 | Y = !A | drawn, characterised, signed off in CI; compared with sg13g2_inv_1 in `results/inv_x1.md` |
 | TAP | VDD and VSS ties | drawn, signed off in CI |
 
 The rest of the library (PGEN_DE, EPTSPC_X1, DETSPC_X1, INV_X4, BUF_X2, TIE, FILL1, FILL2, PGEN_SE, EPTSPC4_X1), the register bank, the sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
