@@ -48,7 +48,7 @@ update: setup
 
 # results/inv_x1.md: INV_X1 against the kit's inverter
 compare: extract
-	PYTHONPATH=$(CURDIR) $(BIN)/python -m itsy.compare
+	$(ITSY) compare
 
 signoff:
 	signoff run $(CONFIG)

@@ -93,6 +93,15 @@ def verilog(args):
         write_verilog(name, typical, VIEWS / "verilog" / f"{name}.v")
 
 
+def compare_kit(args):
+    from itsy import compare
+    ours, kit, chained, wall = compare.compare(args.out, args.work)
+    print(f"FO4 of {compare.CELL} from Liberty: rise {ours.rise * 1e3:.1f} ps, fall {ours.fall * 1e3:.1f} ps; "
+          f"{compare.KIT_CELL}: rise {kit.rise * 1e3:.1f} ps, fall {kit.fall * 1e3:.1f} ps; "
+          f"chain: rise {chained.rise * 1e3:.1f} ps, fall {chained.fall * 1e3:.1f} ps in {wall:.1f} s")
+    print(f"wrote {args.out}")
+
+
 def update(args):
     for folder, target in COMMITTED.items():
         source = VIEWS / folder
@@ -126,6 +135,10 @@ def main(argv=None):
     command.set_defaults(run=verilog)
     command = commands.add_parser("list", help="the library's cells, in build order")
     command.set_defaults(run=lambda args: print(" ".join(library.known())))
+    command = commands.add_parser("compare", help="results/inv_x1.md, INV_X1 against the kit's inverter")
+    command.add_argument("--out", type=Path, default=Path("results/inv_x1.md"))
+    command.add_argument("--work", type=Path, default=BUILD / "compare")
+    command.set_defaults(run=compare_kit)
     command = commands.add_parser("update", help="copy the views in build/views over the committed ones")
     command.set_defaults(run=update)
     args = parser.parse_args(argv)

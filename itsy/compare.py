@@ -1,7 +1,5 @@
-import argparse
 import os
 import re
-import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,7 +19,7 @@ NETLIST = Path("build", "extracted", f"{CELL}.spice")
 KIT_NETLIST = Path("build", "extracted", f"{KIT_CELL}.spice")
 WORK = Path("build", "compare")
 REPORT = Path("results", "inv_x1.md")
-COMMAND = "python -m itsy.compare"
+COMMAND = "itsy compare"
 
 FANOUT = 4
 SETTLED = 1e-4  # ns, the largest change of either slew between the last two steps
@@ -342,25 +340,3 @@ def compare(out=REPORT, work=WORK, root=REPOSITORY):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(ours, kit, our_delay, kit_delay, lef, chained, kit_chained, *decks))
     return our_delay, kit_delay, chained, wall
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m itsy.compare", description=f"compare {CELL} with {KIT_CELL}")
-    parser.add_argument("--out", type=Path, default=REPORT)
-    parser.add_argument("--work", type=Path, default=WORK)
-    args = parser.parse_args(argv)
-    try:
-        begun = time.monotonic()
-        ours, kit, chained, wall = compare(args.out, args.work)
-        print(f"FO4 of {CELL} from Liberty: rise {ours.rise * 1e3:.1f} ps, fall {ours.fall * 1e3:.1f} ps; "
-              f"{KIT_CELL}: rise {kit.rise * 1e3:.1f} ps, fall {kit.fall * 1e3:.1f} ps; "
-              f"chain: rise {chained.rise * 1e3:.1f} ps, fall {chained.fall * 1e3:.1f} ps in {wall:.1f} s")
-        print(f"wrote {args.out} in {time.monotonic() - begun:.1f} s")
-    except ItsyError as error:
-        print(f"itsy.compare: error: {error}", file=sys.stderr)
-        return 2
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
