@@ -1,10 +1,5 @@
-"""Stick layout: two transistor rows on shared columns, solved from the rule table.
+"""Stick layout: two transistor rows on shared columns, solved from the rule table."""
 
-A row is a list of columns that alternate between diffusion (even index) and gate (odd index).
-A diffusion entry is a net name (contacted), "~" (an uncontacted node between series gates or
-at an island end) or None (no diffusion, which splits islands). A gate entry is a net name or
-None. Widths are given per row in nm and fingers are separate gate columns.
-"""
 from dataclasses import dataclass, field
 
 from itsy import ItsyError
@@ -24,6 +19,13 @@ class Column:
 
 @dataclass
 class Sticks:
+    """Columns alternate between diffusion (even index) and gate (odd index) in both rows.
+
+    A diffusion entry is a net (contacted), "~" (an uncontacted node between series gates or at an
+    island end) or None (no diffusion, which splits islands). A gate entry is a net or None. Widths
+    are in nm for the whole row, and each finger is a gate column of its own.
+    """
+
     nmos: list
     pmos: list
     width_n: int
