@@ -7,7 +7,7 @@ from pathlib import Path
 from itsy import ItsyError
 from itsy import cells as library
 from itsy.layout.template import Template
-from itsy.tech import check_against_deck, check_kit, kit_root, load_rules
+from itsy.tech import RULES, check_against_deck, check_kit, kit_root, load_rules
 from itsy.views.cdl import cdl_text
 from itsy.views.lef import cell_lef, site_lef
 
@@ -43,17 +43,6 @@ def draw(args):
         print(f"drew {name}: {drawing.width / 1000:g} x {drawing.height / 1000:g} um")
 
 
-def corners():
-    import tomllib
-    path = Path("signoff/itsy.limits.toml")
-    if not path.is_file():
-        raise ItsyError(f"{path} is missing; it holds the corners")
-    try:
-        return [corner["name"] for corner in tomllib.loads(path.read_text())["corner"]]
-    except (tomllib.TOMLDecodeError, KeyError) as error:
-        raise ItsyError(f"{path}: can't read the corners ({error})") from None
-
-
 def check_rules(args):
     rules = load_rules(args.rules)
     faults = check_against_deck(rules, args.kit)
@@ -65,7 +54,7 @@ def check_rules(args):
 
 
 def characterise(args):
-    from itsy.char import characterise_library
+    from itsy.char import characterise_library, spice
     kit_root(args.kit)
     names = chosen(args.cells)
     template = Template(load_rules(args.rules))
@@ -78,7 +67,7 @@ def characterise(args):
         if not path.is_file():
             raise ItsyError(f"{path} is missing; run signoff extract signoff/itsy.toml {name} first")
     (VIEWS / "liberty").mkdir(parents=True, exist_ok=True)
-    for corner in args.corners or corners():
+    for corner in args.corners or spice.corners():
         characterise_library(names, corner, netlists, areas, VIEWS / "liberty" / f"itsy_{corner}.lib",
                              BUILD / "char", args.workers)
 
@@ -118,17 +107,17 @@ def main(argv=None):
     parser.add_argument("--kit", default="ihp-sg13g2")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("check-rules", help="compare the rule table with the kit's DRC deck")
-    command.add_argument("--rules", default=None)
+    command.add_argument("--rules", default=RULES)
     command.set_defaults(run=check_rules)
     command = commands.add_parser("draw", help="GDS, CDL and LEF of each cell into build/")
     command.add_argument("cells", nargs="*")
-    command.add_argument("--rules", default=None)
+    command.add_argument("--rules", default=RULES)
     command.set_defaults(run=draw)
     command = commands.add_parser("char", help="Liberty of each corner from the extracted netlists")
     command.add_argument("cells", nargs="*")
     command.add_argument("--corner", dest="corners", action="append")
     command.add_argument("--workers", type=int, default=None)
-    command.add_argument("--rules", default=None)
+    command.add_argument("--rules", default=RULES)
     command.set_defaults(run=characterise)
     command = commands.add_parser("verilog", help="Verilog models with delays from the typical Liberty")
     command.add_argument("cells", nargs="*")
@@ -144,9 +133,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         check_kit(args.kit)
-        if getattr(args, "rules", None) is None and hasattr(args, "rules"):
-            from itsy.tech import RULES
-            args.rules = RULES
         started = time.monotonic()
         args.run(args)
         print(f"itsy {args.command}: {time.monotonic() - started:.1f} s", file=sys.stderr)

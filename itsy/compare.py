@@ -1,4 +1,3 @@
-import os
 import re
 import time
 from dataclasses import dataclass
@@ -6,6 +5,7 @@ from pathlib import Path
 
 from itsy import ItsyError
 from itsy.char import jobs, spice
+from itsy.tech import kit_root
 from itsy.views import liberty
 
 REPOSITORY = spice.REPOSITORY
@@ -256,10 +256,7 @@ def edge_shapes(netlist, folder, corner_name=CORNER, cell=CELL, shares=None):
 # Report
 
 def kit_liberty():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ItsyError("PDK_ROOT is not set")
-    return Path(root) / KIT_LIBERTY
+    return kit_root().parent / KIT_LIBERTY
 
 
 def ratio(ours, theirs):

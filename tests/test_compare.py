@@ -234,7 +234,7 @@ def test_the_entry_fails_with_a_clear_error_without_the_kit(tmp_path):
     done = subprocess.run([sys.executable, "-m", "itsy.cli", "compare", "--out", str(tmp_path / "inv_x1.md"), "--work", str(tmp_path)],
                           cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert done.returncode == 2
-    assert done.stderr.strip().endswith("itsy: error: PDK_ROOT is not set")
+    assert done.stderr.strip().endswith("itsy: error: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
     assert not (tmp_path / "inv_x1.md").exists()
 
 

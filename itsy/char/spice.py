@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from itsy import ItsyError
+from itsy.tech import kit_root
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 LIMITS = REPOSITORY / "signoff" / "itsy.limits.toml"
@@ -59,10 +60,7 @@ def corner(name, path=LIMITS):
 
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ItsyError("PDK_ROOT is not set")
-    folder = Path(root, "ihp-sg13g2", "libs.tech", "ngspice")
+    folder = kit_root() / "libs.tech" / "ngspice"
     if not folder.is_dir():
         raise ItsyError(f"{folder} does not exist")
     return folder
