@@ -27,6 +27,7 @@ class CellSpec:
     inputs: tuple = ()
     outputs: tuple = ()
     functions: dict = field(default_factory=dict)  # Liberty function of each output
+    storage: dict = field(default_factory=dict)  # Liberty latch or ff group: its kind, state names and attributes
     verilog: str = ""  # behaviour inside the module, without ports or specify
     about: str = ""
 
@@ -36,8 +37,8 @@ class CellSpec:
 
 
 def known():
-    from itsy.cells import inv, tap
-    return {module.SPEC.name: module for module in (inv, tap)}
+    from itsy.cells import detspc, eptspc, inv, pgen, tap
+    return {module.SPEC.name: module for module in (inv, tap, pgen, eptspc, detspc)}
 
 
 def get(name):

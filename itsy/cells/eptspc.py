@@ -1,0 +1,44 @@
+from itsy import ItsyError
+from itsy.cells import CellSpec, Device
+
+SPEC = CellSpec(
+    name="EPTSPC_X1",
+    kind="latch",
+    inputs=("D", "P"),
+    outputs=("Q",),
+    functions={"Q": "IQ"},
+    storage={"group": "latch", "states": ("IQ", "IQN"), "enable": "P", "data_in": "D"},
+    verilog="""
+        reg stored;
+        always @(D or P)
+          if (P) stored = D;
+        assign Q = stored;
+    """,
+    about="explicit-pulsed TSPC latch, transparent while P is high",
+)
+
+DEFAULTS = {"width_n": 0.56, "width_p": 0.56, "out_n": 0.42, "out_p": 0.56}
+
+
+def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"]):
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    return [
+        # input inverter
+        Device("MN0", n, "db", "D", "VSS", "VSS", width_n),
+        Device("MP0", p, "db", "D", "VDD", "VDD", width_p),
+        # first stage: x follows D while P is high, and can only rise while P is low
+        Device("MP1", p, "x", "db", "VDD", "VDD", width_p),
+        Device("MN1", n, "x", "P", "n1", "VSS", width_n),
+        Device("MN2", n, "n1", "db", "VSS", "VSS", width_n),
+        # second stage: y holds the bit while P is low
+        Device("MP2", p, "y", "x", "VDD", "VDD", width_p),
+        Device("MN3", n, "y", "P", "n2", "VSS", width_n),
+        Device("MN4", n, "n2", "x", "VSS", "VSS", width_n),
+        # output inverter
+        Device("MN5", n, "Q", "y", "VSS", "VSS", out_n),
+        Device("MP5", p, "Q", "y", "VDD", "VDD", out_p),
+    ]
+
+
+def draw(template, **params):
+    raise ItsyError(f"{SPEC.name} has no layout yet")
