@@ -6,7 +6,7 @@ import pytest
 from itsy import ItsyError
 from itsy import cells as library
 from itsy.layout import Box
-from itsy.layout.sticks import Sticks, solve_columns
+from itsy.layout.plan import Contact, Diff, Gate, Pin, Plan, draw_plan
 from itsy.layout.template import Template
 from itsy.tech import load_rules
 from itsy.views.cdl import cdl_text
@@ -17,7 +17,8 @@ SITE = 480
 HEIGHT = 3360
 RAIL = 360
 WELL_EDGE = 1680
-CELLS = ["INV_X1", "TAP"]
+CELLS = ["INV_X1", "TAP", "PGEN_DE", "EPTSPC_X1", "DETSPC_X1"]
+LOGIC = [name for name in CELLS if name != "TAP"]
 
 RULES = load_rules()
 
@@ -75,8 +76,9 @@ def test_well_covers_the_upper_half(name):
     assert drawing.on("NWell") == [Box(0, WELL_EDGE, drawing.width, HEIGHT)]
 
 
-def test_inverter_implant_covers_the_upper_half():
-    drawing = draw("INV_X1")
+@pytest.mark.parametrize("name", LOGIC)
+def test_logic_implant_covers_the_upper_half(name):
+    drawing = draw(name)
     assert drawing.on("pSD") == [Box(0, WELL_EDGE, drawing.width, HEIGHT)]
 
 
@@ -92,23 +94,30 @@ def test_tap_implant_is_held_back_from_every_edge():
 
 
 # signal pins
+def holds_a_via(box):
+    across, along = nm("V1.a") + 2 * nm("V1.c"), nm("V1.a") + 2 * nm("V1.c1")
+    return box.width >= across and box.height >= along or box.width >= along and box.height >= across
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_signal_pins_sit_on_tracks_and_hold_a_via(name):
     drawing = draw(name)
     spec = library.get(name).SPEC
     signals = [pin for pin in drawing.pins if pin.use == "SIGNAL"]
     assert sorted(pin.net for pin in signals) == sorted(spec.inputs + spec.outputs)
-    via_width = nm("V1.a") + 2 * nm("V1.c")
-    via_height = nm("V1.a") + 2 * nm("V1.c1")
     for pin in signals:
         box = pin.box
         assert (box.x0 + box.x1) % 2 == 0
         centre = (box.x0 + box.x1) // 2
         assert (centre - SITE // 2) % SITE == 0, f"{pin.net} at x = {centre} nm"
         assert 0 < centre < drawing.width
-        assert box.x0 <= centre - via_width / 2 and box.x1 >= centre + via_width / 2
-        assert box.height >= via_height
+        assert holds_a_via(box), f"{pin.net} pad {box}"
         assert box in drawing.on("Metal1", pin.net)
+
+
+def test_via_pad_check_takes_either_orientation():
+    assert holds_a_via(Box(0, 0, 210, 290)) and holds_a_via(Box(0, 0, 290, 210))
+    assert not holds_a_via(Box(0, 0, 205, 290)) and not holds_a_via(Box(0, 0, 290, 205))
 
 
 # rail clearance
@@ -230,16 +239,93 @@ def test_off_grid_width_fails():
         draw("INV_X1", width_n=0.743)
 
 
+def gates(drawing, net="A"):
+    return sorted(box.x0 for box in drawing.on("GatPoly", net) if box.height > WELL_EDGE)
+
+
 def test_second_finger_sits_one_contacted_pitch_on():
-    one = Sticks(nmos=["Y", "A", "VSS"], pmos=["Y", "A", "VDD"], width_n=740, width_p=1060)
-    two = Sticks(nmos=["Y", "A", "VSS", "A", "Y"], pmos=["Y", "A", "VDD", "A", "Y"], width_n=740, width_p=1060)
     template = Template(RULES)
-    columns_one, islands_one = solve_columns(template, one)
-    columns, islands = solve_columns(template, two)
+    one = draw_plan(template, "ONE", Plan([Diff("Y", "Y"), Gate("A", "A"), Diff("VSS", "VDD")], 740, 1060))
+    two = draw_plan(template, "TWO", Plan([Diff("Y", "Y"), Gate("A", "A"), Diff("VSS", "VDD"), Gate("A", "A"),
+                                           Diff("Y", "Y")], 740, 1060))
     pitch = nm("Gat.a") + 2 * nm("Cnt.f") + nm("Cnt.a")
     assert pitch == 510
-    assert [column.x0 for column in columns if column.gate] == [columns_one[1].x0, columns_one[1].x0 + pitch]
-    assert islands["n"][0][1] - islands_one["n"][0][1] == pitch
+    assert gates(two) == [gates(one)[0], gates(one)[0] + pitch]
+    assert nmos_activ(two).x1 - nmos_activ(one).x1 == pitch
+
+
+def test_series_gates_keep_poly_space_and_act_c_past_the_last_gate():
+    template = Template(RULES)
+    drawing = draw_plan(template, "SERIES", Plan([Diff("VSS", "VDD"), Gate("A", "A"), Diff("~", "~"), Gate("B", "B"),
+                                                  Diff("~", "~")], 500, 500))
+    first, second = max(drawing.on("GatPoly", "A"), key=lambda box: box.height), max(drawing.on("GatPoly", "B"), key=lambda box: box.height)
+    assert second.x0 - first.x1 == nm("Gat.b")
+    assert nmos_activ(drawing).x1 == second.x1 + nm("Act.c")
+
+
+def test_three_tracks_lower_the_nmos_and_raise_the_pmos():
+    template = Template(RULES)
+    one = draw_plan(template, "ONE", Plan([Diff("Y", "Y"), Gate("A", "A"), Diff("VSS", "VDD")], 500, 500))
+    three = draw_plan(template, "THREE", Plan([Diff("Y", "Y"), Gate("A", "A"), Diff("VSS", "VDD")], 500, 500, channel=3))
+    pmos = [box for box in three.on("Activ") if box.y0 >= WELL_EDGE]
+    assert nmos_activ(one).y1 == WELL_EDGE - nm("NW.d")
+    assert nmos_activ(three).y1 < nmos_activ(one).y1
+    assert pmos[0].y0 > WELL_EDGE + nm("NW.c")
+
+
+def test_contact_sits_on_the_pin_grid_with_poly_back_to_its_gate():
+    drawing = draw("INV_X1")
+    (pin,) = [pin for pin in drawing.pins if pin.net == "A"]
+    centre = (pin.box.x0 + pin.box.x1) // 2
+    assert (centre - SITE // 2) % SITE == 0
+    bar = [box for box in drawing.on("GatPoly", "A") if box.height == nm("Gat.a")]
+    assert bar and bar[0].x0 == gate(drawing).x0 and bar[0].x1 >= centre
+
+
+def test_poly_bus_joins_every_tied_gate_under_the_rail():
+    drawing = draw("PGEN_DE")
+    (bus,) = [box for box in drawing.on("GatPoly", "CLK") if box.height == nm("Gat.a") and box.y1 < WELL_EDGE]
+    assert bus.y0 == nm("Gat.b") // 2
+    tied = [box for box in drawing.on("GatPoly", "CLK") if box.height > WELL_EDGE]
+    assert len(tied) == 3
+    assert all(box.y0 <= bus.y0 and bus.x0 <= box.x0 and box.x1 <= bus.x1 for box in tied)
+
+
+# plans that cannot be drawn
+def crossing_plan():
+    return Plan([Diff("a", "a", n_to="lo", p_to="hi"), Gate("c", "c"), Diff("b", "b", strap=True), Gate("a", "a", at=("lo",)),
+                 Diff("VSS", "VDD")], 500, 500, channel=3)
+
+
+def test_a_wire_crossed_by_another_net_fails():
+    with pytest.raises(ItsyError, match="crosses the a wire"):
+        draw_plan(Template(RULES), "CROSSED", crossing_plan())
+
+
+def test_a_contact_without_its_gate_fails():
+    with pytest.raises(ItsyError, match="no gate of that net"):
+        draw_plan(Template(RULES), "LOST", Plan([Diff("Y", "Y"), Contact("A"), Gate("A", "A"), Diff("VSS", "VDD")], 500, 500))
+
+
+def test_a_gate_without_diffusion_on_one_side_fails():
+    with pytest.raises(ItsyError, match="no diffusion"):
+        draw_plan(Template(RULES), "OPEN", Plan([Gate("A", "A"), Diff("VSS", "VDD")], 500, 500))
+
+
+def test_two_widths_for_one_island_fail():
+    with pytest.raises(ItsyError, match="two widths"):
+        draw_plan(Template(RULES), "WIDE", Plan([Diff("Y", "Y", width_n=500), Gate("A", "A"), Diff("VSS", "VDD", width_n=600)], 500, 500))
+
+
+def test_an_unknown_track_fails():
+    with pytest.raises(ItsyError, match="no track 'mid'"):
+        draw_plan(Template(RULES), "TRACK", Plan([Diff("Y", "Y"), Gate("A", "A", at=("mid",)), Diff("VSS", "VDD")], 500, 500, channel=2))
+
+
+def test_a_pin_pad_without_room_for_its_area_fails():
+    rules = RULES.replaced(M1_d=2.0)
+    with pytest.raises(ItsyError, match="M1.d|no room"):
+        draw("INV_X1", rules)
 
 
 # views from the device list and the drawing
@@ -341,22 +427,11 @@ def test_gds_labels_every_port_on_metal1(name, tmp_path):
 
 # split gates
 def test_short_split_gate_grows_into_the_channel_to_gate_area():
-    from itsy.layout.sticks import draw_sticks
-
-    sticks = Sticks(nmos=["Y", "A", "VSS"], pmos=["Y", "B", "VDD"], width_n=300, width_p=300)
-    drawing, _ = draw_sticks(Template(RULES), "SPLIT", sticks)
+    plan = Plan([Diff("Y", "Y"), Gate("A", "B"), Diff("VSS", "VDD")], 300, 300)
+    drawing = draw_plan(Template(RULES), "SPLIT", plan)
     lower, upper = drawing.on("GatPoly", "A")[0], drawing.on("GatPoly", "B")[0]
     need = round(RULES["Gat.e"] * 1e6)
     assert lower.width * lower.height >= need > lower.width * (300 + 2 * nm("Gat.c"))
     assert lower.y0 == WELL_EDGE - nm("NW.d") - 300 - nm("Gat.c")
     assert upper.y1 == WELL_EDGE + nm("NW.c") + 300 + nm("Gat.c")
     assert gap(lower, upper) >= nm("Gat.b")
-
-
-def test_a_gate_pin_without_room_fails_clearly():
-    from itsy.layout.sticks import draw_sticks
-
-    sticks = Sticks(nmos=["Y", "A", "VSS"], pmos=["Y", "A", "VDD"], width_n=740, width_p=1000, straps=[0],
-                    gate_pins={"A": (1, 0)}, net_pins={"Y": 0})
-    with pytest.raises(ItsyError, match="pin"):
-        draw_sticks(Template(RULES), "CROWDED", sticks)

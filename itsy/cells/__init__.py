@@ -27,9 +27,9 @@ class CellSpec:
     inputs: tuple = ()
     outputs: tuple = ()
     functions: dict = field(default_factory=dict)  # Liberty function of each output
-    storage: dict = field(default_factory=dict)  # Liberty latch or ff group: its kind, state names and attributes
     verilog: str = ""  # behaviour inside the module, without ports or specify
     about: str = ""
+    storage: dict = field(default_factory=dict)  # Liberty latch or ff group: its kind, state names and attributes
 
     @property
     def ports(self):

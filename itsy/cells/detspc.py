@@ -1,5 +1,5 @@
-from itsy import ItsyError
 from itsy.cells import CellSpec, Device
+from itsy.layout.plan import Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
     name="DETSPC_X1",
@@ -17,7 +17,7 @@ SPEC = CellSpec(
     about="dual-edge TSPC flip-flop",
 )
 
-DEFAULTS = {"width_n": 0.5, "width_p": 0.7, "out_n": 0.42, "out_p": 0.56}
+DEFAULTS = {"width_n": 0.5, "width_p": 0.52, "out_n": 0.42, "out_p": 0.52}
 
 
 def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"]):
@@ -49,5 +49,72 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFA
     ]
 
 
+def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"]):
+    """The ring of stages R3 R2 R1 F1 F2 F3 laid out in a line, with dyn closing it on a middle track.
+
+    CLK runs on mid_lo and dyn on mid_hi from end to end, so no other net crosses the channel. Each local net
+    joins its NMOS drain on lo and its PMOS drain on hi, and the gate that it drives carries a contact on both,
+    so the poly of that gate closes the net.
+    """
+    local = {"n_to": "lo", "p_to": "hi"}
+    return Plan([
+        # output inverter
+        Diff("Q", "Q", strap=True, width_n=_nm(out_n), width_p=_nm(out_p)),
+        Pin("Q", "lo"),
+        Gate("dyn", "dyn", at=("mid_hi",)),
+        Diff("VSS", "VDD"),
+        Diff(None, None),
+
+        # rising path, third stage
+        Diff("dyn", "dyn", strap=True),
+        Gate("CLK", None, at=("mid_lo",)),
+        Diff("~", "~"),
+        Gate("yr", "yr", at=("lo", "hi")),
+        Diff("VSS", "VDD"),
+        Diff(None, None),
+
+        # rising path, second stage
+        Diff("yr", "yr", **local),
+        Gate("xr", None, at=("lo", "hi")),
+        Diff("~", "~"),
+        Gate("CLK", "CLK", at=("mid_lo",)),
+        Pin("CLK", "mid_lo"),
+        Diff("VSS", "VDD"),
+        Diff(None, None),
+
+        # rising path, first stage, and falling path, first stage, on one supply column
+        Diff("xr", "xr", **local),
+        Gate(None, "CLK", at=("mid_lo",)),
+        Diff("~", "~"),
+        Gate("D", "D", at=("lo",)),
+        Diff("VSS", "VDD"),
+        Pin("D", "lo"),
+        Gate("D", "D", at=("lo",)),
+        Diff("~", "~"),
+        Gate("CLK", None, at=("mid_lo",)),
+        Diff("xf", "xf", **local),
+        Diff(None, None),
+
+        # falling path, second stage
+        Diff("VSS", "VDD"),
+        Gate("CLK", "CLK", at=("mid_lo",)),
+        Diff("~", "~"),
+        Gate(None, "xf", at=("lo", "hi")),
+        Diff("yf", "yf", **local),
+        Diff(None, None),
+
+        # falling path, third stage
+        Diff("VSS", "VDD"),
+        Gate("yf", "yf", at=("lo", "hi")),
+        Diff("~", "~"),
+        Gate(None, "CLK", at=("mid_lo",)),
+        Diff("dyn", "dyn", strap=True),
+    ], width_n=_nm(width_n), width_p=_nm(width_p), channel=4, directions={"Q": "OUTPUT"})
+
+
+def _nm(um):
+    return round(um * 1000)
+
+
 def draw(template, **params):
-    raise ItsyError(f"{SPEC.name} has no layout yet")
+    return draw_plan(template, SPEC.name, plan(**params))

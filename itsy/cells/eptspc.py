@@ -1,5 +1,5 @@
-from itsy import ItsyError
 from itsy.cells import CellSpec, Device
+from itsy.layout.plan import Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
     name="EPTSPC_X1",
@@ -40,5 +40,41 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFA
     ]
 
 
+def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"]):
+    """Three islands on a three-track channel. Each stage output reaches the next gate twice, its NMOS drain on
+    the lower track and its PMOS drain on the upper one, so the middle track is free for D and P."""
+    return Plan([
+        # input inverter and first stage
+        Diff("db", "db", n_to="lo", p_to="hi"),
+        Gate("D", "D", at=("mid",)),
+        Pin("D"),
+        Diff("VSS", "VDD"),
+        Gate("db", "db", at=("lo", "hi")),
+        Diff("~", "~"),
+        Gate("P", None, at=("mid",)),
+        Diff("x", "x", n_to="lo", p_to="hi"),
+        Pin("P"),
+        Diff(None, None),
+
+        # second stage
+        Diff("VSS", "VDD"),
+        Gate("x", "x", at=("lo", "hi")),
+        Diff("~", "~"),
+        Gate("P", None, at=("mid",)),
+        Diff("y", "y", n_to="lo", p_to="hi"),
+        Diff(None, None),
+
+        # output inverter
+        Diff("VSS", "VDD", width_n=_nm(out_n), width_p=_nm(out_p)),
+        Gate("y", "y", at=("lo", "hi")),
+        Diff("Q", "Q", strap=True),
+        Pin("Q"),
+    ], width_n=_nm(width_n), width_p=_nm(width_p), channel=3, directions={"Q": "OUTPUT"})
+
+
+def _nm(um):
+    return round(um * 1000)
+
+
 def draw(template, **params):
-    raise ItsyError(f"{SPEC.name} has no layout yet")
+    return draw_plan(template, SPEC.name, plan(**params))

@@ -1,5 +1,5 @@
 from itsy.cells import CellSpec, Device
-from itsy.layout.sticks import Sticks, draw_sticks
+from itsy.layout.plan import Contact, Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
     name="INV_X1",
@@ -21,18 +21,11 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
     ]
 
 
-def sticks(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
-    return Sticks(
-        nmos=["Y", "A", "VSS"],
-        pmos=["Y", "A", "VDD"],
-        width_n=round(width_n * 1000),
-        width_p=round(width_p * 1000),
-        straps=[0],
-        gate_pins={"A": (1, 1)},
-        net_pins={"Y": 0},
-    )
+def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
+    # The A contact moves one pin column right of its gate, clear of the Y strap.
+    return Plan([Diff("Y", "Y", strap=True), Pin("Y"), Gate("A", "A"), Contact("A", pin=True), Diff("VSS", "VDD")],
+                width_n=round(width_n * 1000), width_p=round(width_p * 1000), directions={"Y": "OUTPUT"})
 
 
 def draw(template, **params):
-    drawing, _ = draw_sticks(template, SPEC.name, sticks(**params))
-    return drawing
+    return draw_plan(template, SPEC.name, plan(**params))

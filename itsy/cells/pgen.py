@@ -1,5 +1,6 @@
 from itsy import ItsyError
 from itsy.cells import CellSpec, Device
+from itsy.layout.plan import Contact, Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
     name="PGEN_DE",
@@ -17,15 +18,15 @@ SPEC = CellSpec(
     about="pulse generator, one positive pulse on P after each CLK edge",
 )
 
-DEFAULTS = {"stages": 5, "chain_n": 0.42, "chain_p": 0.56, "gate_n": 0.74, "gate_p": 0.74,
-            "buffer_n": 0.74, "buffer_p": 0.74, "buffer_fingers": 3, "drive_n": 0.7, "drive_p": 0.74, "drive_fingers": 10}
+DEFAULTS = {"stages": 5, "chain_n": 0.42, "chain_p": 0.56, "gate_n": 0.44, "gate_p": 0.44,
+            "buffer_n": 0.72, "buffer_p": 0.72, "buffer_fingers": 3, "drive_n": 0.7, "drive_p": 0.72, "drive_fingers": 10}
 
 
 def chain_nets(stages):
-    """CLK through the odd delay chain: the nets c1 to cN (cN is CLKD_B) and cd, one more inversion (CLKD)."""
+    """CLK through the odd delay chain: the nets c1 to cN, where cN is CLKD_B."""
     if stages < 3 or stages % 2 == 0:
         raise ItsyError(f"PGEN_DE: the delay chain needs an odd number of stages, three or more, not {stages}")
-    return [f"c{k}" for k in range(1, stages + 1)] + ["cd"]
+    return [f"c{k}" for k in range(1, stages + 1)]
 
 
 def devices(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFAULTS["chain_p"],
@@ -34,32 +35,99 @@ def devices(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFA
             drive_p=DEFAULTS["drive_p"], drive_fingers=DEFAULTS["drive_fingers"]):
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     nets = chain_nets(stages)
+    clkd_b = nets[-1]
     found = []
 
     # delay chain
     for k, (before, after) in enumerate(zip(["CLK", *nets], nets), start=1):
-        found += [Device(f"MNC{k}", n, after, before, "VSS", "VSS", chain_n),
-                  Device(f"MPC{k}", p, after, before, "VDD", "VDD", chain_p)]
-    clkd_b, c1, clkd = nets[-2], nets[0], nets[-1]
+        found += [Device(f"MNI{k}", n, after, before, "VSS", "VSS", chain_n),
+                  Device(f"MPI{k}", p, after, before, "VDD", "VDD", chain_p)]
 
-    # pb = !(CLK & CLKD_B | !CLK & CLKD), low for one chain delay after each edge
-    found += [Device("MNA1", n, "pb", "CLK", "a1", "VSS", gate_n),
-              Device("MNA2", n, "a1", clkd_b, "VSS", "VSS", gate_n),
-              Device("MNA3", n, "pb", c1, "a2", "VSS", gate_n),
-              Device("MNA4", n, "a2", clkd, "VSS", "VSS", gate_n),
-              Device("MPA1", p, "a3", "CLK", "VDD", "VDD", gate_p),
-              Device("MPA2", p, "a3", clkd_b, "VDD", "VDD", gate_p),
-              Device("MPA3", p, "pb", c1, "a3", "VDD", gate_p),
-              Device("MPA4", p, "pb", clkd, "a3", "VDD", gate_p)]
+    # x = XOR(CLK, CLKD_B) as AOI21(CLK, CLKD_B, NOR(CLK, CLKD_B)), low for one chain delay after each edge
+    found += [Device("MNR1", n, "nr", clkd_b, "VSS", "VSS", gate_n),
+              Device("MNR2", n, "nr", "CLK", "VSS", "VSS", gate_n),
+              Device("MPR1", p, "q", clkd_b, "VDD", "VDD", gate_p),
+              Device("MPR2", p, "nr", "CLK", "q", "VDD", gate_p),
+              Device("MNA1", n, "n1", clkd_b, "VSS", "VSS", gate_n),
+              Device("MNA2", n, "x", "CLK", "n1", "VSS", gate_n),
+              Device("MNA3", n, "x", "nr", "VSS", "VSS", gate_n),
+              Device("MPA1", p, "p1", clkd_b, "VDD", "VDD", gate_p),
+              Device("MPA2", p, "p1", "CLK", "VDD", "VDD", gate_p),
+              Device("MPA3", p, "x", "nr", "p1", "VDD", gate_p)]
 
     # three inverting stages to the pulse net
-    found += [Device("MNB1", n, "pa", "pb", "VSS", "VSS", buffer_n), Device("MPB1", p, "pa", "pb", "VDD", "VDD", buffer_p)]
+    found += [Device("MNB", n, "pa", "x", "VSS", "VSS", buffer_n), Device("MPB", p, "pa", "x", "VDD", "VDD", buffer_p)]
     for k in range(buffer_fingers):
-        found += [Device(f"MNB2_{k}", n, "pc", "pa", "VSS", "VSS", buffer_n), Device(f"MPB2_{k}", p, "pc", "pa", "VDD", "VDD", buffer_p)]
+        found += [Device(f"MNC{k}", n, "pb", "pa", "VSS", "VSS", buffer_n), Device(f"MPC{k}", p, "pb", "pa", "VDD", "VDD", buffer_p)]
     for k in range(drive_fingers):
-        found += [Device(f"MND_{k}", n, "P", "pc", "VSS", "VSS", drive_n), Device(f"MPD_{k}", p, "P", "pc", "VDD", "VDD", drive_p)]
+        found += [Device(f"MND{k}", n, "P", "pb", "VSS", "VSS", drive_n), Device(f"MPD{k}", p, "P", "pb", "VDD", "VDD", drive_p)]
     return found
 
 
+def plan(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFAULTS["chain_p"],
+         gate_n=DEFAULTS["gate_n"], gate_p=DEFAULTS["gate_p"], buffer_n=DEFAULTS["buffer_n"],
+         buffer_p=DEFAULTS["buffer_p"], buffer_fingers=DEFAULTS["buffer_fingers"], drive_n=DEFAULTS["drive_n"],
+         drive_p=DEFAULTS["drive_p"], drive_fingers=DEFAULTS["drive_fingers"]):
+    """The chain, the XOR and the drivers from left to right.
+
+    CLK runs on the poly bus under VSS from the first inverter to the XOR, and CLKD_B on the bus under VDD across
+    the XOR, so the channel tracks stay free for the local nets. The NMOS of the chain and the XOR stay clear of
+    the lower bus, and the PMOS of the XOR of the upper one.
+    """
+    nets = chain_nets(stages)
+    clkd_b = nets[-1]
+    chain = {"width_n": _nm(chain_n), "width_p": _nm(chain_p)}
+    logic = {"width_n": _nm(gate_n), "width_p": _nm(gate_p)}
+    buffer = {"width_n": _nm(buffer_n), "width_p": _nm(buffer_p)}
+    drive = {"width_n": _nm(drive_n), "width_p": _nm(drive_p)}
+    elements = []
+
+    # delay chain
+    for k, (before, after) in enumerate(zip(["CLK", *nets], nets)):
+        elements += [Diff(None, None), Diff("VSS", "VDD", **chain)] if k else [Diff("VSS", "VDD", **chain)]
+        if k:
+            elements.append(Gate(before, before, at=("mid",)))
+        else:
+            elements += [Gate("CLK", "CLK", tie="vss_bus"), Contact("CLK", "mid", pin=True)]
+        elements.append(Diff(after, after, strap=True))
+
+    # nr = NOR(CLK, CLKD_B)
+    elements += [Diff(None, None), Diff("VSS", "VDD", **logic),
+                 Gate(clkd_b, clkd_b, at=("mid",), tie="vdd_bus"),
+                 Diff("nr", "~", n_to="mid"),
+                 Gate("CLK", "CLK", tie="vss_bus"),
+                 Diff("VSS", "nr", p_to="mid")]
+
+    # x = AOI21(CLK, CLKD_B, nr)
+    elements += [Diff(None, None), Diff("VSS", "p1", p_to="hi", **logic),
+                 Gate(clkd_b, clkd_b, tie="vdd_bus"),
+                 Diff("~", "VDD"),
+                 Gate("CLK", "CLK", tie="vss_bus"),
+                 Diff("x", "p1", n_to="lo", p_to="hi"),
+                 Gate("nr", "nr", at=("mid",)),
+                 Diff("VSS", "x", p_to="hi")]
+
+    # first inverting stage
+    elements += [Diff(None, None), Diff("VSS", "VDD", **buffer), Gate("x", "x", at=("lo", "hi")), Diff("pa", "pa", strap=True)]
+
+    # second stage, its gates joined by poly along the lower track
+    elements += [Diff(None, None), Diff("VSS", "VDD", **buffer)]
+    for k in range(buffer_fingers):
+        elements.append(Gate("pa", "pa", at=("lo",) if k == 0 else (), tie="lo"))
+        elements.append(Diff("pb", "pb", strap=True) if k % 2 == 0 else Diff("VSS", "VDD"))
+
+    # driver on the pulse net
+    elements += [Diff(None, None), Diff("VSS", "VDD", **drive)]
+    for k in range(drive_fingers):
+        elements.append(Gate("pb", "pb", at=("lo",) if k == 0 else (), tie="lo"))
+        elements.append(Diff("P", "P", strap=True) if k % 2 == 0 else Diff("VSS", "VDD"))
+    elements.append(Pin("P"))
+    return Plan(elements, width_n=_nm(chain_n), width_p=_nm(chain_p), channel=3, directions={"P": "OUTPUT"})
+
+
+def _nm(um):
+    return round(um * 1000)
+
+
 def draw(template, **params):
-    raise ItsyError(f"{SPEC.name} has no layout yet")
+    return draw_plan(template, SPEC.name, plan(**params))
