@@ -1,0 +1,243 @@
+"""Capture benches. A latch or flop is clocked 16 times with D switching at its own Liberty setup before each
+capturing edge and its Liberty hold after it, and Q is read before the next edge. For EPTSPC_X1 the edge is the
+fall of P at the farthest latch of the pulse net, found in a first run with D held (a second run must reproduce
+it), so the latch is held to its constraints in the circuit where it is used."""
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from itsy import ItsyError
+from itsy.bench import constraints, decks, measure, waves
+from itsy.char import spice
+
+# Bit captured at each CLK edge, from a rising one: 0 and 1 at both edge kinds, each both after the same bit and
+# after the other one.
+PATTERN = (1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 1, 0)
+
+# P may move this much between the two runs of capture_de before D's placement counts as void.
+REPEAT_TOLERANCE = 1e-12
+
+# Within the time from a capture's hold to the next edge, Q is read at the middle and a D edge that only sets up
+# the next capture comes at three quarters.
+SAMPLE_AT, REARM_AT = 0.5, 0.75
+
+
+@dataclass(frozen=True)
+class Bench:
+    cell: str
+    related: str  # the pin that D's constraints refer to
+    kinds: dict  # {rising CLK edge: (setup type, hold type)}
+
+
+BENCHES = {
+    "capture_de": Bench("EPTSPC_X1", "P", {True: ("setup_falling", "hold_falling"), False: ("setup_falling", "hold_falling")}),
+    "capture_det": Bench("DETSPC_X1", "CLK", {True: ("setup_rising", "hold_rising"), False: ("setup_falling", "hold_falling")}),
+}
+
+
+@dataclass
+class Capture:
+    edge: int  # index of the CLK edge
+    rising_clock: bool
+    bit: int
+    reference: float = None  # s, the edge that D's constraints count from; None when P did not fall
+    related_slew: float = None  # ns
+    setup: float = None  # ns
+    hold: float = None  # ns
+    sample: float = None  # s
+    level: float = None  # V, Q at the sample
+    error: str = ""
+
+
+def constraint_values(tables, bench, capture, data_slew):
+    """(setup, hold) in ns: setup of D moving to the bit, hold of D leaving it."""
+    setup_kind, hold_kind = bench.kinds[capture.rising_clock]
+    arriving, leaving = ("rise", "fall") if capture.bit else ("fall", "rise")
+    return (tables[setup_kind, arriving].at(data_slew, capture.related_slew),
+            tables[hold_kind, leaving].at(data_slew, capture.related_slew))
+
+
+def place(captures, bounds, data_slew):
+    """D's edges for the captures that have a reference edge, and each one's sample time.
+
+    bounds[k] is the half-supply time of CLK edge k, with one more after the last. D holds the other value up to
+    the setup time, the bit up to the hold time and the other value again after it, so every capture sees a
+    late arrival and an early departure. Where the next bit differs, one more edge sets D up for it."""
+    placed = [capture for capture in captures if capture.reference is not None]
+    if not placed:
+        return [], 1 - captures[0].bit
+    edges = []
+    for at, capture in enumerate(placed):
+        arrive = capture.reference - capture.setup * 1e-9
+        leave = capture.reference + capture.hold * 1e-9
+        if leave <= arrive:
+            raise ItsyError(f"edge {capture.edge}: setup {capture.setup * 1e3:.1f} ps and hold {capture.hold * 1e3:.1f} ps "
+                            "leave D no time at the captured value")
+        following = placed[at + 1] if at + 1 < len(placed) else None
+        limit = bounds[capture.edge + 1]
+        if following is not None:
+            limit = min(limit, following.reference - following.setup * 1e-9)
+        if edges and arrive <= edges[-1].centre:
+            raise ItsyError(f"edge {capture.edge}: D must arrive at {arrive * 1e9:.4g} ns, before the previous "
+                            f"capture lets it go at {edges[-1].centre * 1e9:.4g} ns")
+        if leave >= limit:
+            raise ItsyError(f"edge {capture.edge}: the hold ends at {leave * 1e9:.4g} ns, after the next edge or "
+                            f"arrival at {limit * 1e9:.4g} ns")
+        edges += [decks.Edge(arrive, bool(capture.bit), data_slew), decks.Edge(leave, not capture.bit, data_slew)]
+        capture.sample = leave + SAMPLE_AT * (limit - leave)
+        if following is not None and following.bit != capture.bit:
+            edges.append(decks.Edge(leave + REARM_AT * (limit - leave), bool(capture.bit), data_slew))
+    return edges, 1 - placed[0].bit
+
+
+def judge(captures, time, output, supply):
+    """Errors: a capture with no reference edge, or Q not within 10 % of the bit's rail at its sample."""
+    for capture in captures:
+        if capture.reference is None:
+            capture.error = "no fall of P after this edge"
+            continue
+        capture.level = waves.value_at(time, output, capture.sample)
+        if waves.bit(capture.level, supply) != capture.bit:
+            capture.error = f"Q is {capture.level:.3f} V, and should be {capture.bit}"
+    return sum(1 for capture in captures if capture.error)
+
+
+def narrowest_pulse(time, pulse, supply, bounds):
+    """The narrowest positive pulse at half supply that starts and ends within one half period, in ps, or None."""
+    widths = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        found = waves.pulse_after(time, pulse, supply, start, end)
+        if found:
+            widths.append((found[1] - found[0]) * 1e12)
+    return min(widths) if widths else None
+
+
+def falls_of_p(time, pulse, supply, bounds):
+    """The first fall of P through half supply after each CLK edge and before the next, or None."""
+    return [waves.first_crossing(time, pulse, supply / 2, False, start, end) for start, end in zip(bounds[:-1], bounds[1:])]
+
+
+# Runs
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    found = {name: os.environ.get(name, "") for name in names}
+    if missing := [name for name, value in found.items() if not value]:
+        raise ItsyError(f"{', '.join(missing)} not set; signoff sets them for each run of a command bench")
+    for name in names[:3]:
+        path = Path(found[name])
+        if not (path.is_dir() if name == "SIGNOFF_DIR" else path.is_file()):
+            raise ItsyError(f"{name} names {path}, which does not exist")
+    return found
+
+
+def clock_source():
+    return decks.source("clk", "clk", decks.normalised(decks.clock_edges(len(PATTERN)), 0))
+
+
+def data_source(edges, initial):
+    return decks.source("d", "d", decks.normalised(edges, initial))
+
+
+def simulate(folder, title, header, netlist, circuit, vectors, stop):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "vvdd vdd 0 {vdd}", *circuit,
+             *decks.control(stop, vectors, "waves.txt")]
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    return waves.read(folder / "waves.txt")
+
+
+def run_ngspice(deck):
+    """ngspice in batch in the deck's folder, with the kit's models and one thread. signoff's minutes for the
+    bench bounds the time, so there is no limit of our own."""
+    folder = deck.parent
+    spice.write_spiceinit(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)},
+                              capture_output=True, text=True, errors="replace")
+    except FileNotFoundError:
+        raise ItsyError("ngspice is not on PATH") from None
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ItsyError(f"{deck}: ngspice ended with exit code {done.returncode}; see {folder / 'ngspice.log'}")
+    errors = [line.strip() for line in (done.stdout + "\n" + done.stderr).split("\n") if spice.ERROR_LINE.search(line)]
+    if errors:
+        raise ItsyError(f"{deck}: ngspice reported {errors[0]!r}" + f" and {len(errors) - 1} more errors" * (len(errors) > 1))
+
+
+def main(name, liberty_pattern):
+    bench = BENCHES[name]
+    settings = environment()
+    folder, corner = Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"]
+    liberty = Path(liberty_pattern.format(corner=corner))
+    kinds = sorted({kind for pair in bench.kinds.values() for kind in pair})
+    tables = constraints.read(liberty, bench.cell, "D", bench.related, kinds)
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+    cell_ports = spice.subcircuit_ports(netlist, bench.cell)
+    stop = decks.FIRST_EDGE + len(PATTERN) * decks.HALF_PERIOD
+    captures = [Capture(edge, edge % 2 == 0, bit) for edge, bit in enumerate(PATTERN)]
+
+    if name == "capture_de":
+        circuit = [*clock_source(), *decks.pulse_net(spice.subcircuit_ports(netlist, "PGEN_DE"), cell_ports)]
+        vectors = ["vdd", "clk", "p32", "d", "q"]
+        held = simulate(folder / "held", f"{name} at {corner}, D held", header, netlist,
+                        circuit + ["vd d 0 0"], vectors, stop)
+        supply = measure.supply_of(held)
+        bounds = measure.clock_bounds(held, supply, len(PATTERN))
+        for capture, fall in zip(captures, falls_of_p(held.time, held["p32"], supply, bounds)):
+            if fall is not None:
+                capture.reference = fall
+                capture.related_slew = waves.transition(held.time, held["p32"], supply, fall, False) * 1e9
+    else:
+        circuit = [*clock_source(),
+                   decks.instance("xdut", cell_ports, bench.cell, {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "0"}),
+                   f"cq q 0 {decks.Q_LOAD:.6g}"]
+        vectors = ["vdd", "clk", "d", "q"]
+        bounds = [decks.FIRST_EDGE + k * decks.HALF_PERIOD for k in range(len(PATTERN) + 1)]
+        for capture in captures:
+            capture.reference, capture.related_slew = bounds[capture.edge], decks.CLK_SLEW
+
+    for capture in captures:
+        if capture.reference is not None:
+            capture.setup, capture.hold = constraint_values(tables, bench, capture, decks.D_SLEW)
+    edges, initial = place(captures, bounds, decks.D_SLEW)
+    run = simulate(folder / "capture", f"{name} at {corner}, D at its setup and hold", header, netlist,
+                   circuit + data_source(edges, initial), vectors, stop)
+    supply = measure.supply_of(run)
+    measured = measure.clock_bounds(run, supply, len(PATTERN))
+    if any(abs(a - b) > 1e-13 for a, b in zip(measured, bounds)):
+        raise ItsyError(f"CLK crosses half supply at {[round(t * 1e12, 2) for t in measured]} ps, not at the planned "
+                        f"{[round(t * 1e12, 2) for t in bounds]} ps")
+    figures = {}
+    if name == "capture_de":
+        repeated = falls_of_p(run.time, run["p32"], supply, bounds)
+        for capture, fall in zip(captures, repeated):
+            if capture.reference is not None and (fall is None or abs(fall - capture.reference) > REPEAT_TOLERANCE):
+                moved = "vanished" if fall is None else f"moved by {(fall - capture.reference) * 1e12:.2f} ps"
+                raise ItsyError(f"edge {capture.edge}: the fall of P {moved} between the two runs, so D was not "
+                                "placed at its constraints")
+    errors = judge(captures, run.time, run["q"], supply)
+    figures["errors"] = errors
+    figures["ok"] = int(errors == 0)
+    if name == "capture_de":
+        width = narrowest_pulse(run.time, run["p32"], supply, bounds)
+        if width is not None:
+            figures["pw_ps"] = width
+    report(folder / f"{name}.txt", captures, figures)
+    return figures
+
+
+def report(path, captures, figures):
+    lines = ["edge  clock  bit  reference_ns  related_slew_ps  setup_ps  hold_ps  sample_ns  q_v  result"]
+    for capture in captures:
+        def shown(value, scale, digits):
+            return "-" if value is None else f"{value * scale:.{digits}f}"
+        lines.append(f"{capture.edge:4d}  {'rise' if capture.rising_clock else 'fall':5s}  {capture.bit:3d}  "
+                     f"{shown(capture.reference, 1e9, 4):>12s}  {shown(capture.related_slew, 1e3, 1):>15s}  "
+                     f"{shown(capture.setup, 1e3, 1):>8s}  {shown(capture.hold, 1e3, 1):>7s}  "
+                     f"{shown(capture.sample, 1e9, 4):>9s}  {shown(capture.level, 1, 3):>5s}  {capture.error or 'ok'}")
+    lines += [f"{name}: {value:g}" for name, value in figures.items()]
+    Path(path).write_text("\n".join(lines) + "\n")

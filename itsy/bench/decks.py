@@ -1,0 +1,210 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from itsy import ItsyError, waveform
+from itsy.cells import detspc, eptspc, pgen
+
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
+
+# Pulse net of the 32-bit bank, a lumped estimate until the routed block gives its parasitics. The trunk stands for
+# 150 um of Metal2 at its 0.20 um minimum width. Resistance: 750 squares at the kit's high-resistance sheet value of
+# 103 mohm/sq (Magic extraction rules), 77 ohm, rounded up to 80 ohm for the vias along the way. Capacitance:
+# 0.2 fF/um, which is the rules' 0.073 fF/um of area and fringe to substrate plus coupling to a grounded
+# neighbour on each side, 30 fF in all. The further latches sit at even steps along it and the bench's own latch
+# is the last, so it sees the whole line.
+BITS = 32
+WIRE_OHMS = 80.0
+WIRE_FARADS = 30e-15
+Q_LOAD = 3e-15  # F, one INV_X1 input (2.94 fF in its typical Liberty)
+
+CLK_SLEW = 0.05  # ns, 20 to 80 %
+D_SLEW = 0.05
+HALF_PERIOD = 2e-9  # s, a 250 MHz clock
+FIRST_EDGE = 2e-9  # s, half-supply time of the first CLK edge, which rises
+MAX_STEP = 5e-12
+
+PGEN_EDGES = 8
+PGEN_STOP = FIRST_EDGE + PGEN_EDGES * HALF_PERIOD
+
+# Retention: two captures, the second at CAPTURE, then the clock stops. A switched D moves 1 ns after it.
+CAPTURE = 5e-9
+SWITCH = 1e-9
+SETTLE = 0.5e-9  # Q is judged from CAPTURE + SETTLE on
+WINDOW = 200e-9  # judged up to CAPTURE + WINDOW; a case that never fails reports the whole window
+RETENTION_PULSE = 0.4e-9  # s, high time of P at half supply in the EPTSPC_X1 cases
+RETENTION_STEP = 50e-12
+
+
+def ports(module):
+    return module.SPEC.ports
+
+
+def instance(name, cell_ports, cell, connections):
+    """An X line, with the nets of connections (by port name, any case) in the order of cell_ports."""
+    given = {port.lower(): net for port, net in connections.items()}
+    if set(given) != {port.lower() for port in cell_ports}:
+        raise ItsyError(f"{cell} has ports {' '.join(cell_ports)}, and the bench connects {' '.join(connections)}")
+    return f"{name} {' '.join(given[port.lower()] for port in cell_ports)} {cell}"
+
+
+@dataclass(frozen=True)
+class Edge:
+    centre: float  # s, where the edge passes half of its swing
+    rising: bool
+    slew: float  # ns, 20 to 80 %
+
+
+def shape(edge):
+    """Breakpoints (time, share of the swing done) of one edge, from the kit-shaped waveform of the characteriser."""
+    times = waveform.times(edge.rising)
+    half = waveform.levels().index(0.5)
+    start = edge.centre - times[half] * edge.slew * 1e-9
+    return [(start + time * edge.slew * 1e-9, share) for time, share in zip(times, waveform.levels())]
+
+
+def normalised(edges, initial):
+    """Breakpoints (time, level from 0 to 1) of a signal that starts at initial and makes each edge in turn.
+
+    Edges may overlap, as a narrow data pulse's do: the signal is their sum, which is exact because every edge is
+    linear between its own breakpoints."""
+    edges = sorted(edges, key=lambda edge: edge.centre)
+    level = initial
+    for edge in edges:
+        if edge.rising == bool(level):
+            raise ItsyError(f"the edge at {edge.centre * 1e9:.4g} ns {'rises' if edge.rising else 'falls'} from a "
+                            f"level that is already {'high' if level else 'low'}")
+        level = int(edge.rising)
+    shapes = [shape(edge) for edge in edges]
+    times = sorted({time for points in shapes for time, _ in points} | {0.0})
+    if times[0] < 0:
+        raise ItsyError(f"an edge starts before the run, at {times[0] * 1e9:.4g} ns")
+
+    def done(points, when):
+        if when <= points[0][0]:
+            return 0.0
+        for (t0, s0), (t1, s1) in zip(points, points[1:]):
+            if when <= t1:
+                return s0 + (s1 - s0) * (when - t0) / (t1 - t0)
+        return 1.0
+
+    found = []
+    for when in times:
+        value = initial + sum((1 if edge.rising else -1) * done(points, when) for edge, points in zip(edges, shapes))
+        found.append((when, min(1.0, max(0.0, value))))
+    return found
+
+
+def source(name, node, points):
+    """A PWL source from 0 to 1 V on node_n, and node driven at vdd times that level."""
+    pairs = [f"{time:.9g} {level:.6g}" for time, level in points]
+    rows = [" ".join(pairs[at:at + 8]) for at in range(0, len(pairs), 8)]
+    return [f"v{name} {node}_n 0 pwl(", *(f"+ {row}" for row in rows), "+ )", f"e{name} {node} 0 {node}_n 0 {{vdd}}"]
+
+
+def clock_edges(count, first=FIRST_EDGE, half_period=HALF_PERIOD, slew=CLK_SLEW, rising=True):
+    return [Edge(first + k * half_period, rising == (k % 2 == 0), slew) for k in range(count)]
+
+
+def pulse_net(pgen_ports, latch_ports, clock="clk", data="d", output="q", far="p32"):
+    """PGEN_DE, the RC trunk with a further EPTSPC_X1 at each of its first 31 taps, and the bench's latch at the end.
+
+    The further latches hold fixed data, 1 at odd taps and 0 at even ones, so that P sees both states of their
+    inputs. Their data must not switch with the bench's own: with all 32 bits switching together, D's coupling
+    moved the fall of P by 11 ps at the slow corner, and D could no longer be placed against it."""
+    lines = [instance("xpgen", pgen_ports, "PGEN_DE", {"CLK": clock, "P": "p0", "VDD": "vdd", "VSS": "0"})]
+    for tap in range(1, BITS + 1):
+        net = far if tap == BITS else f"p{tap}"
+        before = "p0" if tap == 1 else f"p{tap - 1}"
+        lines += [f"rwire{tap} {before} {net} {WIRE_OHMS / BITS:g}", f"cwire{tap} {net} 0 {WIRE_FARADS / BITS:.6g}"]
+        latch = {"D": data if tap == BITS else "vdd" if tap % 2 else "0", "P": net, "Q": output if tap == BITS else f"q{tap}", "VDD": "vdd", "VSS": "0"}
+        lines.append(instance(f"xbit{tap}", latch_ports, "EPTSPC_X1", latch))
+    return lines + [f"cq {output} 0 {Q_LOAD:.6g}"]
+
+
+def transient(stop, step=MAX_STEP):
+    return f"tran 1e-12 {stop:.6g} 0 {step:.6g}"
+
+
+def control(stop, vectors, data_file, step=MAX_STEP):
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", transient(stop, step),
+            f"wrdata {data_file} {' '.join(f'v({vector})' for vector in vectors)}", "quit", ".endc", ".end"]
+
+
+# pgen_de
+
+def pgen_de_deck():
+    lines = ["* pgen_de: PGEN_DE into the 32-bit pulse net; generated by python -m itsy.bench decks, do not edit",
+             "vvdd vdd 0 {vdd}", *source("clk", "clk", normalised(clock_edges(PGEN_EDGES), 0)), "vd d 0 0",
+             *pulse_net(ports(pgen), ports(eptspc))]
+    return "\n".join(lines + control(PGEN_STOP + HALF_PERIOD / 2, ["vdd", "clk", "p32"], "pgen_de.txt")) + "\n"
+
+
+# retention
+
+@dataclass(frozen=True)
+class Case:
+    cell: str
+    stop: str  # what the clock does after the last capture
+    stored: int
+    switched: bool  # D moves to the other value after the capture
+
+    @property
+    def name(self):
+        return f"{'ep' if self.cell == 'EPTSPC_X1' else 'de'}_{self.stop.replace(' ', '_').lower()}_{self.stored}" \
+               f"_{'switched' if self.switched else 'held'}"
+
+    @property
+    def output(self):
+        return f"q_{self.name}"
+
+    def describe(self):
+        return f"{self.cell}, {self.stop}, stored {self.stored}, D {'switched' if self.switched else 'held'}"
+
+
+RETENTION_CASES = tuple(Case(cell, stop, stored, switched)
+                        for cell, stop in (("EPTSPC_X1", "P low"), ("DETSPC_X1", "CLK high"), ("DETSPC_X1", "CLK low"))
+                        for stored in (0, 1) for switched in (False, True))
+
+
+def retention_clock(case):
+    """Edges of P or CLK: two captures, the first of the other value and the last, at CAPTURE, of the stored one."""
+    step = HALF_PERIOD
+    if case.cell == "EPTSPC_X1":
+        falls = (CAPTURE - step, CAPTURE)
+        return [Edge(time, rising, CLK_SLEW) for fall in falls for time, rising in ((fall - RETENTION_PULSE, True), (fall, False))]
+    count = 3 if case.stop == "CLK high" else 2
+    return clock_edges(count, CAPTURE - (count - 1) * step)
+
+
+def retention_data(case):
+    """D holds the other value until half a period before the last capture, takes the stored one, and for a
+    switched case leaves it SWITCH after."""
+    other = 1 - case.stored
+    edges = [Edge(CAPTURE - HALF_PERIOD / 2, bool(case.stored), D_SLEW)]
+    if case.switched:
+        edges.append(Edge(CAPTURE + SWITCH, bool(other), D_SLEW))
+    return normalised(edges, other)
+
+
+def retention_deck(cases=RETENTION_CASES, window=WINDOW, step=RETENTION_STEP):
+    lines = ["* retention: stored 0 and 1 of each sequential cell with the clock stopped; "
+             "generated by python -m itsy.bench decks, do not edit", "vvdd vdd 0 {vdd}"]
+    for case in cases:
+        clock, data = f"c_{case.name}", f"d_{case.name}"
+        lines += source(clock, clock, normalised(retention_clock(case), 0))
+        lines += source(data, data, retention_data(case))
+        module, pin = (eptspc, "P") if case.cell == "EPTSPC_X1" else (detspc, "CLK")
+        lines.append(instance(f"x_{case.name}", ports(module), case.cell,
+                              {"D": data, pin: clock, "Q": case.output, "VDD": "vdd", "VSS": "0"}))
+        lines.append(f"c{case.output} {case.output} 0 {Q_LOAD:.6g}")
+    vectors = ["vdd", *(case.output for case in cases)]
+    return "\n".join(lines + control(CAPTURE + window + SETTLE, vectors, "retention.txt", step)) + "\n"
+
+
+DECKS = {"pgen_de.sp": pgen_de_deck, "retention.sp": retention_deck}
+
+
+def write(folder=BENCHES):
+    for name, make in DECKS.items():
+        (Path(folder) / name).write_text(make())
+    return list(DECKS)

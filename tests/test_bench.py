@@ -1,0 +1,401 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from itsy import ItsyError
+from itsy.bench import capture, constraints, decks, measure, waves
+
+CASES = Path(__file__).parent / "cases" / "benches"
+LIBERTY = CASES / "constraints.lib"
+SUPPLY = 1.2
+
+
+def trace(points, step=1e-12):
+    """A waveform through the breakpoints (time in ps, level in V), sampled every step."""
+    times = np.array([time for time, _ in points]) * 1e-12
+    time = np.arange(times[0], times[-1] + step / 2, step)
+    return time, np.interp(time, times, [level for _, level in points])
+
+
+def pulse(start, width, peak=SUPPLY, floor=0.0, edge=20):
+    """Breakpoints of one trapezoid pulse, with width between its half-supply crossings when it is full swing."""
+    return [(start - edge / 2, floor), (start + edge / 2, peak), (start + width - edge / 2, peak), (start + width + edge / 2, floor)]
+
+
+def run_of(time, **vectors):
+    return waves.Waves(time, {name: np.asarray(values, dtype=float) for name, values in vectors.items()})
+
+
+# wrdata files
+
+def test_read_takes_names_without_v(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" time v(vdd) v(p32)\n 0 1.2 0\n 1e-12 1.2 0.5\n")
+    run = waves.read(path)
+    assert list(run.time) == [0, 1e-12] and list(run["p32"]) == [0, 0.5]
+    with pytest.raises(ItsyError, match="no vector q"):
+        run["q"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" time v(q)\n 0 1.2\n 1e-12 1.2x\n", r"w.txt:3: .* not a number"),
+    (" time v(q)\n 0 1.2\n 1e-12\n", r"w.txt:3: expected 2 finite numbers"),
+    (" time v(q)\n 0 1.2\n 1e-12 nan\n", r"w.txt:3: expected 2 finite numbers"),
+    (" 0 1.2\n 1e-12 1.2\n", r"w.txt:1: expected a header"),
+    (" time v(q)\n 0 1.2\n", "fewer than two"),
+    (" time v(q)\n 1e-12 1.2\n 0 1.2\n", "time runs backwards"),
+])
+def test_read_fails_on_garbled_files(tmp_path, text, message):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(ItsyError, match=message):
+        waves.read(path)
+
+
+def test_read_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(ItsyError, match="No such file"):
+        waves.read(tmp_path / "none.txt")
+
+
+# Levels and edges
+
+def test_bit_just_past_each_threshold():
+    assert waves.bit(0.9 * SUPPLY + 1e-6, SUPPLY) == 1
+    assert waves.bit(0.9 * SUPPLY - 1e-6, SUPPLY) is None
+    assert waves.bit(0.1 * SUPPLY - 1e-6, SUPPLY) == 0
+    assert waves.bit(0.1 * SUPPLY + 1e-6, SUPPLY) is None
+
+
+def test_crossings_interpolate():
+    time, level = trace([(0, 0), (100, 1.2), (200, 0)], step=30e-12)
+    assert waves.crossings(time, level, 0.6, True) == pytest.approx([50e-12])
+    assert waves.crossings(time, level, 0.6, False) == pytest.approx([150e-12])
+
+
+def test_transition_of_a_falling_ramp_is_its_20_to_80_time():
+    time, level = trace([(0, 1.2), (100, 1.2), (200, 0), (300, 0)])
+    assert waves.transition(time, level, SUPPLY, 150e-12, False) == pytest.approx(60e-12)
+    with pytest.raises(ItsyError, match="does not pass both"):
+        waves.transition(time, np.minimum(level, 0.9), SUPPLY, 162e-12, False)
+
+
+# Full-swing pulses
+
+BOUNDS = [0, 2000e-12, 4000e-12]
+
+
+def pulses_of(points):
+    time, level = trace([(-50, 0), *points, (4100, 0)])
+    return waves.full_swing_pulses(time, level, SUPPLY, BOUNDS)
+
+
+def test_one_pulse_in_each_half_period():
+    found = pulses_of(pulse(300, 200) + pulse(2300, 150))
+    assert [interval for interval, _, _ in found] == [0, 1]
+
+
+def test_a_pulse_just_below_90_percent_is_not_full_swing():
+    assert len(pulses_of(pulse(300, 200, peak=0.9 * SUPPLY + 1e-4))) == 1
+    assert len(pulses_of(pulse(300, 200, peak=0.9 * SUPPLY - 1e-4))) == 0
+
+
+def test_a_pulse_that_stays_above_10_percent_is_not_full_swing():
+    inside = pulse(300, 200, floor=0.1 * SUPPLY - 1e-4)[:-1] + [(700, 0.1 * SUPPLY - 1e-4), (1000, 0)]
+    outside = pulse(300, 200, floor=0.1 * SUPPLY + 1e-4)[:-1] + [(2050, 0.1 * SUPPLY + 1e-4), (2100, 0)]
+    assert len(pulses_of(inside)) == 1
+    assert len(pulses_of(outside)) == 0
+
+
+def test_a_level_resting_high_with_dips_counts_nothing():
+    points = [(-50, SUPPLY), *[(start + shift, level) for start in (300, 2300)
+                               for shift, level in ((0, SUPPLY), (20, 0), (200, 0), (220, SUPPLY))], (4100, SUPPLY)]
+    time, level = trace(points)
+    assert waves.full_swing_pulses(time, level, SUPPLY, BOUNDS) == []
+
+
+def test_a_pulse_across_a_clock_edge_counts_nothing_and_two_in_one_half_period_count_two():
+    assert pulses_of(pulse(1900, 300)) == []
+    assert len(pulses_of(pulse(300, 200) + pulse(1000, 200))) == 2
+
+
+def pgen_run(widths):
+    """CLK with PGEN_EDGES edges and a pulse of each width after each edge."""
+    edges = [decks.FIRST_EDGE * 1e12 + k * decks.HALF_PERIOD * 1e12 for k in range(decks.PGEN_EDGES)]
+    clock = [(0, 0)] + [(edge + shift, SUPPLY * (k % 2 == 0) if shift > 0 else SUPPLY * (k % 2 == 1))
+                        for k, edge in enumerate(edges) for shift in (-10, 10)] + [(edges[-1] + 2500, 0)]
+    time, clk = trace(clock)
+    points = [(0, 0)] + [point for edge, width in zip(edges, widths) for point in pulse(edge + 300, width)] + [(edges[-1] + 2500, 0)]
+    _, p32 = trace(points)
+    return run_of(time, vdd=np.full_like(time, SUPPLY), clk=clk, p32=p32)
+
+
+def test_pgen_de_takes_the_narrowest_width_in_either_order():
+    widths = [200] * decks.PGEN_EDGES
+    early, late = list(widths), list(widths)
+    early[1], late[-2] = 150, 150
+    for run in (pgen_run(early), pgen_run(late)):
+        figures = measure.pgen_de(run)
+        assert figures["pulses_per_cycle"] == 2
+        assert figures["width_ps"] == pytest.approx(150, abs=0.01)
+
+
+def test_pgen_de_counts_a_missing_pulse():
+    run = pgen_run([200] * decks.PGEN_EDGES)
+    run.vectors["p32"][run.time > 6.1e-9] = 0
+    assert measure.pgen_de(run)["pulses_per_cycle"] == pytest.approx(2 / decks.PGEN_EDGES * 2)
+
+
+def test_pgen_de_fails_on_a_wrong_clock_or_supply():
+    run = pgen_run([200] * decks.PGEN_EDGES)
+    run.vectors["clk"][run.time > 9e-9] = 0
+    with pytest.raises(ItsyError, match="CLK makes"):
+        measure.pgen_de(run)
+    run = pgen_run([200] * decks.PGEN_EDGES)
+    run.vectors["vdd"][-1] = 1.1
+    with pytest.raises(ItsyError, match="not a steady"):
+        measure.pgen_de(run)
+
+
+# Retention
+
+def retention_run(failures):
+    """Every case's Q at its stored rail, except those in failures ({case index: ns after the capture when Q
+    crosses mid-supply}), which fall or rise linearly over 2 ns centred there."""
+    end = (decks.CAPTURE + decks.WINDOW + decks.SETTLE) * 1e12
+    time = np.linspace(0, end * 1e-12, 20001)
+    vectors = {"vdd": np.full_like(time, SUPPLY)}
+    for index, case in enumerate(decks.RETENTION_CASES):
+        rail, other = (SUPPLY, 0.0) if case.stored else (0.0, SUPPLY)
+        points = [(0, rail), (end, rail)]
+        if index in failures:
+            middle = decks.CAPTURE * 1e12 + failures[index] * 1e3
+            points = [(0, rail), (middle - 1000, rail), (middle + 1000, other), (end, other)]
+        vectors[case.output] = np.interp(time, *zip(*[(t * 1e-12, v) for t, v in points]))
+    return run_of(time, **vectors)
+
+
+def test_retention_reports_the_window_when_nothing_fails():
+    figures, held = measure.retention(retention_run({}))
+    assert figures["hold_ns"] == pytest.approx(200)
+    assert set(held.values()) == {decks.WINDOW}
+
+
+def test_retention_takes_the_least_case_in_either_order():
+    # Q crosses 90 or 10 % of the supply 0.8 ns before it crosses the middle of its 2 ns ramp.
+    for failures in ({1: 80, 7: 150}, {1: 150, 7: 80}):
+        figures, _ = measure.retention(retention_run(failures))
+        assert figures["hold_ns"] == pytest.approx(79.2, abs=0.05)
+
+
+def test_retention_just_inside_and_past_the_window():
+    inside, _ = measure.retention(retention_run({4: 199.5}))
+    past, _ = measure.retention(retention_run({4: 201.5}))
+    assert inside["hold_ns"] == pytest.approx(198.7, abs=0.05)
+    assert past["hold_ns"] == pytest.approx(200)
+
+
+def test_retention_fails_on_a_short_or_incomplete_run():
+    run = retention_run({})
+    short = run_of(run.time[run.time < 150e-9], **{name: values[run.time < 150e-9] for name, values in run.vectors.items()})
+    with pytest.raises(ItsyError, match="before its window ends"):
+        measure.retention(short)
+    del run.vectors[decks.RETENTION_CASES[5].output]
+    with pytest.raises(ItsyError, match="no vector"):
+        measure.retention(run)
+
+
+def test_a_case_wrong_from_the_start_holds_for_no_time():
+    run = retention_run({})
+    case = decks.RETENTION_CASES[2]
+    run.vectors[case.output][:] = SUPPLY / 2
+    _, held = measure.retention(run)
+    assert held[case] == pytest.approx(decks.SETTLE)
+
+
+def test_retention_cases_cover_both_bits_both_data_and_each_stop():
+    assert {(case.cell, case.stop, case.stored, case.switched) for case in decks.RETENTION_CASES} == \
+        {(cell, stop, stored, switched) for cell, stop in (("EPTSPC_X1", "P low"), ("DETSPC_X1", "CLK high"), ("DETSPC_X1", "CLK low"))
+         for stored in (0, 1) for switched in (False, True)}
+
+
+# Liberty constraints
+
+EPTSPC = ("setup_falling", "hold_falling")
+DETSPC = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+
+
+def eptspc_tables(path=LIBERTY):
+    return constraints.read(path, "EPTSPC_X1", "D", "P", EPTSPC)
+
+
+def test_lookup_at_points_and_between_them():
+    tables = eptspc_tables()
+    # setup rise is 0.04 + 0.2 x + 0.1 y and hold fall 0.03 + 0.1 x + 0.3 y, with x the D slew
+    assert tables["setup_falling", "rise"].at(0.05, 0.2) == pytest.approx(0.07)
+    assert tables["setup_falling", "rise"].at(0.2, 0.05) == pytest.approx(0.085)
+    assert tables["hold_falling", "fall"].at(0.1, 0.6) == pytest.approx(0.22)
+    assert tables["hold_falling", "fall"].at(1.0, 0.01) == pytest.approx(0.133)
+
+
+def test_lookup_just_outside_the_table_fails():
+    table = eptspc_tables()["setup_falling", "fall"]
+    assert table.at(0.01, 1.0) == pytest.approx(0.152)
+    with pytest.raises(ItsyError, match="related_pin_transition 1.001 ns lies outside"):
+        table.at(0.01, 1.001)
+    with pytest.raises(ItsyError, match="constrained_pin_transition 0.0099 ns lies outside"):
+        table.at(0.0099, 0.05)
+
+
+def test_detspc_has_four_groups():
+    tables = constraints.read(LIBERTY, "DETSPC_X1", "D", "CLK", DETSPC)
+    assert tables["setup_rising", "rise"].at(0.05, 0.05) == pytest.approx(0.08)
+    assert tables["hold_falling", "fall"].at(0.05, 0.05) == pytest.approx(0.05)
+
+
+def edited(tmp_path, old, new, count=1):
+    text = LIBERTY.read_text()
+    assert text.count(old) >= count
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : hold_falling;", "timing_type : hold_rising;", "0 hold_falling groups"),
+    ("timing_type : hold_falling;", "timing_type : setup_falling;", "2 setup_falling groups"),
+    ("fall_constraint (constraint_4x4)", "rise_constraint (constraint_4x4)", "2 rise_constraint tables"),
+    ('"0.0430, 0.0470, 0.0620, 0.1420"', '"0.0430, 0.0470, 0.0620"', "holds .3, 4, 4, 4. values a row"),
+    ('"0.0430, 0.0470, 0.0620, 0.1420"', '"0.0430, 0.04x0, 0.0620, 0.1420"', "not a number"),
+    ("slew_lower_threshold_pct_fall : 20;", "slew_lower_threshold_pct_fall : 30;", "is 30, and the benches measure at 20"),
+    ("slew_derate_from_library : 1;", "", "gives no slew_derate_from_library"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit is '1ps'"),
+    ("variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+     "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;", "has variables"),
+    ('index_1 ("0.01, 0.05, 0.2, 1");\n    index_2', 'index_1 ("0.01, 0.2, 0.05, 1");\n    index_2', "must rise"),
+    ("cell (EPTSPC_X1)", "cell (EPTSPC_X2)", "0 cells named EPTSPC_X1"),
+    ('related_pin : "P";', 'related_pin : "CLK";', "0 setup_falling groups related to P"),
+])
+def test_a_missing_or_garbled_constraint_fails(tmp_path, old, new, message):
+    with pytest.raises(ItsyError, match=message):
+        eptspc_tables(edited(tmp_path, old, new))
+
+
+def test_a_missing_liberty_file_fails(tmp_path):
+    with pytest.raises(ItsyError, match="No such file"):
+        eptspc_tables(tmp_path / "itsy_nokit.lib")
+
+
+# Capture schedule
+
+def test_setup_of_the_arriving_edge_and_hold_of_the_leaving_one():
+    tables = eptspc_tables()
+    bench = capture.BENCHES["capture_de"]
+    one = capture.Capture(0, True, 1, related_slew=0.05)
+    zero = capture.Capture(1, False, 0, related_slew=0.05)
+    # D rises to capture 1 (setup rise 0.055) and falls after it (hold fall 0.05); the other way round for 0
+    assert capture.constraint_values(tables, bench, one, 0.05) == pytest.approx((0.055, 0.05))
+    assert capture.constraint_values(tables, bench, zero, 0.05) == pytest.approx((0.065, 0.04))
+
+
+def test_detspc_uses_the_groups_of_each_clock_edge():
+    tables = constraints.read(LIBERTY, "DETSPC_X1", "D", "CLK", DETSPC)
+    bench = capture.BENCHES["capture_det"]
+    rising = capture.Capture(0, True, 1, related_slew=0.05)
+    falling = capture.Capture(1, False, 1, related_slew=0.05)
+    assert capture.constraint_values(tables, bench, rising, 0.05) == pytest.approx((0.08, 0.03))
+    assert capture.constraint_values(tables, bench, falling, 0.05) == pytest.approx((0.1, 0.05))
+
+
+def placed(bits, setup=0.1, hold=0.05, references=None):
+    bounds = [2e-9 + k * 2e-9 for k in range(len(bits) + 1)]
+    references = references or [bound + 0.4e-9 for bound in bounds[:-1]]
+    captures = [capture.Capture(k, k % 2 == 0, bit, reference, 0.05, setup, hold) for k, (bit, reference) in enumerate(zip(bits, references))]
+    return captures, capture.place(captures, bounds, 0.05)
+
+
+def test_place_puts_d_at_setup_and_hold_and_sets_up_a_differing_bit():
+    captures, (edges, initial) = placed([1, 1, 0])
+    assert initial == 0
+    centres = [(round(edge.centre * 1e12, 3), edge.rising) for edge in edges]
+    # Capture 0 at 2.4 ns: D in at 2.3 and out at 2.45, read halfway to the next CLK edge at 4 ns. Capture 2 at
+    # 6.4 ns takes 0, so D goes high again three quarters of the way from 4.45 ns to the CLK edge at 6 ns.
+    assert centres == [(2300, True), (2450, False), (4300, True), (4450, False), (5612.5, True), (6300, False), (6450, True)]
+    assert [round(c.sample * 1e12, 3) for c in captures] == [3225, 5225, 7225]
+
+
+def test_place_skips_an_edge_with_no_fall_of_p():
+    captures, (edges, _) = placed([1, 0, 1], references=[2.4e-9, None, 6.4e-9])
+    assert len(edges) == 4 and captures[1].sample is None
+
+
+@pytest.mark.parametrize("setup, hold, message", [(0.05, -0.05, "leave D no time"), (-0.3, 1.7, "the hold ends")])
+def test_place_fails_when_the_window_does_not_fit(setup, hold, message):
+    with pytest.raises(ItsyError, match=message):
+        placed([1, 0], setup, hold)
+
+
+def test_judge_counts_wrong_bits_and_missing_pulses():
+    captures = [capture.Capture(0, True, 1, 1e-9, sample=1e-9), capture.Capture(1, False, 0, 2e-9, sample=2e-9),
+                capture.Capture(2, True, 0), capture.Capture(3, False, 1, 3e-9, sample=3e-9)]
+    time = np.array([0, 1e-9, 2e-9, 3e-9])
+    output = np.array([0, 0.9 * SUPPLY + 1e-4, 0.1 * SUPPLY + 1e-4, 0.9 * SUPPLY - 1e-4])
+    assert capture.judge(captures, time, output, SUPPLY) == 3
+    assert [bool(c.error) for c in captures] == [False, True, True, True]
+
+
+def test_narrowest_pulse_in_either_order_and_falls_of_p():
+    for widths in ((200, 180), (180, 200)):
+        time, level = trace([(-50, 0), *pulse(400, widths[0]), *pulse(2400, widths[1]), (4100, 0)])
+        assert capture.narrowest_pulse(time, level, SUPPLY, BOUNDS) == pytest.approx(180, abs=0.01)
+    time, level = trace([(-50, 0), *pulse(400, 200), (4100, 0)])
+    falls = capture.falls_of_p(time, level, SUPPLY, BOUNDS)
+    assert falls[0] == pytest.approx(600e-12) and falls[1] is None
+
+
+def test_pattern_captures_each_bit_at_each_edge_after_each_bit():
+    seen = {(k % 2 == 0, bit, before) for k, (before, bit) in enumerate(zip(capture.PATTERN, capture.PATTERN[1:]), 1)}
+    assert seen == {(rising, bit, before) for rising in (True, False) for bit in (0, 1) for before in (0, 1)}
+    assert len(capture.PATTERN) == 16
+
+
+# Decks
+
+def test_committed_decks_are_the_generated_ones():
+    for name, make in decks.DECKS.items():
+        assert (decks.BENCHES / name).read_text() == make(), f"benches/{name} differs; run python -m itsy.bench decks"
+
+
+def levels_of(edges, initial=0):
+    points = decks.normalised(edges, initial)
+    return np.array([t for t, _ in points]), np.array([v for _, v in points])
+
+
+def test_overlapping_edges_add_up():
+    # The fall starts before the rise ends, so the fall passes half swing a little before its own centre.
+    time, level = levels_of([decks.Edge(1e-9, True, 0.05), decks.Edge(1.1e-9, False, 0.05)])
+    assert level.min() >= 0 and 0.9 < level.max() < 1
+    assert waves.crossings(time, level, 0.5, True) == pytest.approx([1e-9], abs=1e-15)
+    assert 1.098e-9 < waves.crossings(time, level, 0.5, False)[0] < 1.1e-9
+    # 30 ps apart with 50 ps edges, the pulse is a runt that never reaches half swing.
+    time, level = levels_of([decks.Edge(1e-9, True, 0.05), decks.Edge(1.03e-9, False, 0.05)])
+    assert 0.4 < level.max() < 0.5
+
+
+def test_separate_edges_keep_their_centre_and_slew():
+    time, level = levels_of([decks.Edge(1e-9, True, 0.05), decks.Edge(2e-9, False, 0.05)])
+    assert waves.crossings(time, level, 0.5, False) == pytest.approx([2e-9], abs=1e-15)
+    assert waves.transition(time, level, 1.0, 1e-9, True) == pytest.approx(0.05e-9, rel=1e-6)
+    assert waves.transition(time, level, 1.0, 2e-9, False) == pytest.approx(0.05e-9, rel=1e-6)
+    with pytest.raises(ItsyError, match="already high"):
+        decks.normalised([decks.Edge(1e-9, True, 0.05), decks.Edge(2e-9, True, 0.05)], 0)
+
+
+def test_pulse_net_totals():
+    lines = decks.pulse_net(decks.ports(decks.pgen), decks.ports(decks.eptspc))
+    ohms = sum(float(line.split()[3]) for line in lines if line.startswith("rwire"))
+    farads = sum(float(line.split()[3]) for line in lines if line.startswith("cwire"))
+    latches = [line.split() for line in lines if line.startswith("xbit")]
+    assert ohms == pytest.approx(80) and farads == pytest.approx(30e-15)
+    assert len(latches) == 32 and latches[-1][1:4] == ["d", "p32", "q"]
+    assert {latch[1] for latch in latches[:-1]} == {"vdd", "0"}
