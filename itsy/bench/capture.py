@@ -211,7 +211,6 @@ def main(name, liberty_pattern):
     if any(abs(a - b) > 1e-13 for a, b in zip(measured, bounds)):
         raise ItsyError(f"CLK crosses half supply at {[round(t * 1e12, 2) for t in measured]} ps, not at the planned "
                         f"{[round(t * 1e12, 2) for t in bounds]} ps")
-    figures = {}
     if name == "capture_de":
         repeated = falls_of_p(run.time, run["p32"], supply, bounds)
         for capture, fall in zip(captures, repeated):
@@ -220,8 +219,7 @@ def main(name, liberty_pattern):
                 raise ItsyError(f"edge {capture.edge}: the fall of P {moved} between the two runs, so D was not "
                                 "placed at its constraints")
     errors = judge(captures, run.time, run["q"], supply)
-    figures["errors"] = errors
-    figures["ok"] = int(errors == 0)
+    figures = {"errors": errors, "ok": int(errors == 0)}
     if name == "capture_de":
         width = narrowest_pulse(run.time, run["p32"], supply, bounds)
         if width is not None:
@@ -230,11 +228,13 @@ def main(name, liberty_pattern):
     return figures
 
 
+def shown(value, scale, digits):
+    return "-" if value is None else f"{value * scale:.{digits}f}"
+
+
 def report(path, captures, figures):
     lines = ["edge  clock  bit  reference_ns  related_slew_ps  setup_ps  hold_ps  sample_ns  q_v  result"]
     for capture in captures:
-        def shown(value, scale, digits):
-            return "-" if value is None else f"{value * scale:.{digits}f}"
         lines.append(f"{capture.edge:4d}  {'rise' if capture.rising_clock else 'fall':5s}  {capture.bit:3d}  "
                      f"{shown(capture.reference, 1e9, 4):>12s}  {shown(capture.related_slew, 1e3, 1):>15s}  "
                      f"{shown(capture.setup, 1e3, 1):>8s}  {shown(capture.hold, 1e3, 1):>7s}  "

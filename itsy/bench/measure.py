@@ -20,14 +20,14 @@ def clock_bounds(run, supply, count, half_period=decks.HALF_PERIOD):
     return times + [times[-1] + half_period]
 
 
-def pgen_de(run):
+def pgen_de(run, edges=decks.PGEN_EDGES):
     """pulses_per_cycle: full-swing pulses at the farthest latch (through 90 % of the supply and back below 10 %,
     both inside one half period of CLK) over the clock cycles of the run. width_ps: the narrowest of them at
     half supply."""
     supply = supply_of(run)
-    bounds = clock_bounds(run, supply, decks.PGEN_EDGES)
+    bounds = clock_bounds(run, supply, edges)
     pulses = waves.full_swing_pulses(run.time, run["p32"], supply, bounds)
-    figures = {"pulses_per_cycle": len(pulses) / (decks.PGEN_EDGES / 2)}
+    figures = {"pulses_per_cycle": len(pulses) / (edges / 2)}
     widths = []
     for interval, rise, fall in pulses:
         start = waves.last_crossing(run.time, run["p32"], supply / 2, True, bounds[interval], rise)

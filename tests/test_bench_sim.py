@@ -1,0 +1,132 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from itsy import cells
+from itsy.bench import capture, decks, measure, waves
+from itsy.char import spice
+from itsy.views.cdl import cdl_text
+
+CASES = Path(__file__).parent / "cases" / "benches"
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+FAST_HOT = spice.Corner("fast_1p32V_m40C", "ff", 1.32, 125)
+
+
+def header(folder, corner):
+    path = folder / "header.spice"
+    path.write_text("\n".join([f"* {corner.name}", *spice.model_lines(corner), f".param vdd={corner.vdd:g}"]) + "\n")
+    return path
+
+
+def schematics(folder, names):
+    """The schematics as signoff hands them to a bench, with each device called as the kit's subcircuit."""
+    text = "".join(cdl_text(cells.get(name).SPEC, cells.get(name).devices()) for name in names)
+    path = folder / "cells.spice"
+    path.write_text(re.sub(r"^M", "XM", text, flags=re.M))
+    return path
+
+
+def simulate(folder, corner, names, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(f'* bench test\n.include "{header(folder, corner)}"\n.include "{schematics(folder, names)}"\n{body}')
+    capture.run_ngspice(deck)
+    return (folder / "ngspice.log").read_text()
+
+
+def measured(log, name):
+    found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    assert found, f"ngspice printed no {name}"
+    return float(found[1])
+
+
+def pulse_deck(stop, step, measures=()):
+    lines = ["vvdd vdd 0 {vdd}", *decks.source("clk", "clk", decks.normalised(decks.clock_edges(2), 0)), "vd d 0 0",
+             *decks.pulse_net(decks.ports(decks.pgen), decks.ports(decks.eptspc))]
+    control = decks.control(stop, ["vdd", "clk", "p32"], "pgen_de.txt", step)
+    return "\n".join(lines + control[:5] + list(measures) + control[5:]) + "\n"
+
+
+def test_pulse_widths_against_a_second_simulation(tmp_path):
+    """width_ps of pgen_de and pw_ps of capture_de on one run at the typical corner, against ngspice's own
+    measure in a second run with a 1 ps step. A swapped edge would give about 1.8 ns and a halved width 95 ps."""
+    stop = decks.FIRST_EDGE + 2 * decks.HALF_PERIOD
+    simulate(tmp_path / "bench", TYPICAL, ["PGEN_DE", "EPTSPC_X1"], pulse_deck(stop, decks.MAX_STEP))
+    run = waves.read(tmp_path / "bench" / "pgen_de.txt")
+    figures = measure.pgen_de(run, edges=2)
+    supply = measure.supply_of(run)
+    width = capture.narrowest_pulse(run.time, run["p32"], supply, measure.clock_bounds(run, supply, 2))
+
+    half = f"{TYPICAL.vdd / 2:g}"
+    measures = [f"meas tran first trig v(p32) val={half} rise=1 targ v(p32) val={half} fall=1",
+                f"meas tran second trig v(p32) val={half} rise=2 targ v(p32) val={half} fall=2"]
+    log = simulate(tmp_path / "second", TYPICAL, ["PGEN_DE", "EPTSPC_X1"], pulse_deck(stop, 1e-12, measures))
+    narrowest = min(measured(log, "first"), measured(log, "second")) * 1e12
+    assert figures["pulses_per_cycle"] == 2
+    assert 100 < narrowest < 400
+    assert figures["width_ps"] == pytest.approx(narrowest, abs=2)
+    assert width == pytest.approx(narrowest, abs=2)
+
+
+def test_hold_time_against_a_second_simulation(tmp_path):
+    """hold_ns of DETSPC_X1 with CLK stopped high, a stored 1 and D switched, at the fast corner at 125 C, against
+    ngspice's own measure of Q falling through 90 % of the supply in a second run with a 10 ps step. The window
+    is 1 us here, so that the case fails inside it."""
+    case = decks.Case("DETSPC_X1", "CLK high", 1, True)
+    window = 1e-6
+    simulate(tmp_path / "bench", FAST_HOT, ["DETSPC_X1"], decks.retention_deck([case], window))
+    figures, _ = measure.retention(waves.read(tmp_path / "bench" / "retention.txt"), [case], window)
+
+    deck = decks.retention_deck([case], window, 10e-12).split("\n")
+    at = deck.index(".endc") - 1
+    deck.insert(at, f"meas tran fails when v({case.output})={0.9 * FAST_HOT.vdd:g} fall=1 td={decks.CAPTURE + decks.SETTLE:g}")
+    log = simulate(tmp_path / "second", FAST_HOT, ["DETSPC_X1"], "\n".join(deck))
+    second = (measured(log, "fails") - decks.CAPTURE) * 1e9
+    assert second < window * 1e9
+    assert figures["hold_ns"] == pytest.approx(second, rel=0.02)
+
+
+def standin(tmp_path, setup, hold):
+    """The test Liberty with every DETSPC_X1 constraint table set to one setup and one hold value (ns)."""
+    lines, kind, cell = [], None, None
+    for line in (CASES / "constraints.lib").read_text().split("\n"):
+        if found := re.search(r"cell \((\w+)\)", line):
+            cell = found[1]
+        if found := re.search(r"timing_type : (\w+);", line):
+            kind = found[1]
+        if cell == "DETSPC_X1" and line.strip().startswith('"'):
+            value = setup if kind.startswith("setup") else hold
+            line = '          "' + ", ".join([f"{value:g}"] * 4) + '"' + (", \\" if line.rstrip().endswith(", \\") else " \\")
+        lines.append(line)
+    path = tmp_path / "itsy_typ_1p20V_25C.lib"
+    path.write_text("\n".join(lines))
+    return path
+
+
+@pytest.mark.parametrize("setup, hold, errors", [(0.5, 0.5, 0), (-0.2, 0.25, 16)])
+def test_capture_det_passes_a_wide_window_and_fails_data_after_the_edge(tmp_path, setup, hold, errors):
+    """D held from 0.5 ns before to 0.5 ns after each edge must be captured, and D that arrives 200 ps after each
+    edge must never be."""
+    liberty = standin(tmp_path, setup, hold)
+    run = tmp_path / "run"
+    run.mkdir()
+    environment = os.environ | {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(header(tmp_path, TYPICAL)),
+                                "SIGNOFF_NETLIST": str(schematics(tmp_path, ["DETSPC_X1"])), "SIGNOFF_CORNER": TYPICAL.name,
+                                "PYTHONPATH": str(ROOT)}
+    done = subprocess.run([os.sys.executable, "-m", "itsy.bench", "capture_det", "--liberty", str(tmp_path / "itsy_{corner}.lib")],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert f"errors = {errors}\n" in done.stdout and f"ok = {int(errors == 0)}\n" in done.stdout
+    assert liberty.is_file() and (run / "capture_det.txt").is_file()
+
+
+def test_capture_fails_outside_signoff(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([os.sys.executable, "-m", "itsy.bench", "capture_de"], cwd=ROOT, env=environment | {"PYTHONPATH": str(ROOT)},
+                          capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER not set" in done.stderr
