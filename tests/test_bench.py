@@ -399,3 +399,9 @@ def test_pulse_net_totals():
     assert ohms == pytest.approx(80) and farads == pytest.approx(30e-15)
     assert len(latches) == 32 and latches[-1][1:4] == ["d", "p32", "q"]
     assert {latch[1] for latch in latches[:-1]} == {"vdd", "0"}
+
+
+def test_judge_keeps_the_reason_of_an_edge_with_no_reference():
+    captures = [capture.Capture(0, True, 1, error="P is not full swing"), capture.Capture(1, False, 0)]
+    assert capture.judge(captures, np.array([0, 1e-9]), np.array([0, 0]), SUPPLY) == 2
+    assert [c.error for c in captures] == ["P is not full swing", "no fall of P after this edge"]

@@ -95,7 +95,7 @@ def judge(captures, time, output, supply):
     """Errors: a capture with no reference edge, or Q not within 10 % of the bit's rail at its sample."""
     for capture in captures:
         if capture.reference is None:
-            capture.error = "no fall of P after this edge"
+            capture.error = capture.error or "no fall of P after this edge"
             continue
         capture.level = waves.value_at(time, output, capture.sample)
         if waves.bit(capture.level, supply) != capture.bit:
@@ -188,9 +188,14 @@ def main(name, liberty_pattern):
         supply = measure.supply_of(held)
         bounds = measure.clock_bounds(held, supply, len(PATTERN))
         for capture, fall in zip(captures, falls_of_p(held.time, held["p32"], supply, bounds)):
-            if fall is not None:
-                capture.reference = fall
+            if fall is None:
+                continue
+            # A P that passes half supply but not 20 and 80 % has no slew to look up, and captures nothing
+            try:
                 capture.related_slew = waves.transition(held.time, held["p32"], supply, fall, False) * 1e9
+                capture.reference = fall
+            except ItsyError as error:
+                capture.error = f"P is not full swing: {error}"
     else:
         circuit = [*clock_source(),
                    decks.instance("xdut", cell_ports, bench.cell, {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "0"}),

@@ -9,9 +9,9 @@ BENCHES = Path(__file__).resolve().parents[2] / "benches"
 # Pulse net of the 32-bit bank, a lumped estimate until the routed block gives its parasitics. The trunk stands for
 # 150 um of Metal2 at its 0.20 um minimum width. Resistance: 750 squares at the kit's high-resistance sheet value of
 # 103 mohm/sq (Magic extraction rules), 77 ohm, rounded up to 80 ohm for the vias along the way. Capacitance:
-# 0.2 fF/um, which is the rules' 0.073 fF/um of area and fringe to substrate plus coupling to a grounded
-# neighbour on each side, 30 fF in all. The further latches sit at even steps along it and the bench's own latch
-# is the last, so it sees the whole line.
+# 0.2 fF/um, 30 fF in all, a usual figure for a routed minimum-width wire. The same rules give 0.073 fF/um of area
+# and fringe capacitance to substrate, and the rest stands for coupling to neighbouring wires, which the router
+# decides. The further latches sit at even steps along it and the bench's own latch is the last.
 BITS = 32
 WIRE_OHMS = 80.0
 WIRE_FARADS = 30e-15

@@ -29,7 +29,7 @@ Until the register bank is routed, the pulse net is a lumped estimate of its 150
 | item | value | source |
 |---|---|---|
 | trunk resistance | 80 ohm, in 32 equal steps | 750 squares of 0.20 um Metal2 at 103 mohm/sq (the high-resistance value of the kit's Magic extraction rules) is 77 ohm, rounded up for the vias |
-| trunk capacitance | 30 fF, 0.94 fF at each tap | 0.2 fF/um, which is the rules' 0.073 fF/um of area and fringe capacitance plus coupling to a grounded neighbour on each side |
+| trunk capacitance | 30 fF, 0.94 fF at each tap | 0.2 fF/um, a usual figure for a routed minimum-width wire. The same rules give 0.073 fF/um of it as area and fringe capacitance to substrate, and the rest stands for coupling to neighbouring wires. |
 | further latches | 31 EPTSPC_X1, D tied high at odd taps and low at even ones | their P pins are the bank's load |
 
 The further latches hold fixed data because their D must not switch with the bench's own. In a trial with every bit switching together, the coupling from D moved the first fall of P at the far latch by 3.5 ps at the typical corner and by 11 ps at the slow corner, so D could not be placed against an edge that the first run had found. The routed block will replace both the trunk and the estimate.
