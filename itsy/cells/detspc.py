@@ -17,10 +17,11 @@ SPEC = CellSpec(
     about="dual-edge TSPC flip-flop",
 )
 
-DEFAULTS = {"width_n": 0.5, "width_p": 0.52, "out_n": 0.42, "out_p": 0.52}
+DEFAULTS = {"width_n": 0.5, "width_p": 0.52, "out_n": 0.42, "out_p": 0.52, "keeper": 0.32, "keeper_length": 0.2}
 
 
-def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"]):
+def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"],
+            keeper=DEFAULTS["keeper"], keeper_length=DEFAULTS["keeper_length"]):
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     return [
         # rising path: xr follows !D while CLK is low, yr evaluates at the rising edge and drives dyn while CLK is high
@@ -33,6 +34,9 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFA
         Device("MPR4", p, "dyn", "yr", "VDD", "VDD", width_p),
         Device("MNR4", n, "dyn", "CLK", "r3", "VSS", width_n),
         Device("MNR5", n, "r3", "yr", "VSS", "VSS", width_n),
+        # While CLK is held high yr floats at 1, and at the fast corner and 125 C the leakage of MNR2 pulls it down
+        # within 100 ns once D has fallen. A weak keeper holds it, on only while dyn is low.
+        Device("MPRK", p, "yr", "dyn", "VDD", "VDD", keeper, keeper_length),
         # falling path: the same with the device types exchanged, driving dyn while CLK is low
         Device("MNF1", n, "f1", "D", "VSS", "VSS", width_n),
         Device("MNF2", n, "xf", "CLK", "f1", "VSS", width_n),
@@ -49,7 +53,8 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFA
     ]
 
 
-def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"]):
+def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"],
+         keeper=DEFAULTS["keeper"], keeper_length=DEFAULTS["keeper_length"]):
     """The ring of stages R3 R2 R1 F1 F2 F3 laid out in a line, with dyn closing it on a middle track.
 
     CLK runs on mid_lo and dyn on mid_hi from end to end, so no other net crosses the channel. Each local net
@@ -71,6 +76,12 @@ def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULT
         Diff("~", "~"),
         Gate("yr", "yr", at=("lo", "hi")),
         Diff("VSS", "VDD"),
+        Diff(None, None),
+
+        # keeper on yr
+        Diff(None, "VDD", width_p=_nm(keeper)),
+        Gate(None, "dyn", at=("mid_hi",), length=_nm(keeper_length)),
+        Diff(None, "yr", p_to="hi"),
         Diff(None, None),
 
         # rising path, second stage

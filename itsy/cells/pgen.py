@@ -18,7 +18,7 @@ SPEC = CellSpec(
     about="pulse generator, one positive pulse on P after each CLK edge",
 )
 
-DEFAULTS = {"stages": 5, "chain_n": 0.42, "chain_p": 0.56, "gate_n": 0.44, "gate_p": 0.44,
+DEFAULTS = {"stages": 7, "chain_n": 0.42, "chain_p": 0.56, "gate_n": 0.44, "gate_p": 0.44,
             "buffer_n": 0.72, "buffer_p": 0.72, "buffer_fingers": 3, "drive_n": 0.7, "drive_p": 0.72, "drive_fingers": 10}
 
 

@@ -44,6 +44,7 @@ class Gate:
     p: str = None
     at: tuple = ()
     tie: str = None
+    length: int = None  # nm, the channel length where it is longer than Gat.a
 
 
 @dataclass(frozen=True)
@@ -319,7 +320,7 @@ class Placer:
             low, high = centred(y, self.nm("Gat.a"), self.template.grid)
             owners[0][2], owners[0][3] = min(owners[0][2], low), max(owners[0][3], high)
         for stripe in stripes:
-            short = max(0, up(-(-self.template.area("Gat.e") // nm("Gat.a")), self.template.grid) - (stripe[3] - stripe[2]))
+            short = max(0, up(-(-self.template.area("Gat.e") // self.gate_length(element)), self.template.grid) - (stripe[3] - stripe[2]))
             # A short gate grows into the channel, away from the rail, to reach Gat.e.
             if stripe[0] == "n":
                 stripe[3] += short
@@ -334,10 +335,16 @@ class Placer:
             raise ItsyError(f"{self.name}: element {index} has no gate to contact")
         return stripes[0] if y < WELL_EDGE else stripes[1]
 
+    def gate_length(self, element):
+        length = element.length or self.nm("Gat.a")
+        if length < self.nm("Gat.a") or length % self.template.grid:
+            raise ItsyError(f"{self.name}: a gate length of {length} nm is below Gat.a or off the grid")
+        return length
+
     def gate_shapes(self, index, element):
         nm = self.nm
         shapes = []
-        width = nm("Gat.a")
+        width = self.gate_length(element)
         for row, net, low, high in self.gate_poly(index, element):
             crossed = tuple((key, self.member[key, index]) for key in ("n", "p") if (key, index) in self.member
                             and (row == key or row == "both"))
@@ -510,7 +517,7 @@ def _island_ends(placer, index, element):
         if isinstance(element, Gate) and starts_open:
             found.append((previous, placer.nm("Act.c")))
         if isinstance(element, Diff) and entry == OPEN and isinstance(before, Gate) and _last_of_island(placer, row, index):
-            found.append((previous, placer.nm("Gat.a") + placer.nm("Act.c")))
+            found.append((previous, placer.gate_length(before) + placer.nm("Act.c")))
     return found
 
 

@@ -1,0 +1,39 @@
+# Cell layout
+
+Every cell is drawn by `itsy/layout/plan.py` from a column plan in its module under `itsy/cells`. A plan is the stick diagram of the cell: a row of columns read left to right, each holding what the NMOS and the PMOS row have at that x. The generator places each column as far left as the rule table allows against everything placed before it, so no coordinate is written in a cell module and a changed rule or device width moves the columns by itself.
+
+## Columns
+
+| element | holds | example |
+|---|---|---|
+| `Diff(n, p)` | a diffusion column: a net (contacted), `"~"` (diffusion with no contact, such as the node between two series devices) or `None` (no diffusion, which ends an island) | `Diff("VSS", "VDD")` |
+| `Gate(n, p)` | the gate net of each row, or `None` where a row has no device; a net that both rows share makes one poly stripe | `Gate("P", None)` |
+| `Contact(net, track)` | a poly contact away from its gate, joined to the nearest gate of the net on its left by poly along the track | the A input of INV_X1 |
+| `Pin(net, track)` | a signal pin: a Metal1 pad on the pin grid (x = 0.24 + 0.48 k um) that holds one Via1 | |
+| `Jumper(net, low, high)` | a vertical Metal1 wire between two tracks, clear of any column | |
+
+A `Diff` can run its contact strip to a channel track (`n_to`, `p_to`) or join both strips across the channel (`strap`). A `Gate` can carry contacts on tracks (`at`) and can be tied (`tie`) to a poly wire shared by every gate of its net tied to the same place. Widths are set per island (`width_n`, `width_p` on any of its columns) or for the whole plan.
+
+## Channel tracks
+
+Horizontal Metal1 runs only in the channel between the two rows, on one to four tracks chosen per cell. The pitch leaves a pin pad on one track clear of a wire on the next, and the diffusion rows keep clear of the outermost tracks, so more tracks mean narrower devices.
+
+| tracks | names | widest NMOS and PMOS (um) | used by |
+|---|---|---|---|
+| 1 | mid | 1.10, 1.06 | INV_X1 |
+| 3 | lo, mid, hi | 0.78, 0.74 | EPTSPC_X1, PGEN_DE |
+| 4 | lo, mid_lo, mid_hi, hi | 0.59, 0.55 | DETSPC_X1 |
+
+Every element of a net that reaches a track is joined along it, from the leftmost to the rightmost, and another net may not cross that span. A strap crosses every track, so it joins a track's wire only where some other element of its net is on the track. The widths above are for the rule table as committed.
+
+A net whose NMOS and PMOS drains sit in different columns is usually closed through poly. The NMOS drain goes to `lo`, the PMOS drain to `hi`, and the gate that the net drives carries a contact on both tracks, so its poly joins them. EPTSPC_X1 does this for each stage output, which leaves `mid` free for D and P across the whole cell. DETSPC_X1 does the same for its six local nets on `lo` and `hi`, with CLK on `mid_lo` and dyn on `mid_hi` from end to end.
+
+## Poly wires
+
+Two poly buses run under the rails, `vss_bus` and `vdd_bus`, each half of Gat.b from the cell edge so that the bus of the next row keeps Gat.b. A gate tied to a bus runs on to it, and the bus joins every gate of the net tied there. PGEN_DE carries CLK on the bus under VSS from the first chain inverter to the XOR, and CLKD_B on the bus under VDD across the XOR, which frees the channel for the XOR's own nets. Gates that are not tied must end Gat.b short of a bus, which bounds the widths of the islands that it passes (0.47 um in a three-track cell).
+
+A gate tied to a channel track makes a poly comb along it instead. The buffer and driver fingers of PGEN_DE are joined this way, with one contact, so their output straps can cross the track in Metal1.
+
+## Checks
+
+`draw_plan` fails with a message that names the element when a plan cannot be drawn: a wire crossed by another net, a contact with no gate of its net on its left, a gate with no diffusion on one side, two widths for one island, a track that the channel lacks, a band beyond the template or a pin pad with no room for M1.d. The kit's DRC and LVS decks, run by `signoff`, judge every drawn cell.
