@@ -32,17 +32,17 @@ Findings
      - The bench first finds P's falling edge at the farthest latch with D
        steady, then places D at the Liberty setup and hold around that edge.
        Flop-level figures against CLK come from the bank bench.
-     - ``itsy:spec:capture_de`` at every corner on a clean copy, and
-       ``itsy-project:faults.chain_short`` failing it
+     - ``itsy:spec:capture_de`` at every corner (the capture_de bench in
+       benches/README.md), and the chain_short fault of signoff/itsy.toml
+       failing it
    * - R2
      - Two inverting TSPC stages and an inverting output stage give Q = !D,
        while the Liberty function and the Verilog say Q = D, so the logic
        check would fail on its first vector.
      - serious
      - EPTSPC has an input inverter. DETSPC is built with the same polarity.
-     - signoff logic of each cell, pending as
-       ``itsy-project:cells.EPTSPC_X1``, ``itsy-project:cells.EPTSPC4_X1``
-       and ``itsy-project:cells.DETSPC_X1``
+     - signoff logic of EPTSPC_X1 and DETSPC_X1; EPTSPC4_X1 is pending as
+       ``itsy-project:cells.EPTSPC4_X1``
    * - R3
      - Dividing setup and hold by the kit's values, which are negative or
        close to zero (hold is -56 ps at the typical corner), made the score
@@ -108,7 +108,8 @@ Findings
      - moderate
      - The fast corner is in sign-off from the start, and retention runs at
        25 and 125 C at every corner.
-     - ``itsy:spec:retention``, which includes fast_1p32V_m40C at 125 C
+     - ``itsy:spec:retention`` (the retention bench), which runs
+       fast_1p32V_m40C at 125 C
    * - R9
      - CI required every one of seeds 1 to 20 to pass. A design with exactly 5
        failures in 200 has one among the first 20 with probability 0.41 and
@@ -147,14 +148,22 @@ Findings
        weakest state. In EPTSPC_X1 at the fast corner and 125 C, a D change
        after capture leaves the first-stage node floating too.
 
-       Not shown yet. EPTSPC_X1 and the retention bench are not built, and no
-       kit cell has a dynamic storage node to stand in.
+       Shown on DETSPC_X1 rather than EPTSPC_X1. With CLK held high, a stored
+       1 and D switched to 0 after the capture, xr floats once MNR1 turns off
+       and the leakage of MNR2 pulls yr down. At fast_1p32V_m40C and 125 C Q
+       held for 64.4 ns on the schematic and 107.4 ns on the extracted layout,
+       against the 100 ns of the retention row. EPTSPC_X1 held a stored 1
+       with D switched for 171.2 ns, and every case with D held lasted the
+       whole 200 ns window.
      - moderate
      - The retention bench holds each stored 0 and 1 twice, once with D at
        the stored value and once with D switched to the other value after
-       the last pulse, at every corner at 25 and 125 C. hold_ns is the least
-       of the four cases.
-     - ``itsy-project:review.retention_d_switch``, ``itsy:spec:retention``
+       the last capture, at every corner at 25 and 125 C. hold_ns is the least
+       of the cases. DETSPC_X1 has a keeper on yr (a PMOS of 0.32 by 0.2 um
+       gated by dyn). At the fast corner and 125 C its failing case then holds
+       for the whole window and its least case is 193.7 ns (CLK held low,
+       stored 0, D switched), so EPTSPC_X1's stored 1 at 171.2 ns binds.
+     - ``itsy:spec:retention``
    * - S2
      - Energy from an ideal CLK source over whole cycles leaves out most of
        the CLK pin's own load, because the source takes the charge back on

@@ -40,20 +40,26 @@ Liberty files are written for the three corners of `signoff/itsy.limits.toml` fr
 
 ## Cells
 
-| cell | function | status |
-|---|---|---|
-| INV_X1 | Y = !A | drawn, characterised, signed off in CI; compared with sg13g2_inv_1 in `results/inv_x1.md` |
-| TAP | VDD and VSS ties | drawn, signed off in CI |
+| cell | function | area (um2) | status |
+|---|---|---|---|
+| INV_X1 | Y = !A | 4.84 | drawn, characterised, signed off in CI; compared with sg13g2_inv_1 in `results/inv_x1.md` |
+| TAP | VDD and VSS ties | 3.23 | drawn, signed off in CI |
+| PGEN_DE | one positive pulse on P after each CLK edge | 72.58 | drawn, characterised; held to one full-swing pulse per edge by the pgen_de bench |
+| EPTSPC_X1 | latch, Q = D while P is high | 16.13 | drawn, characterised; held to capture at its Liberty setup and hold by capture_de |
+| DETSPC_X1 | dual-edge flip-flop, Q takes D at both CLK edges | 38.71 | drawn, characterised; held to capture at both edges by capture_det |
 
-The rest of the library (PGEN_DE, EPTSPC_X1, DETSPC_X1, INV_X4, BUF_X2, TIE, FILL1, FILL2, PGEN_SE, EPTSPC4_X1), the register bank, the sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
+The areas are the LEF sizes of the committed views. Every cell is drawn from a column plan in its module under `itsy/cells`; `doc/layout.md` explains the plans, the channel tracks and the poly buses under the rails. The testbenches and what they print are described in `benches/README.md`.
+
+The rest of the library (INV_X4, BUF_X2, TIE, FILL1, FILL2, PGEN_SE, EPTSPC4_X1), the register bank, the sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `itsy/` | the Python package: tech, layout, cells, views, char, cli |
+| `itsy/` | the Python package: tech, layout, cells, views, char, bench, cli |
+| `benches/` | SPICE testbenches and their README |
 | `cells/`, `lef/`, `liberty/`, `verilog/` | committed views, each generated and saying so in its first line |
 | `signoff/` | `itsy.toml`, the locked `itsy.limits.toml` and `pending` |
 | `tests/` | pytest; `tests/cases` for inputs we write, `tests/fixtures` for files from elsewhere, `tests/faults` for planted bugs |
-| `doc/` | design notes and `design_review.rst` |
+| `doc/` | design notes (`layout.md`) and `design_review.rst` |
 | `results/` | short reports, each naming the run that made it |
