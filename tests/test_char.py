@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases" / "char"
 FIXTURES = Path(__file__).parent / "fixtures"
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
-INVERTER = CellSpec("sg13g2_inv_1", "combinational", ("A",), ("Y",), {"Y": "!A"}, "assign Y = ~A;")
+INVERTER = CellSpec("sg13g2_inv_1", "combinational", ("A",), ("Y",), {"Y": "!A"}, verilog="assign Y = ~A;")
 ARC_BLOCKS = {"0.0.0": ARC_VALUES, "0.0.1": ARC_VALUES}
 
 

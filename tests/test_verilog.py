@@ -8,8 +8,8 @@ from itsy.cells import CellSpec
 from itsy.views import liberty, verilog
 
 SLEWS, LOADS = (0.0186, 0.3294, 2.5074), (0.001, 0.0234, 0.3)
-INVERTER = CellSpec("INV_X1", "combinational", ("A",), ("Y",), {"Y": "!A"}, "  not (Y, A);")
-BUFFER = CellSpec("BUF_X2", "combinational", ("A",), ("Y",), {"Y": "A"}, "assign Y = A;")
+INVERTER = CellSpec("INV_X1", "combinational", ("A",), ("Y",), {"Y": "!A"}, verilog="  not (Y, A);")
+BUFFER = CellSpec("BUF_X2", "combinational", ("A",), ("Y",), {"Y": "A"}, verilog="assign Y = A;")
 TAP = CellSpec("TAP", "tap")
 
 
@@ -73,7 +73,7 @@ def test_model_fails_on_a_missing_cell_other_pins_or_no_behaviour():
     with pytest.raises(ItsyError, match="lib has no cell INV_X1"):
         verilog.text(INVERTER, library(cell("INV_X2")), "lib")
     with pytest.raises(ItsyError, match="pins in lib are"):
-        verilog.text(CellSpec("INV_X1", "combinational", ("B",), ("Y",), {"Y": "!B"}, "assign Y = ~B;"), library(cell("INV_X1")), "lib")
+        verilog.text(CellSpec("INV_X1", "combinational", ("B",), ("Y",), {"Y": "!B"}, verilog="assign Y = ~B;"), library(cell("INV_X1")), "lib")
     with pytest.raises(ItsyError, match="no Verilog behaviour"):
         verilog.text(CellSpec("INV_X1", "combinational", ("A",), ("Y",), {"Y": "!A"}), library(cell("INV_X1")), "lib")
     with pytest.raises(ItsyError, match="non_unate"):
