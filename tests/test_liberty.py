@@ -106,3 +106,102 @@ def test_yosys_reads_it_with_no_warning(tmp_path):
     code, said, out = tool(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
     assert (code, said) == (0, [])
     assert "Imported 4 cell types" in out
+
+
+# Latches, flops, pulse generators and constraints
+
+CONSTRAINED = (0.01, 0.1, 0.4, 1.2)
+
+
+def square(base):
+    return liberty.Table(CONSTRAINED, CONSTRAINED, tuple(tuple(base + 0.01 * i - 0.002 * j for j in range(4)) for i in range(4)))
+
+
+def clocked_sample():
+    delays = [table(0.03), table(0.02), table(0.035), table(0.018)]
+    passive = liberty.Table(SLEWS, None, ((0.0011, 0.0013),))
+    width = liberty.Table(CONSTRAINED, None, ((0.05, 0.12, 0.4, 1.1),))
+    data = liberty.Pin("D", "input", capacitance=0.002, rise_capacitance=0.0021, fall_capacitance=0.0019, max_transition=0.6408,
+                       timing=[liberty.Timing("P", timing_type="setup_falling", rise_constraint=square(0.1), fall_constraint=square(0.08)),
+                               liberty.Timing("P", timing_type="hold_falling", rise_constraint=square(-0.1), fall_constraint=square(-0.09))])
+    enable = liberty.Pin("P", "input", capacitance=0.0018, max_transition=0.6408, clock=True,
+                         timing=[liberty.Timing("P", timing_type="min_pulse_width", rise_constraint=width)],
+                         internal_power=[liberty.Power(None, passive, passive)])
+    latch_out = liberty.Pin("Q", "output", "IQ", max_capacitance=0.3,
+                            timing=[liberty.Timing("D", "positive_unate", *delays), liberty.Timing("P", "non_unate", *delays, "rising_edge")],
+                            internal_power=[liberty.Power("D", table(0.001), table(0.001)), liberty.Power("P", table(0.001), table(0.001))])
+    latch = liberty.Cell("EPTSPC_X1", 6.4512, "logic", {"!D&!P&!Q": 50.0, "D&P&Q": 70.0}, [data, enable, latch_out],
+                         {"group": "latch", "states": ("IQ", "IQN"), "enable": "P", "data_in": "D"})
+    flop_data = liberty.Pin("D", "input", capacitance=0.002, max_transition=0.6408,
+                            timing=[liberty.Timing("CLK", timing_type=f"{kind}_{edge}", rise_constraint=square(0.05), fall_constraint=square(0.06))
+                                    for edge in ("rising", "falling") for kind in ("setup", "hold")])
+    clock = liberty.Pin("CLK", "input", capacitance=0.003, max_transition=0.6408, clock=True, internal_power=[liberty.Power(None, passive, passive)])
+    flop_out = liberty.Pin("Q", "output", "IQ", max_capacitance=0.3,
+                           timing=[liberty.Timing("CLK", "non_unate", *delays, kind) for kind in ("rising_edge", "falling_edge")],
+                           internal_power=[liberty.Power("CLK", table(0.001), table(0.001))])
+    flop = liberty.Cell("DETSPC_X1", 9.6768, "logic", {"!D&!CLK&!Q": 80.0}, [flop_data, clock, flop_out],
+                        {"group": "ff", "states": ("IQ", "IQN"), "clocked_on": "CLK", "clocked_on_also": "!CLK", "next_state": "D"})
+    pulse = liberty.Cell("PGEN_DE", 12.9024, "logic", {"!CLK": 300.0, "CLK": 310.0},
+                         [liberty.Pin("CLK", "input", capacitance=0.004, max_transition=0.6408),
+                          liberty.Pin("P", "output", max_capacitance=0.15, timing=[liberty.Timing("CLK", "non_unate", *delays)],
+                                      internal_power=[liberty.Power("CLK", table(0.01), table(0.01))])])
+    return liberty.Library("itsy_typ_1p20V_25C", 1.2, 25, SLEWS, LOADS, [latch, flop, pulse], CONSTRAINED)
+
+
+def test_clocked_round_trip():
+    again = liberty.load_text(liberty.text(clocked_sample()), "x.lib")
+    latch, flop, pulse = again.cells
+    assert again.constraint_slews == CONSTRAINED
+    assert latch.storage == {"group": "latch", "states": ("IQ", "IQN"), "enable": "P", "data_in": "D"}
+    assert flop.storage["clocked_on_also"] == "!CLK" and pulse.storage is None
+    data, enable, output = latch.pins
+    assert [(timing.related_pin, timing.timing_type) for timing in data.timing] == [("P", "setup_falling"), ("P", "hold_falling")]
+    assert data.timing[1].fall_constraint.values[3][0] == pytest.approx(-0.09 + 0.03)
+    assert enable.clock and not data.clock
+    assert enable.timing[0].rise_constraint == liberty.Table(CONSTRAINED, None, ((0.05, 0.12, 0.4, 1.1),))
+    assert enable.timing[0].fall_constraint is None
+    assert enable.internal_power[0].related_pin is None and enable.internal_power[0].rise_power.index_2 is None
+    assert [(timing.timing_type, timing.timing_sense) for timing in output.timing] == [("combinational", "positive_unate"), ("rising_edge", "non_unate")]
+    assert [timing.timing_type for timing in flop.pins[0].timing] == ["setup_rising", "hold_rising", "setup_falling", "hold_falling"]
+    assert pulse.pins[1].function is None and pulse.pins[1].timing[0].timing_sense == "non_unate"
+
+
+def test_constraint_look_up():
+    library = clocked_sample()
+    table = liberty.constraint(library, "EPTSPC_X1", "D", "P", "setup_falling", "rise")
+    assert table.point(0.4, 0.1) == pytest.approx(0.1 + 0.02 - 0.002)
+    assert liberty.constraint(library, "EPTSPC_X1", "P", "P", "min_pulse_width", "rise").point(0.1) == 0.12
+    with pytest.raises(ItsyError, match="not 0.2"):
+        table.point(0.2, 0.1)
+    with pytest.raises(ItsyError, match="needs both index values"):
+        table.point(0.4)
+    with pytest.raises(ItsyError, match="has no fall_constraint"):
+        liberty.constraint(library, "EPTSPC_X1", "P", "P", "min_pulse_width", "fall")
+    with pytest.raises(ItsyError, match="0 setup_rising groups related to P"):
+        liberty.constraint(library, "EPTSPC_X1", "D", "P", "setup_rising", "rise")
+    with pytest.raises(ItsyError, match="0 cells NOKIT_X1"):
+        liberty.constraint(library, "NOKIT_X1", "D", "P", "setup_falling", "rise")
+
+
+def test_reader_refuses_a_constraint_without_tables_and_an_unknown_type():
+    text = liberty.text(clocked_sample())
+    start = text.index("timing_type : hold_falling;")
+    end = text.index("\n      }\n", start)
+    with pytest.raises(ItsyError, match="hold_falling of P has no rise_constraint or fall_constraint"):
+        liberty.load_text(text[:start] + "timing_type : hold_falling;" + text[end:], "x.lib")
+    with pytest.raises(ItsyError, match="timing_type recovery_rising is not read"):
+        liberty.load_text(text.replace("timing_type : hold_falling;", "timing_type : recovery_rising;", 1), "x.lib")
+    with pytest.raises(ItsyError, match="2 latch and ff groups"):
+        liberty.load_text(text.replace('    latch (IQ, IQN) {', '    ff (IQ, IQN) {\n      next_state : "D";\n    }\n    latch (IQ, IQN) {'), "x.lib")
+
+
+def test_tools_read_latches_flops_and_pulse_generators(tmp_path):
+    path = tmp_path / "itsy.lib"
+    liberty.write(clocked_sample(), path)
+    (tmp_path / "read.tcl").write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
+    code, said, out = tool(["sta", "-no_init", "-exit", "read.tcl"], tmp_path)
+    assert (code, said) == (0, [])
+    assert "CELLS 3" in out
+    code, said, out = tool(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert (code, said) == (0, [])
+    assert "Imported 3 cell types" in out

@@ -7,22 +7,33 @@ from itsy import waveform
 
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "power_7x7"
+CONSTRAINT_TEMPLATE = "constraint_4x4"
+PULSE_TEMPLATE = "pulse_width_4"
+PASSIVE_TEMPLATE = "passive_power_7"
 WAVEFORM_TEMPLATE = "driver_waveform"
 WAVEFORMS = {"itsy_rise": True, "itsy_fall": False}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
 POWERS = ("rise_power", "fall_power")
+DELAY_TYPES = ("combinational", "rising_edge", "falling_edge")
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
+STORAGE_KEYS = {"latch": ("enable", "data_in"), "ff": ("clocked_on", "clocked_on_also", "next_state")}
 
 
 @dataclass(frozen=True)
 class Table:
-    """Values in rows of input slew (index_1, ns) and columns of output load (index_2, pF)."""
+    """Values in rows of index_1 and columns of index_2: input slew (ns) and output load (pF) for delays, constrained
+    and related pin slew (ns) for constraints. A table of one variable has index_2 None and its values in one row."""
 
     index_1: tuple
     index_2: tuple
     values: tuple
 
     def __post_init__(self):
-        if len(self.values) != len(self.index_1) or any(len(row) != len(self.index_2) for row in self.values):
+        if self.index_2 is None:
+            if len(self.values) != 1 or len(self.values[0]) != len(self.index_1):
+                raise ItsyError(f"a table of {len(self.index_1)} points holds {[len(row) for row in self.values]} values a row")
+        elif len(self.values) != len(self.index_1) or any(len(row) != len(self.index_2) for row in self.values):
             raise ItsyError(f"a table of {len(self.index_1)} x {len(self.index_2)} points holds "
                             f"{[len(row) for row in self.values]} values a row")
 
@@ -30,20 +41,41 @@ class Table:
         flat = [value for row in self.values for value in row]
         return min(flat), max(flat)
 
+    def point(self, first, second=None):
+        """The value at index values that the table holds; any other point is an error, never a guess."""
+        i = _position(self.index_1, first, "index_1")
+        if self.index_2 is None:
+            if second is not None:
+                raise ItsyError("a table of one variable has no index_2")
+            return self.values[0][i]
+        if second is None:
+            raise ItsyError("a table of two variables needs both index values")
+        return self.values[i][_position(self.index_2, second, "index_2")]
+
+
+def _position(index, value, name):
+    for at, given in enumerate(index):
+        if abs(given - value) <= 1e-9 * max(1.0, abs(value)):
+            return at
+    raise ItsyError(f"{name} holds {', '.join(map(number, index))}, not {number(value)}")
+
 
 @dataclass
 class Timing:
     related_pin: str
-    timing_sense: str
-    cell_rise: Table
-    rise_transition: Table
-    cell_fall: Table
-    fall_transition: Table
+    timing_sense: str = None
+    cell_rise: Table = None
+    rise_transition: Table = None
+    cell_fall: Table = None
+    fall_transition: Table = None
+    timing_type: str = "combinational"
+    rise_constraint: Table = None  # the constrained pin rising, or a high pulse
+    fall_constraint: Table = None
 
 
 @dataclass
 class Power:
-    related_pin: str
+    related_pin: str  # None for an input pin's own energy
     rise_power: Table
     fall_power: Table
 
@@ -60,6 +92,7 @@ class Pin:
     max_capacitance: float = None  # pF
     timing: list = field(default_factory=list)
     internal_power: list = field(default_factory=list)
+    clock: bool = False
 
 
 @dataclass
@@ -69,6 +102,7 @@ class Cell:
     kind: str = "logic"  # logic, tap or fill
     leakage: dict = field(default_factory=dict)  # {when: pW}; a cell with no inputs has one state, under ""
     pins: list = field(default_factory=list)
+    storage: dict = None  # {"group": latch or ff, "states": (IQ, IQN), and the group's attributes}
 
     @property
     def cell_leakage(self):
@@ -83,6 +117,7 @@ class Library:
     slews: tuple
     loads: tuple
     cells: list
+    constraint_slews: tuple = ()
 
 
 # Writer
@@ -98,28 +133,61 @@ def _index(values):
 def _table(kind, template, table, indent):
     pad = " " * indent
     rows = [f'{pad}    "{", ".join(map(number, row))}"' for row in table.values]
-    return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(table.index_1)});", f"{pad}  index_2 ({_index(table.index_2)});",
+    indices = [f"{pad}  index_1 ({_index(table.index_1)});"]
+    if table.index_2 is not None:
+        indices.append(f"{pad}  index_2 ({_index(table.index_2)});")
+    return [f"{pad}{kind} ({template}) {{", *indices,
             f"{pad}  values ( \\", *(row + (", \\" if at < len(rows) - 1 else " \\") for at, row in enumerate(rows)), f"{pad}  );", f"{pad}}}"]
+
+
+def _timing(timing):
+    lines = ["      timing () {", f'        related_pin : "{timing.related_pin}";']
+    if timing.timing_sense:
+        lines.append(f"        timing_sense : {timing.timing_sense};")
+    lines.append(f"        timing_type : {timing.timing_type};")
+    if timing.timing_type in DELAY_TYPES:
+        if missing := [kind for kind in TABLES if getattr(timing, kind) is None]:
+            raise ItsyError(f"the {timing.timing_type} arc from {timing.related_pin} has no {', '.join(missing)}")
+        for kind in TABLES:
+            lines += _table(kind, DELAY_TEMPLATE, getattr(timing, kind), 8)
+    elif timing.timing_type in CONSTRAINT_TYPES:
+        tables = [kind for kind in CONSTRAINTS if getattr(timing, kind) is not None]
+        if not tables:
+            raise ItsyError(f"the {timing.timing_type} of {timing.related_pin} has no table")
+        template = PULSE_TEMPLATE if timing.timing_type == "min_pulse_width" else CONSTRAINT_TEMPLATE
+        for kind in tables:
+            lines += _table(kind, template, getattr(timing, kind), 8)
+    else:
+        raise ItsyError(f"timing_type {timing.timing_type} is not written")
+    return lines + ["      }"]
 
 
 def _pin(pin):
     lines = [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
+    if pin.clock:
+        lines.append("      clock : true;")
     if pin.function is not None:
         lines.append(f'      function : "{pin.function}";')
     for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):
         if getattr(pin, key) is not None:
             lines.append(f"      {key} : {number(getattr(pin, key))};")
     for timing in pin.timing:
-        lines += ["      timing () {", f'        related_pin : "{timing.related_pin}";', f"        timing_sense : {timing.timing_sense};",
-                  "        timing_type : combinational;"]
-        for kind in TABLES:
-            lines += _table(kind, DELAY_TEMPLATE, getattr(timing, kind), 8)
-        lines.append("      }")
+        lines += _timing(timing)
     for power in pin.internal_power:
-        lines += ["      internal_power () {", f'        related_pin : "{power.related_pin}";']
+        lines += ["      internal_power () {"] + [f'        related_pin : "{power.related_pin}";'] * (power.related_pin is not None)
         for kind in POWERS:
-            lines += _table(kind, POWER_TEMPLATE, getattr(power, kind), 8)
+            table = getattr(power, kind)
+            lines += _table(kind, PASSIVE_TEMPLATE if table.index_2 is None else POWER_TEMPLATE, table, 8)
         lines.append("      }")
+    return lines + ["    }"]
+
+
+def _storage(storage):
+    group = storage["group"]
+    if group not in STORAGE_KEYS:
+        raise ItsyError(f"storage group {group} is not written")
+    lines = [f"    {group} ({', '.join(storage['states'])}) {{"]
+    lines += [f'      {key} : "{storage[key]}";' for key in STORAGE_KEYS[group] if key in storage]
     return lines + ["    }"]
 
 
@@ -137,6 +205,8 @@ def _cell(cell):
                 lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
     for pin in cell.pins:
         lines += _pin(pin)
+    if cell.storage:
+        lines += _storage(cell.storage)
     return lines + ["  }"]
 
 
@@ -180,8 +250,17 @@ def text(library):
         f"    index_1 ({slews});", f"    index_2 ({loads});", "  }",
         f"  power_lut_template ({POWER_TEMPLATE}) {{", "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
         f"    index_1 ({slews});", f"    index_2 ({loads});", "  }",
-        *_driver_waveforms(library.slews),
     ]
+    if any(timing.timing_type in CONSTRAINT_TYPES for cell in library.cells for pin in cell.pins for timing in pin.timing):
+        if not library.constraint_slews:
+            raise ItsyError(f"{library.name} has constraint tables and no constraint slews")
+        constrained = _index(library.constraint_slews)
+        lines += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;", f"    index_1 ({constrained});", f"    index_2 ({constrained});", "  }",
+                  f"  lu_table_template ({PULSE_TEMPLATE}) {{", "    variable_1 : related_pin_transition;", f"    index_1 ({constrained});", "  }"]
+    if any(power.related_pin is None for cell in library.cells for pin in cell.pins for power in pin.internal_power):
+        lines += [f"  power_lut_template ({PASSIVE_TEMPLATE}) {{", "    variable_1 : input_transition_time;", f"    index_1 ({slews});", "  }"]
+    lines += _driver_waveforms(library.slews)
     for cell in library.cells:
         lines += _cell(cell)
     return "\n".join(lines + ["}", ""])
@@ -335,10 +414,12 @@ def _numbers(arguments, where, line):
 
 
 def read_table(group, where):
-    for key in ("index_1", "index_2", "values"):
+    """A table from its group. With no index_2 it is a table of one variable."""
+    for key in ("index_1", "values"):
         if key not in group.complex:
             raise ItsyError(f"{where}:{group.line}: {group.kind} has no {key}")
-    index_1, index_2 = (_numbers(group.complex[key][0], where, group.line) for key in ("index_1", "index_2"))
+    index_1 = _numbers(group.complex["index_1"][0], where, group.line)
+    index_2 = _numbers(group.complex["index_2"][0], where, group.line) if "index_2" in group.complex else None
     rows = tuple(_numbers([row], where, group.line) for row in group.complex["values"][0])
     try:
         return Table(index_1, index_2, rows)
@@ -346,11 +427,37 @@ def read_table(group, where):
         raise ItsyError(f"{where}:{group.line}: {group.kind}: {error}") from None
 
 
-def _child(group, kind, where):
+def _child(group, kind, where, needed=True):
     found = group.all(kind)
-    if len(found) != 1:
+    if len(found) > 1 or needed and not found:
         raise ItsyError(f"{where}:{group.line}: {group.kind} has {len(found)} {kind} tables, not one")
-    return read_table(found[0], where)
+    return read_table(found[0], where) if found else None
+
+
+def _read_timing(group, where):
+    timing_type = group.get("timing_type", "combinational")
+    timing = Timing(group.get("related_pin", ""), group.get("timing_sense"), timing_type=timing_type)
+    if timing_type in DELAY_TYPES:
+        for kind in TABLES:
+            setattr(timing, kind, _child(group, kind, where))
+    elif timing_type in CONSTRAINT_TYPES:
+        for kind in CONSTRAINTS:
+            setattr(timing, kind, _child(group, kind, where, needed=False))
+        if not timing.rise_constraint and not timing.fall_constraint:
+            raise ItsyError(f"{where}:{group.line}: the {timing_type} of {timing.related_pin} has no rise_constraint or fall_constraint")
+    else:
+        raise ItsyError(f"{where}:{group.line}: timing_type {timing_type} is not read")
+    return timing
+
+
+def _read_storage(cell, where):
+    groups = [group for group in cell.groups if group.kind in STORAGE_KEYS]
+    if len(groups) > 1:
+        raise ItsyError(f"{where}:{cell.line}: cell {cell.name} has {len(groups)} latch and ff groups, not one")
+    if not groups:
+        return None
+    group = groups[0]
+    return {"group": group.kind, "states": tuple(group.arguments)} | {key: group.get(key) for key in STORAGE_KEYS[group.kind] if key in group.attributes}
 
 
 def load(path):
@@ -372,16 +479,53 @@ def load_text(source, where="liberty"):
             cell.leakage[leakage.get("when", "")] = float_of(leakage, "value", where)
         if not cell.leakage and "cell_leakage_power" in group.attributes:
             cell.leakage[""] = float_of(group, "cell_leakage_power", where)
+        cell.storage = _read_storage(group, where)
         for pin_group in group.all("pin"):
-            pin = Pin(pin_group.name, pin_group.get("direction", ""), pin_group.get("function"))
+            pin = Pin(pin_group.name, pin_group.get("direction", ""), pin_group.get("function"), clock=pin_group.get("clock") == "true")
             for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):
                 if key in pin_group.attributes:
                     setattr(pin, key, float_of(pin_group, key, where))
-            for timing in pin_group.all("timing"):
-                pin.timing.append(Timing(timing.get("related_pin", ""), timing.get("timing_sense", ""),
-                                         *(_child(timing, kind, where) for kind in TABLES)))
+            pin.timing = [_read_timing(timing, where) for timing in pin_group.all("timing")]
             for power in pin_group.all("internal_power"):
-                pin.internal_power.append(Power(power.get("related_pin", ""), *(_child(power, kind, where) for kind in POWERS)))
+                pin.internal_power.append(Power(power.get("related_pin"), *(_child(power, kind, where) for kind in POWERS)))
             cell.pins.append(pin)
         cells.append(cell)
-    return Library(top.name, float_of(top, "nom_voltage", where), float_of(top, "nom_temperature", where), slews, loads, cells)
+    constrained = [group for group in top.groups if group.kind == "lu_table_template" and group.name == CONSTRAINT_TEMPLATE]
+    constraint_slews = _numbers(constrained[0].complex.get("index_1", [[]])[0], where, constrained[0].line) if constrained else ()
+    return Library(top.name, float_of(top, "nom_voltage", where), float_of(top, "nom_temperature", where), slews, loads, cells, constraint_slews)
+
+
+# Look-ups
+
+def find_cell(library, name):
+    found = [cell for cell in library.cells if cell.name == name]
+    if len(found) != 1:
+        raise ItsyError(f"{library.name} has {len(found)} cells {name}, not one")
+    return found[0]
+
+
+def find_pin(cell, name):
+    found = [pin for pin in cell.pins if pin.name == name]
+    if len(found) != 1:
+        raise ItsyError(f"{cell.name} has {len(found)} pins {name}, not one")
+    return found[0]
+
+
+def find_timing(library, cell, pin, related, timing_type):
+    """The one timing group of a pin with this related pin and type; none or several is an error."""
+    found = [timing for timing in find_pin(find_cell(library, cell), pin).timing
+             if timing.related_pin == related and timing.timing_type == timing_type]
+    if len(found) != 1:
+        raise ItsyError(f"{library.name}: pin {pin} of {cell} has {len(found)} {timing_type} groups related to {related}, not one")
+    return found[0]
+
+
+def constraint(library, cell, pin, related, timing_type, edge):
+    """The rise_constraint (edge "rise") or fall_constraint table of a setup, hold or min_pulse_width group, in ns
+    over the constrained and related pin slews (min_pulse_width: related pin slew only)."""
+    if edge not in ("rise", "fall"):
+        raise ItsyError(f"edge is rise or fall, not {edge!r}")
+    table = getattr(find_timing(library, cell, pin, related, timing_type), f"{edge}_constraint")
+    if table is None:
+        raise ItsyError(f"{library.name}: the {timing_type} of {pin} to {related} in {cell} has no {edge}_constraint")
+    return table
