@@ -27,8 +27,8 @@ def library(*cells):
     return liberty.Library("itsy_typ_1p20V_25C", 1.2, 25, SLEWS, LOADS, list(cells))
 
 
-def delays(text):
-    return [(path, float(rise), float(fall)) for path, rise, fall in re.findall(r"\((\w+ [-+]=> \w+)\) = \(([\d.]+), ([\d.]+)\);", text)]
+def delays_of(text):
+    return [(path, float(rise), float(fall)) for path, rise, fall in re.findall(r"\(((?:posedge |negedge )?\w+ [-+]?=> \(?\w+(?: \+: \w+)?)\)+ = \(([\d.]+), ([\d.]+)\);", text)]
 
 
 def test_inverter_model():
@@ -38,12 +38,12 @@ def test_inverter_model():
     assert lines[1:4] == ["`timescale 1ns/1ps", "`celldefine", "module INV_X1 (A, Y);"]
     assert "  not (Y, A);" in lines and lines[-3:] == ["endmodule", "`endcelldefine", ""]
     assert "input slew 0.3294 ns and load 0.0234 pF" in text
-    assert delays(text) == [("A -=> Y", round(0.02 * 2 * 5, 3), round(0.018 * 2 * 5, 3))]
+    assert delays_of(text) == [("A -=> Y", round(0.02 * 2 * 5, 3), round(0.018 * 2 * 5, 3))]
 
 
 def test_specify_delays_lie_within_their_tables():
     found = cell("INV_X1")
-    (path, rise, fall), = delays(verilog.text(INVERTER, library(found), "lib"))
+    (path, rise, fall), = delays_of(verilog.text(INVERTER, library(found), "lib"))
     timing = found.pins[1].timing[0]
     low = min(timing.cell_rise.extremes()[0], timing.cell_fall.extremes()[0])
     high = max(timing.cell_rise.extremes()[1], timing.cell_fall.extremes()[1])
@@ -53,7 +53,7 @@ def test_specify_delays_lie_within_their_tables():
 def test_buffer_path_is_positive():
     found = cell("BUF_X2", "positive_unate")
     found.pins[1].function = "A"
-    assert delays(verilog.text(BUFFER, library(found), "lib"))[0][0] == "A +=> Y"
+    assert delays_of(verilog.text(BUFFER, library(found), "lib"))[0][0] == "A +=> Y"
 
 
 def test_tap_has_no_ports_and_no_specify():
@@ -76,8 +76,8 @@ def test_model_fails_on_a_missing_cell_other_pins_or_no_behaviour():
         verilog.text(CellSpec("INV_X1", "combinational", ("B",), ("Y",), {"Y": "!B"}, verilog="assign Y = ~B;"), library(cell("INV_X1")), "lib")
     with pytest.raises(ItsyError, match="no Verilog behaviour"):
         verilog.text(CellSpec("INV_X1", "combinational", ("A",), ("Y",), {"Y": "!A"}), library(cell("INV_X1")), "lib")
-    with pytest.raises(ItsyError, match="non_unate"):
-        verilog.text(INVERTER, library(cell("INV_X1", "non_unate")), "lib")
+    with pytest.raises(ItsyError, match="nokit_unate"):
+        verilog.text(INVERTER, library(cell("INV_X1", "nokit_unate")), "lib")
 
 
 def test_write_reads_the_liberty_file(tmp_path, monkeypatch):
@@ -91,3 +91,112 @@ def test_write_reads_the_liberty_file(tmp_path, monkeypatch):
     liberty.write(library(cell("INV_X1")), lib)
     out = verilog.write_verilog("INV_X1", lib, tmp_path / "verilog" / "INV_X1.v")
     assert "from itsy_typ_1p20V_25C.lib" in out.read_text().split("\n")[0]
+
+
+# Latch, dual-edge flop and pulse generator
+
+CONSTRAINED = (0.01, 0.1, 0.4, 1.2)
+LATCH = CellSpec("EPTSPC_X1", "latch", ("D", "P"), ("Q",), {"Q": "IQ"}, {"group": "latch", "states": ("IQ", "IQN"), "enable": "P", "data_in": "D"},
+                 "reg stored;\nalways @(D or P)\n  if (P) stored = D;\nassign Q = stored;")
+FLOP = CellSpec("DETSPC_X1", "flop", ("D", "CLK"), ("Q",), {"Q": "IQ"},
+                {"group": "ff", "states": ("IQ", "IQN"), "clocked_on": "CLK", "clocked_on_also": "!CLK", "next_state": "D"},
+                "reg stored;\nalways @(posedge CLK or negedge CLK)\n  stored <= D;\nassign Q = stored;")
+PULSE = CellSpec("PGEN_DE", "pulse", ("CLK",), ("P",),
+                 verilog="reg pulse = 1'b0;\nalways @(CLK) begin\n  pulse = 1'b1;\n  #(WIDTH) pulse = 1'b0;\nend\nassign P = pulse;")
+
+
+def square(base):
+    return liberty.Table(CONSTRAINED, CONSTRAINED, tuple(tuple(base * (1 + i) + 0.01 * j for j in range(4)) for i in range(4)))
+
+
+def delays(base):
+    return [table(base), table(base / 2), table(base * 1.5), table(base / 2)]
+
+
+def constraints(related, edge, setup=0.05, hold=-0.02):
+    return [liberty.Timing(related, timing_type=f"{kind}_{edge}", rise_constraint=square(value), fall_constraint=square(value * 1.5))
+            for kind, value in (("setup", setup), ("hold", hold))]
+
+
+def latch_cell():
+    width = liberty.Table(CONSTRAINED, None, ((0.04, 0.13, 0.42, 1.15),))
+    pins = [liberty.Pin("D", "input", capacitance=0.002, timing=constraints("P", "falling")),
+            liberty.Pin("P", "input", capacitance=0.002, clock=True, timing=[liberty.Timing("P", timing_type="min_pulse_width", rise_constraint=width)]),
+            liberty.Pin("Q", "output", "IQ", timing=[liberty.Timing("D", "positive_unate", *delays(0.1)),
+                                                     liberty.Timing("P", "non_unate", *delays(0.06), "rising_edge")])]
+    return liberty.Cell("EPTSPC_X1", 6.0, "logic", {"": 1.0}, pins, LATCH.storage)
+
+
+def flop_cell():
+    pins = [liberty.Pin("D", "input", capacitance=0.002, timing=constraints("CLK", "rising") + constraints("CLK", "falling", 0.07, -0.03)),
+            liberty.Pin("CLK", "input", capacitance=0.003, clock=True),
+            liberty.Pin("Q", "output", "IQ", timing=[liberty.Timing("CLK", "non_unate", *delays(0.1), "rising_edge"),
+                                                     liberty.Timing("CLK", "non_unate", *delays(0.12), "falling_edge")])]
+    return liberty.Cell("DETSPC_X1", 9.0, "logic", {"": 1.0}, pins, FLOP.storage)
+
+
+def pulse_cell(rise=0.2, fall=0.4):
+    timing = liberty.Timing("CLK", "non_unate", table(rise), table(0.03), table(fall), table(0.03))
+    return liberty.Cell("PGEN_DE", 12.0, "logic", {"": 1.0}, [liberty.Pin("CLK", "input", capacitance=0.004), liberty.Pin("P", "output", timing=[timing])])
+
+
+def clocked_library(*cells):
+    return liberty.Library("itsy_typ_1p20V_25C", 1.2, 25, SLEWS, LOADS, list(cells), CONSTRAINED)
+
+
+def test_latch_paths_and_checks():
+    text = verilog.text(LATCH, clocked_library(latch_cell()), "lib")
+    assert delays_of(text) == [("D +=> Q", 1.0, 1.5), ("posedge P => (Q +: D", 0.6, 0.9)]
+    # The checks take the constraint slew nearest the delay entry's 0.3294 ns: 0.4 ns, index 2.
+    assert "    $setuphold(negedge P, posedge D, 0.170, -0.040);" in text
+    assert "    $setuphold(negedge P, negedge D, 0.245, -0.070);" in text
+    assert "    $width(posedge P, 0.420);" in text
+
+
+def test_dual_edge_flop_has_both_edges():
+    text = verilog.text(FLOP, clocked_library(flop_cell()), "lib")
+    assert [path for path, _, _ in delays_of(text)] == ["posedge CLK => (Q +: D", "negedge CLK => (Q +: D"]
+    assert "$setuphold(posedge CLK, posedge D, 0.170, -0.040);" in text
+    assert "$setuphold(negedge CLK, posedge D, 0.230, -0.070);" in text
+
+
+def test_pulse_width_is_filled_from_the_typical_liberty():
+    text = verilog.text(PULSE, clocked_library(pulse_cell()), "itsy_typ_1p20V_25C.lib")
+    assert "  localparam WIDTH = 2.000;" in text
+    assert "// WIDTH is cell_fall less cell_rise of itsy_typ_1p20V_25C" in text
+    assert delays_of(text) == [("CLK => P", 2.0, 4.0)]
+    with pytest.raises(ItsyError, match="no later than it rises"):
+        verilog.text(PULSE, clocked_library(pulse_cell(0.4, 0.4)), "lib")
+    with pytest.raises(ItsyError, match="no later than it rises"):
+        verilog.text(PULSE, clocked_library(pulse_cell(0.4, 0.2)), "lib")
+
+
+def test_a_setup_without_its_hold_fails():
+    found = latch_cell()
+    found.pins[0].timing.pop()
+    with pytest.raises(ItsyError, match="has a setup at the falling edge of P, not both"):
+        verilog.text(LATCH, clocked_library(found), "lib")
+
+
+def test_clocked_models_compile_in_icarus(tmp_path):
+    for spec, found in ((LATCH, latch_cell()), (FLOP, flop_cell()), (PULSE, pulse_cell())):
+        path = tmp_path / f"{spec.name}.v"
+        path.write_text(verilog.text(spec, clocked_library(found), "lib"))
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "model.vvp"), str(path)], capture_output=True, text=True, timeout=60)
+        assert (done.returncode, done.stdout + done.stderr) == (0, ""), spec.name
+        # With specify on, Icarus reads the paths and says that it does not run timing checks.
+        done = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "model.vvp"), str(path)], capture_output=True, text=True, timeout=60)
+        said = [line for line in (done.stdout + done.stderr).split("\n") if line and "Timing checks are not supported" not in line]
+        assert (done.returncode, said) == (0, []), spec.name
+
+
+def test_pulse_model_gives_one_pulse_of_its_width_at_each_edge(tmp_path):
+    (tmp_path / "PGEN_DE.v").write_text(verilog.text(PULSE, clocked_library(pulse_cell()), "lib"))
+    (tmp_path / "bench.v").write_text("`timescale 1ns/1ps\nmodule bench; reg clk = 0; wire p; PGEN_DE dut (.CLK(clk), .P(p));\n"
+                                      "initial begin #10 clk = 1; #10 clk = 0; #10 $finish; end\n"
+                                      "always @(p) $display(\"P %0d %t\", p, $realtime);\nendmodule\n")
+    subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "PGEN_DE.v")], check=True, timeout=60)
+    shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=60).stdout
+    # CLK going from x to 0 at the start makes a pulse of its own there, so only later ones are compared.
+    changes = [line.split()[1:] for line in shown.split("\n") if line.startswith("P ")]
+    assert [change for change in changes if int(change[1]) > 5000] == [["1", "10000"], ["0", "12000"], ["1", "20000"], ["0", "22000"]]

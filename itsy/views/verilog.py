@@ -5,7 +5,6 @@ from itsy import ItsyError
 from itsy.views import liberty
 
 TICK = 0.001  # ns, the precision of `timescale 1ns/1ps
-POLARITY = {"positive_unate": "+", "negative_unate": "-"}
 
 
 def entry(library):
@@ -13,23 +12,102 @@ def entry(library):
     return len(library.slews) // 2, min(1, len(library.loads) - 1)
 
 
+def constraint_entry(library):
+    """The index of the constraint slew nearest to the delay entry's input slew, taken for both pins."""
+    slew = library.slews[entry(library)[0]]
+    if not library.constraint_slews:
+        raise ItsyError(f"{library.name} has no constraint slews")
+    return min(range(len(library.constraint_slews)), key=lambda at: abs(library.constraint_slews[at] - slew))
+
+
+def _within(cell, what, values, tables):
+    low = min(table.extremes()[0] for table in tables)
+    high = max(table.extremes()[1] for table in tables)
+    if not all(low - TICK <= value <= high + TICK for value in values):
+        raise ItsyError(f"{cell.name}: the {what} {', '.join(map(str, values))} ns lie outside the tables' {low:.4g} to {high:.4g} ns")
+
+
+def _delays(cell, timing, row, column):
+    tables = [getattr(timing, kind) for kind in ("cell_rise", "cell_fall")]
+    rise, fall = (round(table.values[row][column], 3) for table in tables)
+    _within(cell, f"delays from {timing.related_pin}", (rise, fall), tables)
+    return rise, fall
+
+
+def _path(cell, pin, timing):
+    if timing.timing_type == "combinational":
+        arrow = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}.get(timing.timing_sense)
+        if arrow is None:
+            raise ItsyError(f"{cell.name}: {timing.related_pin} to {pin.name} is {timing.timing_sense}, which has no specify path here")
+        return f"({timing.related_pin} {arrow} {pin.name})"
+    edge = {"rising_edge": "posedge", "falling_edge": "negedge"}.get(timing.timing_type)
+    if edge is None:
+        raise ItsyError(f"{cell.name}: {timing.timing_type} from {timing.related_pin} to {pin.name} has no specify path here")
+    data = (cell.storage or {}).get("data_in") or (cell.storage or {}).get("next_state")
+    return f"({edge} {timing.related_pin} => ({pin.name} +: {data}))" if data else f"({edge} {timing.related_pin} => {pin.name})"
+
+
+def _checks(cell, pin, library):
+    """$setuphold for each setup and hold pair and $width for each min_pulse_width, at the constraint entry."""
+    if not any(timing.timing_type in liberty.CONSTRAINT_TYPES for timing in pin.timing):
+        return []
+    at = constraint_entry(library)
+    lines, groups = [], {}
+    for timing in pin.timing:
+        if timing.timing_type.startswith(("setup_", "hold_")):
+            kind, edge = timing.timing_type.split("_")
+            groups.setdefault((timing.related_pin, edge), {})[kind] = timing
+        elif timing.timing_type == "min_pulse_width":
+            width = round(timing.rise_constraint.values[0][at], 3)
+            _within(cell, f"pulse width of {pin.name}", (width,), [timing.rise_constraint])
+            lines.append(f"    $width(posedge {pin.name}, {width:.3f});")
+    for (related, edge), pair in groups.items():
+        if set(pair) != {"setup", "hold"}:
+            raise ItsyError(f"{cell.name}: {pin.name} has a {' and '.join(pair)} at the {edge} edge of {related}, not both setup and hold")
+        clock = "posedge" if edge == "rising" else "negedge"
+        for data_edge, kind in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            tables = [getattr(pair[name], kind) for name in ("setup", "hold")]
+            if None in tables:
+                raise ItsyError(f"{cell.name}: the setup or hold of {pin.name} at the {edge} edge of {related} has no {kind}")
+            setup, hold = (round(table.values[at][at], 3) for table in tables)
+            _within(cell, f"setup of {pin.name}", (setup,), tables[:1])
+            _within(cell, f"hold of {pin.name}", (hold,), tables[1:])
+            lines.append(f"    $setuphold({clock} {related}, {data_edge} {pin.name}, {setup:.3f}, {hold:.3f});")
+    return lines
+
+
 def specify(cell, library):
     row, column = entry(library)
-    lines, paths = [], []
+    paths, checks = [], []
     for pin in cell.pins:
         for timing in pin.timing:
-            if timing.timing_sense not in POLARITY:
-                raise ItsyError(f"{cell.name}: {timing.related_pin} to {pin.name} is {timing.timing_sense}, which has no specify path here")
-            rise, fall = (round(getattr(timing, kind).values[row][column], 3) for kind in ("cell_rise", "cell_fall"))
-            low = min(getattr(timing, kind).extremes()[0] for kind in ("cell_rise", "cell_fall"))
-            high = max(getattr(timing, kind).extremes()[1] for kind in ("cell_rise", "cell_fall"))
-            if not all(low - TICK <= delay <= high + TICK for delay in (rise, fall)):
-                raise ItsyError(f"{cell.name}: the delays {rise} and {fall} ns lie outside the tables' {low:.4g} to {high:.4g} ns")
-            paths.append(f"    ({timing.related_pin} {POLARITY[timing.timing_sense]}=> {pin.name}) = ({rise:.3f}, {fall:.3f});")
-    if not paths:
-        return lines
-    slew, load = library.slews[row], library.loads[column]
-    return ["  specify", f"    // cell_rise and cell_fall of {library.name} at input slew {slew:g} ns and load {load:g} pF", *paths, "  endspecify"]
+            if timing.timing_type in liberty.DELAY_TYPES:
+                rise, fall = _delays(cell, timing, row, column)
+                paths.append(f"    {_path(cell, pin, timing)} = ({rise:.3f}, {fall:.3f});")
+        checks += _checks(cell, pin, library)
+    if not paths and not checks:
+        return []
+    lines = ["  specify"]
+    if paths:
+        table = next(timing.cell_rise for pin in cell.pins for timing in pin.timing if timing.timing_type in liberty.DELAY_TYPES)
+        lines.append(f"    // cell_rise and cell_fall of {library.name} at input slew {table.index_1[row]:g} ns and load {table.index_2[column]:g} pF")
+    lines += paths
+    if checks:
+        constrained = library.constraint_slews[constraint_entry(library)]
+        lines += [f"    // setup, hold and pulse width of {library.name} with both pins at slew {constrained:g} ns", *checks]
+    return lines + ["  endspecify"]
+
+
+def pulse_width(cell, library):
+    """ns from the rise to the fall of a pulse output at the specify entry: cell_fall less cell_rise."""
+    row, column = entry(library)
+    timings = [timing for pin in cell.pins for timing in pin.timing if timing.timing_type in liberty.DELAY_TYPES]
+    if len(timings) != 1:
+        raise ItsyError(f"{cell.name}: a pulse generator needs one arc to its output, and it has {len(timings)}")
+    rise, fall = _delays(cell, timings[0], row, column)
+    if fall <= rise:
+        raise ItsyError(f"{cell.name}: the pulse falls at {fall} ns, no later than it rises at {rise} ns")
+    return round(fall - rise, 3)
 
 
 def text(spec, library, source):
@@ -47,6 +125,11 @@ def text(spec, library, source):
              "`timescale 1ns/1ps", "`celldefine", f"module {spec.name} ({', '.join(wanted)});"]
     lines += [f"  {direction} {', '.join(pins)};" for direction, pins in (("input", spec.inputs), ("output", spec.outputs)) if pins]
     behaviour = [f"  {line.rstrip()}" if line.strip() else "" for line in textwrap.dedent(spec.verilog).strip("\n").split("\n")]
+    if spec.kind == "pulse":
+        row, column = entry(library)
+        table = next(timing.cell_rise for pin in cell.pins for timing in pin.timing)
+        lines += ["", f"  // WIDTH is cell_fall less cell_rise of {library.name} at input slew {table.index_1[row]:g} ns and load {table.index_2[column]:g} pF",
+                  f"  localparam WIDTH = {pulse_width(cell, library):.3f};"]
     lines += (["", *behaviour] if spec.verilog.strip() else [])
     timing = specify(cell, library)
     lines += ["", *timing] if timing else []
