@@ -1,7 +1,9 @@
 import math
 import os
+import queue
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -166,3 +168,105 @@ def parse(text, expected, source="ngspice output"):
         if missing := [name for name in names if name not in found[mark]]:
             raise ItsyError(f"{source}: block {mark} has no {', '.join(missing)}")
     return found
+
+
+MEASURE_FAILED = re.compile(r"^(?:Error: measure\s+(\w+)\b|\s*meas\s+\w+\s+(\w+)\s.*failed!$)", re.I)
+NOT_AVAILABLE = re.compile(r"vector (\S+) is not available", re.I)
+
+
+class Session:
+    """One interactive ngspice process on a deck with no .control block. Commands go in as blocks, each closed
+    by 'echo ITSY mark', and every command and line of output is kept in the folder, so that the run can be
+    repeated with ngspice -p deck.sp < commands.sp."""
+
+    def __init__(self, deck):
+        self.deck = Path(deck)
+        self.folder = self.deck.parent
+        write_spiceinit(self.folder)
+        self.commands = open(self.folder / "commands.sp", "w")
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.lines = queue.Queue()
+        environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder)}
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder, env=environment, text=True, errors="replace",
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
+        except FileNotFoundError:
+            raise ItsyError("ngspice is not on PATH") from None
+        threading.Thread(target=self._read, daemon=True).start()
+        self.blocks = 0
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close(error[0] is None)
+
+    def ask(self, commands, names, may_fail=(), analyses=1):
+        """{name: value} printed by the commands as 'name = value'. A measure named in may_fail that fails gives None,
+        and any other error fails the session."""
+        self.blocks += 1
+        mark = f"ITSY {self.blocks}"
+        text = "\n".join([*commands, f"echo {mark}"]) + "\n"
+        self.commands.write(text)
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise ItsyError(f"{self.deck}: ngspice stopped; see {self.folder / 'ngspice.log'}") from None
+        found, limit = {}, SECONDS_PER_ANALYSIS * analyses
+        where = f"{self.folder / 'ngspice.log'}, block {self.blocks}"
+        while True:
+            try:
+                line = self.lines.get(timeout=limit)
+            except queue.Empty:
+                self.process.kill()
+                raise ItsyError(f"{self.deck}: ngspice gave no answer within {limit:g} s for {analyses} analyses") from None
+            if line is None:
+                raise ItsyError(f"{self.deck}: ngspice stopped in block {self.blocks}; see {self.folder / 'ngspice.log'}")
+            self.log.write(line)
+            line = line.strip()
+            if line == mark:
+                break
+            if failed := MEASURE_FAILED.match(line):
+                name = (failed[1] or failed[2]).lower()
+                if name not in may_fail:
+                    raise ItsyError(f"{where}: the measure {name} failed")
+                found.setdefault(name, None)
+                continue
+            if ERROR_LINE.search(line) or (missing := NOT_AVAILABLE.search(line)) and missing[1].lower() not in may_fail:
+                raise ItsyError(f"{where}: ngspice reported {line!r}")
+            match = VALUE_LINE.match(line)
+            if not match or match[1].lower() not in names:
+                continue
+            key = match[1].lower()
+            if not re.fullmatch(NUMBER, match[2]) or not math.isfinite(float(match[2])):
+                raise ItsyError(f"{where}: {key} is {match[2]!r}, not a number")
+            if found.get(key) is not None:
+                raise ItsyError(f"{where}: {key} is given twice")
+            found[key] = float(match[2])
+        if missing := [name for name in names if name not in found]:
+            raise ItsyError(f"{where}: no {', '.join(missing)}")
+        return found
+
+    def close(self, check=True):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        try:
+            code = self.process.wait(timeout=SECONDS_PER_ANALYSIS)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            code = None
+        while (line := self.lines.get()) is not None:
+            self.log.write(line)
+        self.commands.close()
+        self.log.close()
+        if check and code != 0:
+            raise ItsyError(f"{self.deck}: ngspice ended with exit code {code}; see {self.folder / 'ngspice.log'}")
