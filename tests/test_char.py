@@ -203,7 +203,7 @@ def inverter(tmp_path_factory):
     """The kit's inverter on a 2 x 2 grid of the kit's own index values."""
     grid = Grid((0.0966, 1.263), (0.0234, 0.18))
     folder = tmp_path_factory.mktemp("char")
-    cells, runs = characterise([INVERTER], TYPICAL, {INVERTER.name: FIXTURES / "sg13g2_inv_1.spice"}, {INVERTER.name: 5.4432}, folder, 4, grid)
+    cells, runs, _ = characterise([INVERTER], TYPICAL, {INVERTER.name: FIXTURES / "sg13g2_inv_1.spice"}, {INVERTER.name: 5.4432}, folder, 4, grid)
     return cells[0], runs, grid, folder
 
 

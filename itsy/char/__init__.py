@@ -4,24 +4,40 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from itsy import ItsyError
+from itsy.char import clocked, spice
 from itsy.char import jobs as decks
-from itsy.char import spice
 from itsy.char.jobs import Grid
 from itsy.views import liberty
 
+CLOCKED = ("latch", "flop", "pulse")
+
 
 def run_job(job):
-    """{block: {name: value}} of one job, from its own folder."""
+    """{block: {name: value}} of one job, or what its drive returns from a session, from its own folder."""
+    begun = time.monotonic()
+    try:
+        return _run(job)
+    finally:
+        job.seconds = time.monotonic() - begun
+
+
+def _run(job):
     job.folder.mkdir(parents=True, exist_ok=True)
     deck = job.folder / "deck.sp"
     deck.write_text(job.deck)
+    if job.drive:
+        with spice.Session(deck) as session:
+            found = job.drive(session)
+            job.analyses = session.blocks
+            return found
     return spice.parse(spice.run(deck, job.analyses), job.expected, str(job.folder / "ngspice.log"))
 
 
 def run_jobs(jobs, workers=None):
     """[results] in the order of jobs, each from its own ngspice process. Every failure is reported together."""
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
-        futures = [pool.submit(run_job, job) for job in jobs]
+        started = {id(job): pool.submit(run_job, job) for job in sorted(jobs, key=lambda job: -job.weight)}
+    futures = [started[id(job)] for job in jobs]
     results, failures = [], []
     for job, future in zip(jobs, futures):
         try:
@@ -33,24 +49,34 @@ def run_jobs(jobs, workers=None):
     return results
 
 
-def characterise(specs, corner, netlists, areas, work_dir, workers=None, grid=Grid()):
-    """(Liberty cells, number of ngspice runs) of the cells at one corner. Runs go to work_dir/CORNER/CELL/JOB."""
+def plan(specs, corner, netlists, areas, work_dir, grid=Grid()):
+    """[(spec, jobs, arcs)] of the cells at one corner. Runs go to work_dir/CORNER/CELL/JOB."""
     planned = []
     for spec in specs:
         if spec.name not in areas:
             raise ItsyError(f"{spec.name} has no area")
         if spec.kind not in ("tap", "fill") and spec.name not in netlists:
             raise ItsyError(f"{spec.name} has no extracted netlist")
-        found, arcs = decks.jobs(spec, netlists.get(spec.name), corner, Path(work_dir) / corner.name / spec.name, grid)
+        folder = Path(work_dir) / corner.name / spec.name
+        if spec.kind in CLOCKED:
+            found, arcs = clocked.jobs(spec, netlists[spec.name], corner, folder, grid), None
+        else:
+            found, arcs = decks.jobs(spec, netlists.get(spec.name), corner, folder, grid)
         planned.append((spec, found, arcs))
-    results = iter(run_jobs([job for _, found, _ in planned for job in found], workers))
-    cells, runs = [], 0
+    return planned
+
+
+def assemble(planned, results, corner, areas, grid=Grid()):
+    """The Liberty cells of a plan from its jobs' results, taken in the plan's order."""
+    cells, results = [], iter(results)
     for spec, found, arcs in planned:
+        if spec.kind in CLOCKED:
+            cells.append(clocked.cell(spec, {job.name: next(results) for job in found}, grid, areas[spec.name]))
+            continue
         cell = liberty.Cell(spec.name, areas[spec.name], "logic" if spec.kind == "combinational" else spec.kind)
         if not found:
             cells.append(cell)
             continue
-        runs += len(found)
         values = {job.name: (job, next(results)) for job in found}
         capacitances, cell.leakage = decks.pin_results(*values["pins"], spec, corner, grid)
         for pin in spec.inputs:
@@ -66,21 +92,42 @@ def characterise(specs, corner, netlists, areas, work_dir, workers=None, grid=Gr
                 output.internal_power.append(liberty.Power(arc.related, rise[2], fall[2]))
             cell.pins.append(output)
         cells.append(cell)
-    return cells, runs
+    return cells
 
 
-def characterise_library(cells, corner_name, netlists, areas, out_lib, work_dir, workers=None, limits=spice.LIMITS, grid=Grid()):
-    """Characterise the named cells at one corner of the limits file and write their Liberty file."""
+def jobs_of(planned):
+    return [job for _, found, _ in planned for job in found]
+
+
+def characterise(specs, corner, netlists, areas, work_dir, workers=None, grid=Grid()):
+    """(Liberty cells, ngspice processes, analyses) of the cells at one corner."""
+    planned = plan(specs, corner, netlists, areas, work_dir, grid)
+    results = run_jobs(jobs_of(planned), workers)
+    return assemble(planned, results, corner, areas, grid), len(results), sum(job.analyses for job in jobs_of(planned))
+
+
+def characterise_library(cells, corner_names, netlists, areas, out_dir, work_dir, workers=None, limits=spice.LIMITS, grid=Grid()):
+    """Characterise the named cells at the named corners of the limits file and write out_dir/itsy_CORNER.lib for
+    each. The jobs of every corner share one pool, so that no corner's last long job leaves the cores idle."""
     from itsy import cells as registry
 
     specs = [registry.get(name).SPEC for name in cells]
-    return write_library(specs, spice.corner(corner_name, limits), netlists, areas, out_lib, work_dir, workers, grid)
+    return write_libraries(specs, [spice.corner(name, limits) for name in corner_names], netlists, areas, out_dir, work_dir, workers, grid)
 
 
-def write_library(specs, corner, netlists, areas, out_lib, work_dir, workers=None, grid=Grid()):
+def write_libraries(specs, corners, netlists, areas, out_dir, work_dir, workers=None, grid=Grid()):
     begun = time.monotonic()
-    found, runs = characterise(specs, corner, netlists, areas, work_dir, workers, grid)
-    liberty.write(liberty.Library(f"itsy_{corner.name}", corner.vdd, corner.temp, grid.slews, grid.loads, found), out_lib)
-    print(f"{corner.name}: {runs} ngspice runs in {time.monotonic() - begun:.1f} s with {workers or os.cpu_count()} workers, wrote {out_lib}")
-    return found
-
+    plans = [plan(specs, corner, netlists, areas, work_dir, grid) for corner in corners]
+    results = iter(run_jobs([job for planned in plans for job in jobs_of(planned)], workers))
+    written = {}
+    for corner, planned in zip(corners, plans):
+        found = jobs_of(planned)
+        cells = assemble(planned, [next(results) for _ in found], corner, areas, grid)
+        path = Path(out_dir) / f"itsy_{corner.name}.lib"
+        liberty.write(liberty.Library(f"itsy_{corner.name}", corner.vdd, corner.temp, grid.slews, grid.loads, cells, clocked.CONSTRAINT_SLEWS), path)
+        seconds = sum(job.seconds for job in found)
+        print(f"{corner.name}: {len(found)} ngspice processes with {sum(job.analyses for job in found)} analyses, "
+              f"{seconds:.0f} s of process time, wrote {path}")
+        written[corner.name] = cells
+    print(f"characterised {len(specs)} cells at {len(corners)} corners in {time.monotonic() - begun:.1f} s with {workers or os.cpu_count()} workers")
+    return written

@@ -24,10 +24,16 @@ EDGES = ("fall", "rise")
 ARC_VALUES = ("delay", "transition", "qvdd", "qvss", "ivdd", "ivss", "vend")
 
 
+# A pulse generator's output stage is about eight times an X1 inverter, and a heavier load than this squeezes the
+# pulse below full swing at every corner, so its tables stop there.
+PULSE_LOADS = (0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.15)  # pF
+
+
 @dataclass(frozen=True)
 class Grid:
     slews: tuple = SLEWS
     loads: tuple = LOADS
+    pulse_loads: tuple = PULSE_LOADS
 
 
 @dataclass
@@ -42,6 +48,9 @@ class Job:
     analyses: int
     arc: logic.Arc = None
     edge: int = None
+    drive: object = None  # for a session: a function of the open session that returns the job's result
+    weight: float = 0  # a rough cost, so that the longest jobs start first
+    seconds: float = 0  # how long its process ran
 
 
 def seconds(value):

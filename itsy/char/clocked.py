@@ -1,0 +1,657 @@
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from itsy import ItsyError
+from itsy.char import search
+from itsy.char.jobs import EDGES, SETTLE_PER_FARAD, SETTLE_TIME, Grid, Job, node
+from itsy.char.sequence import (END_SHARE, Drive, Edge, Run, charge, circuit, crossing, current_at, extreme, mean_current,
+                                measure, read_at, value_at)
+from itsy.views import liberty
+from itsy.views.liberty import Table
+
+QUICK = 0.05e-9  # s, the slew of edges that only set up a state
+FIRST = 0.05e-9  # s, where the first edge of a run begins
+GAP = 0.4e-9  # s from the end of a set-up edge to the next edge
+MARGIN = 1e-9  # s between the edges of a reference run, so that neither pushes the other
+CONSTRAINT_SLEWS = (0.01, 0.1, 0.4, 1.2)  # ns, constrained and related pin
+DELAY_LIMIT = 0.1  # a constraint point passes with its delay at most this share above the reference run's
+GLITCH_LIMIT = 0.1  # share of the swing that a latch's held output may move at its hold
+COLD_STEP, WARM_STEP = 16, 2  # ps, the first steps of a search without and with a neighbour's result
+QUIET = 0.3e-9  # s that a search run goes on after the output would have crossed
+HOLD_WAIT = 0.5e-9  # s that a latch's hold run goes on after the data edge
+PULSE_DRIVE = 8  # a pulse generator's output stage against an X1 inverter's, for its settling time
+LEAKAGE_WAIT = (10e-9, 20e-9)  # s after the last edge, the window over which leakage is averaged
+
+
+def settle(load):
+    """Time for an output to settle under a load in pF."""
+    return SETTLE_TIME + SETTLE_PER_FARAD * load * 1e-12
+
+
+def shifted(drives, first=FIRST):
+    """The drives with every edge moved by one amount, so that the earliest begins at first. Returns (drives, shift)."""
+    edges = [edge for drive in drives.values() for edge in drive.edges]
+    shift = first - min(edge.begins for edge in edges) if edges else 0.0
+    moved = {pin: Drive(drive.start, tuple(Edge(edge.time + shift, edge.slew, edge.rising) for edge in drive.edges))
+             for pin, drive in drives.items()}
+    return moved, shift
+
+
+def last_end(drives):
+    return max((edge.ends for drive in drives.values() for edge in drive.edges), default=FIRST)
+
+
+@dataclass
+class Kind:
+    """How a sequential or pulse cell is driven: its data pin, its clock or enable pin and its output."""
+
+    data: str
+    clock: str
+    output: str
+
+
+def kind_of(spec):
+    if spec.kind == "latch":
+        return Kind(spec.storage["data_in"], spec.storage["enable"], spec.outputs[0])
+    if spec.kind == "flop":
+        return Kind(spec.storage["next_state"], spec.storage["clocked_on"], spec.outputs[0])
+    if spec.kind == "pulse":
+        return Kind(None, spec.inputs[0], spec.outputs[0])
+    raise ItsyError(f"{spec.name} is of kind {spec.kind}, which is no latch, flop or pulse generator")
+
+
+# Runs of the delay tables
+
+def switching_run(drives, measured, output, rising, load, corner):
+    """A run in which the edge measured (pin, index) switches the output to the given edge. Its delay, slew, end level
+    and supply charges are measured from that edge on."""
+    drives, _ = shifted(drives)
+    pin, index = measured
+    edge = drives[pin].edges[index]
+    stop = last_end(drives) + settle(load)
+    lower, half, upper = (share * corner.vdd for share in (0.2, 0.5, 0.8))
+    first, second = (lower, upper) if rising else (upper, lower)
+    measures = [crossing("tq", output, half, rising, edge.begins), crossing("tl", output, first, rising, edge.begins),
+                crossing("tu", output, second, rising, edge.begins), *supply_measures(edge.begins, stop),
+                value_at("vend", output, read_at(stop))]
+    return Run(drives, {output: load}, stop, measures), edge
+
+
+def supply_measures(begin, stop, suffix=""):
+    return [charge(f"qvdd{suffix}", "vpower", begin, stop), charge(f"qvss{suffix}", "vground", begin, stop),
+            current_at(f"ivdd{suffix}", "vpower", read_at(stop)), current_at(f"ivss{suffix}", "vground", read_at(stop))]
+
+
+def transparent_run(kind, edge, slew, load, corner):
+    """Latch: the enable held high and the data switching the output."""
+    drives = {kind.clock: Drive(1), kind.data: Drive(1 - edge, (Edge(0.0, slew, bool(edge)),))}
+    return switching_run(drives, (kind.data, 0), kind.output, bool(edge), load, corner)
+
+
+def enable_run(kind, edge, slew, load, corner):
+    """Latch: closed on the old value, the data changed, then opened by a rising enable."""
+    prepare = Edge(0.0, QUICK, False)
+    data = Edge(prepare.ends + GAP + QUICK * 2, QUICK, bool(edge))
+    opening = Edge(data.ends + GAP + slew * 2, slew, True)
+    drives = {kind.clock: Drive(1, (prepare, opening)), kind.data: Drive(1 - edge, (data,))}
+    return switching_run(drives, (kind.clock, 1), kind.output, bool(edge), load, corner)
+
+
+def clock_run(kind, capture, edge, slew, load, corner):
+    """Flop: the old value taken at the other clock edge, the data changed, then the clock edge that takes it."""
+    prepare = Edge(0.0, QUICK, not capture)
+    data = Edge(prepare.ends + GAP + QUICK * 2, QUICK, bool(edge))
+    lead, _ = edge_span(slew, bool(capture))
+    # The set-up edge may switch the output from wherever the operating point left it, so the taking edge waits
+    # for it to settle under the load.
+    taking = Edge(max(data.ends + GAP, prepare.ends + settle(load)) + lead, slew, bool(capture))
+    drives = {kind.clock: Drive(capture, (prepare, taking)), kind.data: Drive(1 - edge, (data,))}
+    return switching_run(drives, (kind.clock, 1), kind.output, bool(edge), load, corner)
+
+
+def pulse_run(kind, clock_edge, slew, load, corner):
+    """Pulse generator: one clock edge and the whole pulse that follows it."""
+    drives, _ = shifted({kind.clock: Drive(1 - clock_edge, (Edge(0.0, slew, bool(clock_edge)),))})
+    edge = drives[kind.clock].edges[0]
+    stop = last_end(drives) + SETTLE_TIME + SETTLE_PER_FARAD * load * 1e-12 / PULSE_DRIVE
+    lower, half, upper = (share * corner.vdd for share in (0.2, 0.5, 0.8))
+    out = kind.output
+    measures = [crossing("trise", out, half, True, edge.begins), crossing("tfall", out, half, False, edge.begins),
+                crossing("trl", out, lower, True, edge.begins), crossing("tru", out, upper, True, edge.begins),
+                crossing("tfu", out, upper, False, edge.begins), crossing("tfl", out, lower, False, edge.begins),
+                *supply_measures(edge.begins, stop), value_at("vend", out, read_at(stop))]
+    return Run(drives, {out: load}, stop, measures), edge
+
+
+# Results of the delay tables
+
+def settled(values, level, corner, where):
+    if abs(values["vend"] - level * corner.vdd) > END_SHARE * corner.vdd:
+        raise ItsyError(f"{where}: the output ends at {values['vend']:.4g} V, not within {END_SHARE:.0%} of {level * corner.vdd:g} V")
+
+
+def internal_energy(values, span, corner, load, loads_switched, suffix=""):
+    """Joules that the cell itself takes over a window of span s: the mean of what VDD gives and VSS takes back,
+    less leakage (the currents at the window's end) and half the load's CV^2 (load in pF) for each output edge."""
+    supplied = -values[f"qvdd{suffix}"] + values[f"ivdd{suffix}"] * span
+    returned = values[f"qvss{suffix}"] - values[f"ivss{suffix}"] * span
+    return corner.vdd * (supplied + returned) / 2 - loads_switched * load * 1e-12 * corner.vdd ** 2 / 2
+
+
+def switching_point(run, edge, values, rising, corner, where):
+    """(delay in s, slew in s, energy in J) of one switching run."""
+    settled(values, int(rising), corner, where)
+    return values["tq"] - edge.time, abs(values["tu"] - values["tl"]), internal_energy(values, run.stop - edge.begins, corner, _load(run), 1)
+
+
+def pulse_point(run, edge, values, corner, where):
+    """{cell_rise, rise_transition, cell_fall, fall_transition: s, energy: J for the whole pulse}."""
+    settled(values, 0, corner, where)
+    if not values["trise"] < values["tfall"]:
+        raise ItsyError(f"{where}: the output falls at {values['tfall'] * 1e9:.4g} ns, before it rises at {values['trise'] * 1e9:.4g} ns")
+    return {"cell_rise": values["trise"] - edge.time, "rise_transition": values["tru"] - values["trl"],
+            "cell_fall": values["tfall"] - edge.time, "fall_transition": values["tfl"] - values["tfu"],
+            "energy": internal_energy(values, run.stop - edge.begins, corner, _load(run), 2)}
+
+
+def _load(run):
+    (load,) = run.loads.values()
+    return load
+
+
+def grid_table(grid, rows):
+    return Table(grid.slews, grid.loads, tuple(tuple(row) for row in rows))
+
+
+def worst_pulse_tables(points_by_edge, grid):
+    """Pulse tables over both clock edges: each delay with its own transition from the clock edge that gives the
+    longer delay, and the energy per edge as the mean of both, split between the pulse's rise and fall."""
+    tables = {kind: [] for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+    for i in range(len(grid.slews)):
+        rows = {kind: [] for kind in tables}
+        for j in range(len(grid.loads)):
+            points = [by_point[i][j] for by_point in points_by_edge]
+            for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+                slowest = max(points, key=lambda point: point[delay])
+                rows[delay].append(slowest[delay] * 1e9)
+                rows[slew].append(slowest[slew] * 1e9)
+            energy = sum(point["energy"] for point in points) / len(points) * 1e12
+            rows["rise_power"].append(energy / 2)
+            rows["fall_power"].append(energy / 2)
+        for kind in tables:
+            tables[kind].append(rows[kind])
+    return {kind: grid_table(grid, rows) for kind, rows in tables.items()}
+
+
+# Constraint runs
+
+def edge_span(slew, rising):
+    """(time from the edge's start to its middle, time from its middle to its end) for a slew in s."""
+    shape = Edge(0.0, slew, rising).shape()[0]
+    return -shape[0], shape[-1]
+
+
+def latch_setup_run(kind, edge, setup, data_slew, enable_slew, load, corner, wait=None):
+    """Enable high on the old value, the data switching setup s before the enable falls."""
+    drives = {kind.clock: Drive(1, (Edge(0.0, enable_slew, False),)), kind.data: Drive(1 - edge, (Edge(-setup, data_slew, bool(edge)),))}
+    return constraint_run(drives, (kind.data, 0), kind, edge, load, corner, wait)
+
+
+def latch_hold_run(kind, edge, hold, data_slew, enable_slew, load, corner, wait=None):
+    """Enable high on the old value, the enable falling, then the data switching hold s after it. The output must
+    hold its level throughout."""
+    drives = {kind.clock: Drive(1, (Edge(0.0, enable_slew, False),)), kind.data: Drive(1 - edge, (Edge(hold, data_slew, bool(edge)),))}
+    drives, _ = shifted(drives)
+    stop = last_end(drives) + (settle(load) if wait is None else wait + QUIET)
+    measures = [value_at("vend", kind.output, read_at(stop)), extreme("far", kind.output, 0.0, stop, highest=bool(edge))]
+    return Run(drives, {kind.output: load}, stop, measures), None
+
+
+def flop_setup_run(kind, capture, edge, setup, data_slew, clock_slew, load, corner, wait=None):
+    """The old value taken at the other clock edge, then the data switching setup s before the capturing edge."""
+    prepare = Edge(0.0, QUICK, not capture)
+    lead, _ = edge_span(data_slew, bool(edge))
+    clock_lead, _ = edge_span(clock_slew, bool(capture))
+    time = prepare.ends + GAP + max(clock_lead, setup + lead)
+    drives = {kind.clock: Drive(capture, (prepare, Edge(time, clock_slew, bool(capture)))),
+              kind.data: Drive(1 - edge, (Edge(time - setup, data_slew, bool(edge)),))}
+    return constraint_run(drives, (kind.clock, 1), kind, edge, load, corner, wait)
+
+
+def flop_hold_run(kind, capture, edge, hold, data_slew, clock_slew, load, corner, wait=None):
+    """The data's later level taken at the other clock edge, the data set to the level to take, the capturing
+    edge, then the data switching back hold s after it. The output switches to 1 - edge."""
+    prepare = Edge(0.0, QUICK, not capture)
+    away = Edge(prepare.ends + GAP + QUICK * 2, QUICK, not edge)
+    lead, _ = edge_span(data_slew, bool(edge))
+    clock_lead, _ = edge_span(clock_slew, bool(capture))
+    time = away.ends + GAP + max(clock_lead, lead - hold)
+    drives = {kind.clock: Drive(capture, (prepare, Edge(time, clock_slew, bool(capture)))),
+              kind.data: Drive(edge, (away, Edge(time + hold, data_slew, bool(edge))))}
+    return constraint_run(drives, (kind.clock, 1), kind, 1 - edge, load, corner, wait)
+
+
+def pulse_width_run(kind, edge, width, slew, load, corner, wait=None):
+    """Latch: closed on the old value, the data changed, then an enable pulse of the given width (s, half to half)."""
+    prepare = Edge(0.0, QUICK, False)
+    data = Edge(prepare.ends + GAP + QUICK * 2, QUICK, bool(edge))
+    lead, _ = edge_span(slew, True)
+    opening = Edge(data.ends + GAP + lead, slew, True)
+    drives = {kind.clock: Drive(1, (prepare, opening, Edge(opening.time + width, slew, False))), kind.data: Drive(1 - edge, (data,))}
+    return constraint_run(drives, (kind.clock, 1), kind, edge, load, corner, wait)
+
+
+def constraint_run(drives, measured, kind, output_edge, load, corner, wait=None):
+    """A run whose output must end at output_edge, its delay read from the measured edge on. A reference run (wait
+    None) settles fully. A search run, given the reference delay as wait, stops once a passing output would have
+    crossed and settled, because a later one fails either way."""
+    drives, _ = shifted(drives)
+    pin, index = measured
+    edge = drives[pin].edges[index]
+    if wait is None:
+        stop = last_end(drives) + settle(load)
+    else:
+        stop = max(last_end(drives), edge.time + (1 + DELAY_LIMIT) * wait) + wait + QUIET
+    measures = [crossing("tq", kind.output, corner.vdd / 2, bool(output_edge), edge.begins), value_at("vend", kind.output, read_at(stop))]
+    return Run(drives, {kind.output: load}, stop, measures, may_fail=("tq",)), edge
+
+
+def ends_at(values, level, corner):
+    return abs(values["vend"] - level * corner.vdd) <= END_SHARE * corner.vdd
+
+
+def timed_pass(values, edge, level, reference, corner):
+    """Whether the output ends at level with a delay at most DELAY_LIMIT above the reference delay."""
+    return ends_at(values, level, corner) and values["tq"] is not None and values["tq"] - edge.time <= (1 + DELAY_LIMIT) * reference
+
+
+def held_pass(values, level, corner):
+    """Whether a held output ends at its level and never moves more than GLITCH_LIMIT of the swing from it."""
+    return ends_at(values, level, corner) and abs(values["far"] - level * corner.vdd) <= GLITCH_LIMIT * corner.vdd
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """One constraint table: setup or hold of the data's rising or falling edge at a clock edge, or a pulse width."""
+
+    kind: str  # setup, hold or pulse
+    edge: int  # the data's edge (1 rising), or for a pulse the level stored
+    capture: int = 0  # the clock edge that closes the cell (0 falling)
+
+    @property
+    def timing_type(self):
+        return "min_pulse_width" if self.kind == "pulse" else f"{self.kind}_{'rising' if self.capture else 'falling'}"
+
+    @property
+    def name(self):
+        if self.kind == "pulse":
+            return "min_pulse_width"
+        return f"{self.timing_type}_{EDGES[self.edge]}"
+
+    def level(self):
+        """The output's level once the cell has closed."""
+        return 1 - self.edge if self.kind == "hold" else self.edge
+
+
+class Probe:
+    """The runs of one constraint of one cell at one corner, with the reference runs that its points share."""
+
+    def __init__(self, session, cell_kind, kind, constraint, load, corner, where):
+        self.session, self.cell_kind, self.kind, self.constraint = session, cell_kind, kind, constraint
+        self.load, self.corner, self.where = load, corner, where
+        self.references = {}
+
+    def make(self, ps, data_slew, clock_slew, wait=None):
+        kind, constraint, seconds = self.kind, self.constraint, ps * 1e-12
+        arguments = (data_slew, clock_slew, self.load, self.corner, wait)
+        if constraint.kind == "pulse":
+            return pulse_width_run(kind, constraint.edge, seconds, clock_slew, self.load, self.corner, wait)
+        if self.cell_kind == "latch":
+            run = latch_setup_run if constraint.kind == "setup" else latch_hold_run
+            return run(kind, constraint.edge, seconds, *arguments)
+        run = flop_setup_run if constraint.kind == "setup" else flop_hold_run
+        return run(kind, constraint.capture, constraint.edge, seconds, *arguments)
+
+    def far(self, data_slew, clock_slew):
+        """ps by which the data comes early (setup), late (hold) or the pulse is long in a reference run."""
+        early = MARGIN + sum(edge_span(data_slew, bool(self.constraint.edge))) + sum(edge_span(clock_slew, bool(self.constraint.capture)))
+        return round((early + sum(edge_span(clock_slew, True)) * (self.constraint.kind == "pulse")) * 1e12)
+
+    def reference(self, data_slew, clock_slew):
+        """The delay in s of the reference run. It depends on one slew only: the data's for a latch's setup (data to
+        output), the clock's otherwise (clock to output), so the points of a table share it."""
+        key = data_slew if self.cell_kind == "latch" and self.constraint.kind != "pulse" else clock_slew
+        if key not in self.references:
+            run, edge = self.make(self.far(data_slew, clock_slew), data_slew, clock_slew)
+            values = measure(self.session, run, self.corner)
+            level = self.constraint.level()
+            if self.cell_kind == "latch" and self.constraint.kind == "hold":
+                if not held_pass(values, level, self.corner):
+                    raise ItsyError(f"{self.where}: with the data late the output ends at {values['vend']:.4g} V and reaches {values['far']:.4g} V")
+                self.references[key] = None
+            elif not ends_at(values, level, self.corner) or values["tq"] is None:
+                raise ItsyError(f"{self.where}: the reference run ends at {values['vend']:.4g} V, not at {level * self.corner.vdd:g} V")
+            else:
+                self.references[key] = values["tq"] - edge.time
+        return self.references[key]
+
+    def passes(self, ps, data_slew, clock_slew):
+        reference, level = self.reference(data_slew, clock_slew), self.constraint.level()
+        if reference is None:
+            run, _ = self.make(ps, data_slew, clock_slew, HOLD_WAIT)
+            return held_pass(measure(self.session, run, self.corner), level, self.corner)
+        if self.constraint.kind == "pulse" and ps <= 0:
+            return False
+        run, edge = self.make(ps, data_slew, clock_slew, reference)
+        return timed_pass(measure(self.session, run, self.corner), edge, level, reference, self.corner)
+
+
+def constraint_table(session, cell_kind, kind, constraint, grid, corner, where, slews=CONSTRAINT_SLEWS, start=None):
+    """({(i, j): least passing ps}, {(i, j): what each try gave}) over data slew i and clock slew j (a pulse width
+    has j only, with i = 0). Each search starts from its neighbours' results, or from start {(i, j): ps}; the first
+    from the reference delay for a setup or pulse width and from 0 for a hold."""
+    probe = Probe(session, cell_kind, kind, constraint, grid.loads[0], corner, where)
+    found, tried = {}, {}
+    rows = [0] if constraint.kind == "pulse" else range(len(slews))
+    picoseconds = [slew * 1000 for slew in slews]
+    for i, j in itertools.product(rows, range(len(slews))):
+        data_slew, clock_slew = slews[i] * 1e-9, slews[j] * 1e-9
+        if start and (i, j) in start:
+            guess, step = start[i, j], WARM_STEP
+        else:
+            guess, step = search.guess(found, i, j, picoseconds, picoseconds)
+        if guess is None:
+            reference = probe.reference(data_slew, clock_slew)
+            guess, step = (0 if constraint.kind == "hold" or reference is None else reference * 1e12), COLD_STEP
+        found[i, j], tried[i, j] = search.least_passing(lambda ps: probe.passes(ps, data_slew, clock_slew), guess, step)
+    return found, tried
+
+
+# Pins: capacitance, an input's own energy and leakage
+
+def window_measures(suffix, begin, end, pin):
+    """Supply and input charges over a window, with the currents at its end that stand for leakage."""
+    at = read_at(end)
+    return [charge(f"qvdd{suffix}", "vpower", begin, end), charge(f"qvss{suffix}", "vground", begin, end),
+            current_at(f"ivdd{suffix}", "vpower", at), current_at(f"ivss{suffix}", "vground", at),
+            charge(f"qin{suffix}", f"vin_{node(pin)}", begin, end), current_at(f"iin{suffix}", f"vin_{node(pin)}", at)]
+
+
+def edge_windows(drives, pin, edges, output, load, corner):
+    """A run in which each of the given edges of pin (indices) opens a window that lasts to the next edge or the end."""
+    drives, _ = shifted(drives)
+    stop = last_end(drives) + settle(load)
+    begins = [drives[pin].edges[index].begins for index in edges]
+    windows = list(zip(begins, begins[1:] + [stop]))
+    measures = [line for k, (begin, end) in enumerate(windows) for line in window_measures(str(k), begin, end, pin)]
+    return Run(drives, {output: load}, stop, measures + [value_at("vend", output, read_at(stop))]), windows
+
+
+def window_results(values, windows, corner, load):
+    """[(input capacitance in pF, internal energy in pJ)] for each window, the output not switching."""
+    found = []
+    for k, (begin, end) in enumerate(windows):
+        span = end - begin
+        capacitance = abs(values[f"qin{k}"] - values[f"iin{k}"] * span) / corner.vdd
+        found.append((capacitance * 1e12, internal_energy(values, span, corner, load, 0, str(k)) * 1e12))
+    return found
+
+
+def leakage_run(drives, inputs, output, load, corner):
+    """A run that sets a state and then holds it. A dynamic node that an edge has pushed past a rail leaks for tens
+    of ns as it comes back, so the currents are averaged over a late window."""
+    drives, _ = shifted(drives)
+    begin = last_end(drives) + LEAKAGE_WAIT[0]
+    stop = last_end(drives) + LEAKAGE_WAIT[1]
+    measures = [mean_current("ivdd", "vpower", begin, stop), value_at("vend", output, read_at(stop))]
+    measures += [mean_current(f"iin_{node(pin)}", f"vin_{node(pin)}", begin, stop) for pin in inputs]
+    return Run(drives, {output: load}, stop, measures)
+
+
+def leakage_power(values, drives, corner):
+    """pW drawn from the supply and the inputs at the end of a run."""
+    drawn = corner.vdd * values["ivdd"] + sum(drive.end * corner.vdd * values[f"iin_{node(pin)}"] for pin, drive in drives.items())
+    return -drawn * 1e12
+
+
+def when(levels):
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def leakage_states(spec, kind):
+    """[(when, drives, the output's level)] of every input and stored state that the cell can hold."""
+    found = []
+    if spec.kind == "pulse":
+        for level in (0, 1):
+            found.append((when({kind.clock: level}), {kind.clock: Drive(level)}, 0))
+        return found
+    for data, clock, stored in itertools.product((0, 1), repeat=3):
+        if spec.kind == "latch":
+            if clock and data != stored:
+                continue
+            drives = {kind.data: Drive(data), kind.clock: Drive(1)} if clock else {
+                kind.clock: Drive(1, (Edge(0.0, QUICK, False),)),
+                kind.data: Drive(stored, (Edge(GAP + QUICK * 4, QUICK, bool(data)),) if data != stored else ())}
+        else:
+            capture = Edge(0.0, QUICK, bool(clock))
+            drives = {kind.clock: Drive(1 - clock, (capture,)),
+                      kind.data: Drive(stored, (Edge(capture.ends + GAP + QUICK * 2, QUICK, bool(data)),) if data != stored else ())}
+        levels = {pin: {kind.data: data, kind.clock: clock}[pin] for pin in spec.inputs} | {kind.output: stored}
+        found.append((when(levels), drives, stored))
+    return found
+
+
+def data_capacitance_run(spec, kind, slew, load, corner):
+    """The data pin rising and falling with the cell closed on a stored 0."""
+    if spec.kind == "latch":
+        closing = {kind.clock: Drive(1, (Edge(0.0, QUICK, False),))}
+    else:
+        closing = {kind.clock: Drive(0, (Edge(0.0, QUICK, True),))}
+    rise = Edge(QUICK * 4 + GAP + slew * 2, slew, True)
+    drives = closing | {kind.data: Drive(0, (rise, Edge(rise.ends + GAP + slew * 2, slew, False)))}
+    return edge_windows(drives, kind.data, (0, 1), kind.output, load, corner)
+
+
+def clock_energy_run(spec, kind, level, slew, load, corner):
+    """The clock or enable falling and rising with the data at the stored level, so that the output holds it.
+    Windows come in the order fall, rise."""
+    if spec.kind == "latch":
+        fall = Edge(0.0, slew, False)
+        drives = {kind.data: Drive(level), kind.clock: Drive(1, (fall, Edge(fall.ends + GAP + slew * 2, slew, True)))}
+        return edge_windows(drives, kind.clock, (0, 1), kind.output, load, corner)
+    capture = Edge(0.0, QUICK, True)
+    fall = Edge(capture.ends + GAP + slew * 2, slew, False)
+    drives = {kind.data: Drive(level), kind.clock: Drive(0, (capture, fall, Edge(fall.ends + GAP + slew * 2, slew, True)))}
+    return edge_windows(drives, kind.clock, (1, 2), kind.output, load, corner)
+
+
+def pulse_capacitance_run(kind, slew, load, corner):
+    rise = Edge(0.0, slew, True)
+    drives = {kind.clock: Drive(0, (rise, Edge(rise.ends + GAP + settle(load), slew, False)))}
+    return edge_windows(drives, kind.clock, (0, 1), kind.output, load, corner)
+
+
+def pins_drive(spec, kind, grid, corner, where):
+    """A job's drive that gives {"capacitance": {pin: (rise, fall) pF}, "leakage": {when: pW}, "energy": None or the
+    clock pin's (rise_power, fall_power) over the grid's slews in pJ, the output holding}."""
+    load, first = grid.loads[0], grid.slews[0] * 1e-9
+
+    def windows_of(session, made, level, what):
+        run, windows = made
+        values = measure(session, run, corner)
+        settled(values, level, corner, f"{where}, {what}")
+        return window_results(values, windows, corner, load)
+
+    def drive(session):
+        found = {"capacitance": {}, "leakage": {}, "energy": None}
+        if kind.data:
+            (rise, _), (fall, _) = windows_of(session, data_capacitance_run(spec, kind, first, load, corner), 0, f"{kind.data} capacitance")
+            found["capacitance"][kind.data] = (rise, fall)
+        if spec.kind == "pulse":
+            (rise, _), (fall, _) = windows_of(session, pulse_capacitance_run(kind, first, load, corner), 0, f"{kind.clock} capacitance")
+            found["capacitance"][kind.clock] = (rise, fall)
+        else:
+            rises, falls = [], []
+            for slew in grid.slews:
+                both = [windows_of(session, clock_energy_run(spec, kind, level, slew * 1e-9, load, corner), level,
+                                   f"{kind.clock} at slew {slew} ns holding {level}") for level in (0, 1)]
+                rises.append(sum(rise[1] for _, rise in both) / 2)
+                falls.append(sum(fall[1] for fall, _ in both) / 2)
+                if slew == grid.slews[0]:
+                    found["capacitance"][kind.clock] = tuple(sum(window[k][0] for window in both) / 2 for k in (1, 0))
+            found["energy"] = (tuple(rises), tuple(falls))
+        for state, drives, stored in leakage_states(spec, kind):
+            run = leakage_run(drives, spec.inputs, kind.output, load, corner)
+            values = measure(session, run, corner)
+            settled(values, stored, corner, f"{where}, leakage when {state}")
+            found["leakage"][state] = leakage_power(values, run.drives, corner)
+        return found
+
+    return drive
+
+
+# Jobs and the Liberty cell
+
+def grid_drive(make, point, grid, corner, where):
+    """A job's drive over the delay grid: make(slew s, load pF) gives (run, edge), point(run, edge, values, where) a result."""
+    def drive(session):
+        rows = []
+        for slew in grid.slews:
+            row = []
+            for load in grid.loads:
+                run, edge = make(slew * 1e-9, load)
+                row.append(point(run, edge, measure(session, run, corner), f"{where} at slew {slew} ns and load {load} pF"))
+            rows.append(row)
+        return rows
+    return drive
+
+
+def pulse_width_drive(spec, kind, grid, corner, where):
+    """{level stored: {(0, j): least pulse width in ps}}, the second level's searches started from the first's."""
+    def drive(session):
+        found = {}
+        for level in (1, 0):
+            found[level], _ = constraint_table(session, spec.kind, kind, Constraint("pulse", level), grid, corner,
+                                               f"{where}, min_pulse_width storing {level}", start=found.get(1))
+        return found
+    return drive
+
+
+def constraints_of(spec):
+    if spec.kind == "latch":
+        return [Constraint(kind, edge) for kind in ("setup", "hold") for edge in (1, 0)]
+    if spec.kind == "flop":
+        return [Constraint(kind, edge, capture) for capture in (1, 0) for kind in ("setup", "hold") for edge in (1, 0)]
+    return []
+
+
+def cell_grid(spec, grid):
+    """The delay grid of a cell: the library's, with a pulse generator's own loads."""
+    return Grid(grid.slews, grid.pulse_loads) if spec.kind == "pulse" else grid
+
+
+def jobs(spec, netlist, corner, folder, grid=Grid()):
+    """The jobs of a latch, flop or pulse generator at one corner, each driving one ngspice session."""
+    kind, grid = kind_of(spec), cell_grid(spec, grid)
+    deck = "\n".join(circuit(spec, netlist, corner)) + "\n"
+    where = f"{spec.name} at {corner.name}"
+    found, cells = [], len(grid.slews) * len(grid.loads)
+
+    devices = len(re.findall(r"(?im)^\s*[xm]\S*\s", Path(netlist).read_text()))
+
+    def add(name, drive, runs):
+        found.append(Job(spec.name, name, Path(folder) / name, deck, {}, 0, drive=drive, weight=runs * devices))
+
+    def switching(rising):
+        return lambda run, edge, values, where: switching_point(run, edge, values, rising, corner, where)
+
+    if spec.kind == "latch":
+        for edge in (1, 0):
+            add(f"{kind.data}_{kind.output}_{EDGES[edge]}", grid_drive(
+                lambda slew, load, edge=edge: transparent_run(kind, edge, slew, load, corner), switching(bool(edge)), grid, corner, where), cells)
+            add(f"{kind.clock}_{kind.output}_{EDGES[edge]}", grid_drive(
+                lambda slew, load, edge=edge: enable_run(kind, edge, slew, load, corner), switching(bool(edge)), grid, corner, where), 2 * cells)
+        add("min_pulse_width", pulse_width_drive(spec, kind, grid, corner, where), 64)
+    elif spec.kind == "flop":
+        for capture, edge in itertools.product((1, 0), (1, 0)):
+            add(f"{kind.clock}_{kind.output}_{EDGES[capture]}_{EDGES[edge]}", grid_drive(
+                lambda slew, load, capture=capture, edge=edge: clock_run(kind, capture, edge, slew, load, corner),
+                switching(bool(edge)), grid, corner, where), 2 * cells)
+    else:
+        for clock_edge in (1, 0):
+            add(f"{kind.clock}_{kind.output}_{EDGES[clock_edge]}", grid_drive(
+                lambda slew, load, clock_edge=clock_edge: pulse_run(kind, clock_edge, slew, load, corner),
+                lambda run, edge, values, where: pulse_point(run, edge, values, corner, where), grid, corner, where), 2 * cells)
+    for constraint in constraints_of(spec):
+        add(constraint.name, lambda session, constraint=constraint: constraint_table(
+            session, spec.kind, kind, constraint, grid, corner, f"{where}, {constraint.name}")[0], 16 * 7)
+    add("pins", pins_drive(spec, kind, grid, corner, where), 2 * len(grid.slews) + 8)
+    return found
+
+
+def arc_tables(rows, grid):
+    """(delay, transition, energy) tables in ns, ns and pJ from rows of (delay s, slew s, energy J)."""
+    return tuple(grid_table(grid, [[point[k] * scale for point in row] for row in rows]) for k, scale in ((0, 1e9), (1, 1e9), (2, 1e12)))
+
+
+def constraint_values(found, slews=CONSTRAINT_SLEWS):
+    """A 4 by 4 table in ns from {(i, j): ps}."""
+    return Table(slews, slews, tuple(tuple(found[i, j] / 1000 for j in range(len(slews))) for i in range(len(slews))))
+
+
+def pulse_width_table(by_level, slews=CONSTRAINT_SLEWS):
+    """The least pulse width that stores either level, in ns, over the related pin's slew."""
+    return Table(slews, None, (tuple(max(found[0, j] for found in by_level.values()) / 1000 for j in range(len(slews))),))
+
+
+def mean_table(first, second):
+    return Table(first.index_1, first.index_2, tuple(tuple((a + b) / 2 for a, b in zip(one, two)) for one, two in zip(first.values, second.values)))
+
+
+def cell(spec, results, grid, area):
+    """The Liberty cell of a latch, flop or pulse generator from {job name: result}."""
+    kind, grid = kind_of(spec), cell_grid(spec, grid)
+    pins = results["pins"]
+    made = liberty.Cell(spec.name, area, "logic", dict(pins["leakage"]), storage=dict(spec.storage) or None)
+
+    def input_pin(name, clock=False):
+        rise, fall = pins["capacitance"][name]
+        return liberty.Pin(name, "input", capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall,
+                           max_transition=grid.slews[-1], clock=clock)
+
+    output = liberty.Pin(kind.output, "output", spec.functions.get(kind.output), max_capacitance=grid.loads[-1])
+    if spec.kind == "pulse":
+        clock = input_pin(kind.clock)
+        tables = worst_pulse_tables([results[f"{kind.clock}_{kind.output}_{EDGES[edge]}"] for edge in (1, 0)], grid)
+        output.timing.append(liberty.Timing(kind.clock, "non_unate", *(tables[name] for name in liberty.TABLES)))
+        output.internal_power.append(liberty.Power(kind.clock, tables["rise_power"], tables["fall_power"]))
+        made.pins = [clock, output]
+        return made
+
+    data, clock = input_pin(kind.data), input_pin(kind.clock, clock=True)
+    passive = [Table(grid.slews, None, (row,)) for row in pins["energy"]]
+    clock.internal_power.append(liberty.Power(None, *passive))
+    for constraint in constraints_of(spec):
+        if constraint.edge == 0:
+            continue
+        tables = [constraint_values(results[Constraint(constraint.kind, edge, constraint.capture).name]) for edge in (1, 0)]
+        data.timing.append(liberty.Timing(kind.clock, timing_type=constraint.timing_type, rise_constraint=tables[0], fall_constraint=tables[1]))
+    if spec.kind == "latch":
+        clock.timing.append(liberty.Timing(kind.clock, timing_type="min_pulse_width", rise_constraint=pulse_width_table(results["min_pulse_width"])))
+        for related, sense, timing_type in ((kind.data, "positive_unate", "combinational"), (kind.clock, "non_unate", "rising_edge")):
+            rise, fall = (arc_tables(results[f"{related}_{kind.output}_{EDGES[edge]}"], grid) for edge in (1, 0))
+            output.timing.append(liberty.Timing(related, sense, rise[0], rise[1], fall[0], fall[1], timing_type))
+            output.internal_power.append(liberty.Power(related, rise[2], fall[2]))
+    else:
+        energies = []
+        for capture in (1, 0):
+            rise, fall = (arc_tables(results[f"{kind.clock}_{kind.output}_{EDGES[capture]}_{EDGES[edge]}"], grid) for edge in (1, 0))
+            output.timing.append(liberty.Timing(kind.clock, "non_unate", rise[0], rise[1], fall[0], fall[1],
+                                                "rising_edge" if capture else "falling_edge"))
+            energies.append((rise[2], fall[2]))
+        # Both edges take the bit, and they come in turn, so each output edge's energy is the mean of the two.
+        output.internal_power.append(liberty.Power(kind.clock, *(mean_table(energies[0][k], energies[1][k]) for k in (0, 1))))
+    made.pins = [{pin.name: pin for pin in (data, clock)}[name] for name in spec.inputs] + [output]
+    return made

@@ -1,0 +1,294 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from itsy import ItsyError, cells, waveform
+from itsy.char import clocked, search, spice
+from itsy.char.jobs import Grid
+from itsy.char.sequence import Drive, Edge, Run, circuit
+from itsy.views import liberty
+
+CASES = Path(__file__).parent / "cases" / "char"
+TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+
+
+def stand_in(name, folder):
+    """A netlist of a cell from its device list, with no wiring, standing in for the extracted one."""
+    module = cells.get(name)
+    lines = [f".subckt {name} {' '.join(module.SPEC.ports)}"]
+    lines += [f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} {device.kind} w={device.width:g}u l={device.length:g}u"
+              for device in module.devices()]
+    path = Path(folder) / f"{name}.spice"
+    path.write_text("\n".join([f"* {name} from its device list", *lines, ".ends", ""]))
+    return path
+
+
+# Search
+
+@pytest.mark.parametrize("boundary", [-7, 0, 13, 250])
+@pytest.mark.parametrize("offset", [-40, 0, 1, 40])
+@pytest.mark.parametrize("step", [1, 2, 16])
+def test_search_finds_the_least_passing_value_from_either_side(boundary, offset, step):
+    found, tried = search.least_passing(lambda value: value >= boundary, boundary + offset, step)
+    assert found == boundary
+    assert tried[boundary] and not tried[boundary - 1]
+
+
+def test_search_gives_up_after_its_tries():
+    with pytest.raises(ItsyError, match="no bracket within 30 tries"):
+        search.least_passing(lambda value: False, 0, 2)
+
+
+def test_guess_from_a_plane_a_line_one_point_or_none():
+    axis = (10, 100, 400, 1200)
+    assert search.guess({}, 0, 0, axis, axis) == (None, None)
+    assert search.guess({(0, 0): 50}, 0, 1, axis, axis) == (50, round(90 / 4))
+    assert search.guess({(0, 0): 50, (0, 1): 140}, 0, 2, axis, axis)[0] == pytest.approx(140 + 300)
+    assert search.guess({(0, 0): 50, (1, 0): 60}, 2, 0, axis, axis)[0] == pytest.approx(60 + 300 * 10 / 90)
+    assert search.guess({(0, 0): 50, (0, 1): 140, (1, 0): 60}, 1, 1, axis, axis)[0] == 150
+
+
+# Input edges
+
+def test_an_edge_crosses_half_at_its_time_with_its_slew():
+    edge = Edge(1e-9, 0.1e-9, True)
+    times, shares = edge.shape()
+    middle = waveform.SHARES.index(0.5)
+    assert times[middle] == pytest.approx(1e-9) and shares[middle] == 0.5
+    lower, upper = (times[waveform.SHARES.index(share)] for share in (0.2, 0.8))
+    assert upper - lower == pytest.approx(0.1e-9 * (waveform.RISING[10] - waveform.RISING[4]))
+    falling = Edge(1e-9, 0.1e-9, False).shape()[0]
+    assert falling[middle] == pytest.approx(1e-9) and falling != times
+
+
+def test_a_narrow_pulse_stays_between_the_rails():
+    drive = Drive(0, (Edge(1e-9, 0.2e-9, True), Edge(1.05e-9, 0.2e-9, False)))
+    volts = [value for _, value in drive.points(1.2)]
+    assert min(volts) >= 0 and max(volts) < 1.2 * 0.5
+    assert drive.end == 0
+
+
+def test_drives_refuse_edges_out_of_order_or_of_the_wrong_direction():
+    with pytest.raises(ItsyError, match="cannot take a rising edge"):
+        Drive(1, (Edge(1e-9, 1e-10, True),))
+    with pytest.raises(ItsyError, match="must come in order"):
+        Drive(0, (Edge(2e-9, 1e-10, True), Edge(1e-9, 1e-10, False)))
+    with pytest.raises(ItsyError, match="begins before the run"):
+        Drive(0, (Edge(1e-12, 1e-10, True),)).points(1.2)
+
+
+def test_circuit_refuses_a_netlist_with_other_ports(tmp_path):
+    path = stand_in("EPTSPC_X1", tmp_path)
+    path.write_text(path.read_text().replace(".subckt EPTSPC_X1 D P Q", ".subckt EPTSPC_X1 D PP Q"))
+    with pytest.raises(ItsyError, match="has ports D PP Q VDD VSS"):
+        circuit(cells.get("EPTSPC_X1").SPEC, path, TYPICAL)
+
+
+# Pass rules
+
+def test_a_constraint_point_passes_up_to_ten_percent_of_push_out():
+    edge = Edge(1e-9, 1e-10, True)
+    reference = 100e-12
+    assert clocked.timed_pass({"tq": 1e-9 + 109.9e-12, "vend": 1.2}, edge, 1, reference, TYPICAL)
+    assert not clocked.timed_pass({"tq": 1e-9 + 110.1e-12, "vend": 1.2}, edge, 1, reference, TYPICAL)
+    assert not clocked.timed_pass({"tq": None, "vend": 1.2}, edge, 1, reference, TYPICAL)
+    assert clocked.timed_pass({"tq": 1e-9 + 50e-12, "vend": 1.2 * 0.901}, edge, 1, reference, TYPICAL)
+    assert not clocked.timed_pass({"tq": 1e-9 + 50e-12, "vend": 1.2 * 0.899}, edge, 1, reference, TYPICAL)
+    assert not clocked.timed_pass({"tq": 1e-9 + 50e-12, "vend": 1.2 * 0.101}, edge, 0, reference, TYPICAL)
+
+
+def test_a_held_output_may_move_ten_percent_of_the_swing():
+    assert clocked.held_pass({"vend": 0.0, "far": 0.119}, 0, TYPICAL)
+    assert not clocked.held_pass({"vend": 0.0, "far": 0.121}, 0, TYPICAL)
+    assert clocked.held_pass({"vend": 1.2, "far": 1.081}, 1, TYPICAL)
+    assert not clocked.held_pass({"vend": 1.2, "far": 1.079}, 1, TYPICAL)
+    assert not clocked.held_pass({"vend": 0.13, "far": 0.13}, 0, TYPICAL)
+
+
+# Tables
+
+def pulse(rise, fall, energy=1e-13):
+    return {"cell_rise": rise, "rise_transition": rise / 10, "cell_fall": fall, "fall_transition": fall / 10, "energy": energy}
+
+
+def test_pulse_tables_take_each_delay_from_the_slower_clock_edge_in_either_order():
+    grid = Grid((0.1,), (0.01,))
+    one, other = [[pulse(200e-12, 450e-12, 1e-13)]], [[pulse(210e-12, 440e-12, 3e-13)]]
+    for order in ((one, other), (other, one)):
+        tables = clocked.worst_pulse_tables(list(order), grid)
+        assert tables["cell_rise"].values[0][0] == pytest.approx(0.21)
+        assert tables["rise_transition"].values[0][0] == pytest.approx(0.021)
+        assert tables["cell_fall"].values[0][0] == pytest.approx(0.45)
+        assert tables["fall_transition"].values[0][0] == pytest.approx(0.045)
+        assert tables["rise_power"].values[0][0] == tables["fall_power"].values[0][0] == pytest.approx(0.1)
+
+
+def test_pulse_width_takes_the_level_that_needs_the_longer_pulse_in_either_order():
+    slews = (0.01, 0.1)
+    low, high = {(0, 0): 40, (0, 1): 150}, {(0, 0): 45, (0, 1): 130}
+    for order in ((0, 1), (1, 0)):
+        found = {level: (low, high)[level] for level in order}
+        assert clocked.pulse_width_table(found, slews).values == ((0.045, 0.15),)
+
+
+def test_constraint_table_in_ns():
+    found = {(i, j): 10 * i - j for i in range(2) for j in range(2)}
+    assert clocked.constraint_values(found, (0.01, 0.1)).values == ((0.0, -0.001), (0.01, 0.009))
+
+
+def test_pulse_point_refuses_a_fall_before_the_rise():
+    run = Run({}, {"P": 0.01}, 3e-9)
+    edge = Edge(1e-9, 1e-10, True)
+    values = {"trise": 1.3e-9, "tfall": 1.5e-9, "trl": 1.29e-9, "tru": 1.31e-9, "tfu": 1.49e-9, "tfl": 1.51e-9,
+              "qvdd": -1e-14, "qvss": 1e-14, "ivdd": 0.0, "ivss": 0.0, "vend": 0.0}
+    point = clocked.pulse_point(run, edge, values, TYPICAL, "here")
+    assert (point["cell_rise"], point["cell_fall"]) == pytest.approx((0.3e-9, 0.5e-9))
+    with pytest.raises(ItsyError, match="falls at 1.2 ns, before it rises"):
+        clocked.pulse_point(run, edge, values | {"tfall": 1.2e-9}, TYPICAL, "here")
+    with pytest.raises(ItsyError, match="not within 10% of 0 V"):
+        clocked.pulse_point(run, edge, values | {"vend": 0.121}, TYPICAL, "here")
+
+
+def test_energy_is_the_mean_of_both_supplies_less_leakage_and_the_load():
+    values = {"qvdd": -30e-15, "qvss": 20e-15, "ivdd": -1e-9, "ivss": 1e-9}
+    span, load = 2e-9, 0.01
+    expected = 1.2 * ((30e-15 - 2e-18) + (20e-15 - 2e-18)) / 2 - 0.01e-12 * 1.44 / 2
+    assert clocked.internal_energy(values, span, TYPICAL, load, 1) == pytest.approx(expected)
+
+
+def test_leakage_counts_the_supply_and_every_high_input():
+    drives = {"D": Drive(1), "P": Drive(0)}
+    values = {"ivdd": -100e-12, "iin_d": -10e-12, "iin_p": -50e-12}
+    assert clocked.leakage_power(values, drives, TYPICAL) == pytest.approx(1.2 * 110)
+
+
+def test_every_state_a_cell_can_hold_is_a_leakage_state():
+    latch = clocked.leakage_states(cells.get("EPTSPC_X1").SPEC, clocked.kind_of(cells.get("EPTSPC_X1").SPEC))
+    assert [state for state, _, _ in latch] == ["!D&!P&!Q", "!D&!P&Q", "!D&P&!Q", "D&!P&!Q", "D&!P&Q", "D&P&Q"]
+    flop = clocked.leakage_states(cells.get("DETSPC_X1").SPEC, clocked.kind_of(cells.get("DETSPC_X1").SPEC))
+    assert len(flop) == 8 and flop[5][0] == "D&!CLK&Q"
+    assert [Drive.end.fget(drive) for drive in flop[5][1].values()] == [0, 1]
+
+
+# ngspice sessions
+
+def session_deck(folder):
+    deck = folder / "deck.sp"
+    deck.write_text("* session\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.end\n")
+    return deck
+
+
+def test_a_session_reads_values_and_a_failed_measure_it_may_fail(tmp_path):
+    with spice.Session(session_deck(tmp_path)) as session:
+        found = session.ask(["tran 1p 2n", "meas tran half when v(a)=0.5 rise=1", "meas tran over when v(a)=2 rise=1"], ["half", "over"], ("over",))
+        assert found["half"] == pytest.approx(0.5e-9, rel=1e-3) and found["over"] is None
+        with pytest.raises(ItsyError, match="the measure over failed"):
+            session.ask(["meas tran over when v(a)=2 rise=1"], ["over"])
+    assert (tmp_path / "commands.sp").read_text().count("echo ITSY") == 2
+
+
+def test_a_session_fails_on_a_missing_value_or_an_error(tmp_path):
+    with spice.Session(session_deck(tmp_path)) as session:
+        with pytest.raises(ItsyError, match="no half"):
+            session.ask(["tran 1p 2n"], ["half"])
+        with pytest.raises(ItsyError, match="ngspice reported"):
+            session.ask(["print v(nokit)"], [])
+
+
+# Second simulations of what signoff does not simulate
+
+PULSE_POINT = Grid((0.1,), (0.01,), (0.07,))
+
+
+@pytest.fixture(scope="module")
+def pulse_generator(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pgen")
+    netlist = stand_in("PGEN_DE", folder)
+    spec = cells.get("PGEN_DE").SPEC
+    from itsy.char import characterise
+    found, _, _ = characterise([spec], TYPICAL, {spec.name: netlist}, {spec.name: 10.0}, folder / "char", 4, PULSE_POINT)
+    return found[0], netlist, folder
+
+
+def hand_pulse(netlist, folder):
+    """cell_rise, cell_fall and the 20 to 80 % times of the pulse, and the energy per edge from VDD, for a rising and a
+    falling CLK edge, measured by a deck of its own."""
+    vdd, slew = 1.2, 0.1e-9
+    points = []
+    for start, rising in ((1e-9, True), (5e-9, False)):
+        times = waveform.times(rising)
+        middle = times[waveform.SHARES.index(0.5)]
+        levels = [share if rising else 1 - share for share in waveform.levels()]
+        points += [(start + (time - middle) * slew, level * vdd) for time, level in zip(times, levels)]
+    pwl = " ".join(f"{time:.12g} {volts:.6g}" for time, volts in [(0, 0)] + points)
+    lines = [f"* PGEN_DE at one point", *spice.model_lines(TYPICAL), f'.include "{netlist}"', "xg clk p vdd vss PGEN_DE", "vdd vdd 0 1.2",
+             "vss vss 0 0", f"vclk clk 0 pwl({pwl})", "cp p 0 70f", ".control", "tran 1p 9n 0 5p"]
+    for k, (edge, begin, end) in enumerate((("rise", 0.5e-9, 4.5e-9), ("fall", 4.5e-9, 8.9e-9))):
+        lines += [f"meas tran up{k} trig v(clk) val=0.6 {edge}=1 td={begin} targ v(p) val=0.6 rise=1 td={begin}",
+                  f"meas tran down{k} trig v(clk) val=0.6 {edge}=1 td={begin} targ v(p) val=0.6 fall=1 td={begin}",
+                  f"meas tran rising{k} trig v(p) val=0.24 rise=1 td={begin} targ v(p) val=0.96 rise=1 td={begin}",
+                  f"meas tran falling{k} trig v(p) val=0.96 fall=1 td={begin} targ v(p) val=0.24 fall=1 td={begin}",
+                  f"meas tran charge{k} integ i(vdd) from={begin} to={end}", f"meas tran rest{k} find i(vdd) at={end}"]
+    (folder / "hand.sp").write_text("\n".join(lines + ["quit", ".endc", ".end", ""]))
+    spice.write_spiceinit(folder)
+    text = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
+    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
+    energies = [-vdd * (values[f"charge{k}"] - values[f"rest{k}"] * 4e-9) - 70e-15 * vdd ** 2 for k in (0, 1)]
+    return {name: max(values[f"{name}{k}"] for k in (0, 1)) for name in ("up", "down", "rising", "falling")} | {"energy": sum(energies) / 2}
+
+
+def test_pulse_tables_agree_with_a_deck_of_their_own(pulse_generator):
+    found, netlist, folder = pulse_generator
+    hand = hand_pulse(netlist, folder)
+    (timing,) = found.pins[1].timing
+    assert timing.cell_rise.values[0][0] * 1e-9 == pytest.approx(hand["up"], rel=0.01)
+    assert timing.cell_fall.values[0][0] * 1e-9 == pytest.approx(hand["down"], rel=0.01)
+    assert timing.rise_transition.values[0][0] * 1e-9 == pytest.approx(hand["rising"], rel=0.02)
+    assert timing.fall_transition.values[0][0] * 1e-9 == pytest.approx(hand["falling"], rel=0.02)
+    # The deck counts VDD alone; the tables take the mean of VDD and VSS. They differ by what CLK's source passes.
+    (power,) = found.pins[1].internal_power
+    assert (power.rise_power.values[0][0] + power.fall_power.values[0][0]) * 1e-12 == pytest.approx(hand["energy"], rel=0.05)
+
+
+def test_pulse_generator_has_no_function_and_a_non_unate_arc(pulse_generator):
+    found, _, _ = pulse_generator
+    clock, output = found.pins
+    assert (clock.name, output.name, output.function) == ("CLK", "P", None)
+    assert [(timing.timing_type, timing.timing_sense) for timing in output.timing] == [("combinational", "non_unate")]
+    assert set(found.leakage) == {"!CLK", "CLK"} and all(value > 0 for value in found.leakage.values())
+    assert 0.001 < clock.capacitance < 0.02
+
+
+def hand_setup(netlist, folder, data_slew, clock_slew):
+    """DETSPC_X1's setup of a falling D before a rising CLK, by a bisection written in ngspice's own language."""
+    template = (CASES / "detspc_setup.sp").read_text()
+    deck = template.replace("{models}", "\n".join(spice.model_lines(TYPICAL))).replace("{netlist}", str(netlist))
+    shapes = {}
+    for name, rising, slew in (("clk", True, clock_slew), ("d", False, data_slew)):
+        times = waveform.times(rising)
+        middle = times[waveform.SHARES.index(0.5)]
+        levels = [share if rising else 1 - share for share in waveform.levels()]
+        shapes[name] = " ".join(f"{{{'t0' if name == 'clk' else 't0 - setup'} + {(time - middle) * slew:.6g}}} {level * 1.2:.6g}"
+                                for time, level in zip(times, levels))
+    deck = deck.replace("{clock_edge}", shapes["clk"]).replace("{data_edge}", shapes["d"])
+    (folder / "setup.sp").write_text(deck)
+    spice.write_spiceinit(folder)
+    text = subprocess.run(["ngspice", "-b", "setup.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                          env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
+    found = re.search(r"^setup_ps = (\S+)", text, re.M)
+    assert found, text[-2000:]
+    return float(found[1])
+
+
+def test_flop_setup_agrees_with_a_bisection_of_its_own(tmp_path):
+    netlist = stand_in("DETSPC_X1", tmp_path)
+    spec = cells.get("DETSPC_X1").SPEC
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "deck.sp").write_text("\n".join(circuit(spec, netlist, TYPICAL)) + "\n")
+    with spice.Session(tmp_path / "run" / "deck.sp") as session:
+        found, _ = clocked.constraint_table(session, "flop", clocked.kind_of(spec), clocked.Constraint("setup", 0, 1), Grid(), TYPICAL,
+                                            "test", slews=(0.1,))
+    assert found[0, 0] == pytest.approx(hand_setup(netlist, tmp_path, 0.1e-9, 0.1e-9), abs=1)
