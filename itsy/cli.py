@@ -53,23 +53,29 @@ def check_rules(args):
     print(f"{len(list(rules))} rows of {rules.path} agree with the kit's DRC deck")
 
 
+def extracted(names):
+    """The named cells, or with none named every known cell that has an extracted netlist or needs none."""
+    if names:
+        return chosen(names)
+    return [name for name, module in library.known().items()
+            if module.SPEC.kind in ("tap", "fill") or (BUILD / "extracted" / f"{name}.spice").is_file()]
+
+
 def characterise(args):
     from itsy.char import characterise_library, spice
     kit_root(args.kit)
-    names = chosen(args.cells)
+    names = extracted(args.cells)
     template = Template(load_rules(args.rules))
     areas = {}
     for name in names:
         drawing = library.get(name).draw(template)
         areas[name] = drawing.width * drawing.height / 1e6
-    netlists = {name: BUILD / "extracted" / f"{name}.spice" for name in names}
+    netlists = {name: BUILD / "extracted" / f"{name}.spice" for name in names if library.get(name).SPEC.kind not in ("tap", "fill")}
     for name, path in netlists.items():
         if not path.is_file():
             raise ItsyError(f"{path} is missing; run signoff extract signoff/itsy.toml {name} first")
     (VIEWS / "liberty").mkdir(parents=True, exist_ok=True)
-    for corner in args.corners or spice.corners():
-        characterise_library(names, corner, netlists, areas, VIEWS / "liberty" / f"itsy_{corner}.lib",
-                             BUILD / "char", args.workers)
+    characterise_library(names, args.corners or list(spice.corners()), netlists, areas, VIEWS / "liberty", BUILD / "char", args.workers)
 
 
 def verilog(args):
@@ -78,7 +84,7 @@ def verilog(args):
     if not typical.is_file():
         raise ItsyError(f"{typical} is missing; characterise first")
     (VIEWS / "verilog").mkdir(parents=True, exist_ok=True)
-    for name in chosen(args.cells):
+    for name in extracted(args.cells):
         write_verilog(name, typical, VIEWS / "verilog" / f"{name}.v")
 
 
