@@ -7,7 +7,7 @@ import pytest
 from itsy import ItsyError, cells, waveform
 from itsy.char import clocked, search, spice
 from itsy.char.jobs import Grid
-from itsy.char.sequence import Drive, Edge, Run, circuit
+from itsy.char.sequence import Drive, Edge, Run, circuit, held_states
 from itsy.views import liberty
 
 CASES = Path(__file__).parent / "cases" / "char"
@@ -158,10 +158,19 @@ def test_energy_is_the_mean_of_both_supplies_less_leakage_and_the_load():
     assert clocked.internal_energy(values, span, TYPICAL, load, 1) == pytest.approx(expected)
 
 
-def test_leakage_counts_the_supply_and_every_high_input():
-    drives = {"D": Drive(1), "P": Drive(0)}
-    values = {"ivdd": -100e-12, "iin_d": -10e-12, "iin_p": -50e-12}
-    assert clocked.leakage_power(values, drives, TYPICAL) == pytest.approx(1.2 * 110)
+def test_held_states_start_every_net_where_the_transient_left_it(tmp_path):
+    spec = cells.get("EPTSPC_X1").SPEC
+    lines = held_states(spec, stand_in("EPTSPC_X1", tmp_path), TYPICAL, [({"D": 1, "P": 0}, {"xdut.y": 1.19, "q": 0.0})])
+    assert "xs0 s0_d s0_p s0_q s0_vdd s0_vss EPTSPC_X1" in lines
+    assert {"vin0_d s0_d 0 1.2", "vin0_p s0_p 0 0", ".nodeset v(xs0.y)=1.19", ".nodeset v(s0_q)=0"} <= set(lines)
+
+
+def test_nets_of_a_netlist_are_read_and_an_unknown_element_fails(tmp_path):
+    path = stand_in("EPTSPC_X1", tmp_path)
+    assert spice.subcircuit_nodes(path, "EPTSPC_X1") == ["db", "x", "n1", "y", "n2"]
+    path.write_text(path.read_text().replace(".ends", "Kcouple l1 l2 0.5\n.ends"))
+    with pytest.raises(ItsyError, match="cannot read the nets of Kcouple"):
+        spice.subcircuit_nodes(path, "EPTSPC_X1")
 
 
 def test_every_state_a_cell_can_hold_is_a_leakage_state():
@@ -230,14 +239,18 @@ def hand_pulse(netlist, folder):
                   f"meas tran down{k} trig v(clk) val=0.6 {edge}=1 td={begin} targ v(p) val=0.6 fall=1 td={begin}",
                   f"meas tran rising{k} trig v(p) val=0.24 rise=1 td={begin} targ v(p) val=0.96 rise=1 td={begin}",
                   f"meas tran falling{k} trig v(p) val=0.96 fall=1 td={begin} targ v(p) val=0.24 fall=1 td={begin}",
-                  f"meas tran charge{k} integ i(vdd) from={begin} to={end}", f"meas tran rest{k} find i(vdd) at={end}"]
+                  f"meas tran charge{k} integ i(vdd) from={begin} to={end}", f"meas tran rest{k} find i(vdd) at={end}",
+                  f"meas tran clock{k} integ i(vclk) from={begin} to={end}", f"meas tran held{k} find i(vclk) at={end}"]
+    lines += ["op", "let still = -1.2 * i(vdd)", "print still"]
     (folder / "hand.sp").write_text("\n".join(lines + ["quit", ".endc", ".end", ""]))
     spice.write_spiceinit(folder)
     text = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
                           env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
     energies = [-vdd * (values[f"charge{k}"] - values[f"rest{k}"] * 4e-9) - 70e-15 * vdd ** 2 for k in (0, 1)]
-    return {name: max(values[f"{name}{k}"] for k in (0, 1)) for name in ("up", "down", "rising", "falling")} | {"energy": sum(energies) / 2}
+    capacitance = abs(values["clock0"] - values["held0"] * 4e-9) / vdd
+    return {name: max(values[f"{name}{k}"] for k in (0, 1)) for name in ("up", "down", "rising", "falling")} | {
+        "energy": sum(energies) / 2, "capacitance": capacitance, "leakage": values["still"]}
 
 
 def test_pulse_tables_agree_with_a_deck_of_their_own(pulse_generator):
@@ -251,6 +264,10 @@ def test_pulse_tables_agree_with_a_deck_of_their_own(pulse_generator):
     # The deck counts VDD alone; the tables take the mean of VDD and VSS. They differ by what CLK's source passes.
     (power,) = found.pins[1].internal_power
     assert (power.rise_power.values[0][0] + power.fall_power.values[0][0]) * 1e-12 == pytest.approx(hand["energy"], rel=0.05)
+    # The deck takes CLK's charge over the whole rising window at 0.1 ns, the tables over the fastest slew's edge.
+    assert found.pins[0].rise_capacitance * 1e-12 == pytest.approx(hand["capacitance"], rel=0.1)
+    # The operating point at CLK low against the mean over a late window of a run that holds it there
+    assert found.leakage["!CLK"] * 1e-12 == pytest.approx(hand["leakage"], rel=0.05)
 
 
 def test_pulse_generator_has_no_function_and_a_non_unate_arc(pulse_generator):

@@ -4,9 +4,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from itsy import ItsyError
-from itsy.char import search
-from itsy.char.jobs import EDGES, SETTLE_PER_FARAD, SETTLE_TIME, Grid, Job, node
-from itsy.char.sequence import (END_SHARE, Drive, Edge, Run, charge, circuit, crossing, current_at, extreme, mean_current,
+from itsy.char import search, spice
+from itsy.char.jobs import EDGES, SETTLE_PER_FARAD, Grid, Job, node
+from itsy.char.sequence import (END_SHARE, Drive, Edge, Run, charge, circuit, crossing, current_at, extreme, held_states,
                                 measure, read_at, value_at)
 from itsy.views import liberty
 from itsy.views.liberty import Table
@@ -20,14 +20,19 @@ DELAY_LIMIT = 0.1  # a constraint point passes with its delay at most this share
 GLITCH_LIMIT = 0.1  # share of the swing that a latch's held output may move at its hold
 COLD_STEP, WARM_STEP = 16, 2  # ps, the first steps of a search without and with a neighbour's result
 QUIET = 0.3e-9  # s that a search run goes on after the output would have crossed
-HOLD_WAIT = 0.5e-9  # s that a latch's hold run goes on after the data edge
+CLOCKED_SETTLE = 0.5e-9  # s
+# A data edge just after the hold can leave a floating node part-way, and the output then flips some ns later,
+# so a hold run goes on this long after its last edge. Later flips are not seen.
+HOLD_WINDOW = 2e-9  # s
 PULSE_DRIVE = 8  # a pulse generator's output stage against an X1 inverter's, for its settling time
-LEAKAGE_WAIT = (10e-9, 20e-9)  # s after the last edge, the window over which leakage is averaged
+PULSE_WINDOW = 1.5e-9  # s from the clock edge by which a pulse has passed at every corner; a later one fails the run
+LEAKAGE_SETTLE = 2e-9  # s that a state is held before its nets are read for its operating point
 
 
 def settle(load):
-    """Time for an output to settle under a load in pF."""
-    return SETTLE_TIME + SETTLE_PER_FARAD * load * 1e-12
+    """Time for an output to settle under a load in pF. The inner nodes of these cells settle within the first
+    CLOCKED_SETTLE, much sooner than the 2 ns that a combinational run allows."""
+    return CLOCKED_SETTLE + SETTLE_PER_FARAD * load * 1e-12
 
 
 def shifted(drives, first=FIRST):
@@ -115,7 +120,7 @@ def pulse_run(kind, clock_edge, slew, load, corner):
     """Pulse generator: one clock edge and the whole pulse that follows it."""
     drives, _ = shifted({kind.clock: Drive(1 - clock_edge, (Edge(0.0, slew, bool(clock_edge)),))})
     edge = drives[kind.clock].edges[0]
-    stop = last_end(drives) + SETTLE_TIME + SETTLE_PER_FARAD * load * 1e-12 / PULSE_DRIVE
+    stop = max(last_end(drives), edge.time + PULSE_WINDOW) + CLOCKED_SETTLE + SETTLE_PER_FARAD * load * 1e-12 / PULSE_DRIVE
     lower, half, upper = (share * corner.vdd for share in (0.2, 0.5, 0.8))
     out = kind.output
     measures = [crossing("trise", out, half, True, edge.begins), crossing("tfall", out, half, False, edge.begins),
@@ -204,7 +209,7 @@ def latch_hold_run(kind, edge, hold, data_slew, enable_slew, load, corner, wait=
     hold its level throughout."""
     drives = {kind.clock: Drive(1, (Edge(0.0, enable_slew, False),)), kind.data: Drive(1 - edge, (Edge(hold, data_slew, bool(edge)),))}
     drives, _ = shifted(drives)
-    stop = last_end(drives) + (settle(load) if wait is None else wait + QUIET)
+    stop = last_end(drives) + (settle(load) if wait is None else HOLD_WINDOW)
     measures = [value_at("vend", kind.output, read_at(stop)), extreme("far", kind.output, 0.0, stop, highest=bool(edge))]
     return Run(drives, {kind.output: load}, stop, measures), None
 
@@ -245,15 +250,16 @@ def pulse_width_run(kind, edge, width, slew, load, corner, wait=None):
 
 def constraint_run(drives, measured, kind, output_edge, load, corner, wait=None):
     """A run whose output must end at output_edge, its delay read from the measured edge on. A reference run (wait
-    None) settles fully. A search run, given the reference delay as wait, stops once a passing output would have
-    crossed and settled, because a later one fails either way."""
+    None) settles fully. A search run is given (the reference delay, a window): it lasts the window past the last
+    input edge, and at least until a passing output would have crossed and settled, because a later one fails."""
     drives, _ = shifted(drives)
     pin, index = measured
     edge = drives[pin].edges[index]
     if wait is None:
         stop = last_end(drives) + settle(load)
     else:
-        stop = max(last_end(drives), edge.time + (1 + DELAY_LIMIT) * wait) + wait + QUIET
+        reference, window = wait
+        stop = max(last_end(drives) + window, edge.time + (2 + DELAY_LIMIT) * reference + QUIET)
     measures = [crossing("tq", kind.output, corner.vdd / 2, bool(output_edge), edge.begins), value_at("vend", kind.output, read_at(stop))]
     return Run(drives, {kind.output: load}, stop, measures, may_fail=("tq",)), edge
 
@@ -340,11 +346,11 @@ class Probe:
     def passes(self, ps, data_slew, clock_slew):
         reference, level = self.reference(data_slew, clock_slew), self.constraint.level()
         if reference is None:
-            run, _ = self.make(ps, data_slew, clock_slew, HOLD_WAIT)
+            run, _ = self.make(ps, data_slew, clock_slew, HOLD_WINDOW)
             return held_pass(measure(self.session, run, self.corner), level, self.corner)
         if self.constraint.kind == "pulse" and ps <= 0:
             return False
-        run, edge = self.make(ps, data_slew, clock_slew, reference)
+        run, edge = self.make(ps, data_slew, clock_slew, (reference, HOLD_WINDOW if self.constraint.kind == "hold" else QUIET))
         return timed_pass(measure(self.session, run, self.corner), edge, level, reference, self.corner)
 
 
@@ -379,10 +385,10 @@ def window_measures(suffix, begin, end, pin):
             charge(f"qin{suffix}", f"vin_{node(pin)}", begin, end), current_at(f"iin{suffix}", f"vin_{node(pin)}", at)]
 
 
-def edge_windows(drives, pin, edges, output, load, corner):
+def edge_windows(drives, pin, edges, output, load, corner, stop=None):
     """A run in which each of the given edges of pin (indices) opens a window that lasts to the next edge or the end."""
     drives, _ = shifted(drives)
-    stop = last_end(drives) + settle(load)
+    stop = max(stop or 0.0, last_end(drives) + settle(load))
     begins = [drives[pin].edges[index].begins for index in edges]
     windows = list(zip(begins, begins[1:] + [stop]))
     measures = [line for k, (begin, end) in enumerate(windows) for line in window_measures(str(k), begin, end, pin)]
@@ -399,21 +405,13 @@ def window_results(values, windows, corner, load):
     return found
 
 
-def leakage_run(drives, inputs, output, load, corner):
-    """A run that sets a state and then holds it. A dynamic node that an edge has pushed past a rail leaks for tens
-    of ns as it comes back, so the currents are averaged over a late window."""
+def state_run(drives, nets, output, load):
+    """A run that sets a state, holds it for a while and reads every net of the cell at its end."""
     drives, _ = shifted(drives)
-    begin = last_end(drives) + LEAKAGE_WAIT[0]
-    stop = last_end(drives) + LEAKAGE_WAIT[1]
-    measures = [mean_current("ivdd", "vpower", begin, stop), value_at("vend", output, read_at(stop))]
-    measures += [mean_current(f"iin_{node(pin)}", f"vin_{node(pin)}", begin, stop) for pin in inputs]
+    stop = last_end(drives) + LEAKAGE_SETTLE
+    at = read_at(stop)
+    measures = [value_at("vend", output, at)] + [value_at(f"net{k}", f"xdut.{net}", at) for k, net in enumerate(nets)]
     return Run(drives, {output: load}, stop, measures)
-
-
-def leakage_power(values, drives, corner):
-    """pW drawn from the supply and the inputs at the end of a run."""
-    drawn = corner.vdd * values["ivdd"] + sum(drive.end * corner.vdd * values[f"iin_{node(pin)}"] for pin, drive in drives.items())
-    return -drawn * 1e12
 
 
 def when(levels):
@@ -468,15 +466,18 @@ def clock_energy_run(spec, kind, level, slew, load, corner):
 
 
 def pulse_capacitance_run(kind, slew, load, corner):
+    """A rising and a falling clock edge, each with its whole pulse."""
     rise = Edge(0.0, slew, True)
-    drives = {kind.clock: Drive(0, (rise, Edge(rise.ends + GAP + settle(load), slew, False)))}
-    return edge_windows(drives, kind.clock, (0, 1), kind.output, load, corner)
+    fall = Edge(max(rise.ends, rise.time + PULSE_WINDOW) + settle(load) + slew * 2, slew, False)
+    drives, shift = shifted({kind.clock: Drive(0, (rise, fall))})
+    return edge_windows(drives, kind.clock, (0, 1), kind.output, load, corner, fall.time + shift + PULSE_WINDOW + settle(load))
 
 
-def pins_drive(spec, kind, grid, corner, where):
+def pins_drive(spec, kind, grid, corner, where, netlist):
     """A job's drive that gives {"capacitance": {pin: (rise, fall) pF}, "leakage": {when: pW}, "energy": None or the
     clock pin's (rise_power, fall_power) over the grid's slews in pJ, the output holding}."""
     load, first = grid.loads[0], grid.slews[0] * 1e-9
+    nets = spice.subcircuit_nodes(netlist, spec.name)
 
     def windows_of(session, made, level, what):
         run, windows = made
@@ -502,11 +503,26 @@ def pins_drive(spec, kind, grid, corner, where):
                 if slew == grid.slews[0]:
                     found["capacitance"][kind.clock] = tuple(sum(window[k][0] for window in both) / 2 for k in (1, 0))
             found["energy"] = (tuple(rises), tuple(falls))
-        for state, drives, stored in leakage_states(spec, kind):
-            run = leakage_run(drives, spec.inputs, kind.output, load, corner)
+        # Leakage is the operating point of each state, every net started where a transient left it. A dynamic node
+        # then sits where the leakage into it balances, which is where it goes when the state is held for long; a
+        # state that no operating point holds gives the leakage of the state that it decays to.
+        states, held = leakage_states(spec, kind), []
+        for state, drives, stored in states:
+            run = state_run(drives, nets, kind.output, load)
             values = measure(session, run, corner)
             settled(values, stored, corner, f"{where}, leakage when {state}")
-            found["leakage"][state] = leakage_power(values, run.drives, corner)
+            held.append(({pin: drive.end for pin, drive in run.drives.items()},
+                         {f"xdut.{net}": values[f"net{k}"] for k, net in enumerate(nets)} | {node(kind.output): values["vend"]}))
+        deck = session.folder / "held.sp"
+        deck.write_text("\n".join(held_states(spec, netlist, corner, held)) + "\n")
+        commands = [f"source {deck.name}", "op"]
+        for k, (levels, _) in enumerate(held):
+            drawn = [f"{corner.vdd:g} * i(vpower{k})"] + [f"{level * corner.vdd:g} * i(vin{k}_{node(pin)})" for pin, level in levels.items()]
+            commands += [f"let leak{k} = -({' + '.join(drawn)})", f"let out{k} = v(s{k}_{node(kind.output)})"]
+        names = [f"{name}{k}" for k in range(len(held)) for name in ("leak", "out")]
+        values = session.ask(commands + [f"print {name}" for name in names], names)
+        for k, (state, _, _) in enumerate(states):
+            found["leakage"][state] = values[f"leak{k}"] * 1e12
         return found
 
     return drive
@@ -587,7 +603,7 @@ def jobs(spec, netlist, corner, folder, grid=Grid()):
     for constraint in constraints_of(spec):
         add(constraint.name, lambda session, constraint=constraint: constraint_table(
             session, spec.kind, kind, constraint, grid, corner, f"{where}, {constraint.name}")[0], 16 * 7)
-    add("pins", pins_drive(spec, kind, grid, corner, where), 2 * len(grid.slews) + 8)
+    add("pins", pins_drive(spec, kind, grid, corner, where, netlist), 2 * len(grid.slews) + 8)
     return found
 
 

@@ -102,7 +102,25 @@ def circuit(spec, netlist, corner):
     lines += [f"vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in spec.inputs]
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in spec.outputs]
     probes = [f"v({node(pin)})" for pin in pins] + ["i(vpower)", "i(vground)"] + [f"i(vin_{node(pin)})" for pin in spec.inputs]
+    probes += [f"v(xdut.{net})" for net in spice.subcircuit_nodes(netlist, spec.name)]
     return lines + [f".save {' '.join(probes)}", ".end"]
+
+
+def held_states(spec, netlist, corner, states):
+    """A deck for one operating point of several copies of the cell, each held in a state by its inputs and by a
+    .nodeset of every net at what a transient left it. states: [(levels {input: 0 or 1}, {net: volts})], where the
+    nets are the cell's own (xdut.NET) and its outputs."""
+    netlist = Path(netlist).resolve()
+    ports = spice.subcircuit_ports(netlist, spec.name)
+    lines = [f"* {spec.name} held in {len(states)} states at {corner.name}", *spice.model_lines(corner), OPTIONS, f'.include "{netlist}"']
+    for k, (levels, nets) in enumerate(states):
+        lines.append(f"xs{k} {' '.join(f's{k}_{node(port)}' for port in ports)} {spec.name}")
+        lines += [f"vpower{k} s{k}_{node(SUPPLY)} 0 {corner.vdd:g}", f"vground{k} s{k}_{node(GROUND)} 0 0"]
+        lines += [f"vin{k}_{node(pin)} s{k}_{node(pin)} 0 {level * corner.vdd:g}" for pin, level in levels.items()]
+        for net, volts in nets.items():
+            inner = net.removeprefix("xdut.")
+            lines.append(f".nodeset v({f'xs{k}.{inner}' if net.startswith('xdut.') else f's{k}_{inner}'})={volts:.6g}")
+    return lines + [".end"]
 
 
 def commands(run, corner):
@@ -131,10 +149,6 @@ def value_at(name, pin, time):
 
 def current_at(name, source, time):
     return f"meas tran {name} find i({source}) at={seconds(time)}"
-
-
-def mean_current(name, source, begin, end):
-    return f"meas tran {name} avg i({source}) from={seconds(begin)} to={seconds(end)}"
 
 
 def charge(name, source, begin, end):

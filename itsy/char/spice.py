@@ -106,6 +106,33 @@ def subcircuit_ports(path, name):
     raise ItsyError(f"{path}: no .subckt {name}")
 
 
+def subcircuit_nodes(path, name):
+    """The nets of .subckt NAME in a SPICE file that are no ports, in lower case as ngspice names them."""
+    ports = {port.lower() for port in subcircuit_ports(path, name)}
+    lines, inside, found = Path(path).read_text().split("\n"), False, {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = True
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if not inside or words[0].startswith("+"):
+            continue
+        kind = words[0][0].lower()
+        if kind in "xm":
+            plain = [word for word in words[1:] if "=" not in word]
+            nets = plain[:-1]
+        elif kind in "crl":
+            nets = words[1:3]
+        else:
+            raise ItsyError(f"{path}: cannot read the nets of {words[0]} in .subckt {name}")
+        found |= dict.fromkeys(net.lower() for net in nets if net.lower() not in ports and net != "0")
+    return list(found)
+
+
 def run(deck, analyses):
     """Run a deck in batch in its own folder and return its standard output. Any error fails the run."""
     deck = Path(deck)

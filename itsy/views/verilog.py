@@ -94,7 +94,9 @@ def specify(cell, library):
     lines += paths
     if checks:
         constrained = library.constraint_slews[constraint_entry(library)]
-        lines += [f"    // setup, hold and pulse width of {library.name} with both pins at slew {constrained:g} ns", *checks]
+        kinds = [name for name, mark in (("setup", "$setuphold"), ("hold", "$setuphold"), ("pulse width", "$width")) if any(mark in check for check in checks)]
+        named = ", ".join(kinds[:-1]) + " and " + kinds[-1] if len(kinds) > 1 else kinds[0]
+        lines += [f"    // {named} of {library.name} with every pin at slew {constrained:g} ns", *checks]
     return lines + ["  endspecify"]
 
 
