@@ -54,11 +54,17 @@ def check_rules(args):
 
 
 def extracted(names):
-    """The named cells, or with none named every known cell that has an extracted netlist or needs none."""
+    """The named cells, or with none named every known cell that has an extracted netlist or needs none. The
+    others are named on the way, since their views are then left out."""
     if names:
         return chosen(names)
-    return [name for name, module in library.known().items()
-            if module.SPEC.kind in ("tap", "fill") or (BUILD / "extracted" / f"{name}.spice").is_file()]
+    found, missing = [], []
+    for name, module in library.known().items():
+        ready = module.SPEC.kind in ("tap", "fill") or (BUILD / "extracted" / f"{name}.spice").is_file()
+        (found if ready else missing).append(name)
+    if missing:
+        print(f"no extracted netlist, so left out: {', '.join(missing)}")
+    return found
 
 
 def characterise(args):

@@ -71,3 +71,14 @@ def test_check_rules_passes_on_the_kit(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "agree with the kit's DRC deck" in result.stdout
     assert contents(tmp_path) == []
+
+
+def test_char_and_verilog_name_the_cells_that_have_no_extracted_netlist(tmp_path):
+    netlist = tmp_path / "build" / "extracted" / "INV_X1.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* no INV_X1 here\n")
+    result = itsy(tmp_path, "char", "--corner", "typ_1p20V_25C")
+    assert result.returncode == 2
+    left_out = next(line for line in result.stdout.split("\n") if line.startswith("no extracted netlist"))
+    assert "INV_X1" not in left_out and all(name in left_out for name in ("PGEN_DE", "EPTSPC_X1", "DETSPC_X1"))
+    assert "no .subckt INV_X1" in result.stderr

@@ -135,7 +135,8 @@ def clocked_sample():
     flop_data = liberty.Pin("D", "input", capacitance=0.002, max_transition=0.6408,
                             timing=[liberty.Timing("CLK", timing_type=f"{kind}_{edge}", rise_constraint=square(0.05), fall_constraint=square(0.06))
                                     for edge in ("rising", "falling") for kind in ("setup", "hold")])
-    clock = liberty.Pin("CLK", "input", capacitance=0.003, max_transition=0.6408, clock=True, internal_power=[liberty.Power(None, passive, passive)])
+    clock = liberty.Pin("CLK", "input", capacitance=0.003, max_transition=0.6408, clock=True,
+                        internal_power=[liberty.Power(None, passive, passive, "(D&Q)|(!D&!Q)")])
     flop_out = liberty.Pin("Q", "output", "IQ", max_capacitance=0.3,
                            timing=[liberty.Timing("CLK", "non_unate", *delays, kind) for kind in ("rising_edge", "falling_edge")],
                            internal_power=[liberty.Power("CLK", table(0.001), table(0.001))])
@@ -163,6 +164,7 @@ def test_clocked_round_trip():
     assert enable.internal_power[0].related_pin is None and enable.internal_power[0].rise_power.index_2 is None
     assert [(timing.timing_type, timing.timing_sense) for timing in output.timing] == [("combinational", "positive_unate"), ("rising_edge", "non_unate")]
     assert [timing.timing_type for timing in flop.pins[0].timing] == ["setup_rising", "hold_rising", "setup_falling", "hold_falling"]
+    assert flop.pins[1].internal_power[0].when == "(D&Q)|(!D&!Q)" and enable.internal_power[0].when is None
     assert pulse.pins[1].function is None and pulse.pins[1].timing[0].timing_sense == "non_unate"
 
 

@@ -87,8 +87,9 @@ class Run:
         return [line.split()[2].lower() for line in self.measures]
 
 
-def circuit(spec, netlist, corner):
-    """The deck of a cell with a PWL source on each input and a capacitor on each output, which each run sets."""
+def circuit(spec, netlist, corner, seed=None):
+    """The deck of a cell with a PWL source on each input and a capacitor on each output, which each run sets. With a
+    seed it is one mismatch sample."""
     netlist = Path(netlist).resolve()
     ports = spice.subcircuit_ports(netlist, spec.name)
     pins = [*spec.inputs, *spec.outputs]
@@ -96,7 +97,7 @@ def circuit(spec, netlist, corner):
         raise ItsyError(f"{spec.name}: pin names {', '.join(bad)} cannot be characterised")
     if {port.lower() for port in (*pins, SUPPLY, GROUND)} != {port.lower() for port in ports}:
         raise ItsyError(f"{netlist}: .subckt {spec.name} has ports {' '.join(ports)}, and the cell has {' '.join((*pins, SUPPLY, GROUND))}")
-    lines = [f"* {spec.name} at {corner.name}", *spice.model_lines(corner), OPTIONS, f'.include "{netlist}"',
+    lines = [f"* {spec.name} at {corner.name}", *spice.model_lines(corner, seed), OPTIONS, f'.include "{netlist}"',
              f"xdut {' '.join(map(node, ports))} {spec.name}",
              f"vpower {node(SUPPLY)} 0 {corner.vdd:g}", f"vground {node(GROUND)} 0 0"]
     lines += [f"vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in spec.inputs]

@@ -68,11 +68,15 @@ def kit_folder():
     return folder
 
 
-def model_lines(corner):
+def model_lines(corner, seed=None):
+    """The corner's device models, or with a seed its mismatch models. The seed goes into the netlist, where
+    ngspice applies it again at every reset, so that one process is one sample."""
     models = kit_folder() / "models" / "cornerMOSlv.lib"
     if not models.is_file():
         raise ItsyError(f"{models} does not exist")
-    return [f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}"]
+    if seed is None:
+        return [f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}"]
+    return [f".lib {models} mos_{corner.process}_mismatch", f".option seed={seed}", f".temp {corner.temp:g}"]
 
 
 def write_spiceinit(folder):
