@@ -203,8 +203,10 @@ Findings
      - A constraint point passes only if Q ends correct and its delay is at
        most 10 % above the delay with D early at the same slews, load and
        corner.
-     - tests/cases/review/setup_pushout.sp,
-       ``itsy-project:review.constraint_delay_push``
+     - tests/cases/review/setup_pushout.sp, and
+       test_a_constraint_point_passes_up_to_ten_percent_of_push_out in
+       tests/test_clocked.py for the rule that every setup, hold and pulse
+       width search of itsy char applies
    * - S4
      - If ``reset`` draws new mismatch, one Monte Carlo sample (P measured in
        the first run, D timing searched after alterparam and reset) mixes

@@ -405,3 +405,30 @@ def test_judge_keeps_the_reason_of_an_edge_with_no_reference():
     captures = [capture.Capture(0, True, 1, error="P is not full swing"), capture.Capture(1, False, 0)]
     assert capture.judge(captures, np.array([0, 1e-9]), np.array([0, 0]), SUPPLY) == 2
     assert [c.error for c in captures] == ["P is not full swing", "no fall of P after this edge"]
+
+
+# references of capture_de
+def references_of(points):
+    time, level = trace([(-50, points[0][1]), *points, (4100, points[-1][1])])
+    captures = [capture.Capture(edge, edge % 2 == 0, 1) for edge in range(len(BOUNDS) - 1)]
+    capture.find_references(captures, time, level, SUPPLY, BOUNDS)
+    return captures
+
+
+def test_a_full_swing_pulse_gives_the_reference_at_its_fall():
+    first, second = references_of(pulse(300, 200) + pulse(2300, 150))
+    assert first.reference == pytest.approx(500e-12, abs=1e-12) and second.reference == pytest.approx(2450e-12, abs=1e-12)
+    assert first.related_slew == pytest.approx(0.012, abs=0.001) and not first.error
+
+
+def test_p_resting_high_with_dips_gives_no_reference_and_an_error_for_each_capture():
+    points = [(start + shift, level) for start in (300, 2300) for shift, level in ((0, SUPPLY), (20, 0), (200, 0), (220, SUPPLY))]
+    found = references_of(points)
+    assert [item.reference for item in found] == [None, None]
+    assert all(item.error == "P made no full-swing pulse after this edge" for item in found)
+    assert capture.judge(found, np.array([0, 1e-9]), np.array([0, 0]), SUPPLY) == 2
+
+
+def test_a_pulse_short_of_full_swing_gives_no_reference():
+    found = references_of(pulse(300, 200, peak=0.9 * SUPPLY - 1e-4) + pulse(2300, 150))
+    assert found[0].reference is None and found[1].reference is not None

@@ -208,7 +208,7 @@ def test_a_session_fails_on_a_missing_value_or_an_error(tmp_path):
 
 # Second simulations of what signoff does not simulate
 
-PULSE_POINT = Grid((0.1,), (0.01,), (0.07,))
+PULSE_POINT = Grid((0.1,), (0.01,), (0.07,), (0.1,))
 
 
 @pytest.fixture(scope="module")
@@ -345,3 +345,118 @@ def test_a_latch_without_its_margins_is_refused():
 def test_margins_raise_every_entry():
     found = {(i, j): 100 for i in range(2) for j in range(2)}
     assert clocked.constraint_values(found, (0.01, 0.1), margin=12.4).values == ((0.112, 0.112), (0.112, 0.112))
+
+
+# Setup and hold used together
+
+def test_the_later_hold_is_taken_in_either_order():
+    early, late = {(0, 0): -106, (0, 1): 40}, {(0, 0): -44, (0, 1): 38}
+    for one, other in ((early, late), (late, early)):
+        assert clocked.later(one, other) == {(0, 0): -44, (0, 1): 40}
+
+
+def test_holds_of_other_points_are_not_joined():
+    with pytest.raises(ItsyError, match="cannot be joined"):
+        clocked.later({(0, 0): 1}, {(0, 1): 1})
+
+
+def test_pairs_join_each_setup_to_the_hold_that_takes_its_level_away():
+    latch = cells.get("EPTSPC_X1").SPEC
+    pairs = [(setup.name, hold.name) for setup, hold in clocked.constraint_pairs(latch)]
+    assert pairs == [("setup_falling_rise", "hold_falling_fall"), ("setup_falling_fall", "hold_falling_rise")]
+    flop = cells.get("DETSPC_X1").SPEC
+    assert len(clocked.constraint_pairs(flop)) == 4
+    assert all(setup.capture == hold.capture and setup.edge != hold.edge for setup, hold in clocked.constraint_pairs(flop))
+
+
+def test_a_departure_at_or_before_the_arrival_fails_without_a_run():
+    probe = clocked.WindowProbe(None, "latch", clocked.kind_of(cells.get("EPTSPC_X1").SPEC), clocked.Constraint("hold", 1), 1e-15,
+                                TYPICAL, "here", {(0, 0): 100}, None)
+    assert probe.passes_at((0, 0), -100, 0.1e-9, 0.1e-9) is False
+    assert probe.passes_at((0, 0), -150, 0.1e-9, 0.1e-9) is False
+
+
+def test_a_window_search_past_the_latest_hold_fails_clearly():
+    probe = clocked.WindowProbe(None, "latch", clocked.kind_of(cells.get("EPTSPC_X1").SPEC), clocked.Constraint("hold", 1), 1e-15,
+                                TYPICAL, "here", {(0, 0): 100}, None)
+    with pytest.raises(ItsyError, match="not taken even when it stays 3000 ps"):
+        probe.passes_at((0, 0), clocked.LATEST_HOLD + 1, 0.1e-9, 0.1e-9)
+
+
+def test_a_latch_window_hold_is_no_earlier_than_the_latch_can_take_a_short_pulse(tmp_path):
+    """At one point of the stand-in EPTSPC_X1, D arriving at its setup and leaving at the windowed hold stores the
+    bit, one ps earlier it does not, and the hold that the table takes is the later of the two holds."""
+    netlist = stand_in("EPTSPC_X1", tmp_path)
+    spec = cells.get("EPTSPC_X1").SPEC
+    kind = clocked.kind_of(spec)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(clocked.circuit(spec, netlist, TYPICAL)) + "\n")
+    setup, hold = clocked.Constraint("setup", 0), clocked.Constraint("hold", 1)
+    grid = Grid((0.1,), (0.004,))
+    with spice.Session(deck) as session:
+        tables = clocked.setup_and_window(session, "latch", kind, setup, hold, grid, TYPICAL, "stand-in", slews=(0.1,))
+        alone, _ = clocked.constraint_table(session, "latch", kind, hold, grid, TYPICAL, "stand-in", slews=(0.1,))
+        arrival, windowed = tables[setup.name][0, 0], tables[hold.name + clocked.WINDOW][0, 0]
+        probe = clocked.WindowProbe(session, "latch", kind, hold, 0.004, TYPICAL, "stand-in", {(0, 0): arrival},
+                                    clocked.Probe(session, "latch", kind, setup, 0.004, TYPICAL, "stand-in"))
+        assert probe.passes_at((0, 0), windowed, 0.1e-9, 0.1e-9)
+        assert not probe.passes_at((0, 0), windowed - 1, 0.1e-9, 0.1e-9)
+    assert clocked.later(alone, {(0, 0): windowed})[0, 0] == max(alone[0, 0], windowed)
+
+
+def test_a_flop_window_hold_is_timed_against_its_setup_and_found(tmp_path):
+    """At one point of the stand-in DETSPC_X1, the window with the data held long after the edge passes, because it
+    repeats the setup run that found the arrival, and the search ends on a hold that leaves the data some time."""
+    netlist = stand_in("DETSPC_X1", tmp_path)
+    spec = cells.get("DETSPC_X1").SPEC
+    kind = clocked.kind_of(spec)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(clocked.circuit(spec, netlist, TYPICAL)) + "\n")
+    setup, hold = clocked.Constraint("setup", 1, 0), clocked.Constraint("hold", 0, 0)
+    grid = Grid((0.1,), (0.004,))
+    with spice.Session(deck) as session:
+        tables = clocked.setup_and_window(session, "flop", kind, setup, hold, grid, TYPICAL, "stand-in", slews=(0.1,))
+        arrival, windowed = tables[setup.name][0, 0], tables[hold.name + clocked.WINDOW][0, 0]
+        reference = clocked.Probe(session, "flop", kind, setup, 0.004, TYPICAL, "stand-in")
+        probe = clocked.WindowProbe(session, "flop", kind, hold, 0.004, TYPICAL, "stand-in", {(0, 0): arrival}, reference)
+        assert 20e-12 < reference.reference(0.1e-9, 0.1e-9) < 1e-9
+        assert probe.passes_at((0, 0), 2000, 0.1e-9, 0.1e-9)
+        assert not probe.passes_at((0, 0), windowed - 1, 0.1e-9, 0.1e-9)
+    assert 0 < windowed + arrival < 2000
+
+
+def hand_window(netlist, folder, slew):
+    """EPTSPC_X1's setup of a falling D and the hold of the rising D after it, by bisections written in ngspice's own
+    language, with every edge at one slew."""
+    deck = (CASES / "eptspc_window.sp").read_text()
+    deck = deck.replace("{models}", "\n".join(spice.model_lines(TYPICAL))).replace("{netlist}", str(netlist))
+
+    def edge(rising, at, swing):
+        times = waveform.times(rising)
+        middle = times[waveform.SHARES.index(0.5)]
+        levels = [share if rising else 1 - share for share in waveform.levels()]
+        return " ".join(f"{{{at} + {(time - middle) * slew:.6g}}} {level * swing:.6g}" for time, level in zip(times, levels))
+
+    deck = deck.replace("{enable_edge}", edge(False, "t0", 1.2)).replace("{data_fall}", edge(False, "t0 - setup", 1.2))
+    deck = deck.replace("{data_rise}", edge(True, "t0 + hold", 1.2))
+    (folder / "window.sp").write_text(deck)
+    spice.write_spiceinit(folder)
+    text = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
+                          env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
+    found = {name: re.search(rf"^{name}_ps = (\S+)", text, re.M) for name in ("setup", "hold")}
+    assert all(found.values()), text[-2000:]
+    return {name: float(match[1]) for name, match in found.items()}
+
+
+def test_latch_window_hold_agrees_with_a_bisection_of_its_own(tmp_path):
+    netlist = stand_in("EPTSPC_X1", tmp_path)
+    spec = cells.get("EPTSPC_X1").SPEC
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "deck.sp").write_text("\n".join(circuit(spec, netlist, TYPICAL)) + "\n")
+    setup, hold = clocked.Constraint("setup", 0), clocked.Constraint("hold", 1)
+    with spice.Session(tmp_path / "run" / "deck.sp") as session:
+        tables = clocked.setup_and_window(session, "latch", clocked.kind_of(spec), setup, hold, Grid((0.1,), (0.004,)), TYPICAL,
+                                          "stand-in", slews=(0.1,))
+    hand = hand_window(netlist, tmp_path, 0.1e-9)
+    assert tables[setup.name][0, 0] == pytest.approx(hand["setup"], abs=1)
+    assert tables[hold.name + clocked.WINDOW][0, 0] == pytest.approx(hand["hold"], abs=2)

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from itsy import ItsyError
+from itsy import ItsyError, cells
 from itsy.cells import CellSpec
 from itsy.views import liberty, verilog
 
@@ -96,13 +96,13 @@ def test_write_reads_the_liberty_file(tmp_path, monkeypatch):
 # Latch, dual-edge flop and pulse generator
 
 CONSTRAINED = (0.01, 0.1, 0.4, 1.2)
-LATCH = CellSpec("EPTSPC_X1", "latch", ("D", "P"), ("Q",), {"Q": "IQ"}, {"group": "latch", "states": ("IQ", "IQN"), "enable": "P", "data_in": "D"},
-                 "reg stored;\nalways @(D or P)\n  if (P) stored = D;\nassign Q = stored;")
+LATCH = CellSpec("EPTSPC_X1", "latch", ("D", "P"), ("Q",), {"Q": "IQ"},
+                 storage={"group": "latch", "states": ("IQ", "IQN"), "enable": "P", "data_in": "D"},
+                 verilog="reg stored;\nalways @(D or P)\n  if (P) stored = D;\nassign Q = stored;")
 FLOP = CellSpec("DETSPC_X1", "flop", ("D", "CLK"), ("Q",), {"Q": "IQ"},
-                {"group": "ff", "states": ("IQ", "IQN"), "clocked_on": "CLK", "clocked_on_also": "!CLK", "next_state": "D"},
-                "reg stored;\nalways @(posedge CLK or negedge CLK)\n  stored <= D;\nassign Q = stored;")
-PULSE = CellSpec("PGEN_DE", "pulse", ("CLK",), ("P",),
-                 verilog="reg pulse = 1'b0;\nalways @(CLK) begin\n  pulse = 1'b1;\n  #(WIDTH) pulse = 1'b0;\nend\nassign P = pulse;")
+                storage={"group": "ff", "states": ("IQ", "IQN"), "clocked_on": "CLK", "clocked_on_also": "!CLK", "next_state": "D"},
+                verilog="reg stored;\nalways @(posedge CLK or negedge CLK)\n  stored <= D;\nassign Q = stored;")
+PULSE = cells.get("PGEN_DE").SPEC
 
 
 def square(base):
@@ -197,6 +197,12 @@ def test_pulse_model_gives_one_pulse_of_its_width_at_each_edge(tmp_path):
                                       "always @(p) $display(\"P %0d %t\", p, $realtime);\nendmodule\n")
     subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "PGEN_DE.v")], check=True, timeout=60)
     shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=60).stdout
-    # CLK going from x to 0 at the start makes a pulse of its own there, so only later ones are compared.
     changes = [line.split()[1:] for line in shown.split("\n") if line.startswith("P ")]
-    assert [change for change in changes if int(change[1]) > 5000] == [["1", "10000"], ["0", "12000"], ["1", "20000"], ["0", "22000"]]
+    assert [change for change in changes if change[0] == "1"] == [["1", "10000"], ["1", "20000"]]
+    assert [change for change in changes if change[0] == "0" and int(change[1]) > 0] == [["0", "12000"], ["0", "22000"]]
+
+
+def test_pulse_model_turns_off_pulse_rejection_on_its_path():
+    text = verilog.text(PULSE, clocked_library(pulse_cell()), "lib")
+    assert "specparam PATHPULSE$CLK$P = 0;" in text
+    assert text.index("PATHPULSE$CLK$P") < text.index("(CLK => P)")

@@ -113,6 +113,19 @@ def narrowest_pulse(time, pulse, supply, bounds):
     return min(widths) if widths else None
 
 
+def find_references(captures, time, pulse, supply, bounds):
+    """Set each capture's reference (the fall of P at half supply) and P's fall time, where P made a full-swing
+    pulse after the capture's CLK edge. Any other P, such as one that rests high and dips after each edge, takes no
+    bit, so its captures keep no reference and count as errors."""
+    swinging = {interval for interval, _, _ in waves.full_swing_pulses(time, pulse, supply, bounds)}
+    for capture, fall in zip(captures, falls_of_p(time, pulse, supply, bounds)):
+        if capture.edge not in swinging or fall is None:
+            capture.error = "P made no full-swing pulse after this edge"
+            continue
+        capture.related_slew = waves.transition(time, pulse, supply, fall, False) * 1e9
+        capture.reference = fall
+
+
 def falls_of_p(time, pulse, supply, bounds):
     """The first fall of P through half supply after each CLK edge and before the next, or None."""
     return [waves.first_crossing(time, pulse, supply / 2, False, start, end) for start, end in zip(bounds[:-1], bounds[1:])]
@@ -187,15 +200,7 @@ def main(name, liberty_pattern):
                         circuit + ["vd d 0 0"], vectors, stop)
         supply = measure.supply_of(held)
         bounds = measure.clock_bounds(held, supply, len(PATTERN))
-        for capture, fall in zip(captures, falls_of_p(held.time, held["p32"], supply, bounds)):
-            if fall is None:
-                continue
-            # A P that passes half supply but not 20 and 80 % has no slew to look up, and captures nothing
-            try:
-                capture.related_slew = waves.transition(held.time, held["p32"], supply, fall, False) * 1e9
-                capture.reference = fall
-            except ItsyError as error:
-                capture.error = f"P is not full swing: {error}"
+        find_references(captures, held.time, held["p32"], supply, bounds)
     else:
         circuit = [*clock_source(),
                    decks.instance("xdut", cell_ports, bench.cell, {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "0"}),

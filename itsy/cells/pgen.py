@@ -9,9 +9,14 @@ SPEC = CellSpec(
     outputs=("P",),
     verilog="""
         reg pulse = 1'b0;
+        reg previous = 1'bx;
         always @(CLK) begin
-          pulse = 1'b1;
-          #(WIDTH) pulse = 1'b0;
+          // Only a change between known levels starts a pulse, not the first value at time zero.
+          if ((previous === 1'b0 || previous === 1'b1) && (CLK === 1'b0 || CLK === 1'b1) && CLK !== previous) begin
+            pulse <= 1'b1;
+            pulse <= #(WIDTH) 1'b0;
+          end
+          previous = CLK;
         end
         assign P = pulse;
     """,

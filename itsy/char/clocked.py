@@ -25,6 +25,8 @@ CLOCKED_SETTLE = 0.5e-9  # s
 # A data edge just after the hold can leave a floating node part-way, and the output then flips some ns later,
 # so a hold run goes on this long after its last edge. Later flips are not seen.
 HOLD_WINDOW = 2e-9  # s
+WINDOW = "_after_setup"  # the name of a hold table searched with the data arriving at its setup
+LATEST_HOLD = 3000  # ps, beyond which such a search stops, rather than simulate ever longer runs
 PULSE_DRIVE = 8  # a pulse generator's output stage against an X1 inverter's, for its settling time
 PULSE_WINDOW = 1.5e-9  # s from the clock edge by which a pulse has passed at every corner; a later one fails the run
 LEAKAGE_SETTLE = 2e-9  # s that a state is held before its nets are read for its operating point
@@ -244,6 +246,26 @@ def flop_hold_run(kind, capture, edge, hold, data_slew, clock_slew, load, corner
     return constraint_run(drives, (kind.clock, 1), kind, 1 - edge, load, corner, wait)
 
 
+def latch_window_run(kind, edge, hold, arrival, data_slew, enable_slew, load, corner, wait=None):
+    """Enable high, the data arriving at the level to store arrival s before the enable falls and leaving it hold s
+    after. The output must end at that level, its delay read from the arrival."""
+    drives = {kind.clock: Drive(1, (Edge(0.0, enable_slew, False),)),
+              kind.data: Drive(edge, (Edge(-arrival, data_slew, not edge), Edge(hold, data_slew, bool(edge))))}
+    return constraint_run(drives, (kind.data, 0), kind, 1 - edge, load, corner, wait)
+
+
+def flop_window_run(kind, capture, edge, hold, arrival, data_slew, clock_slew, load, corner, wait=None):
+    """The data's later level taken at the other clock edge, the data arriving at the level to take arrival s before
+    the capturing edge and leaving it hold s after. The output switches to 1 - edge."""
+    prepare = Edge(0.0, QUICK, not capture)
+    lead, _ = edge_span(data_slew, not edge)
+    clock_lead, _ = edge_span(clock_slew, bool(capture))
+    time = prepare.ends + GAP + max(clock_lead, arrival + lead)
+    drives = {kind.clock: Drive(capture, (prepare, Edge(time, clock_slew, bool(capture)))),
+              kind.data: Drive(edge, (Edge(time - arrival, data_slew, not edge), Edge(time + hold, data_slew, bool(edge))))}
+    return constraint_run(drives, (kind.clock, 1), kind, 1 - edge, load, corner, wait)
+
+
 def pulse_width_run(kind, edge, width, slew, load, corner, wait=None):
     """Latch: closed on the old value, the data changed, then an enable pulse of the given width (s, half to half)."""
     prepare = Edge(0.0, QUICK, False)
@@ -358,6 +380,66 @@ class Probe:
             return False
         run, edge = self.make(ps, data_slew, clock_slew, (reference, HOLD_WINDOW if self.constraint.kind == "hold" else QUIET))
         return timed_pass(measure(self.session, run, self.corner), edge, level, reference, self.corner)
+
+
+class WindowProbe(Probe):
+    """A hold searched with the data arriving at the setup of its other edge, so that the pair of Liberty values
+    also holds when both are used at one capture. The delay is held to the setup's reference: data to output for a
+    latch, clock to output for a flop."""
+
+    def __init__(self, session, cell_kind, kind, constraint, load, corner, where, arrival, reference_probe):
+        super().__init__(session, cell_kind, kind, constraint, load, corner, where)
+        self.arrival, self.reference_probe = arrival, reference_probe
+
+    def make(self, ps, data_slew, clock_slew, wait=None, arrival=0):
+        kind, constraint = self.kind, self.constraint
+        arguments = (data_slew, clock_slew, self.load, self.corner, wait)
+        if self.cell_kind == "latch":
+            return latch_window_run(kind, constraint.edge, ps * 1e-12, arrival * 1e-12, *arguments)
+        return flop_window_run(kind, constraint.capture, constraint.edge, ps * 1e-12, arrival * 1e-12, *arguments)
+
+    def passes_at(self, point, ps, data_slew, clock_slew):
+        arrival = self.arrival[point]
+        # A departure at or before the arrival leaves no pulse at all; closer edges overlap into a narrow one.
+        if ps + arrival < 1:
+            return False
+        if ps > LATEST_HOLD:
+            raise ItsyError(f"{self.where}: the data arriving at its setup of {arrival} ps is not taken even when it "
+                            f"stays {LATEST_HOLD} ps past the edge")
+        reference = self.reference_probe.reference(data_slew, clock_slew)
+        run, edge = self.make(ps, data_slew, clock_slew, (reference, HOLD_WINDOW), arrival)
+        return timed_pass(measure(self.session, run, self.corner), edge, 1 - self.constraint.edge, reference, self.corner)
+
+
+def window_table(probe, slews):
+    """{(i, j): least passing ps} of a WindowProbe, each search started from its neighbours' results."""
+    found = {}
+    picoseconds = [slew * 1000 for slew in slews]
+    for i, j in itertools.product(range(len(slews)), range(len(slews))):
+        data_slew, clock_slew = slews[i] * 1e-9, slews[j] * 1e-9
+        guess, step = search.guess(found, i, j, picoseconds, picoseconds)
+        if guess is None:
+            guess, step = 0, COLD_STEP
+        found[i, j], _ = search.least_passing(lambda ps: probe.passes_at((i, j), ps, data_slew, clock_slew), guess, step)
+    return found
+
+
+def setup_and_window(session, cell_kind, kind, setup, hold, grid, corner, where, slews=CONSTRAINT_SLEWS):
+    """{table name: {(i, j): ps}}: a setup, and the hold of the other data edge at the same clock edge with the data
+    arriving at that setup, under the hold's name with WINDOW added."""
+    load = grid.loads[0]
+    arrival, _ = constraint_table(session, cell_kind, kind, setup, grid, corner, f"{where}, {setup.name}", slews)
+    # The window is timed against the setup's own reference, because its arrival sits on that run's 10 % limit.
+    reference = Probe(session, cell_kind, kind, setup, load, corner, where)
+    probe = WindowProbe(session, cell_kind, kind, hold, load, corner, f"{where}, {hold.name} after its setup", arrival, reference)
+    return {setup.name: arrival, hold.name + WINDOW: window_table(probe, slews)}
+
+
+def later(one, other):
+    """{point: the later of two holds in ps}; both tables must have the same points."""
+    if set(one) != set(other):
+        raise ItsyError(f"hold tables of points {sorted(one)} and {sorted(other)} cannot be joined")
+    return {point: max(one[point], other[point]) for point in one}
 
 
 def constraint_table(session, cell_kind, kind, constraint, grid, corner, where, slews=CONSTRAINT_SLEWS, start=None):
@@ -569,9 +651,16 @@ def constraints_of(spec):
     return []
 
 
+def constraint_pairs(spec):
+    """(setup, hold) of each data edge that brings a level and the edge that takes it away, at each clock edge."""
+    found = constraints_of(spec)
+    return [(setup, hold) for setup in found if setup.kind == "setup" for hold in found
+            if hold.kind == "hold" and hold.capture == setup.capture and hold.edge == 1 - setup.edge]
+
+
 def cell_grid(spec, grid):
-    """The delay grid of a cell: the library's, with a pulse generator's own loads."""
-    return Grid(grid.slews, grid.pulse_loads) if spec.kind == "pulse" else grid
+    """The delay grid of a cell: the library's, with a pulse generator's own slews and loads."""
+    return Grid(grid.pulse_slews, grid.pulse_loads) if spec.kind == "pulse" else grid
 
 
 def jobs(spec, netlist, corner, folder, grid=Grid()):
@@ -606,9 +695,11 @@ def jobs(spec, netlist, corner, folder, grid=Grid()):
             add(f"{kind.clock}_{kind.output}_{EDGES[clock_edge]}", grid_drive(
                 lambda slew, load, clock_edge=clock_edge: pulse_run(kind, clock_edge, slew, load, corner),
                 lambda run, edge, values, where: pulse_point(run, edge, values, corner, where), grid, corner, where), 2 * cells)
-    for constraint in constraints_of(spec):
-        add(constraint.name, lambda session, constraint=constraint: constraint_table(
-            session, spec.kind, kind, constraint, grid, corner, f"{where}, {constraint.name}")[0], 16 * 7)
+    for setup, hold in constraint_pairs(spec):
+        add(f"{setup.name}_and_{hold.name}{WINDOW}", lambda session, setup=setup, hold=hold: setup_and_window(
+            session, spec.kind, kind, setup, hold, grid, corner, where), 2 * 16 * 7)
+        add(hold.name, lambda session, hold=hold: {hold.name: constraint_table(
+            session, spec.kind, kind, hold, grid, corner, f"{where}, {hold.name}")[0]}, 16 * 7)
     add("pins", pins_drive(spec, kind, grid, corner, where, netlist), 2 * len(grid.slews) + 8)
     return found
 
@@ -681,6 +772,8 @@ def cell(spec, results, grid, area, margin=None):
         made.pins = [clock, output]
         return made
 
+    tables_by_name = {name: table for result in results.values() if isinstance(result, dict) and "capacitance" not in result
+                      for name, table in result.items() if isinstance(table, dict)}
     data, clock = input_pin(kind.data), input_pin(kind.clock, clock=True)
     passive = [Table(grid.slews, None, (row,)) for row in pins["energy"]]
     # Only while the output holds, since its own internal power counts the clock edges that switch it
@@ -691,7 +784,9 @@ def cell(spec, results, grid, area, margin=None):
         if constraint.edge == 0:
             continue
         names = [Constraint(constraint.kind, edge, constraint.capture).name for edge in (1, 0)]
-        tables = [constraint_values(results[name], margin=(margin or {}).get(name, 0.0)) for name in names]
+        found = [later(tables_by_name[name], tables_by_name[name + WINDOW]) if constraint.kind == "hold" else tables_by_name[name]
+                 for name in names]
+        tables = [constraint_values(table, margin=(margin or {}).get(name, 0.0)) for name, table in zip(names, found)]
         data.timing.append(liberty.Timing(kind.clock, timing_type=constraint.timing_type, rise_constraint=tables[0], fall_constraint=tables[1]))
     if spec.kind == "latch":
         clock.timing.append(liberty.Timing(kind.clock, timing_type="min_pulse_width", rise_constraint=pulse_width_table(results["min_pulse_width"])))

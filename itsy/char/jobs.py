@@ -25,8 +25,11 @@ ARC_VALUES = ("delay", "transition", "qvdd", "qvss", "ivdd", "ivss", "vend")
 
 
 # A pulse generator's output stage is about eight times an X1 inverter, and a heavier load than this squeezes the
-# pulse below full swing at every corner, so its tables stop there.
+# pulse below full swing at every corner, so its tables stop there. A CLK edge slower than 0.2 ns eats into the
+# chain delay, and at 1.2 ns and 0.15 pF the pulse after a falling edge of CLK peaks near half supply at the fast
+# corner, so a pulse generator's CLK pin has its own slews and that bound for max_transition.
 PULSE_LOADS = (0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.15)  # pF
+PULSE_SLEWS = (0.01, 0.025, 0.05, 0.075, 0.1, 0.15, 0.2)  # ns
 
 
 @dataclass(frozen=True)
@@ -34,6 +37,7 @@ class Grid:
     slews: tuple = SLEWS
     loads: tuple = LOADS
     pulse_loads: tuple = PULSE_LOADS
+    pulse_slews: tuple = PULSE_SLEWS
 
 
 @dataclass

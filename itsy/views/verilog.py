@@ -76,13 +76,16 @@ def _checks(cell, pin, library):
     return lines
 
 
-def specify(cell, library):
+def specify(cell, library, pulse=False):
     row, column = entry(library)
     paths, checks = [], []
     for pin in cell.pins:
         for timing in pin.timing:
             if timing.timing_type in liberty.DELAY_TYPES:
                 rise, fall = _delays(cell, timing, row, column)
+                if pulse:
+                    paths += [f"    // A pulse on {pin.name} is narrower than its path delay, so pulse rejection is off on this path.",
+                              f"    specparam PATHPULSE${timing.related_pin}${pin.name} = 0;"]
                 paths.append(f"    {_path(cell, pin, timing)} = ({rise:.3f}, {fall:.3f});")
         checks += _checks(cell, pin, library)
     if not paths and not checks:
@@ -133,7 +136,7 @@ def text(spec, library, source):
         lines += ["", f"  // WIDTH is cell_fall less cell_rise of {library.name} at input slew {table.index_1[row]:g} ns and load {table.index_2[column]:g} pF",
                   f"  localparam WIDTH = {pulse_width(cell, library):.3f};"]
     lines += (["", *behaviour] if spec.verilog.strip() else [])
-    timing = specify(cell, library)
+    timing = specify(cell, library, pulse=spec.kind == "pulse")
     lines += ["", *timing] if timing else []
     return "\n".join(lines + ["endmodule", "`endcelldefine", ""])
 

@@ -44,7 +44,7 @@ For each capture, D holds the other value until the setup time before the edge, 
 
 | figure | meaning |
 |---|---|
-| errors | captures whose Q is not within 10 % of the bit's rail when read, plus CLK edges after which P never fell |
+| errors | captures whose Q is not within 10 % of the bit's rail when read, plus CLK edges after which P made no full-swing pulse at the far latch (the same 90 and 10 % test as pgen_de) |
 | ok | 1 when errors is 0, else 0 (signoff's mismatch row takes its mean over 20 samples) |
 | pw_ps | the narrowest pulse at the far latch in the second run, from rise to fall through half supply, over the 16 edges |
 
