@@ -8,7 +8,6 @@ from itsy import ItsyError, cells, waveform
 from itsy.char import clocked, search, spice
 from itsy.char.jobs import Grid
 from itsy.char.sequence import Drive, Edge, Run, circuit, held_states
-from itsy.views import liberty
 
 CASES = Path(__file__).parent / "cases" / "char"
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)

@@ -6,7 +6,7 @@ import pytest
 from itsy import ItsyError
 from itsy import cells as library
 from itsy.layout import Box
-from itsy.layout.plan import Contact, Diff, Gate, Pin, Plan, draw_plan
+from itsy.layout.plan import Contact, Diff, Gate, Plan, draw_plan
 from itsy.layout.template import Template
 from itsy.tech import load_rules
 from itsy.views.cdl import cdl_text

@@ -7,7 +7,7 @@ import gdstk
 
 from itsy import ItsyError
 from itsy.layout import Box
-from itsy.layout.template import HEIGHT, RAIL, SITE_WIDTH, WELL_EDGE, centred, pin_x, sites, up
+from itsy.layout.template import HEIGHT, SITE_WIDTH, WELL_EDGE, centred, pin_x, sites, up
 
 OPEN = "~"
 POLY = "poly:"  # key prefix of a poly comb along a channel track
@@ -65,15 +65,6 @@ class Pin:
 
     net: str
     track: str = "mid"
-
-
-@dataclass(frozen=True)
-class Jumper:
-    """A vertical Metal1 wire between two tracks, clear of any column."""
-
-    net: str
-    low: str
-    high: str
 
 
 @dataclass
@@ -376,13 +367,6 @@ class Placer:
             along, across = across, along
         return Shape("Metal1", Box(centre - along // 2, y - across // 2, centre + along // 2, y + across // 2), net)
 
-    def jumper_shapes(self, element):
-        nm = self.nm
-        low, high = self.frame.track(element.low), self.frame.track(element.high)
-        left, right = centred(0, nm("M1.a"), self.template.grid)
-        bottom, top = centred(min(low, high), nm("M1.a"), self.template.grid)[0], centred(max(low, high), nm("M1.a"), self.template.grid)[1]
-        return [Shape("Metal1", Box(left, bottom, right, top), element.net)]
-
     def shapes(self, index, element, upright=False):
         if isinstance(element, Diff):
             return self.diff_shapes(index, element)
@@ -393,8 +377,6 @@ class Placer:
             return self.contact_shapes(left, self.frame.track(element.track), element.net, element.pin, upright)
         if isinstance(element, Pin):
             return [self.pin_shape(0, self.frame.track(element.track), element.net, upright)]
-        if isinstance(element, Jumper):
-            return self.jumper_shapes(element)
         raise ItsyError(f"{self.name}: element {index} is a {type(element).__name__}, which a plan cannot hold")
 
     # placement
@@ -419,7 +401,6 @@ class Placer:
 
     def edge(self, shape):
         """The least x of a shape's left edge at the cell's left side."""
-        nm = self.nm
         if shape.layer == "Activ":
             return self.template.side_activ(shape.row == "p")
         if shape.layer == "GatPoly":
@@ -550,8 +531,6 @@ def _touches(placer, index, element, track):
             nets.add(placer._owner(stripes, placer.frame.track(track), index)[1])
     elif isinstance(element, (Contact, Pin)) and element.track == track:
         nets.add(element.net)
-    elif isinstance(element, Jumper) and track in (element.low, element.high):
-        nets.add(element.net)
     return nets
 
 
@@ -604,7 +583,7 @@ def _no_crossing(placer, wires, index, element, shapes):
 
 
 def _drawing(placer, name, plan, absolute, wires):
-    template, nm = placer.template, placer.nm
+    template = placer.template
     shapes = [shape for group in absolute for shape in group]
     for (net, track) in wires:
         shapes.append(_wire_shape(placer, wires, absolute, net, track))

@@ -10,7 +10,6 @@ Every cell is drawn by `itsy/layout/plan.py` from a column plan in its module un
 | `Gate(n, p)` | the gate net of each row, or `None` where a row has no device; a net that both rows share makes one poly stripe | `Gate("P", None)` |
 | `Contact(net, track)` | a poly contact away from its gate, joined to the nearest gate of the net on its left by poly along the track | the A input of INV_X1 |
 | `Pin(net, track)` | a signal pin: a Metal1 pad on the pin grid (x = 0.24 + 0.48 k um) that holds one Via1 | |
-| `Jumper(net, low, high)` | a vertical Metal1 wire between two tracks, clear of any column | |
 
 A `Diff` can run its contact strip to a channel track (`n_to`, `p_to`) or join both strips across the channel (`strap`). A `Gate` can carry contacts on tracks (`at`) and can be tied (`tie`) to a poly wire shared by every gate of its net tied to the same place. Widths are set per island (`width_n`, `width_p` on any of its columns) or for the whole plan.
 
