@@ -114,6 +114,13 @@ def update(args):
             print(f"updated {target}/{path.name}")
 
 
+def bench_command(name):
+    def run(args):
+        from itsy.bench import commands
+        getattr(commands, name)(args)
+    return run
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="itsy")
     parser.add_argument("--kit", default="ihp-sg13g2")
@@ -142,6 +149,18 @@ def main(argv=None):
     command.set_defaults(run=compare_kit)
     command = commands.add_parser("update", help="copy the views in build/views over the committed ones")
     command.set_defaults(run=update)
+    command = commands.add_parser("bench", help="a bench's figures for signoff, or the plain decks")
+    benches = command.add_subparsers(dest="bench", required=True)
+    benches.add_parser("pgen_de", help="figures of a pgen_de run, after the deck").set_defaults(run=bench_command("pgen_de"))
+    benches.add_parser("retention", help="figures of a retention run, after the deck").set_defaults(run=bench_command("retention"))
+    command = benches.add_parser("decks", help="write the plain decks")
+    command.add_argument("--folder", type=Path, default=None, help="where to write them (default: the project's benches folder)")
+    command.set_defaults(run=bench_command("write_decks"))
+    for name in ("capture_de", "capture_det"):
+        command = benches.add_parser(name, help=f"the {name} bench, run by signoff for each corner and sample")
+        command.add_argument("--liberty", default="liberty/itsy_{corner}.lib",
+                             help="Liberty file of the constraints, with {corner} for the corner's name")
+        command.set_defaults(run=bench_command("capture"))
     args = parser.parse_args(argv)
     try:
         check_kit(args.kit)

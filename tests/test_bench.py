@@ -363,7 +363,7 @@ def test_pattern_captures_each_bit_at_each_edge_after_each_bit():
 
 def test_committed_decks_are_the_generated_ones():
     for name, make in decks.DECKS.items():
-        assert (decks.BENCHES / name).read_text() == make(), f"benches/{name} differs; run python -m itsy.bench decks"
+        assert (decks.BENCHES / name).read_text() == make(), f"benches/{name} differs; run itsy bench decks"
 
 
 def levels_of(edges, initial=0):
