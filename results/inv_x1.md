@@ -9,24 +9,24 @@ INV_X1 is compared with the kit's sg13g2_inv_1 at the typical corner (tt, 1.2 V,
 |---|---|---|---|
 | area, Liberty (um2) | 4.838 | 5.443 | 0.889 |
 | area, LEF SIZE (um2) | 4.838 | | |
-| input capacitance (fF) | 2.940 | 2.867 | 1.025 |
+| input capacitance (fF) | 2.941 | 2.867 | 1.026 |
 | FO4 delay, rise, chain (ps) | 64.8 | 63.9 | 1.015 |
-| FO4 delay, fall, chain (ps) | 69.1 | 68.5 | 1.009 |
+| FO4 delay, fall, chain (ps) | 69.2 | 68.5 | 1.009 |
 | FO4 delay, mean, chain (ps) | 67.0 | 66.2 | 1.012 |
-| FO4 delay, rise, Liberty (ps) | 72.8 | 62.0 | 1.175 |
-| FO4 delay, fall, Liberty (ps) | 72.4 | 60.8 | 1.191 |
+| FO4 delay, rise, Liberty (ps) | 72.9 | 62.0 | 1.175 |
+| FO4 delay, fall, Liberty (ps) | 72.4 | 60.8 | 1.192 |
 | FO4 delay, mean, Liberty (ps) | 72.6 | 61.4 | 1.183 |
 
-The chain rows come from the same ngspice bench run on each extracted cell (build/compare/fo4_chain/deck.sp and build/compare/fo4_chain_kit/deck.sp), so they compare the two layouts directly. The Liberty rows come from liberty/itsy_typ_1p20V_25C.lib, which `itsy char` (run by `make char`) writes and `make update` copies, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. Each library was measured with its own input edge (ours is the normalized driver waveform that the file names), so the Liberty rows differ by more than the layouts do. Our area also comes from the SIZE of lef/INV_X1.lef. The FO4 delay is read from each cell's 7 x 7 tables by bilinear interpolation, at a load of four times the input capacitance (11.76 fF for ours, 11.47 fF for the kit's). A rising output follows a falling input in a chain, so the input slew of each edge is the other edge's output slew at that load, iterated until both settle within 0.1 ps (ours settle at 64.4 ps rising and 51.2 ps falling, the kit's at 58.9 ps and 48.0 ps).
+The chain rows come from the same ngspice bench run on each extracted cell (build/compare/fo4_chain/deck.sp and build/compare/fo4_chain_kit/deck.sp), so they compare the two layouts directly. The Liberty rows come from liberty/itsy_typ_1p20V_25C.lib, which `itsy char` (run by `make char`) writes and `make update` copies, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. Each library was measured with its own input edge (ours is the normalized driver waveform that the file names), so the Liberty rows differ by more than the layouts do. Our area also comes from the SIZE of lef/INV_X1.lef. The FO4 delay is read from each cell's 7 x 7 tables by bilinear interpolation, at a load of four times the input capacitance (11.76 fF for ours, 11.47 fF for the kit's). A rising output follows a falling input in a chain, so the input slew of each edge is the other edge's output slew at that load, iterated until both settle within 0.1 ps (ours settle at 64.5 ps rising and 51.2 ps falling, the kit's at 58.9 ps and 48.0 ps).
 
 ## FO4 delay of INV_X1, Liberty against ngspice
 
 | figure (ps) | our Liberty | ngspice chain | chain against Liberty |
 |---|---|---|---|
-| delay, rise | 72.8 | 64.8 | -11.1 % |
-| delay, fall | 72.4 | 69.1 | -4.5 % |
+| delay, rise | 72.9 | 64.8 | -11.1 % |
+| delay, fall | 72.4 | 69.2 | -4.5 % |
 | delay, mean | 72.6 | 67.0 | -7.8 % |
-| output slew, rise | 64.4 | 76.6 | +18.9 % |
+| output slew, rise | 64.5 | 76.7 | +18.9 % |
 | output slew, fall | 51.2 | 59.4 | +16.2 % |
 
 The check of this agreement in tests/test_compare.py allows 15 % on each delay, and all three delays lie within it.
