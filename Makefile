@@ -6,7 +6,7 @@ ITSY := PYTHONPATH=$(CURDIR) $(BIN)/python -m itsy.cli
 CONFIG := signoff/itsy.toml
 BUILD_STAGES := setup draw extract char verilog
 
-.PHONY: all test setup draw extract char verilog update compare signoff pytest pending clean
+.PHONY: all test setup draw extract char verilog update compare results signoff pytest pending clean
 
 # stages in turn, each with its wall time
 define stages
@@ -49,6 +49,10 @@ update: setup
 # results/inv_x1.md: INV_X1 against the kit's inverter
 compare: extract
 	$(ITSY) compare
+
+# results/eptspc_x1.md and results/detspc_x1.md, after a signoff run
+results: setup
+	$(ITSY) results
 
 signoff:
 	signoff run $(CONFIG)

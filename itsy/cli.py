@@ -114,6 +114,12 @@ def update(args):
             print(f"updated {target}/{path.name}")
 
 
+def write_results(args):
+    from itsy import results
+    for path in results.write(args.out):
+        print(f"wrote {path}")
+
+
 def bench_command(name):
     def run(args):
         from itsy.bench import commands
@@ -147,6 +153,9 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=Path("results/inv_x1.md"))
     command.add_argument("--work", type=Path, default=BUILD / "compare")
     command.set_defaults(run=compare_kit)
+    command = commands.add_parser("results", help="results/eptspc_x1.md and results/detspc_x1.md, from Liberty and the last signoff run")
+    command.add_argument("--out", type=Path, default=Path("results"))
+    command.set_defaults(run=write_results)
     command = commands.add_parser("update", help="copy the views in build/views over the committed ones")
     command.set_defaults(run=update)
     command = commands.add_parser("bench", help="a bench's figures for signoff, or the plain decks")

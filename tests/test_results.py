@@ -1,0 +1,104 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from itsy import ItsyError, results
+from itsy.char import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+
+
+def test_largest_takes_the_larger_value_in_either_order():
+    assert results.largest([120.0, 130.5]) == 130.5
+    assert results.largest([130.5, 120.0]) == 130.5
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(ItsyError, match="no value"):
+        results.largest([])
+
+
+def test_bench_figure_reads_one_value(tmp_path):
+    (tmp_path / "post.log").write_text("pulses_per_cycle = 2\nwidth_ps = 204.334\n")
+    assert results.bench_figure(tmp_path, "pgen_de", "width_ps") == pytest.approx(204.334)
+
+
+@pytest.mark.parametrize("text", ["pulses_per_cycle = 2\n", "width_ps = 1\nwidth_ps = 2\n", "width_ps = abc\n"])
+def test_bench_figure_fails_on_none_two_or_a_garbled_value(tmp_path, text):
+    (tmp_path / "post.log").write_text(text)
+    with pytest.raises(ItsyError, match="values of width_ps"):
+        results.bench_figure(tmp_path, "pgen_de", "width_ps")
+
+
+def test_bench_figure_fails_without_a_run(tmp_path):
+    with pytest.raises(ItsyError, match="run signoff run"):
+        results.bench_figure(tmp_path, "pgen_de", "width_ps")
+
+
+def test_a_missing_cell_or_pin_fails():
+    ours = results.Source.read(ROOT / results.OURS)
+    with pytest.raises(ItsyError, match="0 cells named NAND9_X1"):
+        ours.cell("NAND9_X1")
+    with pytest.raises(ItsyError, match="0 pins GATE in EPTSPC_X1"):
+        ours.pin("EPTSPC_X1", "GATE")
+    with pytest.raises(ItsyError, match="no setup_rising timing"):
+        ours.timings("EPTSPC_X1", "D", "P", "setup_rising")
+
+
+def test_pulse_estimate_from_the_chain_is_within_a_factor_of_one_and_a_half_of_the_bench():
+    """The hand estimate of the pulse width against the committed report's bench figure at the typical corner, tight
+    enough that a chain of half or twice the length would fail."""
+    text = (ROOT / "results" / "eptspc_x1.md").read_text()
+    bench = float(re.search(r"^\| typ_1p20V_25C \| (\S+) \|", text, re.M)[1])
+    estimate = results.chain_estimate(results.Source.read(ROOT / results.OURS))
+    assert 1 / 1.5 < bench / estimate < 1.5
+
+
+def test_committed_reports_are_the_generator_output(tmp_path):
+    """The committed reports equal a fresh run of the generator on the committed Liberty and the last signoff run,
+    which CI makes before the tests."""
+    os.chdir(ROOT)
+    for path in results.write(tmp_path):
+        assert path.read_text() == (ROOT / "results" / path.name).read_text(), f"results/{path.name} is stale; run itsy results"
+
+
+def direct_clock_to_q(netlist, folder, captured):
+    """ps from CLK rising through half supply to Q through half supply, DETSPC_X1 with 10 fF on Q and straight ramps of
+    0.1 ns from 20 to 80 %, taking D = captured after Q held the other value."""
+    ramp = 0.1e-9 / 0.6
+    other = 1.2 * (1 - captured)
+    deck = "\n".join([
+        "* DETSPC_X1 clock to Q at one point", *spice.model_lines(TYPICAL), f'.include "{netlist}"',
+        "vdd vdd 0 1.2", "vss vss 0 0",
+        # CLK falls at 1 ns to take the other value, D moves at 2 ns, CLK rises at 3 ns to take D
+        f"vclk clk 0 pwl(0 1.2 1n 1.2 {1e-9 + ramp:.6g} 0 3n 0 {3e-9 + ramp:.6g} 1.2)",
+        f"vd d 0 pwl(0 {other:g} 2n {other:g} {2e-9 + ramp:.6g} {1.2 * captured:g})",
+        "xf d clk q vdd vss DETSPC_X1", "cq q 0 10f", ".control", "tran 1p 5n 0 5p",
+        f"meas tran delay trig v(clk) val=0.6 rise=1 td=2.9n targ v(q) val=0.6 {'rise' if captured else 'fall'}=1 td=2.9n",
+        "quit", ".endc", ".end", ""])
+    (folder / "direct.sp").write_text(deck)
+    spice.write_spiceinit(folder)
+    text = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
+    found = re.search(rf"^delay\s*=\s*({spice.NUMBER})", text, re.M)
+    assert found, text[-2000:]
+    return float(found[1]) * 1e12
+
+
+@pytest.mark.parametrize("captured, kind", [(1, "cell_rise"), (0, "cell_fall")])
+def test_detspc_clock_to_q_agrees_with_a_direct_run_of_the_extracted_cell(tmp_path, captured, kind):
+    """The Liberty's CLK rising to Q delay against a direct ngspice run with straight ramps, within 10 %, which a factor
+    of 2 fails, and the other edge of Q, about 30 % away, fails too."""
+    netlist = ROOT / "build" / "extracted" / "DETSPC_X1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract first")
+    ours = results.Source.read(ROOT / results.OURS)
+    table = ours.worst("DETSPC_X1", "Q", "CLK", "rising_edge", kind, 0.1, 0.01)
+    other = ours.worst("DETSPC_X1", "Q", "CLK", "rising_edge", "cell_fall" if captured else "cell_rise", 0.1, 0.01)
+    direct = direct_clock_to_q(netlist, tmp_path, captured)
+    assert direct == pytest.approx(table, rel=0.10)
+    assert abs(direct - other) > 0.10 * table

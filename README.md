@@ -12,6 +12,7 @@ On a fresh machine, from the repository root:
 | `make test` | the same, then the pytest suite; this is what `.ci/run` calls |
 | `make update` | copies the views rebuilt in `build/views` over the committed ones |
 | `make compare` | writes `results/inv_x1.md`, INV_X1 against the kit's sg13g2_inv_1 |
+| `make results` | after `make`, writes `results/eptspc_x1.md` and `results/detspc_x1.md`, our latch, pulse generator and dual-edge flip-flop against the kit's latch and flip-flop |
 
 Each stage prints its wall time. GDS, extracted netlists, characterisation runs and sign-off reports stay in `build/` and are never committed.
 
@@ -46,9 +47,9 @@ Setup, hold and minimum pulse width are found by bisection to 1 ps on 4 by 4 tab
 |---|---|---|---|
 | INV_X1 | Y = !A | 4.84 | drawn, characterised, signed off in CI; compared with sg13g2_inv_1 in `results/inv_x1.md` |
 | TAP | VDD and VSS ties | 3.23 | drawn, signed off in CI |
-| PGEN_DE | one positive pulse on P after each CLK edge | 72.58 | drawn, characterised; held to one full-swing pulse per edge by the pgen_de bench |
-| EPTSPC_X1 | latch, Q = D while P is high | 16.13 | drawn, characterised; held to capture at its Liberty setup and hold by capture_de |
-| DETSPC_X1 | dual-edge flip-flop, Q takes D at both CLK edges | 38.71 | drawn, characterised; held to capture at both edges by capture_det |
+| PGEN_DE | one positive pulse on P after each CLK edge | 72.58 | drawn, characterised, signed off in CI; held to one full-swing pulse per edge by the pgen_de bench |
+| EPTSPC_X1 | latch, Q = D while P is high | 16.13 | drawn, characterised, signed off in CI; held to capture at its Liberty setup and hold by capture_de; against the kit in `results/eptspc_x1.md` |
+| DETSPC_X1 | dual-edge flip-flop, Q takes D at both CLK edges | 38.71 | drawn, characterised, signed off in CI; held to capture at both edges by capture_det; against the kit in `results/detspc_x1.md` |
 
 The areas are the LEF sizes of the committed views. Every cell is drawn from a column plan in its module under `itsy/cells`; `doc/layout.md` explains the plans, the channel tracks and the poly buses under the rails. The testbenches and what they print are described in `benches/README.md`.
 
