@@ -6,8 +6,8 @@ import pytest
 
 from itsy import ItsyError, waveform
 from itsy.cells import CellSpec
-from itsy.char import characterise, logic, run_jobs, spice
-from itsy.char.jobs import ARC_VALUES, Grid, Job, arc_tables, jobs, pin_results, window
+from itsy.char import characterise, logic, plan, run_jobs, spice
+from itsy.char.jobs import ARC_VALUES, Grid, Job, arc_tables, circuit, jobs, pin_results, window
 from itsy.views import liberty
 
 CASES = Path(__file__).parent / "cases" / "char"
@@ -156,7 +156,7 @@ def test_pin_results_give_charge_over_swing_and_leakage():
     stop = window(0.1, 0.01)
     values = {"cap.A.rise": {"qin": -3.6e-15 + 1e-12 * stop, "iin": 1e-12}, "cap.A.fall": {"qin": 3.0e-15, "iin": 0.0},
               "leak.0": {"leak": 40e-12}, "leak.1": {"leak": 80e-12}}
-    capacitances, leakage = pin_results(None, values, INVERTER, TYPICAL, grid)
+    capacitances, leakage = pin_results(Job("INV", "pins", Path("build"), "", {}, 1), values, INVERTER, TYPICAL, grid)
     assert capacitances["A"] == pytest.approx((0.003, 0.0025))
     assert leakage == pytest.approx({"!A": 40.0, "A": 80.0})
 
@@ -252,3 +252,61 @@ def test_each_input_edge_takes_its_own_driver_waveform(tmp_path):
         times = [float(line.split("=")[1]) for line in by_name[name].split("\n") if line.startswith("alterparam w_a_")][:len(waveform.SHARES)]
         assert times == pytest.approx(waveform.times(rising)), name
     assert waveform.times(True) != waveform.times(False)
+
+def test_an_input_edge_of_another_shape_reaches_every_deck_and_the_run_length(tmp_path):
+    ramp = waveform.ramp()
+    found, _ = jobs(INVERTER, FIXTURES / "sg13g2_inv_1.spice", TYPICAL, tmp_path, Grid((0.1,), (0.01,)), ramp)
+    assert {job.shape for job in found} == {ramp}
+    for job in found[:2]:
+        assert "vin_a a 0 pwl(0 {p_a_0} {start + w_a_0 * slew} {p_a_0 + 0 * (p_a_1 - p_a_0)} {start + w_a_1 * slew} {p_a_0 + 1 * (p_a_1 - p_a_0)})" in job.deck
+        assert [line for line in job.deck.split("\n") if line.startswith("alterparam w_a_")] == ["alterparam w_a_0=0", "alterparam w_a_1=1.66667"]
+        assert f"tran 1e-12 {window(0.1, 0.01, ramp):.9g} " in job.deck
+    assert window(0.1, 0.01, ramp) == pytest.approx(window(0.1, 0.01) - (waveform.FALLING[-1] - 1 / 0.6) * 0.1e-9)
+
+
+def test_every_input_of_a_cell_takes_the_shape(tmp_path):
+    netlist = tmp_path / "nand2.spice"
+    netlist.write_text(".subckt NAND2 Y A B VDD VSS\n.ends\n")
+    nand = CellSpec("NAND2", "combinational", ("A", "B"), ("Y",), {"Y": "!(A & B)"})
+    deck = circuit(nand, netlist, TYPICAL, waveform.ramp())
+    for pin in ("a", "b"):
+        assert f"vin_{pin} {pin} 0 pwl(0 {{p_{pin}_0}} {{start + w_{pin}_0 * slew}} {{p_{pin}_0 + 0 * (p_{pin}_1 - p_{pin}_0)}} " \
+               f"{{start + w_{pin}_1 * slew}} {{p_{pin}_0 + 1 * (p_{pin}_1 - p_{pin}_0)}})" in deck
+
+
+def test_tables_and_pin_results_take_the_run_length_of_their_jobs_edge():
+    grid, ramp = Grid((0.1,), (0.01,)), waveform.ramp()
+    values = {"0.0.0": point(20e-12, qvdd=-20e-15, qvss=5e-15) | {"ivdd": -1e-6, "ivss": 1e-6}}
+    for shape in (waveform.FO4, ramp):
+        job = Job("BUF", "A_Y_rise", Path("build"), "", {}, 1, logic.Arc("A", "Y", "positive_unate", ((),)), 1, shape=shape)
+        stop = window(0.1, 0.01, shape)
+        supplied, returned = 20e-15 - 1e-6 * stop, 5e-15 - 1e-6 * stop
+        _, _, energy = arc_tables(job, values, TYPICAL, grid)
+        assert energy.values[0][0] == pytest.approx((1.2 * (supplied + returned) / 2 - 0.01e-12 * 1.2 ** 2 / 2) * 1e12)
+        pins = {"cap.A.rise": {"qin": -3.6e-15, "iin": 1e-9}, "cap.A.fall": {"qin": 3.6e-15, "iin": 0.0}} | {f"leak.{k}": {"leak": 0.0} for k in (0, 1)}
+        capacitances, _ = pin_results(Job("INV", "pins", Path("build"), "", {}, 1, shape=shape), pins, INVERTER, TYPICAL, grid)
+        assert capacitances["A"][0] == pytest.approx((3.6e-15 + 1e-9 * stop) / 1.2 * 1e12)
+
+
+def test_a_clocked_cell_refuses_an_input_edge_other_than_ours(tmp_path):
+    latch = CellSpec("LATCH", "latch", ("D", "CLK"), ("Q",), {})
+    with pytest.raises(ItsyError, match="LATCH: a latch cell is characterised with the FO4 edge only"):
+        plan([latch], TYPICAL, {"LATCH": tmp_path / "latch.spice"}, {"LATCH": 1.0}, tmp_path, shape=waveform.ramp())
+
+
+def test_shapes_refuse_garbled_times():
+    with pytest.raises(ItsyError, match="a rising edge of 3 times does not fit 2 shares"):
+        waveform.Shape((0.0, 1.0), (0.0, 1.0, 2.0), (0.0, 1.0))
+    with pytest.raises(ItsyError, match="the times of a falling edge must start at 0 and increase"):
+        waveform.Shape((0.0, 1.0), (0.0, 1.0), (0.1, 1.0))
+    with pytest.raises(ItsyError, match="the times of a falling edge must start at 0 and increase"):
+        waveform.Shape((0.0, 0.5, 1.0), (0.0, 1.0, 2.0), (0.0, 1.0, 1.0))
+    assert waveform.FO4.levels() == waveform.levels() and waveform.FO4.times(False) == waveform.FALLING
+
+
+def test_a_ramp_takes_shares_up_to_the_whole_swing_and_a_positive_derate():
+    assert waveform.ramp(1.0, 0.8, 0.8).times(True) == (0.0, 0.8) and waveform.ramp(1.0, 0.8, 0.8).times(False) == pytest.approx((0.0, 1.0))
+    for rising, falling, derate, message in ((1.001, 0.6, 1, "rising slew spans 1.001"), (0.6, 0, 1, "falling slew spans 0"),
+                                             (0.6, 0.6, 0, "derate is 0")):
+        with pytest.raises(ItsyError, match=message):
+            waveform.ramp(rising, falling, derate)

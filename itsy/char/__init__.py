@@ -3,7 +3,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, waveform
 from itsy.char import clocked, spice
 from itsy.char import jobs as decks
 from itsy.char.jobs import Grid
@@ -49,8 +49,9 @@ def run_jobs(jobs, workers=None):
     return results
 
 
-def plan(specs, corner, netlists, areas, work_dir, grid=Grid()):
-    """[(spec, jobs, arcs)] of the cells at one corner. Runs go to work_dir/CORNER/CELL/JOB."""
+def plan(specs, corner, netlists, areas, work_dir, grid=Grid(), shape=waveform.FO4):
+    """[(spec, jobs, arcs)] of the cells at one corner, the input edges of combinational cells of the given shape.
+    Runs go to work_dir/CORNER/CELL/JOB."""
     planned = []
     for spec in specs:
         if spec.name not in areas:
@@ -59,9 +60,11 @@ def plan(specs, corner, netlists, areas, work_dir, grid=Grid()):
             raise ItsyError(f"{spec.name} has no extracted netlist")
         folder = Path(work_dir) / corner.name / spec.name
         if spec.kind in CLOCKED:
+            if shape != waveform.FO4:
+                raise ItsyError(f"{spec.name}: a {spec.kind} cell is characterised with the FO4 edge only")
             found, arcs = clocked.jobs(spec, netlists[spec.name], corner, folder, grid), None
         else:
-            found, arcs = decks.jobs(spec, netlists.get(spec.name), corner, folder, grid)
+            found, arcs = decks.jobs(spec, netlists.get(spec.name), corner, folder, grid, shape)
         planned.append((spec, found, arcs))
     return planned
 
@@ -100,9 +103,9 @@ def jobs_of(planned):
     return [job for _, found, _ in planned for job in found]
 
 
-def characterise(specs, corner, netlists, areas, work_dir, workers=None, grid=Grid(), margins=None):
+def characterise(specs, corner, netlists, areas, work_dir, workers=None, grid=Grid(), margins=None, shape=waveform.FO4):
     """(Liberty cells, ngspice processes, analyses) of the cells at one corner."""
-    planned = plan(specs, corner, netlists, areas, work_dir, grid)
+    planned = plan(specs, corner, netlists, areas, work_dir, grid, shape)
     results = run_jobs(jobs_of(planned), workers)
     return assemble(planned, results, corner, areas, grid, margins), len(results), sum(job.analyses for job in jobs_of(planned))
 

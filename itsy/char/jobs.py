@@ -55,15 +55,16 @@ class Job:
     drive: object = None  # for a session: a function of the open session that returns the job's result
     weight: float = 0  # a rough cost, so that the longest jobs start first
     seconds: float = 0  # how long its process ran
+    shape: waveform.Shape = waveform.FO4  # of its input edges
 
 
 def seconds(value):
     return f"{value:.9g}"
 
 
-def window(slew, load):
+def window(slew, load, shape=waveform.FO4):
     """The length of a run, in seconds, for an input slew in ns and a load in pF."""
-    edge = max(waveform.length(True), waveform.length(False))
+    edge = max(shape.length(True), shape.length(False))
     return START + edge * slew * 1e-9 + SETTLE_TIME + SETTLE_PER_FARAD * load * 1e-12
 
 
@@ -71,7 +72,7 @@ def node(port):
     return port.lower()
 
 
-def circuit(spec, netlist, corner):
+def circuit(spec, netlist, corner, shape=waveform.FO4):
     """The deck up to its .control block: models, the cell, its supplies, a ramp source on each input and a load on each output."""
     netlist = Path(netlist).resolve()
     ports = spice.subcircuit_ports(netlist, spec.name)
@@ -81,25 +82,25 @@ def circuit(spec, netlist, corner):
     wanted, given = {port.lower() for port in (*pins, SUPPLY, GROUND)}, {port.lower() for port in ports}
     if wanted != given:
         raise ItsyError(f"{netlist}: .subckt {spec.name} has ports {' '.join(ports)}, and the cell has {' '.join((*pins, SUPPLY, GROUND))}")
-    points = range(len(waveform.SHARES))
+    points = range(len(shape.shares))
     parameters = ["slew=1e-11", *(f"p_{node(pin)}_{end}=0" for pin in spec.inputs for end in (0, 1)),
-                  *(f"w_{node(pin)}_{k}={time:g}" for pin in spec.inputs for k, time in zip(points, waveform.times(True))),
+                  *(f"w_{node(pin)}_{k}={time:g}" for pin in spec.inputs for k, time in zip(points, shape.times(True))),
                   *(f"load_{node(pin)}=1e-15" for pin in spec.outputs)]
     lines = [f"* {spec.name} at {corner.name}", *spice.model_lines(corner), OPTIONS, f'.include "{netlist}"',
              f".param supply={corner.vdd:g} start={seconds(START)} " + " ".join(parameters),
              f"xdut {' '.join(map(node, ports))} {spec.name}",
              f"vpower {node(SUPPLY)} 0 {{supply}}", f"vground {node(GROUND)} 0 0"]
-    # Each input edge follows the shape in itsy.char.waveform, stretched so that 20 to 80 % takes the slew.
+    # Each input edge follows its shape, stretched to the slew
     for pin in map(node, spec.inputs):
-        shape = " ".join(f"{{start + w_{pin}_{k} * slew}} {{p_{pin}_0 + {share:g} * (p_{pin}_1 - p_{pin}_0)}}"
-                         for k, share in zip(points, waveform.levels()))
-        lines.append(f"vin_{pin} {pin} 0 pwl(0 {{p_{pin}_0}} {shape})")
+        breakpoints = " ".join(f"{{start + w_{pin}_{k} * slew}} {{p_{pin}_0 + {share:g} * (p_{pin}_1 - p_{pin}_0)}}"
+                               for k, share in zip(points, shape.levels()))
+        lines.append(f"vin_{pin} {pin} 0 pwl(0 {{p_{pin}_0}} {breakpoints})")
     lines += [f"cload_{pin} {pin} 0 {{load_{pin}}}" for pin in map(node, spec.outputs)]
     probes = [f"v({node(pin)})" for pin in pins] + ["i(vpower)", "i(vground)"] + [f"i(vin_{node(pin)})" for pin in spec.inputs]
     return lines + [f".save {' '.join(probes)}"]
 
 
-def settings(spec, corner, slew, loads, levels):
+def settings(spec, corner, slew, loads, levels, shape=waveform.FO4):
     """alterparam lines for one run: slew in ns, {output: load in pF}, {input: (start level, end level)}."""
     lines = [f"alterparam slew={seconds(slew * 1e-9)}"]
     lines += [f"alterparam load_{node(pin)}={seconds(loads[pin] * 1e-12)}" for pin in spec.outputs]
@@ -108,7 +109,7 @@ def settings(spec, corner, slew, loads, levels):
         for k, level in enumerate((start, end)):
             lines.append(f"alterparam p_{node(pin)}_{k}={level * corner.vdd:g}")
         if start != end:
-            lines += [f"alterparam w_{node(pin)}_{k}={time:g}" for k, time in enumerate(waveform.times(end > start))]
+            lines += [f"alterparam w_{node(pin)}_{k}={time:g}" for k, time in enumerate(shape.times(end > start))]
     return lines + ["reset"]
 
 
@@ -116,7 +117,7 @@ def transient(stop):
     return f"tran 1e-12 {seconds(stop)} 0 {seconds(MAX_STEP)}"
 
 
-def arc_job(spec, netlist, corner, arc, edge, folder, grid):
+def arc_job(spec, netlist, corner, arc, edge, folder, grid, shape=waveform.FO4):
     """The delay, transition and energy of one output edge over the grid, at every side state that lets the arc switch."""
     input_edge = arc.input_edge(edge)
     half, pin, related = corner.vdd / 2, node(arc.pin), node(arc.related)
@@ -128,10 +129,10 @@ def arc_job(spec, netlist, corner, arc, edge, folder, grid):
         levels = {other: (level, level) for other, level in side} | {arc.related: (1 - input_edge, input_edge)}
         for i, slew in enumerate(grid.slews):
             for j, load in enumerate(grid.loads):
-                stop, mark = window(slew, load), f"{k}.{i}.{j}"
+                stop, mark = window(slew, load, shape), f"{k}.{i}.{j}"
                 expected[mark] = ARC_VALUES
                 loads = {other: load if other == arc.pin else grid.loads[0] for other in spec.outputs}
-                control += settings(spec, corner, slew, loads, levels) + [transient(stop), f"echo ITSY {mark}"]
+                control += settings(spec, corner, slew, loads, levels, shape) + [transient(stop), f"echo ITSY {mark}"]
                 control += [
                     f"meas tran delay trig v({related}) val={half:g} {related_word}=1 targ v({pin}) val={half:g} {word}=1",
                     f"meas tran transition trig v({pin}) val={first:g} {word}=1 targ v({pin}) val={second:g} {word}=1",
@@ -141,44 +142,44 @@ def arc_job(spec, netlist, corner, arc, edge, folder, grid):
                     f"meas tran ivss find i(vground) at={seconds(stop - TAIL)}",
                     f"meas tran vend find v({pin}) at={seconds(stop - TAIL)}",
                     "destroy all"]
-    deck = circuit(spec, netlist, corner) + [".control", *control, "echo ITSY done", "quit", ".endc", ".end"]
+    deck = circuit(spec, netlist, corner, shape) + [".control", *control, "echo ITSY done", "quit", ".endc", ".end"]
     name = f"{arc.related}_{arc.pin}_{EDGES[edge]}"
-    return Job(spec.name, name, Path(folder) / name, "\n".join(deck) + "\n", expected, len(expected), arc, edge)
+    return Job(spec.name, name, Path(folder) / name, "\n".join(deck) + "\n", expected, len(expected), arc, edge, shape=shape)
 
 
-def pin_job(spec, netlist, corner, arcs, folder, grid):
+def pin_job(spec, netlist, corner, arcs, folder, grid, shape=waveform.FO4):
     """Input capacitance from a rising and a falling edge at the grid's first point, and leakage in every input state."""
     slew, load = grid.slews[0], grid.loads[0]
     loads = dict.fromkeys(spec.outputs, load)
-    stop, control, expected = window(slew, load), [], {}
+    stop, control, expected = window(slew, load, shape), [], {}
     for pin in spec.inputs:
         side = next((dict(arc.sides[0]) for arc in arcs if arc.related == pin), {})
         for edge in (1, 0):
             mark = f"cap.{pin}.{EDGES[edge]}"
             levels = {other: (side.get(other, 0),) * 2 for other in spec.inputs} | {pin: (1 - edge, edge)}
             expected[mark] = ("qin", "iin")
-            control += settings(spec, corner, slew, loads, levels) + [transient(stop), f"echo ITSY {mark}"]
+            control += settings(spec, corner, slew, loads, levels, shape) + [transient(stop), f"echo ITSY {mark}"]
             control += [f"meas tran qin integ i(vin_{node(pin)}) from=0 to={seconds(stop)}",
                         f"meas tran iin find i(vin_{node(pin)}) at={seconds(stop - TAIL)}", "destroy all"]
     for k, (_, state) in enumerate(logic.states(spec.inputs)):
         mark = f"leak.{k}"
         expected[mark] = ("leak",)
         drawn = [f"{corner.vdd:g} * i(vpower)"] + [f"{level * corner.vdd:g} * i(vin_{node(pin)})" for pin, level in state.items()]
-        control += settings(spec, corner, slew, loads, {pin: (level, level) for pin, level in state.items()})
+        control += settings(spec, corner, slew, loads, {pin: (level, level) for pin, level in state.items()}, shape)
         control += ["op", f"echo ITSY {mark}", f"let leak = -({' + '.join(drawn)})", "print leak", "destroy all"]
-    deck = circuit(spec, netlist, corner) + [".control", *control, "echo ITSY done", "quit", ".endc", ".end"]
-    return Job(spec.name, "pins", Path(folder) / "pins", "\n".join(deck) + "\n", expected, len(expected))
+    deck = circuit(spec, netlist, corner, shape) + [".control", *control, "echo ITSY done", "quit", ".endc", ".end"]
+    return Job(spec.name, "pins", Path(folder) / "pins", "\n".join(deck) + "\n", expected, len(expected), shape=shape)
 
 
-def jobs(spec, netlist, corner, folder, grid=Grid()):
-    """The jobs of one cell at one corner, with the cell's arcs."""
+def jobs(spec, netlist, corner, folder, grid=Grid(), shape=waveform.FO4):
+    """The jobs of one cell at one corner, with the cell's arcs, each input edge of the given shape."""
     if spec.kind in ("tap", "fill"):
         return [], []
     if spec.kind != "combinational":
         raise ItsyError(f"{spec.name}: characterisation of {spec.kind} cells is not written")
     arcs = logic.arcs(spec.inputs, spec.functions)
-    found = [arc_job(spec, netlist, corner, arc, edge, folder, grid) for arc in arcs for edge in (1, 0)]
-    return found + [pin_job(spec, netlist, corner, arcs, folder, grid)], arcs
+    found = [arc_job(spec, netlist, corner, arc, edge, folder, grid, shape) for arc in arcs for edge in (1, 0)]
+    return found + [pin_job(spec, netlist, corner, arcs, folder, grid, shape)], arcs
 
 
 # Results
@@ -190,7 +191,7 @@ def arc_tables(job, values, corner, grid):
     for i, slew in enumerate(grid.slews):
         rows = [[], [], []]
         for j, load in enumerate(grid.loads):
-            stop, worst = window(slew, load), None
+            stop, worst = window(slew, load, job.shape), None
             for k in range(len(job.arc.sides)):
                 point = values[f"{k}.{i}.{j}"]
                 if abs(point["vend"] - rails) > SETTLED * corner.vdd:
@@ -212,7 +213,7 @@ def arc_tables(job, values, corner, grid):
 
 def pin_results(job, values, spec, corner, grid):
     """({input: (rise capacitance, fall capacitance) in pF}, {when: leakage in pW})."""
-    stop = window(grid.slews[0], grid.loads[0])
+    stop = window(grid.slews[0], grid.loads[0], job.shape)
     capacitances = {}
     for pin in spec.inputs:
         rise, fall = (abs(values[f"cap.{pin}.{edge}"]["qin"] - values[f"cap.{pin}.{edge}"]["iin"] * stop) / corner.vdd * 1e12
