@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from itsy import ItsyError
+from itsy import ItsyError, waveform
 from itsy.views import liberty
 
 SLEWS, LOADS = (0.0186, 0.6408), (0.001, 0.3)
@@ -106,6 +106,51 @@ def test_yosys_reads_it_with_no_warning(tmp_path):
     code, said, out = tool(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
     assert (code, said) == (0, [])
     assert "Imported 4 cell types" in out
+
+
+# Input edge that a library means
+
+HEADER = """library (test) {
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  cell (INV) {
+    area : 1;
+  }
+}
+"""
+
+
+def test_input_edge_without_a_driver_waveform_is_a_ramp_between_the_slew_thresholds():
+    assert liberty.input_edge(liberty.parse(HEADER), "test") == waveform.ramp(0.6, 0.6, 1)
+    text = HEADER.replace("lower_threshold_pct_fall : 20", "lower_threshold_pct_fall : 10").replace("upper_threshold_pct_fall : 80", "upper_threshold_pct_fall : 90")
+    edge = liberty.input_edge(liberty.parse(text.replace("from_library : 1", "from_library : 0.8")), "test")
+    assert edge.times(True) == pytest.approx((0, 0.8 / 0.6)) and edge.times(False) == pytest.approx((0, 1))
+    whole = HEADER.replace("lower_threshold_pct_rise : 20", "lower_threshold_pct_rise : 0").replace("upper_threshold_pct_rise : 80", "upper_threshold_pct_rise : 100")
+    assert liberty.input_edge(liberty.parse(whole), "test").times(True) == (0, 1)
+
+
+def test_input_edge_fails_on_a_named_driver_waveform():
+    with pytest.raises(ItsyError, match=r"test:\d+: the library names a driver waveform \(a normalized_driver_waveform group\)"):
+        liberty.input_edge(liberty.parse(liberty.text(sample())), "test")
+    named = HEADER.replace("area : 1;", 'area : 1;\n    driver_waveform_fall : "slow";')
+    with pytest.raises(ItsyError, match=r"test:9: the library names a driver waveform \(driver_waveform_fall in cell INV\)"):
+        liberty.input_edge(liberty.parse(named), "test")
+
+
+def test_input_edge_fails_on_missing_garbled_or_crossed_thresholds():
+    cases = ((HEADER.replace("  slew_upper_threshold_pct_fall : 80;\n", ""), "library test has no slew_upper_threshold_pct_fall"),
+             (HEADER.replace("  slew_derate_from_library : 1;\n", ""), "library test has no slew_derate_from_library"),
+             (HEADER.replace("pct_rise : 80", "pct_rise : 8x0"), "slew_upper_threshold_pct_rise is '8x0', not a number"),
+             (HEADER.replace("pct_rise : 80", "pct_rise : 20"), "rise slew thresholds are 20 and 20 %"),
+             (HEADER.replace("pct_fall : 80", "pct_fall : 100.5"), "fall slew thresholds are 20 and 100.5 %"),
+             (HEADER.replace("lower_threshold_pct_fall : 20", "lower_threshold_pct_fall : -0.5"), "fall slew thresholds are -0.5 and 80 %"),
+             (HEADER.replace("from_library : 1", "from_library : 0"), "slew derate is 0"))
+    for text, message in cases:
+        with pytest.raises(ItsyError, match=message):
+            liberty.input_edge(liberty.parse(text), "test")
 
 
 # Latches, flops, pulse generators and constraints

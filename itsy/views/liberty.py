@@ -499,6 +499,35 @@ def load_text(source, where="liberty"):
     return Library(top.name, float_of(top, "nom_voltage", where), float_of(top, "nom_temperature", where), slews, loads, cells, constraint_slews)
 
 
+# Input edge of a library
+
+DRIVER_WAVEFORM_KEYS = ("driver_waveform", "driver_waveform_rise", "driver_waveform_fall")
+
+
+def _driver_waveform(group):
+    """(line, what) of the first driver waveform that a group or any group inside it names, or None."""
+    if group.kind == "normalized_driver_waveform":
+        return group.line, "a normalized_driver_waveform group"
+    for key in DRIVER_WAVEFORM_KEYS:
+        if key in group.attributes:
+            return group.attributes[key][1], f"{key} in {group.kind} {group.name}"
+    return next(filter(None, map(_driver_waveform, group.groups)), None)
+
+
+def input_edge(top, where):
+    """The input edge that a library's slew index stands for. A library that names no driver waveform means a
+    straight ramp whose slew runs between its slew thresholds, derated by slew_derate_from_library."""
+    if named := _driver_waveform(top):
+        raise ItsyError(f"{where}:{named[0]}: the library names a driver waveform ({named[1]}), which is not read here")
+    spans = []
+    for edge in ("rise", "fall"):
+        lower, upper = (float_of(top, f"slew_{end}_threshold_pct_{edge}", where) for end in ("lower", "upper"))
+        if not 0 <= lower < upper <= 100:
+            raise ItsyError(f"{where}: the {edge} slew thresholds are {lower:g} and {upper:g} %, not two rising shares of 0 to 100 %")
+        spans.append((upper - lower) / 100)
+    return waveform.ramp(*spans, float_of(top, "slew_derate_from_library", where))
+
+
 # Look-ups
 
 def find_cell(library, name):
