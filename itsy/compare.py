@@ -1,3 +1,4 @@
+import math
 import re
 import time
 from dataclasses import dataclass
@@ -136,6 +137,74 @@ def fo4(cell, fanout=FANOUT):
             return Delay(look("cell_rise", fall_slew), look("cell_fall", rise_slew), rise_slew, fall_slew, load, step)
     raise ItsyError(f"{cell.source}: the FO4 slews of {cell.name} still change by {change * 1e3:.3g} ps after {STEPS} steps, "
                     f"more than {SETTLED * 1e3:g} ps")
+
+
+# Table entries against a reference
+
+@dataclass(frozen=True)
+class Point:
+    """One entry of our table and the reference's entry at the same slew and load."""
+
+    table: str
+    slew: float  # ns
+    load: float  # pF
+    ours: float
+    theirs: float
+
+    @property
+    def key(self):
+        return self.table, self.slew, self.load
+
+    @property
+    def difference(self):
+        return (self.ours - self.theirs) / self.theirs
+
+    def __str__(self):
+        return f"{self.table} at {self.slew:g} ns and {self.load:g} pF: ours {self.ours:.4g}, theirs {self.theirs:.4g}, {self.difference * 100:+.1f} %"
+
+
+def _position(index, value, what, where):
+    found = [k for k, entry in enumerate(index) if math.isclose(entry, value, rel_tol=1e-9)]
+    if len(found) != 1:
+        raise ItsyError(f"{where}: {what} {value:g} is {len(found)} times in the reference's index, not once")
+    return found[0]
+
+
+def table_points(ours, theirs, kinds=liberty.TABLES, where="reference"):
+    """[Point] of every entry of our tables {kind: Table} against the reference's tables {kind: Table}. Each of our
+    index values must be in the reference's index, and each reference value above zero."""
+    points = []
+    for kind in kinds:
+        if kind not in ours or kind not in theirs:
+            raise ItsyError(f"{where}: {'ours' if kind not in ours else 'the reference'} has no {kind} table")
+        mine, reference = ours[kind], theirs[kind]
+        for i, slew in enumerate(mine.index_1):
+            row = _position(reference.index_1, slew, f"{kind} slew", where)
+            for j, load in enumerate(mine.index_2):
+                value = reference.values[row][_position(reference.index_2, load, f"{kind} load", where)]
+                if not value > 0:
+                    raise ItsyError(f"{where}: {kind} at {slew:g} ns and {load:g} pF is {value:g}, and a difference needs it above zero")
+                points.append(Point(kind, slew, load, mine.values[i][j], value))
+    return points
+
+
+def disagreements(points, bound, misses, tolerance):
+    """Messages for each point off its reference by more than bound that is not a listed miss, and for each listed
+    miss {(table, slew, load): (ours, theirs)} that is not among the points or whose difference has moved from the
+    listed one by more than tolerance. A listed miss within bound is an error in the list."""
+    found = {point.key: point for point in points}
+    messages = []
+    for key, (ours, theirs) in misses.items():
+        listed = Point(*key, ours, theirs)
+        if abs(listed.difference) <= bound:
+            raise ItsyError(f"the miss {listed} is within {bound * 100:g} %")
+        if key not in found:
+            messages.append(f"the listed miss {listed} is not among the points")
+        elif abs(found[key].difference - listed.difference) > tolerance:
+            messages.append(f"{found[key]}, which the list of misses has at {listed.difference * 100:+.1f} %")
+    messages += [f"{point}, beyond {bound * 100:g} %" for point in points
+                 if point.key not in misses and abs(point.difference) > bound]
+    return messages
 
 
 def lef_area(path, macro):

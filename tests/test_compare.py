@@ -142,6 +142,67 @@ def test_inverter_fails_on_a_garbled_value_or_a_non_inverting_arc(tmp_path):
         compare.inverter(path, "TEST_INV")
 
 
+# Table entries against a reference
+
+def entries(value, slews=SLEWS[1:6:4], loads=LOADS[1:6:4]):
+    """Every table kind at the given slews and loads, each entry value."""
+    return {kind: liberty.Table(slews, loads, tuple((value,) * len(loads) for _ in slews)) for kind in liberty.TABLES}
+
+
+def test_table_points_pair_each_of_our_entries_with_the_reference_at_its_slew_and_load():
+    theirs = {kind: table(function) for kind, function in LINEAR.items()}
+    points = compare.table_points(entries(0.5), theirs)
+    assert len(points) == 16 and {point.ours for point in points} == {0.5}
+    first = points[0]
+    assert (first.table, first.slew, first.load) == ("cell_rise", 0.0966, 0.0234)
+    assert first.theirs == pytest.approx(LINEAR["cell_rise"](0.0966, 0.0234))
+    last = points[-1]
+    assert (last.table, last.slew, last.load) == ("fall_transition", 1.263, 0.18)
+    assert last.theirs == pytest.approx(LINEAR["fall_transition"](1.263, 0.18))
+
+
+def test_table_points_fail_on_a_missing_table_an_index_value_not_in_the_reference_or_a_zero_reference():
+    theirs = {kind: table(function) for kind, function in LINEAR.items()}
+    with pytest.raises(ItsyError, match="kit.lib: the reference has no fall_transition table"):
+        compare.table_points(entries(0.5), {kind: theirs[kind] for kind in liberty.TABLES[:3]}, where="kit.lib")
+    with pytest.raises(ItsyError, match="ours has no cell_fall table"):
+        compare.table_points({kind: table for kind, table in entries(0.5).items() if kind != "cell_fall"}, theirs)
+    with pytest.raises(ItsyError, match="cell_rise slew 0.1 is 0 times in the reference's index"):
+        compare.table_points(entries(0.5, slews=(0.1,)), theirs)
+    with pytest.raises(ItsyError, match="cell_rise load 0.0235 is 0 times"):
+        compare.table_points(entries(0.5, loads=(0.0235,)), theirs)
+    zero = theirs | {"cell_rise": table(lambda s, c: 0.0)}
+    with pytest.raises(ItsyError, match="cell_rise at 0.0966 ns and 0.0234 pF is 0, and a difference needs it above zero"):
+        compare.table_points(entries(0.5), zero)
+
+
+def point(ours, theirs=1.0, kind="cell_rise"):
+    return compare.Point(kind, 0.0966, 0.0234, ours, theirs)
+
+
+def test_disagreements_flag_a_point_just_past_the_bound_on_either_side():
+    assert compare.disagreements([point(1.1499), point(0.8501)], 0.15, {}, 0.005) == []
+    for ours, shown in ((1.1501, "+15.0 %"), (0.8499, "-15.0 %")):
+        (message,) = compare.disagreements([point(1.0), point(ours)], 0.15, {}, 0.005)
+        assert message == f"cell_rise at 0.0966 ns and 0.0234 pF: ours {ours:.4g}, theirs 1, {shown}, beyond 15 %"
+
+
+def test_a_listed_miss_must_still_miss_by_its_listed_difference():
+    listed = {("cell_rise", 0.0966, 0.0234): (0.8, 1.0)}
+    assert compare.disagreements([point(0.8049), point(0.9, kind="cell_fall")], 0.15, listed, 0.005) == []
+    assert compare.disagreements([point(0.7951)], 0.15, listed, 0.005) == []
+    for ours in (0.8051, 0.7949, 0.95):
+        (message,) = compare.disagreements([point(ours)], 0.15, listed, 0.005)
+        assert message.endswith("which the list of misses has at -20.0 %")
+    (message,) = compare.disagreements([point(0.9, kind="cell_fall")], 0.15, listed, 0.005)
+    assert message == "the listed miss cell_rise at 0.0966 ns and 0.0234 pF: ours 0.8, theirs 1, -20.0 % is not among the points"
+
+
+def test_a_listed_miss_within_the_bound_is_an_error_in_the_list():
+    with pytest.raises(ItsyError, match=r"the miss cell_rise .* \+14.0 % is within 15 %"):
+        compare.disagreements([point(1.14)], 0.15, {("cell_rise", 0.0966, 0.0234): (1.14, 1.0)}, 0.005)
+
+
 def test_lef_area_reads_the_macro_size(tmp_path):
     path = tmp_path / "cell.lef"
     path.write_text("MACRO OTHER\n  SIZE 9 BY 9 ;\nEND OTHER\nMACRO INV_X1\n  CLASS CORE ;\n  SIZE 1.44 BY 3.36 ;\nEND INV_X1\n")
