@@ -1,10 +1,12 @@
+import functools
 import os
 import stat
+import warnings
 from pathlib import Path
 
 import pytest
 
-from itsy import ItsyError, waveform
+from itsy import ItsyError, compare, waveform
 from itsy.cells import CellSpec
 from itsy.char import characterise, logic, plan, run_jobs, spice
 from itsy.char.jobs import ARC_VALUES, Grid, Job, arc_tables, circuit, jobs, pin_results, window
@@ -16,6 +18,16 @@ KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 INVERTER = CellSpec("sg13g2_inv_1", "combinational", ("A",), ("Y",), {"Y": "!A"}, verilog="assign Y = ~A;")
 ARC_BLOCKS = {"0.0.0": ARC_VALUES, "0.0.1": ARC_VALUES}
+
+# Our tables of the kit's inverter against the kit's, each point within KIT_BOUND but for the listed misses
+# {(table, slew in ns, load in pF): (ours, kit's) in ns}, which must still miss by as much within MISS_TOLERANCE.
+# With the straight ramp that the kit's Liberty implies, our output transitions after a slow input come out faster
+# than the kit's. With our FO4-shaped edge every point of this grid lies within 10 %, so the kit's tables may have
+# been made with a curved edge that its Liberty does not name.
+KIT_GRID = Grid((0.0966, 1.263), (0.0234, 0.18))
+KIT_BOUND = 0.15
+MISS_TOLERANCE = 0.005
+KIT_MISSES = {("fall_transition", 1.263, 0.18): (0.6501, 0.7994)}
 
 
 # ngspice output
@@ -191,8 +203,13 @@ def test_a_run_over_its_limit_fails(tmp_path, monkeypatch):
 
 # The kit's inverter against the kit's Liberty
 
+@functools.cache
+def kit_library():
+    return liberty.read(KIT_LIB)
+
+
 def kit_tables():
-    cell = next(group for group in liberty.read(KIT_LIB).all("cell") if group.name == "sg13g2_inv_1")
+    cell = next(group for group in kit_library().all("cell") if group.name == "sg13g2_inv_1")
     (output,) = [pin for pin in cell.all("pin") if pin.name == "Y"]
     (timing,) = output.all("timing")
     return {table.kind: liberty.read_table(table, str(KIT_LIB)) for table in timing.groups}, cell
@@ -200,10 +217,12 @@ def kit_tables():
 
 @pytest.fixture(scope="module")
 def inverter(tmp_path_factory):
-    """The kit's inverter on a 2 x 2 grid of the kit's own index values."""
-    grid = Grid((0.0966, 1.263), (0.0234, 0.18))
+    """The kit's inverter on a 2 x 2 grid of the kit's own index values, with the input edge that its Liberty means."""
+    grid = KIT_GRID
     folder = tmp_path_factory.mktemp("char")
-    cells, runs, _ = characterise([INVERTER], TYPICAL, {INVERTER.name: FIXTURES / "sg13g2_inv_1.spice"}, {INVERTER.name: 5.4432}, folder, 4, grid)
+    shape = liberty.input_edge(kit_library(), str(KIT_LIB))
+    cells, runs, _ = characterise([INVERTER], TYPICAL, {INVERTER.name: FIXTURES / "sg13g2_inv_1.spice"}, {INVERTER.name: 5.4432}, folder, 4, grid,
+                                  shape=shape)
     return cells[0], runs, grid, folder
 
 
@@ -214,22 +233,46 @@ def test_jobs_run_in_their_own_folders(inverter):
     assert all((path / ".spiceinit").read_text().startswith("set num_threads=1") for path in folder.glob("*/*/*"))
 
 
+def test_the_kit_liberty_measures_where_our_decks_do_with_a_ramp_from_20_to_80_percent():
+    top = kit_library()
+    thresholds = {f"{kind}_threshold_pct_{edge}": 50 for kind in ("input", "output") for edge in ("rise", "fall")}
+    thresholds |= {f"slew_{end}_threshold_pct_{edge}": level for end, level in (("lower", 20), ("upper", 80)) for edge in ("rise", "fall")}
+    assert {key: liberty.float_of(top, key, str(KIT_LIB)) for key in thresholds} == thresholds
+    assert liberty.float_of(top, "slew_derate_from_library", str(KIT_LIB)) == 1
+    assert liberty.input_edge(top, str(KIT_LIB)) == waveform.ramp(0.6, 0.6)
+
+
 def test_tables_agree_with_the_kit_liberty(inverter):
-    # The kit's tables come from its own extraction and its own input edge, which is not ours. With our driver
-    # waveform the two fall transitions differ by up to 20 % at a fast input and the lightest load.
     cell, _, grid, _ = inverter
     kit, _ = kit_tables()
     (timing,) = cell.pins[1].timing
-    for kind in liberty.TABLES:
-        ours = getattr(timing, kind)
-        for i, slew in enumerate(grid.slews):
-            for j, load in enumerate(grid.loads):
-                theirs = kit[kind].values[kit[kind].index_1.index(slew)][kit[kind].index_2.index(load)]
-                assert ours.values[i][j] == pytest.approx(theirs, rel=0.2), (kind, slew, load)
+    points = compare.table_points({kind: getattr(timing, kind) for kind in liberty.TABLES}, kit, where=str(KIT_LIB))
+    assert len(points) == len(liberty.TABLES) * len(grid.slews) * len(grid.loads)
+    assert compare.disagreements(points, KIT_BOUND, KIT_MISSES, MISS_TOLERANCE) == []
+    for point in points:
+        if point.key in KIT_MISSES:
+            warnings.warn(f"sg13g2_inv_1 misses the kit's Liberty by more than {KIT_BOUND * 100:.0f} %, a listed miss: {point}")
     # Within 15 % a swap of rise and fall could pass, so the ratio of the two is compared as well.
     rises, falls = (getattr(timing, kind).values[0][1] for kind in ("rise_transition", "fall_transition"))
     kit_rises, kit_falls = (kit[kind].values[1][5] for kind in ("rise_transition", "fall_transition"))
     assert rises / falls == pytest.approx(kit_rises / kit_falls, rel=0.1)
+
+
+def test_the_kit_comparison_fails_tables_off_by_a_factor_of_2_or_with_rise_and_fall_swapped():
+    kit, _ = kit_tables()
+    swapped = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
+
+    def planted(scale=1.0, names=None):
+        found = {}
+        for kind in liberty.TABLES:
+            table = kit[(names or {}).get(kind, kind)]
+            found[kind] = liberty.Table(KIT_GRID.slews, KIT_GRID.loads, tuple(
+                tuple(table.values[table.index_1.index(slew)][table.index_2.index(load)] * scale for load in KIT_GRID.loads) for slew in KIT_GRID.slews))
+        return compare.disagreements(compare.table_points(found, kit), KIT_BOUND, {}, MISS_TOLERANCE)
+
+    assert planted() == []
+    assert len(planted(2.0)) == 16
+    assert planted(names=swapped)
 
 
 def test_capacitance_leakage_and_energy_agree_with_the_kit_liberty(inverter):
@@ -252,6 +295,7 @@ def test_each_input_edge_takes_its_own_driver_waveform(tmp_path):
         times = [float(line.split("=")[1]) for line in by_name[name].split("\n") if line.startswith("alterparam w_a_")][:len(waveform.SHARES)]
         assert times == pytest.approx(waveform.times(rising)), name
     assert waveform.times(True) != waveform.times(False)
+
 
 def test_an_input_edge_of_another_shape_reaches_every_deck_and_the_run_length(tmp_path):
     ramp = waveform.ramp()
