@@ -1,13 +1,15 @@
+import functools
 import os
 import stat
+import warnings
 from pathlib import Path
 
 import pytest
 
-from itsy import ItsyError, waveform
+from itsy import ItsyError, compare, waveform
 from itsy.cells import CellSpec
-from itsy.char import characterise, logic, run_jobs, spice
-from itsy.char.jobs import ARC_VALUES, Grid, Job, arc_tables, jobs, pin_results, window
+from itsy.char import characterise, logic, plan, run_jobs, spice
+from itsy.char.jobs import ARC_VALUES, Grid, Job, arc_tables, circuit, jobs, pin_results, window
 from itsy.views import liberty
 
 CASES = Path(__file__).parent / "cases" / "char"
@@ -16,6 +18,16 @@ KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 INVERTER = CellSpec("sg13g2_inv_1", "combinational", ("A",), ("Y",), {"Y": "!A"}, verilog="assign Y = ~A;")
 ARC_BLOCKS = {"0.0.0": ARC_VALUES, "0.0.1": ARC_VALUES}
+
+# Our tables of the kit's inverter against the kit's, each point within KIT_BOUND but for the listed misses
+# {(table, slew in ns, load in pF): (ours, kit's) in ns}, which must still miss by as much within MISS_TOLERANCE.
+# With the straight ramp that the kit's Liberty implies, our output transitions after a slow input come out faster
+# than the kit's. With our FO4-shaped edge every point of this grid lies within 10 %, so the kit's tables may have
+# been made with a curved edge that its Liberty does not name.
+KIT_GRID = Grid((0.0966, 1.263), (0.0234, 0.18))
+KIT_BOUND = 0.15
+MISS_TOLERANCE = 0.005
+KIT_MISSES = {("fall_transition", 1.263, 0.18): (0.6501, 0.7994)}
 
 
 # ngspice output
@@ -156,7 +168,7 @@ def test_pin_results_give_charge_over_swing_and_leakage():
     stop = window(0.1, 0.01)
     values = {"cap.A.rise": {"qin": -3.6e-15 + 1e-12 * stop, "iin": 1e-12}, "cap.A.fall": {"qin": 3.0e-15, "iin": 0.0},
               "leak.0": {"leak": 40e-12}, "leak.1": {"leak": 80e-12}}
-    capacitances, leakage = pin_results(None, values, INVERTER, TYPICAL, grid)
+    capacitances, leakage = pin_results(Job("INV", "pins", Path("build"), "", {}, 1), values, INVERTER, TYPICAL, grid)
     assert capacitances["A"] == pytest.approx((0.003, 0.0025))
     assert leakage == pytest.approx({"!A": 40.0, "A": 80.0})
 
@@ -191,8 +203,13 @@ def test_a_run_over_its_limit_fails(tmp_path, monkeypatch):
 
 # The kit's inverter against the kit's Liberty
 
+@functools.cache
+def kit_library():
+    return liberty.read(KIT_LIB)
+
+
 def kit_tables():
-    cell = next(group for group in liberty.read(KIT_LIB).all("cell") if group.name == "sg13g2_inv_1")
+    cell = next(group for group in kit_library().all("cell") if group.name == "sg13g2_inv_1")
     (output,) = [pin for pin in cell.all("pin") if pin.name == "Y"]
     (timing,) = output.all("timing")
     return {table.kind: liberty.read_table(table, str(KIT_LIB)) for table in timing.groups}, cell
@@ -200,10 +217,12 @@ def kit_tables():
 
 @pytest.fixture(scope="module")
 def inverter(tmp_path_factory):
-    """The kit's inverter on a 2 x 2 grid of the kit's own index values."""
-    grid = Grid((0.0966, 1.263), (0.0234, 0.18))
+    """The kit's inverter on a 2 x 2 grid of the kit's own index values, with the input edge that its Liberty means."""
+    grid = KIT_GRID
     folder = tmp_path_factory.mktemp("char")
-    cells, runs, _ = characterise([INVERTER], TYPICAL, {INVERTER.name: FIXTURES / "sg13g2_inv_1.spice"}, {INVERTER.name: 5.4432}, folder, 4, grid)
+    shape = liberty.input_edge(kit_library(), str(KIT_LIB))
+    cells, runs, _ = characterise([INVERTER], TYPICAL, {INVERTER.name: FIXTURES / "sg13g2_inv_1.spice"}, {INVERTER.name: 5.4432}, folder, 4, grid,
+                                  shape=shape)
     return cells[0], runs, grid, folder
 
 
@@ -214,22 +233,46 @@ def test_jobs_run_in_their_own_folders(inverter):
     assert all((path / ".spiceinit").read_text().startswith("set num_threads=1") for path in folder.glob("*/*/*"))
 
 
+def test_the_kit_liberty_measures_where_our_decks_do_with_a_ramp_from_20_to_80_percent():
+    top = kit_library()
+    thresholds = {f"{kind}_threshold_pct_{edge}": 50 for kind in ("input", "output") for edge in ("rise", "fall")}
+    thresholds |= {f"slew_{end}_threshold_pct_{edge}": level for end, level in (("lower", 20), ("upper", 80)) for edge in ("rise", "fall")}
+    assert {key: liberty.float_of(top, key, str(KIT_LIB)) for key in thresholds} == thresholds
+    assert liberty.float_of(top, "slew_derate_from_library", str(KIT_LIB)) == 1
+    assert liberty.input_edge(top, str(KIT_LIB)) == waveform.ramp(0.6, 0.6)
+
+
 def test_tables_agree_with_the_kit_liberty(inverter):
-    # The kit's tables come from its own extraction and its own input edge, which is not ours. With our driver
-    # waveform the two fall transitions differ by up to 20 % at a fast input and the lightest load.
     cell, _, grid, _ = inverter
     kit, _ = kit_tables()
     (timing,) = cell.pins[1].timing
-    for kind in liberty.TABLES:
-        ours = getattr(timing, kind)
-        for i, slew in enumerate(grid.slews):
-            for j, load in enumerate(grid.loads):
-                theirs = kit[kind].values[kit[kind].index_1.index(slew)][kit[kind].index_2.index(load)]
-                assert ours.values[i][j] == pytest.approx(theirs, rel=0.2), (kind, slew, load)
+    points = compare.table_points({kind: getattr(timing, kind) for kind in liberty.TABLES}, kit, where=str(KIT_LIB))
+    assert len(points) == len(liberty.TABLES) * len(grid.slews) * len(grid.loads)
+    assert compare.disagreements(points, KIT_BOUND, KIT_MISSES, MISS_TOLERANCE) == []
+    for point in points:
+        if point.key in KIT_MISSES:
+            warnings.warn(f"sg13g2_inv_1 misses the kit's Liberty by more than {KIT_BOUND * 100:.0f} %, a listed miss: {point}")
     # Within 15 % a swap of rise and fall could pass, so the ratio of the two is compared as well.
     rises, falls = (getattr(timing, kind).values[0][1] for kind in ("rise_transition", "fall_transition"))
     kit_rises, kit_falls = (kit[kind].values[1][5] for kind in ("rise_transition", "fall_transition"))
     assert rises / falls == pytest.approx(kit_rises / kit_falls, rel=0.1)
+
+
+def test_the_kit_comparison_fails_tables_off_by_a_factor_of_2_or_with_rise_and_fall_swapped():
+    kit, _ = kit_tables()
+    swapped = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
+
+    def planted(scale=1.0, names=None):
+        found = {}
+        for kind in liberty.TABLES:
+            table = kit[(names or {}).get(kind, kind)]
+            found[kind] = liberty.Table(KIT_GRID.slews, KIT_GRID.loads, tuple(
+                tuple(table.values[table.index_1.index(slew)][table.index_2.index(load)] * scale for load in KIT_GRID.loads) for slew in KIT_GRID.slews))
+        return compare.disagreements(compare.table_points(found, kit), KIT_BOUND, {}, MISS_TOLERANCE)
+
+    assert planted() == []
+    assert len(planted(2.0)) == 16
+    assert planted(names=swapped)
 
 
 def test_capacitance_leakage_and_energy_agree_with_the_kit_liberty(inverter):
@@ -252,3 +295,62 @@ def test_each_input_edge_takes_its_own_driver_waveform(tmp_path):
         times = [float(line.split("=")[1]) for line in by_name[name].split("\n") if line.startswith("alterparam w_a_")][:len(waveform.SHARES)]
         assert times == pytest.approx(waveform.times(rising)), name
     assert waveform.times(True) != waveform.times(False)
+
+
+def test_an_input_edge_of_another_shape_reaches_every_deck_and_the_run_length(tmp_path):
+    ramp = waveform.ramp()
+    found, _ = jobs(INVERTER, FIXTURES / "sg13g2_inv_1.spice", TYPICAL, tmp_path, Grid((0.1,), (0.01,)), ramp)
+    assert {job.shape for job in found} == {ramp}
+    for job in found[:2]:
+        assert "vin_a a 0 pwl(0 {p_a_0} {start + w_a_0 * slew} {p_a_0 + 0 * (p_a_1 - p_a_0)} {start + w_a_1 * slew} {p_a_0 + 1 * (p_a_1 - p_a_0)})" in job.deck
+        assert [line for line in job.deck.split("\n") if line.startswith("alterparam w_a_")] == ["alterparam w_a_0=0", "alterparam w_a_1=1.66667"]
+        assert f"tran 1e-12 {window(0.1, 0.01, ramp):.9g} " in job.deck
+    assert window(0.1, 0.01, ramp) == pytest.approx(window(0.1, 0.01) - (waveform.FALLING[-1] - 1 / 0.6) * 0.1e-9)
+
+
+def test_every_input_of_a_cell_takes_the_shape(tmp_path):
+    netlist = tmp_path / "nand2.spice"
+    netlist.write_text(".subckt NAND2 Y A B VDD VSS\n.ends\n")
+    nand = CellSpec("NAND2", "combinational", ("A", "B"), ("Y",), {"Y": "!(A & B)"})
+    deck = circuit(nand, netlist, TYPICAL, waveform.ramp())
+    for pin in ("a", "b"):
+        assert f"vin_{pin} {pin} 0 pwl(0 {{p_{pin}_0}} {{start + w_{pin}_0 * slew}} {{p_{pin}_0 + 0 * (p_{pin}_1 - p_{pin}_0)}} " \
+               f"{{start + w_{pin}_1 * slew}} {{p_{pin}_0 + 1 * (p_{pin}_1 - p_{pin}_0)}})" in deck
+
+
+def test_tables_and_pin_results_take_the_run_length_of_their_jobs_edge():
+    grid, ramp = Grid((0.1,), (0.01,)), waveform.ramp()
+    values = {"0.0.0": point(20e-12, qvdd=-20e-15, qvss=5e-15) | {"ivdd": -1e-6, "ivss": 1e-6}}
+    for shape in (waveform.FO4, ramp):
+        job = Job("BUF", "A_Y_rise", Path("build"), "", {}, 1, logic.Arc("A", "Y", "positive_unate", ((),)), 1, shape=shape)
+        stop = window(0.1, 0.01, shape)
+        supplied, returned = 20e-15 - 1e-6 * stop, 5e-15 - 1e-6 * stop
+        _, _, energy = arc_tables(job, values, TYPICAL, grid)
+        assert energy.values[0][0] == pytest.approx((1.2 * (supplied + returned) / 2 - 0.01e-12 * 1.2 ** 2 / 2) * 1e12)
+        pins = {"cap.A.rise": {"qin": -3.6e-15, "iin": 1e-9}, "cap.A.fall": {"qin": 3.6e-15, "iin": 0.0}} | {f"leak.{k}": {"leak": 0.0} for k in (0, 1)}
+        capacitances, _ = pin_results(Job("INV", "pins", Path("build"), "", {}, 1, shape=shape), pins, INVERTER, TYPICAL, grid)
+        assert capacitances["A"][0] == pytest.approx((3.6e-15 + 1e-9 * stop) / 1.2 * 1e12)
+
+
+def test_a_clocked_cell_refuses_an_input_edge_other_than_ours(tmp_path):
+    latch = CellSpec("LATCH", "latch", ("D", "CLK"), ("Q",), {})
+    with pytest.raises(ItsyError, match="LATCH: a latch cell is characterised with the FO4 edge only"):
+        plan([latch], TYPICAL, {"LATCH": tmp_path / "latch.spice"}, {"LATCH": 1.0}, tmp_path, shape=waveform.ramp())
+
+
+def test_shapes_refuse_garbled_times():
+    with pytest.raises(ItsyError, match="a rising edge of 3 times does not fit 2 shares"):
+        waveform.Shape((0.0, 1.0), (0.0, 1.0, 2.0), (0.0, 1.0))
+    with pytest.raises(ItsyError, match="the times of a falling edge must start at 0 and increase"):
+        waveform.Shape((0.0, 1.0), (0.0, 1.0), (0.1, 1.0))
+    with pytest.raises(ItsyError, match="the times of a falling edge must start at 0 and increase"):
+        waveform.Shape((0.0, 0.5, 1.0), (0.0, 1.0, 2.0), (0.0, 1.0, 1.0))
+    assert waveform.FO4.levels() == waveform.levels() and waveform.FO4.times(False) == waveform.FALLING
+
+
+def test_a_ramp_takes_shares_up_to_the_whole_swing_and_a_positive_derate():
+    assert waveform.ramp(1.0, 0.8, 0.8).times(True) == (0.0, 0.8) and waveform.ramp(1.0, 0.8, 0.8).times(False) == pytest.approx((0.0, 1.0))
+    for rising, falling, derate, message in ((1.001, 0.6, 1, "rising slew spans 1.001"), (0.6, 0, 1, "falling slew spans 0"),
+                                             (0.6, 0.6, 0, "derate is 0")):
+        with pytest.raises(ItsyError, match=message):
+            waveform.ramp(rising, falling, derate)
