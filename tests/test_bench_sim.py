@@ -117,7 +117,7 @@ def test_capture_det_passes_a_wide_window_and_fails_data_after_the_edge(tmp_path
     environment = os.environ | {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(header(tmp_path, TYPICAL)),
                                 "SIGNOFF_NETLIST": str(schematics(tmp_path, ["DETSPC_X1"])), "SIGNOFF_CORNER": TYPICAL.name,
                                 "PYTHONPATH": str(ROOT)}
-    done = subprocess.run([os.sys.executable, "-m", "itsy.bench", "capture_det", "--liberty", str(tmp_path / "itsy_{corner}.lib")],
+    done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", "capture_det", "--liberty", str(tmp_path / "itsy_{corner}.lib")],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert f"errors = {errors}\n" in done.stdout and f"ok = {int(errors == 0)}\n" in done.stdout
@@ -126,7 +126,7 @@ def test_capture_det_passes_a_wide_window_and_fails_data_after_the_edge(tmp_path
 
 def test_capture_fails_outside_signoff(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([os.sys.executable, "-m", "itsy.bench", "capture_de"], cwd=ROOT, env=environment | {"PYTHONPATH": str(ROOT)},
+    done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", "capture_de"], cwd=ROOT, env=environment | {"PYTHONPATH": str(ROOT)},
                           capture_output=True, text=True)
     assert done.returncode == 2
-    assert "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER not set" in done.stderr
+    assert "itsy: error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER not set" in done.stderr
