@@ -161,15 +161,15 @@ def main(argv=None):
     command = commands.add_parser("bench", help="a bench's figures for signoff, or the plain decks")
     benches = command.add_subparsers(dest="bench", required=True)
     benches.add_parser("pgen_de", help="figures of a pgen_de run, after the deck").set_defaults(run=bench_command("pgen_de"))
-    benches.add_parser("retention", help="figures of a retention run, after the deck").set_defaults(run=bench_command("retention"))
     command = benches.add_parser("decks", help="write the plain decks")
     command.add_argument("--folder", type=Path, default=None, help="where to write them (default: the project's benches folder)")
     command.set_defaults(run=bench_command("write_decks"))
-    for name in ("capture_de", "capture_det"):
-        command = benches.add_parser(name, help=f"the {name} bench, run by signoff for each corner and sample")
+    for name, run, each in (("capture_de", "capture", "corner and sample"), ("capture_det", "capture", "corner and sample"),
+                            ("retention", "retention", "corner and temperature")):
+        command = benches.add_parser(name, help=f"the {name} bench, run by signoff for each {each}")
         command.add_argument("--liberty", default="liberty/itsy_{corner}.lib",
                              help="Liberty file of the constraints, with {corner} for the corner's name")
-        command.set_defaults(run=bench_command("capture"))
+        command.set_defaults(run=bench_command(run))
     args = parser.parse_args(argv)
     try:
         check_kit(args.kit)

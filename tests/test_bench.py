@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from itsy import ItsyError
-from itsy.bench import capture, constraints, decks, measure, waves
+from itsy import ItsyError, cells
+from itsy.bench import capture, constraints, decks, measure, retention, waves
 
 CASES = Path(__file__).parent / "cases" / "benches"
 LIBERTY = CASES / "constraints.lib"
@@ -217,6 +217,139 @@ def test_retention_cases_cover_both_bits_both_data_and_each_stop():
     assert {(case.cell, case.stop, case.stored, case.switched) for case in decks.RETENTION_CASES} == \
         {(cell, stop, stored, switched) for cell, stop in (("EPTSPC_X1", "P low"), ("DETSPC_X1", "CLK high"), ("DETSPC_X1", "CLK low"))
          for stored in (0, 1) for switched in (False, True)}
+
+
+# Retention holds
+
+SWITCHED = [case for case in decks.RETENTION_CASES if case.switched]
+PORTS = {name: cells.get(name).SPEC.ports for name in ("EPTSPC_X1", "DETSPC_X1")}
+# (rise, fall) of each stop's hold table in the test Liberty at 50 ps on both pins
+TEST_HOLDS = {"P low": (0.04, 0.05), "CLK high": (0.025, 0.03), "CLK low": (0.04, 0.05)}
+
+
+def swapped(tmp_path):
+    """The test Liberty with its rise and fall constraint tables swapped, so that each fall hold is below its rise."""
+    text = LIBERTY.read_text().replace("rise_constraint", "edge_constraint").replace("fall_constraint", "rise_constraint")
+    path = tmp_path / "swapped.lib"
+    path.write_text(text.replace("edge_constraint", "fall_constraint"))
+    return path
+
+
+def pwl(deck, node):
+    """Time and level of the PWL source behind node."""
+    lines = deck.split("\n")
+    words = []
+    for line in lines[lines.index(f"v{node} {node}_n 0 pwl(") + 1:]:
+        if line == "+ )":
+            break
+        words += line[1:].split()
+    points = np.array(words, dtype=float).reshape(-1, 2)
+    return points[:, 0], points[:, 1]
+
+
+def flat(value):
+    return constraints.Table((0.01, 1.0), (0.01, 1.0), ((value, value), (value, value)), "flat")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_retention_hold_comes_from_the_table_of_ds_leaving_edge(tmp_path, swap):
+    found = retention.holds(swapped(tmp_path) if swap else LIBERTY)
+    assert set(found) == set(SWITCHED)
+    for case, value in found.items():
+        rise, fall = TEST_HOLDS[case.stop][::-1] if swap else TEST_HOLDS[case.stop]
+        assert value == pytest.approx(fall if case.stored else rise), case.describe()
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_d_switches_at_the_hold_after_the_last_capture_edge(tmp_path, swap):
+    found = retention.holds(swapped(tmp_path) if swap else LIBERTY)
+    deck = decks.retention_deck(decks.RETENTION_CASES, {case: value * 1e-9 for case, value in found.items()}, PORTS)
+    for case in decks.RETENTION_CASES:
+        edge = waves.crossings(*pwl(deck, case.clock), 0.5, case.stop == "CLK high")[-1]
+        arrive = waves.crossings(*pwl(deck, case.data), 0.5, bool(case.stored))
+        leave = waves.crossings(*pwl(deck, case.data), 0.5, not case.stored)
+        assert edge == pytest.approx(decks.CAPTURE, abs=1e-15)
+        assert arrive == pytest.approx([decks.CAPTURE - decks.HALF_PERIOD / 2], abs=1e-15)
+        assert leave == (pytest.approx([edge + found[case] * 1e-9], abs=1e-15) if case.switched else [])
+
+
+def test_the_hold_groups_follow_the_last_capture_edge():
+    assert {(case.stop, retention.hold_kind(case)) for case in SWITCHED} == \
+        {("P low", "hold_falling"), ("CLK high", "hold_rising"), ("CLK low", "hold_falling")}
+
+
+def test_a_negative_hold_moves_d_before_the_edge():
+    case = decks.Case("EPTSPC_X1", "P low", 1, True)
+    value = retention.hold({("hold_falling", "fall"): flat(-0.3), ("hold_falling", "rise"): flat(0.2)}, case)
+    points = decks.retention_data(case, value * 1e-9)
+    time, level = np.array([t for t, _ in points]), np.array([v for _, v in points])
+    assert value == pytest.approx(-0.3)
+    assert waves.crossings(time, level, 0.5, False) == pytest.approx([decks.CAPTURE - 0.3e-9], abs=1e-15)
+    assert level.max() == 1
+
+
+def earliest_switch(case):
+    """The earliest switch, in s from the capture, at which D's leaving edge starts where its arriving edge ends."""
+    arrive = decks.shape(decks.Edge(decks.CAPTURE - decks.HALF_PERIOD / 2, bool(case.stored), decks.D_SLEW))
+    leave = decks.shape(decks.Edge(0, not case.stored, decks.D_SLEW))
+    return arrive[-1][0] - leave[0][0] - decks.CAPTURE
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_a_hold_just_past_the_arrival_of_d_fails(stored):
+    case = decks.Case("DETSPC_X1", "CLK low", stored, True)
+    limit = earliest_switch(case)
+    assert -1e-9 < limit < -0.8e-9
+    decks.retention_data(case, limit + 1e-15)
+    with pytest.raises(ItsyError, match="before it has settled there"):
+        decks.retention_data(case, limit - 1e-15)
+
+
+def test_a_switch_just_past_the_window_or_none_fails():
+    case = decks.Case("DETSPC_X1", "CLK high", 0, True)
+    decks.retention_data(case, decks.WINDOW - 1e-12)
+    with pytest.raises(ItsyError, match="after the 200 ns window"):
+        decks.retention_data(case, decks.WINDOW)
+    with pytest.raises(ItsyError, match="no time was given"):
+        decks.retention_deck([case], {}, PORTS)
+    with pytest.raises(ItsyError, match="no ports are given for DETSPC_X1"):
+        decks.retention_deck([case], {case: 1e-10}, {"EPTSPC_X1": PORTS["EPTSPC_X1"]})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell (DETSPC_X1)", "cell (DETSPC_X2)", "0 cells named DETSPC_X1"),
+    ("timing_type : hold_rising;", "timing_type : removal_rising;", "0 hold_rising groups related to CLK"),
+    ("timing_type : hold_falling;", "timing_type : removal_falling;", "EPTSPC_X1 has 0 hold_falling groups related to P"),
+    ('fall_constraint (constraint_4x4) {\n          values ( \\\n          "0.0340',
+     'rise_constraint (constraint_4x4) {\n          values ( \\\n          "0.0340', "hold_falling of EPTSPC_X1/D has 2 rise_constraint"),
+])
+def test_retention_fails_on_a_missing_cell_or_hold_table(tmp_path, old, new, message):
+    with pytest.raises(ItsyError, match=message):
+        retention.holds(edited(tmp_path, old, new))
+
+
+def test_retention_fails_on_a_missing_liberty_file(tmp_path):
+    with pytest.raises(ItsyError, match="No such file"):
+        retention.holds(tmp_path / "itsy_nokit.lib")
+
+
+@pytest.mark.parametrize("given", [None, "hot"])
+def test_retention_fails_without_a_signoff_temperature(monkeypatch, given):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    if given:
+        monkeypatch.setenv("SIGNOFF_TEMP", given)
+    with pytest.raises(ItsyError, match="not a temperature"):
+        retention.signoff_temperature()
+
+
+def test_retention_takes_the_temperature_that_signoff_asked_for():
+    retention.check_temperature("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n", 125)
+    with pytest.raises(ItsyError, match="ran at 27 C, and SIGNOFF_TEMP is 125 C"):
+        retention.check_temperature("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", 125)
+    with pytest.raises(ItsyError, match="0 analysis temperatures"):
+        retention.check_temperature("no analysis\n", 25)
+    with pytest.raises(ItsyError, match="2 analysis temperatures"):
+        retention.check_temperature("Doing analysis at TEMP = 25.0\nDoing analysis at TEMP = 125.0\n", 25)
 
 
 # Liberty constraints

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from itsy import cells
-from itsy.bench import capture, decks, measure, waves
+from itsy.bench import capture, decks, measure, retention, waves
 from itsy.char import spice
 from itsy.views.cdl import cdl_text
 
@@ -73,33 +73,47 @@ def test_pulse_widths_against_a_second_simulation(tmp_path):
 
 
 def test_hold_time_against_a_second_simulation(tmp_path):
-    """hold_ns of DETSPC_X1 with CLK stopped high, a stored 1 and D switched, at the fast corner at 125 C, against
-    ngspice's own measure of Q falling through 90 % of the supply in a second run with a 10 ps step. The window
-    is 1 us here, so that the case fails inside it."""
+    """hold_ns of DETSPC_X1 with CLK stopped high, a stored 1 and D switched at a 0.3 ns hold from a stand-in
+    Liberty, at the fast corner at 125 C, against ngspice's own measure of Q falling through 90 % of the supply in a
+    second run with a 10 ps step. The window is 1 us here, so that the case fails inside it."""
     case = decks.Case("DETSPC_X1", "CLK high", 1, True)
     window = 1e-6
-    simulate(tmp_path / "bench", FAST_HOT, ["DETSPC_X1"], decks.retention_deck([case], window))
-    figures, _ = measure.retention(waves.read(tmp_path / "bench" / "retention.txt"), [case], window)
+    switches = {case: retention.holds(standin(tmp_path, 0.5, 0.3), [case])[case] * 1e-9}
+    ports = {"DETSPC_X1": cells.get("DETSPC_X1").SPEC.ports}
+    simulate(tmp_path / "bench", FAST_HOT, ["DETSPC_X1"], decks.retention_deck([case], switches, ports, window))
+    figures, _ = measure.retention(waves.read(tmp_path / "bench" / "waves.txt"), [case], window)
 
-    deck = decks.retention_deck([case], window, 10e-12).split("\n")
+    deck = decks.retention_deck([case], switches, ports, window, 10e-12).split("\n")
     at = deck.index(".endc") - 1
     deck.insert(at, f"meas tran fails when v({case.output})={0.9 * FAST_HOT.vdd:g} fall=1 td={decks.CAPTURE + decks.SETTLE:g}")
     log = simulate(tmp_path / "second", FAST_HOT, ["DETSPC_X1"], "\n".join(deck))
     second = (measured(log, "fails") - decks.CAPTURE) * 1e9
+    assert switches[case] == pytest.approx(0.3e-9)
     assert second < window * 1e9
     assert figures["hold_ns"] == pytest.approx(second, rel=0.02)
 
 
-def standin(tmp_path, setup, hold):
-    """The test Liberty with every DETSPC_X1 constraint table set to one setup and one hold value (ns)."""
-    lines, kind, cell = [], None, None
+def signoff_environment(tmp_path, corner, cells, run):
+    run.mkdir()
+    return os.environ | {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(header(tmp_path, corner)),
+                         "SIGNOFF_NETLIST": str(schematics(tmp_path, cells)), "SIGNOFF_CORNER": corner.name,
+                         "SIGNOFF_TEMP": f"{corner.temp:g}", "PYTHONPATH": str(ROOT)}
+
+
+def standin(tmp_path, setup, hold, cells=("DETSPC_X1",)):
+    """The test Liberty with every constraint table of these cells set to one setup and one hold value (ns), or
+    hold as (rise, fall) for the hold tables' two edges."""
+    rise, fall = hold if isinstance(hold, tuple) else (hold, hold)
+    lines, kind, cell, edge = [], None, None, None
     for line in (CASES / "constraints.lib").read_text().split("\n"):
         if found := re.search(r"cell \((\w+)\)", line):
             cell = found[1]
         if found := re.search(r"timing_type : (\w+);", line):
             kind = found[1]
-        if cell == "DETSPC_X1" and line.strip().startswith('"'):
-            value = setup if kind.startswith("setup") else hold
+        if found := re.search(r"(rise|fall)_constraint", line):
+            edge = found[1]
+        if cell in cells and line.strip().startswith('"'):
+            value = setup if kind.startswith("setup") else rise if edge == "rise" else fall
             line = '          "' + ", ".join([f"{value:g}"] * 4) + '"' + (", \\" if line.rstrip().endswith(", \\") else " \\")
         lines.append(line)
     path = tmp_path / "itsy_typ_1p20V_25C.lib"
@@ -113,10 +127,7 @@ def test_capture_det_passes_a_wide_window_and_fails_data_after_the_edge(tmp_path
     edge must never be."""
     liberty = standin(tmp_path, setup, hold)
     run = tmp_path / "run"
-    run.mkdir()
-    environment = os.environ | {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(header(tmp_path, TYPICAL)),
-                                "SIGNOFF_NETLIST": str(schematics(tmp_path, ["DETSPC_X1"])), "SIGNOFF_CORNER": TYPICAL.name,
-                                "PYTHONPATH": str(ROOT)}
+    environment = signoff_environment(tmp_path, TYPICAL, ["DETSPC_X1"], run)
     done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", "capture_det", "--liberty", str(tmp_path / "itsy_{corner}.lib")],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
@@ -124,9 +135,35 @@ def test_capture_det_passes_a_wide_window_and_fails_data_after_the_edge(tmp_path
     assert liberty.is_file() and (run / "capture_det.txt").is_file()
 
 
-def test_capture_fails_outside_signoff(tmp_path):
+def test_retention_switches_d_at_each_cells_liberty_hold(tmp_path):
+    """The command on the schematics at the typical corner, with holds of 0.3 ns for D rising and 0.35 ns for D
+    falling in a stand-in Liberty. In the run itself, each switched D must cross half supply that long after the
+    last capture edge, and every case must keep its bit through the window."""
+    liberty = standin(tmp_path, 0.5, (0.3, 0.35), ("EPTSPC_X1", "DETSPC_X1"))
+    run = tmp_path / "run"
+    environment = signoff_environment(tmp_path, TYPICAL, ["EPTSPC_X1", "DETSPC_X1"], run)
+    done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", "retention", "--liberty", str(tmp_path / "itsy_{corner}.lib")],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert sum(line.startswith("# ") for line in done.stdout.split("\n")) == len(decks.RETENTION_CASES)
+    assert "hold_ns = 200\n" in done.stdout
+    assert re.search(r"DETSPC_X1 +CLK high +1 +switched +hold_rising fall +350\.0 +0\.3500 +200", (run / "retention.txt").read_text())
+
+    found = waves.read(run / "waves.txt")
+    supply = measure.supply_of(found)
+    for case in decks.RETENTION_CASES:
+        edge = waves.crossings(found.time, found[case.clock], supply / 2, case.stop == "CLK high")[-1]
+        leave = waves.crossings(found.time, found[case.data], supply / 2, not case.stored)
+        expected = [edge + (0.35e-9 if case.stored else 0.3e-9)] if case.switched else []
+        assert edge == pytest.approx(decks.CAPTURE, abs=0.1e-12)
+        assert leave == pytest.approx(expected, abs=0.1e-12), case.describe()
+    assert liberty.is_file()
+
+
+@pytest.mark.parametrize("bench", ["capture_de", "retention"])
+def test_command_benches_fail_outside_signoff(tmp_path, bench):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", "capture_de"], cwd=ROOT, env=environment | {"PYTHONPATH": str(ROOT)},
+    done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", bench], cwd=ROOT, env=environment | {"PYTHONPATH": str(ROOT)},
                           capture_output=True, text=True)
     assert done.returncode == 2
     assert "itsy: error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER not set" in done.stderr

@@ -153,10 +153,10 @@ def data_source(edges, initial):
     return decks.source("d", "d", decks.normalised(edges, initial))
 
 
-def simulate(folder, title, header, netlist, circuit, vectors, stop):
+def simulate(folder, title, header, netlist, circuit, vectors, stop, step=decks.MAX_STEP):
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "vvdd vdd 0 {vdd}", *circuit,
-             *decks.control(stop, vectors, "waves.txt")]
+             *decks.control(stop, vectors, "waves.txt", step)]
     deck = folder / "deck.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)

@@ -24,7 +24,8 @@ def pgen_de(args):
 
 
 def retention(args):
-    figures, held = measure.retention(waves.read(run_folder() / "retention.txt"))
+    from itsy.bench import retention as bench
+    figures, held = bench.main(args.liberty)
     for case, time in held.items():
         whole = " (the whole window)" if time >= decks.WINDOW else ""
         print(f"# {case.describe()}: {time * 1e9:.4g} ns{whole}")

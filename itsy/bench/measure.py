@@ -1,4 +1,4 @@
-"""Figures of the plain decks, read from the waveforms that each deck leaves in its run folder."""
+"""Figures of the benches, read from the waveforms that each run leaves in its folder."""
 from itsy import ItsyError
 from itsy.bench import decks, waves
 
