@@ -6,7 +6,7 @@ ITSY := PYTHONPATH=$(CURDIR) $(BIN)/python -m itsy.cli
 CONFIG := signoff/itsy.toml
 BUILD_STAGES := setup draw extract char verilog
 
-.PHONY: all test setup draw extract char verilog update compare results signoff pytest pending clean
+.PHONY: all test setup draw extract char verilog update compare results mismatch signoff pytest pending clean
 
 # stages in turn, each with its wall time
 define stages
@@ -53,6 +53,10 @@ compare: extract
 # results/eptspc_x1.md and results/detspc_x1.md, after a signoff run
 results: setup
 	$(ITSY) results
+
+# results/eptspc_x1_mismatch.md, EPTSPC_X1 at its Liberty setup and hold in slow-corner mismatch samples
+mismatch: setup
+	$(ITSY) mismatch
 
 signoff:
 	signoff run $(CONFIG)

@@ -120,6 +120,12 @@ def write_results(args):
         print(f"wrote {path}")
 
 
+def mismatch(args):
+    from itsy import mismatch as check
+    samples, path = check.write(args.netlist, args.liberty, args.work, args.out, args.workers)
+    print(f"{check.capturing(samples)} of {len(samples) - 1} mismatch samples of {check.CELL} capture every bit; wrote {path}")
+
+
 def bench_command(name):
     def run(args):
         from itsy.bench import commands
@@ -156,6 +162,13 @@ def main(argv=None):
     command = commands.add_parser("results", help="results/eptspc_x1.md and results/detspc_x1.md, from Liberty and the last signoff run")
     command.add_argument("--out", type=Path, default=Path("results"))
     command.set_defaults(run=write_results)
+    command = commands.add_parser("mismatch", help="results/eptspc_x1_mismatch.md, EPTSPC_X1 at its Liberty setup and hold in slow-corner mismatch samples")
+    command.add_argument("--netlist", type=Path, default=BUILD / "extracted" / "EPTSPC_X1.spice")
+    command.add_argument("--liberty", default="liberty/itsy_{corner}.lib", help="Liberty file, with {corner} for the corner's name")
+    command.add_argument("--work", type=Path, default=BUILD / "mismatch")
+    command.add_argument("--out", type=Path, default=Path("results/eptspc_x1_mismatch.md"))
+    command.add_argument("--workers", type=int, default=None)
+    command.set_defaults(run=mismatch)
     command = commands.add_parser("update", help="copy the views in build/views over the committed ones")
     command.set_defaults(run=update)
     command = commands.add_parser("bench", help="a bench's figures for signoff, or the plain decks")

@@ -310,42 +310,6 @@ def test_flop_setup_agrees_with_a_bisection_of_its_own(tmp_path):
     assert found[0, 0] == pytest.approx(hand_setup(netlist, tmp_path, 0.1e-9, 0.1e-9), abs=1)
 
 
-# Mismatch margins
-
-def sample_jobs(values):
-    return [type("Sample", (), {"cell": "EPTSPC_X1", "name": f"setup_falling_rise_seed{seed}"})() for seed in range(1001, 1001 + len(values))]
-
-
-def test_margin_is_three_sigma_of_the_samples():
-    values = [100 + (k % 5) for k in range(20)]
-    found = clocked.margins(sample_jobs(values), values)
-    mean = sum(values) / 20
-    sigma = (sum((value - mean) ** 2 for value in values) / 19) ** 0.5
-    assert found == {"EPTSPC_X1": {"setup_falling_rise": pytest.approx(3 * sigma)}}
-    with pytest.raises(ItsyError, match="has 19 mismatch samples, not 20"):
-        clocked.margins(sample_jobs(values[:19]), values[:19])
-
-
-def test_mismatch_samples_lie_outside_the_yield_study_and_carry_their_seed(tmp_path):
-    assert len(clocked.MISMATCH_SEEDS) == 20 and min(clocked.MISMATCH_SEEDS) > 200
-    spec = cells.get("EPTSPC_X1").SPEC
-    found = clocked.mismatch_jobs(spec, stand_in("EPTSPC_X1", tmp_path), spice.Corner("slow", "ss", 1.08, 125), tmp_path)
-    assert len(found) == 20 * 4
-    assert ".option seed=1007" in found[6 * 4].deck and " mos_ss_mismatch" in found[0].deck
-    assert clocked.mismatch_jobs(cells.get("DETSPC_X1").SPEC, stand_in("DETSPC_X1", tmp_path), TYPICAL, tmp_path) == []
-
-
-def test_a_latch_without_its_margins_is_refused():
-    with pytest.raises(ItsyError, match="has mismatch margins for no table"):
-        clocked.cell(cells.get("EPTSPC_X1").SPEC, {"pins": {"leakage": {}, "capacitance": {"D": (1, 1), "P": (1, 1)}, "energy": ((1,), (1,))}},
-                     Grid((0.1,), (0.01,)), 5.0)
-
-
-def test_margins_raise_every_entry():
-    found = {(i, j): 100 for i in range(2) for j in range(2)}
-    assert clocked.constraint_values(found, (0.01, 0.1), margin=12.4).values == ((0.112, 0.112), (0.112, 0.112))
-
-
 # Setup and hold used together
 
 def test_the_later_hold_is_taken_in_either_order():

@@ -69,13 +69,12 @@ def plan(specs, corner, netlists, areas, work_dir, grid=Grid(), shape=waveform.F
     return planned
 
 
-def assemble(planned, results, corner, areas, grid=Grid(), margins=None):
-    """The Liberty cells of a plan from its jobs' results, taken in the plan's order, with a latch's setup and
-    hold margins {cell: {table: ps}}."""
+def assemble(planned, results, corner, areas, grid=Grid()):
+    """The Liberty cells of a plan from its jobs' results, taken in the plan's order."""
     cells, results = [], iter(results)
     for spec, found, arcs in planned:
         if spec.kind in CLOCKED:
-            cells.append(clocked.cell(spec, {job.name: next(results) for job in found}, grid, areas[spec.name], (margins or {}).get(spec.name)))
+            cells.append(clocked.cell(spec, {job.name: next(results) for job in found}, grid, areas[spec.name]))
             continue
         cell = liberty.Cell(spec.name, areas[spec.name], "logic" if spec.kind == "combinational" else spec.kind)
         if not found:
@@ -103,18 +102,11 @@ def jobs_of(planned):
     return [job for _, found, _ in planned for job in found]
 
 
-def characterise(specs, corner, netlists, areas, work_dir, workers=None, grid=Grid(), margins=None, shape=waveform.FO4):
+def characterise(specs, corner, netlists, areas, work_dir, workers=None, grid=Grid(), shape=waveform.FO4):
     """(Liberty cells, ngspice processes, analyses) of the cells at one corner."""
     planned = plan(specs, corner, netlists, areas, work_dir, grid, shape)
     results = run_jobs(jobs_of(planned), workers)
-    return assemble(planned, results, corner, areas, grid, margins), len(results), sum(job.analyses for job in jobs_of(planned))
-
-
-def slow_corner(limits=spice.LIMITS):
-    found = [corner for corner in spice.corners(limits).values() if corner.process == "ss"]
-    if len(found) != 1:
-        raise ItsyError(f"{limits} has {len(found)} corners of process ss, and the mismatch margins need one")
-    return found[0]
+    return assemble(planned, results, corner, areas, grid), len(results), sum(job.analyses for job in jobs_of(planned))
 
 
 def characterise_library(cells, corner_names, netlists, areas, out_dir, work_dir, workers=None, limits=spice.LIMITS, grid=Grid()):
@@ -126,33 +118,16 @@ def characterise_library(cells, corner_names, netlists, areas, out_dir, work_dir
     return write_libraries(specs, [spice.corner(name, limits) for name in corner_names], netlists, areas, out_dir, work_dir, workers, grid)
 
 
-def margin_notes(margins, slow):
-    seeds = clocked.MISMATCH_SEEDS
-    return tuple(f"Setup and hold of {cell} include {clocked.MISMATCH_SIGMAS} sigma of {len(seeds)} mismatch samples at {slow.name} "
-                 f"(seeds {seeds[0]} to {seeds[-1]}, both slews {clocked.MISMATCH_SLEW:g} ns): "
-                 + ", ".join(f"{name} {value:.1f} ps" for name, value in tables.items()) for cell, tables in margins.items())
-
-
-def write_libraries(specs, corners, netlists, areas, out_dir, work_dir, workers=None, grid=Grid(), slow=None):
-    """Characterise at every corner and write itsy_CORNER.lib for each. A latch's setup and hold margins come from
-    mismatch samples at the slow corner, which runs them whichever corners are written."""
+def write_libraries(specs, corners, netlists, areas, out_dir, work_dir, workers=None, grid=Grid()):
+    """Characterise at every corner and write itsy_CORNER.lib for each. The jobs of every corner share one pool."""
     begun = time.monotonic()
-    slow = slow or slow_corner()
     plans = [plan(specs, corner, netlists, areas, work_dir, grid) for corner in corners]
-    samples = [job for spec in specs if spec.kind in CLOCKED
-               for job in clocked.mismatch_jobs(spec, netlists[spec.name], slow, Path(work_dir) / slow.name / spec.name, grid)]
-    results = run_jobs([job for planned in plans for job in jobs_of(planned)] + samples, workers)
-    margins = clocked.margins(samples, results[len(results) - len(samples):])
-    if samples:
-        print(f"{slow.name}: {len(samples)} ngspice processes with {sum(job.analyses for job in samples)} analyses, "
-              f"{sum(job.seconds for job in samples):.0f} s of process time for {len(clocked.MISMATCH_SEEDS)} mismatch samples")
-    results, written = iter(results), {}
+    results, written = iter(run_jobs([job for planned in plans for job in jobs_of(planned)], workers)), {}
     for corner, planned in zip(corners, plans):
         found = jobs_of(planned)
-        cells = assemble(planned, [next(results) for _ in found], corner, areas, grid, margins)
+        cells = assemble(planned, [next(results) for _ in found], corner, areas, grid)
         path = Path(out_dir) / f"itsy_{corner.name}.lib"
-        liberty.write(liberty.Library(f"itsy_{corner.name}", corner.vdd, corner.temp, grid.slews, grid.loads, cells, clocked.CONSTRAINT_SLEWS,
-                                      margin_notes(margins, slow)), path)
+        liberty.write(liberty.Library(f"itsy_{corner.name}", corner.vdd, corner.temp, grid.slews, grid.loads, cells, clocked.CONSTRAINT_SLEWS), path)
         seconds = sum(job.seconds for job in found)
         print(f"{corner.name}: {len(found)} ngspice processes with {sum(job.analyses for job in found)} analyses, "
               f"{seconds:.0f} s of process time, wrote {path}")

@@ -1,6 +1,5 @@
 import itertools
 import re
-import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -30,11 +29,6 @@ LATEST_HOLD = 3000  # ps, beyond which such a search stops, rather than simulate
 PULSE_DRIVE = 8  # a pulse generator's output stage against an X1 inverter's, for its settling time
 PULSE_WINDOW = 1.5e-9  # s from the clock edge by which a pulse has passed at every corner; a later one fails the run
 LEAKAGE_SETTLE = 2e-9  # s that a state is held before its nets are read for its operating point
-# A latch's setup and hold carry this many sigma of their spread over these slow-corner mismatch samples, taken at
-# one point of each table. The seeds lie outside 1 to 200, the samples of the yield study.
-MISMATCH_SEEDS = tuple(range(1001, 1021))
-MISMATCH_SIGMAS = 3
-MISMATCH_SLEW = 0.1  # ns, data and clock
 
 
 def settle(load):
@@ -704,42 +698,14 @@ def jobs(spec, netlist, corner, folder, grid=Grid()):
     return found
 
 
-def mismatch_jobs(spec, netlist, corner, folder, grid=Grid()):
-    """One job for each setup and hold table of a latch and each mismatch sample, at one point, at a slow corner."""
-    if spec.kind != "latch":
-        return []
-    kind, found = kind_of(spec), []
-    for seed in MISMATCH_SEEDS:
-        deck = "\n".join(circuit(spec, netlist, corner, seed)) + "\n"
-        for constraint in constraints_of(spec):
-            name = f"{constraint.name}_seed{seed}"
-            found.append(Job(spec.name, name, Path(folder) / "mismatch" / name, deck, {}, 0, weight=10, drive=lambda session, constraint=constraint: constraint_table(
-                session, spec.kind, kind, constraint, grid, corner, f"{spec.name} sample {seed}, {constraint.name}", slews=(MISMATCH_SLEW,))[0][0, 0]))
-    return found
-
-
-def margins(jobs, results):
-    """{cell: {constraint table: ps}}, MISMATCH_SIGMAS times the spread of each table's samples."""
-    samples = {}
-    for job, value in zip(jobs, results):
-        samples.setdefault(job.cell, {}).setdefault(job.name.rsplit("_seed", 1)[0], []).append(value)
-    found = {}
-    for cell, tables in samples.items():
-        for name, values in tables.items():
-            if len(values) != len(MISMATCH_SEEDS):
-                raise ItsyError(f"{cell} {name} has {len(values)} mismatch samples, not {len(MISMATCH_SEEDS)}")
-            found.setdefault(cell, {})[name] = MISMATCH_SIGMAS * statistics.stdev(values)
-    return found
-
-
 def arc_tables(rows, grid):
     """(delay, transition, energy) tables in ns, ns and pJ from rows of (delay s, slew s, energy J)."""
     return tuple(grid_table(grid, [[point[k] * scale for point in row] for row in rows]) for k, scale in ((0, 1e9), (1, 1e9), (2, 1e12)))
 
 
-def constraint_values(found, slews=CONSTRAINT_SLEWS, margin=0.0):
-    """A 4 by 4 table in ns from {(i, j): ps}, each entry with margin ps more."""
-    return Table(slews, slews, tuple(tuple(round(found[i, j] + margin) / 1000 for j in range(len(slews))) for i in range(len(slews))))
+def constraint_values(found, slews=CONSTRAINT_SLEWS):
+    """A 4 by 4 table in ns from {(i, j): ps}."""
+    return Table(slews, slews, tuple(tuple(round(found[i, j]) / 1000 for j in range(len(slews))) for i in range(len(slews))))
 
 
 def pulse_width_table(by_level, slews=CONSTRAINT_SLEWS):
@@ -751,9 +717,8 @@ def mean_table(first, second):
     return Table(first.index_1, first.index_2, tuple(tuple((a + b) / 2 for a, b in zip(one, two)) for one, two in zip(first.values, second.values)))
 
 
-def cell(spec, results, grid, area, margin=None):
-    """The Liberty cell of a latch, flop or pulse generator from {job name: result}, its setup and hold tables each
-    with the margin in ps that margin {table: ps} gives it. A latch must have its margins."""
+def cell(spec, results, grid, area):
+    """The Liberty cell of a latch, flop or pulse generator from {job name: result}."""
     kind, grid = kind_of(spec), cell_grid(spec, grid)
     pins = results["pins"]
     made = liberty.Cell(spec.name, area, "logic", dict(pins["leakage"]), storage=dict(spec.storage) or None)
@@ -778,15 +743,13 @@ def cell(spec, results, grid, area, margin=None):
     passive = [Table(grid.slews, None, (row,)) for row in pins["energy"]]
     # Only while the output holds, since its own internal power counts the clock edges that switch it
     clock.internal_power.append(liberty.Power(None, *passive, f"({kind.data}&{kind.output})|(!{kind.data}&!{kind.output})"))
-    if spec.kind == "latch" and set(margin or {}) != {constraint.name for constraint in constraints_of(spec)}:
-        raise ItsyError(f"{spec.name} has mismatch margins for {', '.join(sorted(margin or {})) or 'no table'}, and needs one for each setup and hold")
     for constraint in constraints_of(spec):
         if constraint.edge == 0:
             continue
         names = [Constraint(constraint.kind, edge, constraint.capture).name for edge in (1, 0)]
         found = [later(tables_by_name[name], tables_by_name[name + WINDOW]) if constraint.kind == "hold" else tables_by_name[name]
                  for name in names]
-        tables = [constraint_values(table, margin=(margin or {}).get(name, 0.0)) for name, table in zip(names, found)]
+        tables = [constraint_values(table) for table in found]
         data.timing.append(liberty.Timing(kind.clock, timing_type=constraint.timing_type, rise_constraint=tables[0], fall_constraint=tables[1]))
     if spec.kind == "latch":
         clock.timing.append(liberty.Timing(kind.clock, timing_type="min_pulse_width", rise_constraint=pulse_width_table(results["min_pulse_width"])))

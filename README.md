@@ -12,6 +12,7 @@ On a fresh machine, from the repository root:
 | `make test` | the same, then the pytest suite; this is what `.ci/run` calls |
 | `make update` | copies the views rebuilt in `build/views` over the committed ones |
 | `make compare` | writes `results/inv_x1.md`, INV_X1 against the kit's sg13g2_inv_1 |
+| `make mismatch` | after `make extract`, writes `results/eptspc_x1_mismatch.md`, EPTSPC_X1 at its Liberty setup and hold in 20 slow-corner mismatch samples |
 | `make results` | after `make`, writes `results/eptspc_x1.md` and `results/detspc_x1.md`, our latch, pulse generator and dual-edge flip-flop against the kit's latch and flip-flop |
 
 Each stage prints its wall time. GDS, extracted netlists, characterisation runs and sign-off reports stay in `build/` and are never committed.
@@ -39,7 +40,7 @@ Every spacing, width and enclosure comes from `itsy/tech/sg13g2_rules.csv`, whos
 
 Liberty files are written for the three corners of `signoff/itsy.limits.toml` from ngspice runs on the netlists that `signoff extract` writes. Delay and slew follow the kit's thresholds (50 % delay, 20 to 80 % slew) on a 7 by 7 grid of input slew and load. The input edge is not a straight ramp. It has the shape of the edge that an INV_X1 gives in an FO4 chain, held in `itsy/waveform.py` and written into each Liberty file as its normalized driver waveform, so that a re-simulation uses the same edge.
 
-Setup, hold and minimum pulse width are found by bisection to 1 ps on 4 by 4 tables of data and clock slew. A point passes only if the output ends at the right level with its delay at most 10 % above a run with the data early. Each hold is searched twice, once with the data long settled and once with it arriving at the setup of its other edge, and the table takes the later of the two. Taken apart, the two values can describe a data pulse too short for the cell: at the typical corner EPTSPC_X1's setup for a falling D and its hold for a rising D left D low for 18 ps, and the latch kept its 1. The setup and hold of EPTSPC_X1 also carry 3 sigma of their spread over 20 mismatch samples at the slow corner (seeds 1001 to 1020). PGEN_DE's CLK pin has its own slews up to 0.2 ns, because a slower clock edge eats into the chain delay and the pulse no longer reaches the rails.
+Setup, hold and minimum pulse width are found by bisection to 1 ps on 4 by 4 tables of data and clock slew. A point passes only if the output ends at the right level with its delay at most 10 % above a run with the data early. Each hold is searched twice, once with the data long settled and once with it arriving at the setup of its other edge, and the table takes the later of the two. Taken apart, the two values can describe a data pulse too short for the cell: at the typical corner EPTSPC_X1's setup for a falling D and its hold for a rising D left D low for 18 ps, and the latch kept its 1. Setup and hold carry no pad for mismatch. Instead `make mismatch` clocks EPTSPC_X1 with D at exactly its Liberty setup and hold in 20 mismatch samples at the slow corner (seeds 1001 to 1020) and counts the samples that capture every bit, in `results/eptspc_x1_mismatch.md`. PGEN_DE's CLK pin has its own slews up to 0.2 ns, because a slower clock edge eats into the chain delay and the pulse no longer reaches the rails.
 
 ## Cells
 
