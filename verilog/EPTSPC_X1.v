@@ -15,8 +15,8 @@ module EPTSPC_X1 (D, P, Q);
     (D +=> Q) = (0.180, 0.189);
     (posedge P => (Q +: D)) = (0.114, 0.158);
     // setup, hold and pulse width of itsy_typ_1p20V_25C with every pin at slew 0.1 ns
-    $setuphold(negedge P, posedge D, 0.196, -0.012);
-    $setuphold(negedge P, negedge D, 0.168, -0.019);
+    $setuphold(negedge P, posedge D, 0.182, -0.026);
+    $setuphold(negedge P, negedge D, 0.154, -0.031);
     $width(posedge P, 0.140);
   endspecify
 endmodule
