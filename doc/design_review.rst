@@ -77,9 +77,12 @@ Findings
        placed in a pulse net. Benches use the block's pulse path and judge
        the pulse at the farthest latch, with the routed parasitics once the
        block exists.
-     - ``itsy:spec:capture_de`` on the routed pulse net, and a test that each
-       pulse net of the block joins only PGEN outputs and latch P pins
-       (``itsy-project:block.regbank32``)
+     - ``itsy:spec:capture_de`` and ``itsy:spec:pgen_de_pulses``, which drive
+       32 EPTSPC_X1 straight from PGEN_DE over a lumped estimate of the pulse
+       net for now (``itsy-project:bench.pulse_net_estimate``). The routed
+       net's parasitics, and a test that each pulse net of the block joins
+       only PGEN outputs and latch P pins, wait for
+       ``itsy-project:block.regbank32``
    * - R6
      - The 0.36 um rails are wider than the 0.30 um at which M1.e applies, so
        Metal1 running over 1.0 um beside a rail needs 0.22 um of space and
@@ -227,8 +230,13 @@ Findings
        reset and that overrides setseed. A test runs one sample twice with a
        reset between and requires the same pulse width, and a different one
        from another seed.
-     - tests/cases/review/mc_seed_reset.sp,
-       ``itsy-project:review.mc_seed_reset``, ``itsy-project:mc.study``
+     - tests/cases/review/mc_seed_reset.sp, and
+       test_one_seed_gives_one_pulse_width_and_another_seed_another in
+       tests/test_mismatch.py. On PGEN_DE's schematic with 100 fF on P at
+       slow_1p08V_125C, seed 1001 gave 370.408 ps in two runs of one process
+       with a reset between and again in a second process, seed 1002 gave
+       357.242 ps and the nominal models 370.620 ps. The study's own decks
+       wait for ``itsy-project:mc.study``
    * - S5
      - Neither the pulse width nor the D timing keeps a margin for mismatch.
        The loop settles on the narrowest pulse that captures without
@@ -242,13 +250,21 @@ Findings
        rule moves this cell's setup to 200 to 205 ps, but nothing gives the
        pulse width a margin.
      - serious
-     - The latch's Liberty setup and hold include 3 sigma of its spread over
-       a fixed set of 20 slow-corner mismatch samples, and a sizing candidate
-       is feasible only if it also captures in those samples. Their seeds lie
-       outside 1 to 200 so that the yield gate stays an independent check.
-     - tests/cases/review/setup_spread.sp,
-       ``itsy-project:review.mismatch_margin``, ``itsy-project:size.loop``,
-       ``itsy:spec:capture_de_mismatch``
+     - No pad is added to the Liberty setup and hold, so any margin comes
+       from S3's pass criterion. ``itsy mismatch`` clocks EPTSPC_X1 with an
+       ideal P at the slow corner, D at exactly its Liberty setup and hold
+       and both slews at 0.1 ns, in 20 mismatch samples with seeds 1001 to
+       1020 and once on the nominal models, and counts the samples that take
+       every bit. The seeds lie outside 1 to 200 so that the yield gate stays
+       an independent check. A sizing candidate must also capture in those
+       samples.
+     - results/eptspc_x1_mismatch.md, made again by
+       test_the_committed_report_is_the_checks_own in tests/test_mismatch.py.
+       18 of the 20 samples take every bit. Seeds 1005 and 1017 miss every 0,
+       which D holds for 166 ps (setup 209 ps for a falling D, hold -43 ps
+       for a rising one), and in a probe both took every bit with 5 ps more
+       setup. ``itsy-project:review.mismatch_margin``,
+       ``itsy-project:size.loop``, ``itsy:spec:capture_de_mismatch``
    * - S6
      - The yield gate can pass on 200-sample results made from an older
        latch, because a change that leaves the pulse width alone can leave
