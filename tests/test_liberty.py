@@ -91,12 +91,18 @@ def tool(command, tmp_path):
     return done.returncode, said, done.stdout
 
 
-def test_opensta_reads_it_with_no_warning(tmp_path):
-    path = tmp_path / "itsy.lib"
-    liberty.write(sample(), path)
-    (tmp_path / "read.tcl").write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
-    code, said, out = tool(["sta", "-no_init", "-exit", "read.tcl"], tmp_path)
+def sta_reads(library, folder):
+    """The library written and read by OpenSTA, which must say nothing. Returns the path and the cells it counted."""
+    path = folder / "itsy.lib"
+    liberty.write(library, path)
+    (folder / "read.tcl").write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
+    code, said, out = tool(["sta", "-no_init", "-exit", "read.tcl"], folder)
     assert (code, said) == (0, [])
+    return path, out
+
+
+def test_opensta_reads_it_with_no_warning(tmp_path):
+    _, out = sta_reads(sample(), tmp_path)
     assert "CELLS 4" in out
 
 
@@ -243,11 +249,7 @@ def test_reader_refuses_a_constraint_without_tables_and_an_unknown_type():
 
 
 def test_tools_read_latches_flops_and_pulse_generators(tmp_path):
-    path = tmp_path / "itsy.lib"
-    liberty.write(clocked_sample(), path)
-    (tmp_path / "read.tcl").write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
-    code, said, out = tool(["sta", "-no_init", "-exit", "read.tcl"], tmp_path)
-    assert (code, said) == (0, [])
+    path, out = sta_reads(clocked_sample(), tmp_path)
     assert "CELLS 3" in out
     code, said, out = tool(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
     assert (code, said) == (0, [])
