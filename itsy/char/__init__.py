@@ -131,6 +131,10 @@ def write_libraries(specs, corners, netlists, areas, out_dir, work_dir, workers=
         seconds = sum(job.seconds for job in found)
         print(f"{corner.name}: {len(found)} ngspice processes with {sum(job.analyses for job in found)} analyses, "
               f"{seconds:.0f} s of process time, wrote {path}")
+        for spec, jobs, _ in planned:
+            if jobs:
+                print(f"  {spec.name}: {len(jobs)} ngspice processes with {sum(job.analyses for job in jobs)} analyses, "
+                      f"{sum(job.seconds for job in jobs):.0f} s")
         written[corner.name] = cells
     print(f"characterised {len(specs)} cells at {len(corners)} corners in {time.monotonic() - begun:.1f} s with {workers or os.cpu_count()} workers")
     return written
