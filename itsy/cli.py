@@ -126,6 +126,25 @@ def mismatch(args):
     print(f"{check.capturing(samples)} of {len(samples) - 1} mismatch samples of {check.CELL} capture every bit; wrote {path}")
 
 
+def bank(args):
+    from itsy import block
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(block.bank_netlist())
+    print(f"wrote {args.out}")
+
+
+def pulse_nets(args):
+    from itsy import block
+    netlist = block.read(args.netlist)
+    faults = block.pulse_faults(netlist)
+    for fault in faults:
+        print(fault)
+    if faults:
+        raise ItsyError(f"{len(faults)} faults in the pulse nets of {args.netlist}")
+    counts = ", ".join(f"{count} {cell}" for cell, count in sorted(block.cell_counts(netlist).items()))
+    print(f"{args.netlist}: every pulse net holds one generator output and latch enables only ({counts})")
+
+
 def bench_command(name):
     def run(args):
         from itsy.bench import commands
@@ -169,6 +188,12 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=Path("results/eptspc_x1_mismatch.md"))
     command.add_argument("--workers", type=int, default=None)
     command.set_defaults(run=mismatch)
+    command = commands.add_parser("bank", help="the register bank's structural netlist")
+    command.add_argument("--out", type=Path, default=Path("flow/regbank32/regbank32.v"))
+    command.set_defaults(run=bank)
+    command = commands.add_parser("pulse-nets", help="fail unless every pulse net of a netlist holds one generator output and latch enables only")
+    command.add_argument("netlist", type=Path)
+    command.set_defaults(run=pulse_nets)
     command = commands.add_parser("update", help="copy the views in build/views over the committed ones")
     command.set_defaults(run=update)
     command = commands.add_parser("bench", help="a bench's figures for signoff, or the plain decks")
