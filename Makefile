@@ -4,9 +4,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 ITSY := PYTHONPATH=$(CURDIR) $(BIN)/python -m itsy.cli
 CONFIG := signoff/itsy.toml
-BUILD_STAGES := setup draw extract char verilog
+BUILD_STAGES := setup draw extract block char verilog
 
-.PHONY: all test setup draw extract char verilog update compare results mismatch signoff pytest pending clean
+.PHONY: all test setup draw extract block char verilog update compare results mismatch signoff pytest pending clean
 
 # stages in turn, each with its wall time
 define stages
@@ -36,6 +36,24 @@ draw: setup
 # the kit's inverter too, for results/inv_x1.md and its test
 extract: setup
 	signoff extract $(CONFIG) $$($(ITSY) list) sg13g2_inv_1
+
+# the register bank, placed and routed on our cells, with its wall time
+BLOCK := build/block
+BLOCK_STEPS := floorplan pins tapcell pdn place route fill
+OPENROAD := openroad -exit -no_init -no_splash -threads 2
+
+block: setup
+	@start=$$(date +%s); mkdir -p $(BLOCK); \
+	$(ITSY) pulse-nets flow/regbank32/regbank32.v || exit 1; \
+	for step in $(BLOCK_STEPS); do \
+	  $(OPENROAD) flow/regbank32/$$step.tcl > $(BLOCK)/$$step.log 2>&1 || \
+	    { tail -n 20 $(BLOCK)/$$step.log; echo "block step $$step failed, log in $(BLOCK)/$$step.log"; exit 1; }; \
+	  grep '^block: ' $(BLOCK)/$$step.log; \
+	done; \
+	flow/regbank32/merge.sh > $(BLOCK)/merge.log 2>&1 || { tail -n 20 $(BLOCK)/merge.log; echo "GDS merge failed"; exit 1; }; \
+	echo "wrote $(BLOCK)/regbank32.odb, $(BLOCK)/regbank32.def and $(BLOCK)/regbank32.gds"; \
+	$(ITSY) junctions $(BLOCK)/regbank32.def || exit 1; \
+	echo "make block: $$(( $$(date +%s) - start )) s"
 
 char: setup
 	$(ITSY) char

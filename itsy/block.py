@@ -166,3 +166,75 @@ def cell_counts(netlist):
         counts[instance.cell] = counts.get(instance.cell, 0) + 1
     return counts
 
+
+@dataclass(frozen=True)
+class Placed:
+    name: str
+    cell: str
+    x: int  # lower left, DEF units
+    y: int
+    orient: str
+
+
+def read_def(text, source="DEF"):
+    """The placed components and the distance unit of a DEF file."""
+    units = re.search(r"^\s*UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    section = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if not units or not section:
+        raise ItsyError(f"{source}: no {'UNITS' if not units else 'COMPONENTS'} section")
+    placed = []
+    for entry in section.group(2).split(";")[:-1]:
+        entry = " ".join(entry.split())
+        found = re.fullmatch(rf"- ({NAME}) ({NAME}) (?:\+ SOURCE \w+ )?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (N|S|FN|FS)", entry)
+        if not found:
+            raise ItsyError(f"{source}: unplaced or unreadable component '{entry[:60]}'")
+        name, cell, x, y, orient = found.groups()
+        placed.append(Placed(name, cell, int(x), int(y), orient))
+    if len(placed) != int(section.group(1)):
+        raise ItsyError(f"{source}: COMPONENTS gives {section.group(1)} components and lists {len(placed)}")
+    return int(units.group(1)), placed
+
+
+def lef_size(path):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ItsyError(f"cannot read {path}: {error.strerror}") from None
+    size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)
+    if not size:
+        raise ItsyError(f"{path}: no SIZE")
+    return float(size.group(1)), float(size.group(2))
+
+
+def junctions(placed, widths, site, row_height):
+    """Counts of the places where R7's faults would show: a TAP beside or above a logic cell, and
+    cell sides in neighbouring rows one site apart where the pSD halves of the rows face each other.
+    widths, site and row_height are in DEF units."""
+    kinds = {}
+    for part in placed:
+        if part.cell not in widths:
+            raise ItsyError(f"{part.name} is a {part.cell}, whose width is not known")
+        kinds[part.name] = library.get(part.cell).SPEC.kind
+    found = {"tap_beside_logic": 0, "tap_above_logic": 0, "psd_sides_one_site_apart": 0}
+    for tap in placed:
+        if kinds[tap.name] != "tap":
+            continue
+        for other in placed:
+            if kinds[other.name] in ("tap", "fill"):
+                continue
+            if other.y == tap.y and (other.x + widths[other.cell] == tap.x or tap.x + widths[tap.cell] == other.x):
+                found["tap_beside_logic"] += 1
+            if abs(other.y - tap.y) == row_height and other.x < tap.x + widths[tap.cell] and tap.x < other.x + widths[other.cell]:
+                found["tap_above_logic"] += 1
+
+    # A row whose pSD is on top (N) meets the one above it (FS) across VDD.
+    sides = {}
+    for part in placed:
+        if kinds[part.name] != "tap":
+            half = "top" if part.orient in ("N", "FN") else "bottom"
+            sides.setdefault((part.y, half), set()).update((part.x, part.x + widths[part.cell]))
+    for (y, half), below in sides.items():
+        if half == "top":
+            above = sides.get((y + row_height, "bottom"), set())
+            found["psd_sides_one_site_apart"] += sum(1 for x in below if x + site in above or x - site in above)
+    return found

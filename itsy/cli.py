@@ -145,6 +145,22 @@ def pulse_nets(args):
     print(f"{args.netlist}: every pulse net holds one generator output and latch enables only ({counts})")
 
 
+def block_junctions(args):
+    from itsy import block
+    from itsy.layout.template import HEIGHT, SITE_WIDTH
+    try:
+        text = args.design.read_text()
+    except OSError as error:
+        raise ItsyError(f"cannot read {args.design}: {error.strerror}") from None
+    units, placed = block.read_def(text, str(args.design))
+    widths = {cell: round(block.lef_size(args.lef / f"{cell}.lef")[0] * units) for cell in {part.cell for part in placed}}
+    found = block.junctions(placed, widths, SITE_WIDTH * units // 1000, HEIGHT * units // 1000)
+    print(", ".join(f"{kind} {count}" for kind, count in found.items()))
+    missing = [kind for kind, count in found.items() if count == 0]
+    if missing:
+        raise ItsyError(f"{args.design} has no {', '.join(missing)}, so its DRC does not cover them")
+
+
 def bench_command(name):
     def run(args):
         from itsy.bench import commands
@@ -194,6 +210,10 @@ def main(argv=None):
     command = commands.add_parser("pulse-nets", help="fail unless every pulse net of a netlist holds one generator output and latch enables only")
     command.add_argument("netlist", type=Path)
     command.set_defaults(run=pulse_nets)
+    command = commands.add_parser("junctions", help="fail unless a placed block has a TAP beside and above logic and pSD sides one site apart")
+    command.add_argument("design", type=Path, help="the placed DEF")
+    command.add_argument("--lef", type=Path, default=Path("lef"), help="folder of the cells' LEF")
+    command.set_defaults(run=block_junctions)
     command = commands.add_parser("update", help="copy the views in build/views over the committed ones")
     command.set_defaults(run=update)
     command = commands.add_parser("bench", help="a bench's figures for signoff, or the plain decks")

@@ -105,3 +105,119 @@ def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ItsyError, match="cannot read"):
         block.read(tmp_path / "regbank32.v")
 
+
+# junctions of the placed block
+
+SITE, ROW = 480, 3360
+WIDTHS = {"TAP": 960, "INV_X1": 1440, "EPTSPC_X1": 4800}
+
+
+def placed(*parts):
+    return [block.Placed(f"u{index}", cell, x, y, orient) for index, (cell, x, y, orient) in enumerate(parts)]
+
+
+def counts(*parts):
+    return block.junctions(placed(*parts), WIDTHS, SITE, ROW)
+
+
+def test_tap_beside_logic_is_counted_only_when_abutting():
+    assert counts(("TAP", 4800, 0, "N"), ("INV_X1", 5760, 0, "N"))["tap_beside_logic"] == 1
+    assert counts(("INV_X1", 3360, 0, "N"), ("TAP", 4800, 0, "N"))["tap_beside_logic"] == 1
+    assert counts(("TAP", 4800, 0, "N"), ("INV_X1", 6240, 0, "N"))["tap_beside_logic"] == 0
+    assert counts(("TAP", 4800, 0, "N"), ("TAP", 5760, 0, "N"))["tap_beside_logic"] == 0
+
+
+def test_tap_above_logic_needs_overlap_in_the_next_row():
+    assert counts(("TAP", 4800, ROW, "FS"), ("INV_X1", 5280, 0, "N"))["tap_above_logic"] == 1
+    assert counts(("INV_X1", 5280, ROW, "FS"), ("TAP", 4800, 0, "N"))["tap_above_logic"] == 1
+    assert counts(("TAP", 4800, ROW, "FS"), ("INV_X1", 5760, 0, "N"))["tap_above_logic"] == 0
+    assert counts(("TAP", 4800, 2 * ROW, "N"), ("INV_X1", 4800, 0, "N"))["tap_above_logic"] == 0
+
+
+def test_sides_one_site_apart_only_across_the_psd_halves():
+    assert counts(("INV_X1", 4800, 0, "N"), ("EPTSPC_X1", 5280, ROW, "FS"))["psd_sides_one_site_apart"] == 1
+    assert counts(("EPTSPC_X1", 5280, 0, "N"), ("INV_X1", 4800, ROW, "FS"))["psd_sides_one_site_apart"] == 1
+    assert counts(("INV_X1", 4800, 0, "N"), ("INV_X1", 5280, ROW, "FS"))["psd_sides_one_site_apart"] == 2
+    assert counts(("EPTSPC_X1", 4800, 0, "N"), ("INV_X1", 5760, ROW, "FS"))["psd_sides_one_site_apart"] == 0
+    assert counts(("INV_X1", 4800, 0, "FS"), ("EPTSPC_X1", 5280, ROW, "N"))["psd_sides_one_site_apart"] == 0
+
+
+def test_unknown_cell_width_fails():
+    with pytest.raises(ItsyError, match="BUF_X2, whose width"):
+        counts(("BUF_X2", 0, 0, "N"))
+
+
+DEF = """VERSION 5.8 ;
+DESIGN regbank32 ;
+UNITS DISTANCE MICRONS 1000 ;
+COMPONENTS 2 ;
+    - TAP_1 TAP + SOURCE DIST + FIXED ( 24000 6720 ) N ;
+    - latch_0 EPTSPC_X1 + PLACED ( 20160 10080 ) FS ;
+END COMPONENTS
+END DESIGN
+"""
+
+
+def test_def_components_are_read():
+    units, parts = block.read_def(DEF)
+    assert units == 1000
+    assert parts == [block.Placed("TAP_1", "TAP", 24000, 6720, "N"), block.Placed("latch_0", "EPTSPC_X1", 20160, 10080, "FS")]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""), "no UNITS"),
+    (lambda text: text.replace("END COMPONENTS", "END"), "no COMPONENTS"),
+    (lambda text: text.replace("+ PLACED ( 20160 10080 ) FS", "+ UNPLACED"), "unplaced or unreadable"),
+    (lambda text: text.replace("COMPONENTS 2 ;", "COMPONENTS 3 ;"), "gives 3 components and lists 2"),
+])
+def test_garbled_def_fails(change, message):
+    with pytest.raises(ItsyError, match=message):
+        block.read_def(change(DEF))
+
+
+def test_junctions_command_fails_without_a_tap_beside_logic(tmp_path):
+    design = tmp_path / "placed.def"
+    design.write_text(DEF)
+    result = itsy("junctions", str(design))
+    assert result.returncode == 2
+    assert "has no tap_beside_logic, psd_sides_one_site_apart" in result.stderr
+    assert itsy("junctions", str(tmp_path / "missing.def")).returncode == 2
+
+
+# flow checks in OpenROAD
+
+def openroad(script, tmp_path, **environment):
+    path = tmp_path / "check.tcl"
+    path.write_text(script)
+    return subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(path)], cwd=ROOT,
+                          env={**os.environ, **environment}, capture_output=True, text=True, timeout=120)
+
+
+FLOORPLAN = """source flow/regbank32/settings.tcl
+source flow/regbank32/checks.tcl
+read_lef $tech_lef
+read_lef lef/itsy_site.lef
+foreach cell $cells { read_lef lef/$cell.lef }
+read_verilog $netlist
+link_design regbank32
+set width $::env(CORE_WIDTH)
+initialize_floorplan -site itsy_site -die_area [list 0 0 [expr {$width + 9.60}] 40.32] \\
+  -core_area [list 4.80 6.72 [expr {4.80 + $width}] 33.60]
+tapcell -distance $tap_distance -tapcell_master TAP
+puts "bare: [rows_without_tap]"
+"""
+
+
+def test_every_row_gets_a_tap_from_two_tap_distances_on(tmp_path):
+    result = openroad(FLOORPLAN, tmp_path, CORE_WIDTH="40.32")
+    assert "bare: \n" in result.stdout, result.stdout + result.stderr
+    result = openroad(FLOORPLAN, tmp_path, CORE_WIDTH="39.84")
+    assert "bare: ROW_1 ROW_3 ROW_5\n" in result.stdout, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("count, fails", [("0", False), ("1", True), ("{}", True), ("x", True), ("-1", True)])
+def test_router_violations_stop_the_flow(tmp_path, count, fails):
+    result = openroad(f"source flow/regbank32/checks.tcl\nrequire_no_violations {count} route_drc.rpt\nputs passed\n", tmp_path)
+    assert ("passed" not in result.stdout) == fails, result.stdout + result.stderr
+    if count == "1":
+        assert "detailed route left 1 violations" in result.stdout + result.stderr

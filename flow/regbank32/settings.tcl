@@ -1,0 +1,16 @@
+# Settings shared by the bank's flow steps
+set block build/block
+set netlist flow/regbank32/regbank32.v
+set liberty liberty/itsy_typ_1p20V_25C.lib
+set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
+set cells {INV_X1 TAP PGEN_DE EPTSPC_X1 DETSPC_X1}
+
+# FILL2 and FILL1 join this list once they are drawn
+set fillers {}
+
+# Core origin on the 0.48 um pin grid and eight rows, so that odd rows are wide enough for their TAP
+set die_area {0 0 52.80 40.32}
+set core_area {4.80 6.72 48.00 33.60}
+set tap_distance 20
+set place_density 0.70
