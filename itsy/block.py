@@ -207,15 +207,15 @@ def lef_size(path):
 
 
 def junctions(placed, widths, site, row_height):
-    """Counts of the places where R7's faults would show: a TAP beside or above a logic cell, and
-    cell sides in neighbouring rows one site apart where the pSD halves of the rows face each other.
-    widths, site and row_height are in DEF units."""
+    """Counts of the places where R7's faults would show: a TAP beside or above a logic cell, cell sides in
+    neighbouring rows one site apart where the pSD halves of the rows face each other, and two TAPs that
+    meet only at a corner there. widths, site and row_height are in DEF units."""
     kinds = {}
     for part in placed:
         if part.cell not in widths:
             raise ItsyError(f"{part.name} is a {part.cell}, whose width is not known")
         kinds[part.name] = library.get(part.cell).SPEC.kind
-    found = {"tap_beside_logic": 0, "tap_above_logic": 0, "psd_sides_one_site_apart": 0}
+    found = {"tap_beside_logic": 0, "tap_above_logic": 0, "psd_sides_one_site_apart": 0, "tap_corners_across_psd": 0}
     for tap in placed:
         if kinds[tap.name] != "tap":
             continue
@@ -228,13 +228,27 @@ def junctions(placed, widths, site, row_height):
                 found["tap_above_logic"] += 1
 
     # A row whose pSD is on top (N) meets the one above it (FS) across VDD.
-    sides = {}
+    sides, taps = {}, {}
     for part in placed:
-        if kinds[part.name] != "tap":
-            half = "top" if part.orient in ("N", "FN") else "bottom"
-            sides.setdefault((part.y, half), set()).update((part.x, part.x + widths[part.cell]))
+        half = "top" if part.orient in ("N", "FN") else "bottom"
+        ends = (part.x, part.x + widths[part.cell])
+        (taps if kinds[part.name] == "tap" else sides).setdefault((part.y, half), []).append(ends)
     for (y, half), below in sides.items():
         if half == "top":
-            above = sides.get((y + row_height, "bottom"), set())
-            found["psd_sides_one_site_apart"] += sum(1 for x in below if x + site in above or x - site in above)
+            above = {x for ends in sides.get((y + row_height, "bottom"), []) for x in ends}
+            found["psd_sides_one_site_apart"] += sum(1 for ends in below for x in ends if x + site in above or x - site in above)
+    for (y, half), below in taps.items():
+        if half == "top":
+            for left, right in below:
+                found["tap_corners_across_psd"] += sum(1 for other in taps.get((y + row_height, "bottom"), [])
+                                                       if other[0] == right or other[1] == left)
     return found
+
+
+def junction_faults(found):
+    """A placement whose DRC would not cover R7's junctions, or that has two TAPs whose logic neighbours'
+    pSD bands would meet at a point."""
+    faults = [f"no {kind}" for kind in ("tap_beside_logic", "tap_above_logic", "psd_sides_one_site_apart") if found[kind] == 0]
+    if found["tap_corners_across_psd"]:
+        faults.append(f"{found['tap_corners_across_psd']} tap_corners_across_psd")
+    return faults

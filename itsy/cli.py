@@ -156,9 +156,9 @@ def block_junctions(args):
     widths = {cell: round(block.lef_size(args.lef / f"{cell}.lef")[0] * units) for cell in {part.cell for part in placed}}
     found = block.junctions(placed, widths, SITE_WIDTH * units // 1000, HEIGHT * units // 1000)
     print(", ".join(f"{kind} {count}" for kind, count in found.items()))
-    missing = [kind for kind, count in found.items() if count == 0]
-    if missing:
-        raise ItsyError(f"{args.design} has no {', '.join(missing)}, so its DRC does not cover them")
+    faults = block.junction_faults(found)
+    if faults:
+        raise ItsyError(f"{args.design} has {', '.join(faults)}")
 
 
 def bench_command(name):
@@ -210,7 +210,7 @@ def main(argv=None):
     command = commands.add_parser("pulse-nets", help="fail unless every pulse net of a netlist holds one generator output and latch enables only")
     command.add_argument("netlist", type=Path)
     command.set_defaults(run=pulse_nets)
-    command = commands.add_parser("junctions", help="fail unless a placed block has a TAP beside and above logic and pSD sides one site apart")
+    command = commands.add_parser("junctions", help="fail unless a placed block has a TAP beside and above logic and pSD sides one site apart, and no two TAPs that meet at a corner across pSD")
     command.add_argument("design", type=Path, help="the placed DEF")
     command.add_argument("--lef", type=Path, default=Path("lef"), help="folder of the cells' LEF")
     command.set_defaults(run=block_junctions)

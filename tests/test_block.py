@@ -142,6 +142,21 @@ def test_sides_one_site_apart_only_across_the_psd_halves():
     assert counts(("INV_X1", 4800, 0, "FS"), ("EPTSPC_X1", 5280, ROW, "N"))["psd_sides_one_site_apart"] == 0
 
 
+def test_taps_meeting_at_a_corner_across_psd_are_counted():
+    assert counts(("TAP", 4800, 0, "N"), ("TAP", 5760, ROW, "FS"))["tap_corners_across_psd"] == 1
+    assert counts(("TAP", 5760, 0, "N"), ("TAP", 4800, ROW, "FS"))["tap_corners_across_psd"] == 1
+    assert counts(("TAP", 4800, 0, "N"), ("TAP", 6240, ROW, "FS"))["tap_corners_across_psd"] == 0
+    assert counts(("TAP", 4800, 0, "N"), ("TAP", 5280, ROW, "FS"))["tap_corners_across_psd"] == 0
+    assert counts(("TAP", 4800, 0, "FS"), ("TAP", 5760, ROW, "N"))["tap_corners_across_psd"] == 0
+
+
+def test_junction_faults():
+    found = {"tap_beside_logic": 1, "tap_above_logic": 1, "psd_sides_one_site_apart": 1, "tap_corners_across_psd": 0}
+    assert block.junction_faults(found) == []
+    assert block.junction_faults({**found, "tap_corners_across_psd": 1}) == ["1 tap_corners_across_psd"]
+    assert block.junction_faults({**found, "tap_above_logic": 0}) == ["no tap_above_logic"]
+
+
 def test_unknown_cell_width_fails():
     with pytest.raises(ItsyError, match="BUF_X2, whose width"):
         counts(("BUF_X2", 0, 0, "N"))
@@ -180,7 +195,7 @@ def test_junctions_command_fails_without_a_tap_beside_logic(tmp_path):
     design.write_text(DEF)
     result = itsy("junctions", str(design))
     assert result.returncode == 2
-    assert "has no tap_beside_logic, psd_sides_one_site_apart" in result.stderr
+    assert "has no tap_beside_logic, no psd_sides_one_site_apart" in result.stderr
     assert itsy("junctions", str(tmp_path / "missing.def")).returncode == 2
 
 
@@ -202,7 +217,7 @@ read_verilog $netlist
 link_design regbank32
 set width $::env(CORE_WIDTH)
 initialize_floorplan -site itsy_site -die_area [list 0 0 [expr {$width + 9.60}] 40.32] \\
-  -core_area [list 4.80 6.72 [expr {4.80 + $width}] 33.60]
+  -core_area [list 4.80 6.72 [expr {4.80 + $width}] 33.60] -flip_sites itsy_site
 tapcell -distance $tap_distance -tapcell_master TAP
 puts "bare: [rows_without_tap]"
 """
@@ -212,7 +227,7 @@ def test_every_row_gets_a_tap_from_two_tap_distances_on(tmp_path):
     result = openroad(FLOORPLAN, tmp_path, CORE_WIDTH="40.32")
     assert "bare: \n" in result.stdout, result.stdout + result.stderr
     result = openroad(FLOORPLAN, tmp_path, CORE_WIDTH="39.84")
-    assert "bare: ROW_1 ROW_3 ROW_5\n" in result.stdout, result.stdout + result.stderr
+    assert "bare: ROW_2 ROW_4 ROW_6\n" in result.stdout, result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("count, fails", [("0", False), ("1", True), ("{}", True), ("x", True), ("-1", True)])

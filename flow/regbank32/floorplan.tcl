@@ -9,7 +9,10 @@ foreach cell $cells {
 read_verilog $netlist
 link_design regbank32
 
-initialize_floorplan -site itsy_site -die_area $die_area -core_area $core_area
+# Rows start flipped, so the top and bottom rows, whose taps tapcell does not stagger, meet their
+# neighbours across VSS. Across VDD a TAP one TAP width beside the TAP of the next row leaves the
+# pSD bands of their neighbours touching at a corner, which breaks pSD.a and pSD.b.
+initialize_floorplan -site itsy_site -die_area $die_area -core_area $core_area -flip_sites itsy_site
 
 # tracks, the vertical ones on the cells' pin columns
 make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42

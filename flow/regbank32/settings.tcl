@@ -9,7 +9,9 @@ set cells {INV_X1 TAP PGEN_DE EPTSPC_X1 DETSPC_X1}
 # FILL2 and FILL1 join this list once they are drawn
 set fillers {}
 
-# Core origin on the 0.48 um pin grid and eight rows, so that odd rows are wide enough for their TAP
+# The core starts on the 0.48 um pin grid. Its rows are 90 sites long, so that the rows whose first
+# TAP comes two tap distances in still get one, and there are eight of them, an even number, so
+# that the top row too meets its neighbour across VSS.
 set die_area {0 0 52.80 40.32}
 set core_area {4.80 6.72 48.00 33.60}
 set tap_distance 20
