@@ -79,10 +79,11 @@ Findings
        block exists.
      - ``itsy:spec:capture_de`` and ``itsy:spec:pgen_de_pulses``, which drive
        32 EPTSPC_X1 straight from PGEN_DE over a lumped estimate of the pulse
-       net for now (``itsy-project:bench.pulse_net_estimate``). The routed
-       net's parasitics, and a test that each pulse net of the block joins
-       only PGEN outputs and latch P pins, wait for
-       ``itsy-project:block.regbank32``
+       net for now (``itsy-project:bench.pulse_net_estimate``).
+       test_bank_pulse_net_holds_only_the_generator_and_latch_enables and
+       test_buffer_in_the_pulse_net_fails in tests/test_block.py, and
+       ``itsy pulse-nets`` at the start of ``make block``. The routed net's
+       parasitics wait for ``itsy-project:bench.pulse_net_estimate``
    * - R6
      - The 0.36 um rails are wider than the 0.30 um at which M1.e applies, so
        Metal1 running over 1.0 um beside a rail needs 0.22 um of space and
@@ -92,18 +93,25 @@ Findings
        rail clearance is computed from them.
      - signoff drc of INV_X1 and TAP, and
        test_wide_metal_space_and_its_thresholds_are_rows in
-       tests/test_rules.py. DRC of the later cells and of the routed block
-       waits for them (``itsy-project:block.regbank32``).
+       tests/test_rules.py. DRC of the later cells waits for them, and DRC
+       of the routed bank for its fillers (``itsy:routed``).
    * - R7
      - pSD pulled back from the cell sides leaves a 0.17 um neck, under the
        0.31 um of pSD.a, where stacked rows start one site apart. A staggered
        TAP puts its ptap pSD across the VSS rail from another row's NMOS.
      - serious
      - pSD covers the full width of logic and FILL cells. TAP's implant shapes
-       keep the rule-table spacings from all four of its edges.
-     - signoff abutment of INV_X1 and TAP, and later DRC of the routed block
-       with staggered taps and rows one site apart
-       (``itsy-project:block.regbank32``)
+       keep the rule-table spacings from all four of its edges. In the routed
+       bank tapcell also put a TAP of the bottom row, whose taps it does not
+       stagger, one TAP width beside a TAP of the next row across VDD, where
+       the pSD bands of their neighbours met at a corner (pSD.a, pSD.b). The
+       bank's rows start flipped, so that its top and bottom rows meet their
+       neighbours across VSS.
+     - signoff abutment of INV_X1 and TAP, and DRC of the routed bank
+       (``itsy:routed``, open until its fillers exist). ``itsy junctions``
+       fails the bank's flow unless the placement has a TAP beside and above
+       logic and pSD sides one site apart, or if two TAPs meet at a corner
+       across pSD (tests/test_block.py)
    * - R8
      - Retention was run only at tt and ss, where it cannot fail. At mos_ff,
        1.32 V and 125 C, off currents of about 2 nA (NMOS) and 5 nA (PMOS)
