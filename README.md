@@ -8,7 +8,8 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv`, draws every cell, extracts it, characterises it at the three corners and runs `signoff run signoff/itsy.toml` |
+| `make` | creates `.venv`, draws every cell, extracts it, routes the register bank, characterises the cells at the three corners and runs `signoff run signoff/itsy.toml` |
+| `make block` | after `make draw`, places and routes the register bank in `build/block` with OpenROAD, merges our cell GDS into it with KLayout and prints its wall time |
 | `make test` | the same, then the pytest suite; this is what `.ci/run` calls |
 | `make update` | copies the views rebuilt in `build/views` over the committed ones |
 | `make compare` | writes `results/inv_x1.md`, INV_X1 against the kit's sg13g2_inv_1 |
@@ -19,7 +20,7 @@ Each stage prints its wall time. GDS, extracted netlists, characterisation runs 
 
 ## Tools
 
-The flow needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `sta`, `yosys`, `make` and `patch`, with `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`. Python packages (gdstk, numpy, scipy, pytest) come from PyPI into `.venv`.
+The flow needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad`, `sta`, `yosys`, `make` and `patch`, with `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2` and `FLOW_HOME` at an OpenROAD-flow-scripts `flow` folder. The bank's flow reads the kit's technology LEF in place and calls the RC settings and the DEF to GDS merge of that folder's `ihp-sg13g2` platform. Python packages (gdstk, numpy, scipy, pytest) come from PyPI into `.venv`.
 
 `signoff` is the project's sign-off command. It judges what the flow has built and builds nothing itself. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints after every run.
 
@@ -54,7 +55,11 @@ Setup, hold and minimum pulse width are found by bisection to 1 ps on 4 by 4 tab
 
 The areas are the LEF sizes of the committed views. Every cell is drawn from a column plan in its module under `itsy/cells`; `doc/layout.md` explains the plans, the channel tracks and the poly buses under the rails. The testbenches and what they print are described in `benches/README.md`.
 
-The rest of the library (INV_X4, BUF_X2, TIE, FILL1, FILL2, PGEN_SE, EPTSPC4_X1), the register bank, the sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
+The rest of the library (INV_X4, BUF_X2, TIE, FILL1, FILL2, PGEN_SE, EPTSPC4_X1), the sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
+
+## Register bank
+
+`regbank32` is a 32-bit bank of EPTSPC_X1 latches on one PGEN_DE, with a DETSPC_X1 status slice, placed and routed by `make block`. `doc/block.md` describes it and its flow. Its rows have no fillers until FILL1 and FILL2 are drawn, so signoff's `routed` check fails DRC and LVS for now (the row `itsy:routed` in `signoff/pending`).
 
 ## Layout of the repository
 
@@ -63,7 +68,8 @@ The rest of the library (INV_X4, BUF_X2, TIE, FILL1, FILL2, PGEN_SE, EPTSPC4_X1)
 | `itsy/` | the Python package: tech, layout, cells, views, char, bench, cli |
 | `benches/` | SPICE testbenches and their README |
 | `cells/`, `lef/`, `liberty/`, `verilog/` | committed views, each generated and saying so in its first line |
+| `flow/regbank32/` | the bank's netlist, written by `itsy bank`, and its OpenROAD and KLayout steps |
 | `signoff/` | `itsy.toml`, the locked `itsy.limits.toml` and `pending` |
 | `tests/` | pytest; `tests/cases` for inputs we write, `tests/fixtures` for files from elsewhere, `tests/faults` for planted bugs |
-| `doc/` | design notes (`layout.md`) and `design_review.rst` |
+| `doc/` | design notes (`layout.md`, `block.md`) and `design_review.rst` |
 | `results/` | short reports, each naming the run that made it |

@@ -1,0 +1,53 @@
+# Register bank
+
+`regbank32` is a 32-bit register bank made of our own cells and placed and routed by OpenROAD. Its 32 EPTSPC_X1 latches hang on the pulse net of one PGEN_DE, so every bit takes D once after each CLK edge, rising and falling. CLK reaches PGEN_DE through two INV_X1 in series, which stand in for BUF_X2 until that cell is drawn. A status slice uses the other central cells: a DETSPC_X1 on the same buffered clock, with an INV_X1 on its output.
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | clock, both edges capture |
+| D[31:0] | input | data |
+| Q[31:0] | output | D as taken at the last CLK edge |
+| STATUS_D | input | status bit |
+| STATUS_QN | output | STATUS_D as taken at the last CLK edge, inverted |
+| VDD, VSS | supply | pins on the Metal4 straps |
+
+The pulse net joins PGEN_DE's P to the 32 latch P pins and to nothing else, because a buffer would turn a pulse of a few inverter delays into a blip at the slow corner (design review, R5). `itsy pulse-nets` checks every pulse net of the netlist at the start of the flow. tests/test_block.py shows it failing on a copy of the netlist with two inverters in the pulse net.
+
+The netlist `flow/regbank32/regbank32.v` is written by `itsy bank` from `itsy/block.py`, and a test holds the committed file equal to what the generator writes. After a change to the bank, run `itsy bank` and commit both.
+
+## Flow
+
+`make block` runs one OpenROAD Tcl script a step with `openroad -exit` on two threads. Each step reads the database of the one before from `build/block`, and every output stays there.
+
+| step | what it does |
+|---|---|
+| floorplan | reads the kit's technology LEF in place and our cell LEF, makes 8 rows of 90 itsy_site sites from (4.80, 6.72) um with the first row flipped, and sets tracks with Metal2 on x = 0.24 + 0.48 k |
+| pins | places the ports on Metal2 and Metal3 at the die edge |
+| tapcell | places TAP at a distance of 20 um in staggered rows and fails if a row holds no TAP |
+| pdn | Metal1 followpins of 0.36 um on the cell rails, joined by Metal4 straps that are also the supply pins |
+| place | global placement at a density of 0.70, then detailed placement |
+| route | the platform's RC settings, global route and detailed route on Metal2 to Metal5; prints the router's final violation count and fails unless it is zero |
+| fill | FILL2 and FILL1 once they are drawn, then area and cell counts, DEF and ODB |
+| merge | KLayout merges `build/gds/*.gds` into the DEF through the platform's `def2stream.py` |
+
+At the end `itsy junctions` reads the DEF. It fails unless the placement has the junctions whose DRC design review R7 relies on (a TAP beside logic, a TAP above or below logic, and cell sides one site apart where the pSD halves of two rows face each other), and it fails if two TAPs meet at a corner across pSD.
+
+tapcell puts its first TAP one tap distance into some rows and two into the others, so a row shorter than about 40 um gets none in every other row. The tapcell step therefore counts the taps of every row. The top and bottom rows get a TAP at every tap distance and are not staggered. In a first run with the bottom row unflipped, one of its TAPs sat exactly one TAP width beside a TAP of the next row, across VDD, and the pSD bands of their neighbours touched at a corner, which broke pSD.a and pSD.b. The rows therefore start flipped, and with an even number of rows both the top and the bottom row meet their neighbour across VSS.
+
+## Results
+
+A run of `make block` on the 8-core build machine, without fillers:
+
+| figure | value |
+|---|---|
+| die | 52.80 x 40.32 um |
+| core | 43.20 x 26.88 um (1161.2 um2) |
+| cells without fillers | 674.2 um2, 58.1 % of the core |
+| cells | 32 EPTSPC_X1, 1 PGEN_DE, 1 DETSPC_X1, 3 INV_X1, 10 TAP |
+| router violations after the last iteration | 0 |
+| junctions | TAP beside logic 6, TAP above or below logic 11, pSD sides one site apart 8, TAP corners across pSD 0 |
+| wall time | 12 s |
+
+Every Via1 in the routed DEF lies on x = 0.24 + 0.48 k. The pulse net's centre lines in the DEF add up to about 115 um of Metal2 and 51 um of Metal3.
+
+signoff's `routed` check finds every row cell used as drawn. Its DRC and LVS fail while the rows keep gaps between cells, where NWell and pSD break (NW.a, NW.c, pSD.a, pSD.b) and NWell pieces reach no tap. The row `itsy:routed` of `signoff/pending` stands for this until FILL1 and FILL2 are drawn.
