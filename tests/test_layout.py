@@ -17,8 +17,8 @@ SITE = 480
 HEIGHT = 3360
 RAIL = 360
 WELL_EDGE = 1680
-CELLS = ["INV_X1", "TAP", "PGEN_DE", "EPTSPC_X1", "DETSPC_X1"]
-LOGIC = [name for name in CELLS if name != "TAP"]
+CELLS = ["INV_X1", "TAP", "FILL1", "FILL2", "PGEN_DE", "EPTSPC_X1", "DETSPC_X1"]
+FULL_IMPLANT = [name for name in CELLS if name != "TAP"]
 
 RULES = load_rules()
 
@@ -76,8 +76,8 @@ def test_well_covers_the_upper_half(name):
     assert drawing.on("NWell") == [Box(0, WELL_EDGE, drawing.width, HEIGHT)]
 
 
-@pytest.mark.parametrize("name", LOGIC)
-def test_logic_implant_covers_the_upper_half(name):
+@pytest.mark.parametrize("name", FULL_IMPLANT)
+def test_logic_and_fill_implant_covers_the_upper_half(name):
     drawing = draw(name)
     assert drawing.on("pSD") == [Box(0, WELL_EDGE, drawing.width, HEIGHT)]
 

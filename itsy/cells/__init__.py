@@ -37,8 +37,8 @@ class CellSpec:
 
 
 def known():
-    from itsy.cells import detspc, eptspc, inv, pgen, tap
-    return {module.SPEC.name: module for module in (inv, tap, pgen, eptspc, detspc)}
+    from itsy.cells import detspc, eptspc, fill, inv, pgen, tap
+    return {module.SPEC.name: module for module in (inv, tap, fill.FILL1, fill.FILL2, pgen, eptspc, detspc)}
 
 
 def get(name):
