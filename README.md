@@ -48,13 +48,15 @@ Setup, hold and minimum pulse width are found by bisection to 1 ps on 4 by 4 tab
 |---|---|---|---|
 | INV_X1 | Y = !A | 4.84 | drawn, characterised, signed off in CI; compared with sg13g2_inv_1 in `results/inv_x1.md` |
 | TAP | VDD and VSS ties | 3.23 | drawn, signed off in CI |
+| FILL1 | one-site filler, no devices | 1.61 | drawn, in CI sign-off |
+| FILL2 | two-site filler, no devices | 3.23 | drawn, in CI sign-off |
 | PGEN_DE | one positive pulse on P after each CLK edge | 72.58 | drawn, characterised, signed off in CI; held to one full-swing pulse per edge by the pgen_de bench |
 | EPTSPC_X1 | latch, Q = D while P is high | 16.13 | drawn, characterised, signed off in CI; held to capture at its Liberty setup and hold by capture_de; against the kit in `results/eptspc_x1.md` |
 | DETSPC_X1 | dual-edge flip-flop, Q takes D at both CLK edges | 38.71 | drawn, characterised, signed off in CI; held to capture at both edges by capture_det; against the kit in `results/detspc_x1.md` |
 
-The areas are the LEF sizes of the committed views. Every cell is drawn from a column plan in its module under `itsy/cells`; `doc/layout.md` explains the plans, the channel tracks and the poly buses under the rails. The testbenches and what they print are described in `benches/README.md`.
+The areas are the LEF sizes of the committed views. Every logic cell is drawn from a column plan in its module under `itsy/cells`, and TAP and the fillers straight from the row template; `doc/layout.md` explains the plans, the channel tracks and the poly buses under the rails. The testbenches and what they print are described in `benches/README.md`.
 
-The rest of the library (INV_X4, BUF_X2, TIE, FILL1, FILL2, PGEN_SE, EPTSPC4_X1), the register bank, the sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
+The rest of the library (INV_X4, BUF_X2, TIE, PGEN_SE, EPTSPC4_X1), the register bank, the sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # Cell layout
 
-Every cell is drawn by `itsy/layout/plan.py` from a column plan in its module under `itsy/cells`. A plan is the stick diagram of the cell: a row of columns read left to right, each holding what the NMOS and the PMOS row have at that x. The generator places each column as far left as the rule table allows against everything placed before it, so no coordinate is written in a cell module and a changed rule or device width moves the columns by itself.
+Every logic cell is drawn by `itsy/layout/plan.py` from a column plan in its module under `itsy/cells`. A plan is the stick diagram of the cell: a row of columns read left to right, each holding what the NMOS and the PMOS row have at that x. The generator places each column as far left as the rule table allows against everything placed before it, so no coordinate is written in a cell module and a changed rule or device width moves the columns by itself.
 
 ## Columns
 
@@ -32,6 +32,10 @@ A net whose NMOS and PMOS drains sit in different columns is usually closed thro
 Two poly buses run under the rails, `vss_bus` and `vdd_bus`, each half of Gat.b from the cell edge so that the bus of the next row keeps Gat.b. A gate tied to a bus runs on to it, and the bus joins every gate of the net tied there. PGEN_DE carries CLK on the bus under VSS from the first chain inverter to the XOR, and CLKD_B on the bus under VDD across the XOR, which frees the channel for the XOR's own nets. Gates that are not tied must end Gat.b short of a bus, which bounds the widths of the islands that it passes (0.47 um in a three-track cell).
 
 A gate tied to a channel track makes a poly comb along it instead. The buffer and driver fingers of PGEN_DE are joined this way, with one contact, so their output straps can cross the track in Metal1.
+
+## Fillers
+
+FILL1 and FILL2 hold the rails and the template's NWell and pSD bands across their full width, and no devices, so that a gap filled with them keeps a row's well and implant whole (design review R7). One site is 0.48 um wide, less than the 0.62 um of NW.a, and the kit's maximal DRC deck run on FILL1 alone reports NW.a. In a row its well always joins its neighbours', since every cell, TAP included, draws the well across its full width, and signoff never lays a filler alone. The pSD band, however, stands alone between two TAPs, which have no pSD in their upper half. A band of one site, 0.48 by 1.68 um, meets pSD.a (0.31 um) and pSD.k (0.25 um2), and a filler refuses to draw if the rule table says otherwise.
 
 ## Checks
 
