@@ -52,6 +52,7 @@ block: setup
 	done; \
 	flow/regbank32/merge.sh > $(BLOCK)/merge.log 2>&1 || { tail -n 20 $(BLOCK)/merge.log; echo "GDS merge failed"; exit 1; }; \
 	echo "wrote $(BLOCK)/regbank32.odb, $(BLOCK)/regbank32.def and $(BLOCK)/regbank32.gds"; \
+	$(ITSY) pulse-nets $(BLOCK)/regbank32.v || exit 1; \
 	$(ITSY) junctions $(BLOCK)/regbank32.def || exit 1; \
 	echo "make block: $$(( $$(date +%s) - start )) s"
 

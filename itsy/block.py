@@ -96,7 +96,7 @@ def parse(text, source="netlist"):
             if cell not in known:
                 raise ItsyError(f"{source}: {name} is a {cell}, which the library does not have")
             pins = {}
-            for connection in re.split(r" ?, ?", connections):
+            for connection in re.split(r" ?, ?", connections) if connections.strip() else []:
                 pin = re.fullmatch(rf"\.({NAME}) ?\( ?({NET}) ?\)", connection)
                 if not pin:
                     raise ItsyError(f"{source}: unreadable connection '{connection}' of {name}")
@@ -106,7 +106,7 @@ def parse(text, source="netlist"):
             spec = known[cell].SPEC
             expected = set(spec.inputs) | set(spec.outputs)
             if set(pins) != expected:
-                raise ItsyError(f"{source}: {name} connects {', '.join(sorted(pins))}, but {cell} has {', '.join(sorted(expected))}")
+                raise ItsyError(f"{source}: {name} connects {', '.join(sorted(pins)) or 'no pin'}, but {cell} has {', '.join(sorted(expected))}")
             if any(existing.name == name for existing in netlist.instances):
                 raise ItsyError(f"{source}: two instances named {name}")
             netlist.instances.append(Instance(name, cell, pins))

@@ -101,6 +101,13 @@ def test_garbled_netlist_fails(change, message):
         block.parse(change(COMMITTED))
 
 
+def test_cells_without_signal_pins_have_empty_connections():
+    text = COMMITTED.replace("endmodule", "  TAP tap_0 ();\n  FILL1 filler_0 ( );\nendmodule")
+    assert block.cell_counts(block.parse(text))["TAP"] == 1
+    with pytest.raises(ItsyError, match="inverter connects no pin, but INV_X1 has A, Y"):
+        block.parse(COMMITTED.replace("endmodule", "  INV_X1 inverter ();\nendmodule"))
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ItsyError, match="cannot read"):
         block.read(tmp_path / "regbank32.v")

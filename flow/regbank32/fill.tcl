@@ -2,10 +2,8 @@
 source flow/regbank32/settings.tcl
 read_db $block/6_route.odb
 
-if {[llength $fillers] > 0} {
-  filler_placement $fillers
-  check_placement -verbose
-}
+filler_placement $fillers
+check_placement -verbose
 
 # area and cell counts
 set design [ord::get_db_block]
@@ -30,5 +28,6 @@ puts [format "block: die %.2f x %.2f um, core %.2f x %.2f um (%.1f um2)" \
 puts [format "block: cells without fillers %.1f um2, %.1f %% of the core" $used [expr {100 * $used / $core_area}]]
 puts "block: cells [join [lmap name [lsort [array names counts]] {list $name $counts($name)}] {, }]"
 
+write_verilog $block/regbank32.v
 write_def $block/regbank32.def
 write_db $block/regbank32.odb

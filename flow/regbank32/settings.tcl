@@ -4,10 +4,9 @@ set netlist flow/regbank32/regbank32.v
 set liberty liberty/itsy_typ_1p20V_25C.lib
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
-set cells {INV_X1 TAP PGEN_DE EPTSPC_X1 DETSPC_X1}
+set cells {INV_X1 TAP FILL1 FILL2 PGEN_DE EPTSPC_X1 DETSPC_X1}
 
-# FILL2 and FILL1 join this list once they are drawn
-set fillers {}
+set fillers {FILL2 FILL1}
 
 # The core starts on the 0.48 um pin grid. Its rows are 90 sites long, so that the rows whose first
 # TAP comes two tap distances in still get one, and there are eight of them, an even number, so
