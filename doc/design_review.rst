@@ -93,8 +93,8 @@ Findings
        rail clearance is computed from them.
      - signoff drc of INV_X1 and TAP, and
        test_wide_metal_space_and_its_thresholds_are_rows in
-       tests/test_rules.py. DRC of the later cells waits for them, and DRC
-       of the routed bank for its fillers (``itsy:routed``).
+       tests/test_rules.py, and signoff routed, the DRC of the routed bank.
+       DRC of the later cells waits for them.
    * - R7
      - pSD pulled back from the cell sides leaves a 0.17 um neck, under the
        0.31 um of pSD.a, where stacked rows start one site apart. A staggered
@@ -107,8 +107,8 @@ Findings
        the pSD bands of their neighbours met at a corner (pSD.a, pSD.b). The
        bank's rows start flipped, so that its top and bottom rows meet their
        neighbours across VSS.
-     - signoff abutment of INV_X1 and TAP, and DRC of the routed bank
-       (``itsy:routed``, open until its fillers exist). ``itsy junctions``
+     - signoff abutment of INV_X1 and TAP, and signoff routed, the DRC of
+       the routed bank. ``itsy junctions``
        fails the bank's flow unless the placement has a TAP beside and above
        logic and pSD sides one site apart, or if two TAPs meet at a corner
        across pSD (tests/test_block.py)

@@ -27,27 +27,27 @@ The netlist `flow/regbank32/regbank32.v` is written by `itsy bank` from `itsy/bl
 | pdn | Metal1 followpins of 0.36 um on the cell rails, joined by Metal4 straps that are also the supply pins |
 | place | global placement at a density of 0.70, then detailed placement |
 | route | the platform's RC settings, global route and detailed route on Metal2 to Metal5; prints the router's final violation count and fails unless it is zero |
-| fill | FILL2 and FILL1 once they are drawn, then area and cell counts, DEF and ODB |
+| fill | fills the gaps of every row with FILL2 and FILL1, reports area and cell counts, and writes the routed netlist, DEF and ODB |
 | merge | KLayout merges `build/gds/*.gds` into the DEF through the platform's `def2stream.py` |
 
-At the end `itsy junctions` reads the DEF. It fails unless the placement has the junctions whose DRC design review R7 relies on (a TAP beside logic, a TAP above or below logic, and cell sides one site apart where the pSD halves of two rows face each other), and it fails if two TAPs meet at a corner across pSD.
+At the end `itsy pulse-nets` checks the routed netlist as it checked the input. Then `itsy junctions` reads the DEF and fails unless the placement has the junctions whose DRC design review R7 relies on (a TAP beside logic, a TAP above or below logic, and cell sides one site apart where the pSD halves of two rows face each other), and it fails if two TAPs meet at a corner across pSD.
 
 tapcell puts its first TAP one tap distance into some rows and two into the others, so a row shorter than about 40 um gets none in every other row. The tapcell step therefore counts the taps of every row. The top and bottom rows get a TAP at every tap distance and are not staggered. In a first run with the bottom row unflipped, one of its TAPs sat exactly one TAP width beside a TAP of the next row, across VDD, and the pSD bands of their neighbours touched at a corner, which broke pSD.a and pSD.b. The rows therefore start flipped, and with an even number of rows both the top and the bottom row meet their neighbour across VSS.
 
 ## Results
 
-A run of `make block` on the 8-core build machine, without fillers:
+A run of `make block` on the 8-core build machine gave these figures.
 
 | figure | value |
 |---|---|
 | die | 52.80 x 40.32 um |
 | core | 43.20 x 26.88 um (1161.2 um2) |
 | cells without fillers | 674.2 um2, 58.1 % of the core |
-| cells | 32 EPTSPC_X1, 1 PGEN_DE, 1 DETSPC_X1, 3 INV_X1, 10 TAP |
+| cells | 32 EPTSPC_X1, 1 PGEN_DE, 1 DETSPC_X1, 3 INV_X1, 10 TAP, 143 FILL2, 16 FILL1 |
 | router violations after the last iteration | 0 |
-| junctions | TAP beside logic 6, TAP above or below logic 11, pSD sides one site apart 8, TAP corners across pSD 0 |
-| wall time | 12 s |
+| junctions | TAP beside logic 4, TAP above or below logic 11, pSD sides one site apart 47, TAP corners across pSD 0 |
+| wall time | 13 s |
 
-Every Via1 in the routed DEF lies on x = 0.24 + 0.48 k. The pulse net's centre lines in the DEF add up to about 115 um of Metal2 and 51 um of Metal3.
+All 109 Via1 of the routed DEF lie on x = 0.24 + 0.48 k. The pulse net's centre lines in the DEF add up to about 104 um of Metal2 and 60 um of Metal3.
 
-signoff's `routed` check finds every row cell used as drawn. Its DRC and LVS fail while the rows keep gaps between cells, where NWell and pSD break (NW.a, NW.c, pSD.a, pSD.b) and NWell pieces reach no tap. The row `itsy:routed` of `signoff/pending` stands for this until FILL1 and FILL2 are drawn.
+`signoff run signoff/itsy.toml --only routed` passes: every row cell is used as drawn, the kit's DRC deck finds no violation in the merged GDS, and LVS matches its 399 devices. That check leaves out the block's timing, antennas and metal density.
