@@ -1,4 +1,4 @@
-# Fillers, then the routed design out as DEF and ODB
+# Fillers, then the routed design out as netlist, DEF and ODB
 source flow/regbank32/settings.tcl
 read_db $block/6_route.odb
 
