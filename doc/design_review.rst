@@ -156,17 +156,20 @@ Findings
        and the leakage of MNR2 pulls yr down. At fast_1p32V_m40C and 125 C Q
        held for 64.4 ns on the schematic and 107.4 ns on the extracted layout,
        against the 100 ns of the retention row. EPTSPC_X1 held a stored 1
-       with D switched for 171.2 ns, and every case with D held lasted the
-       whole 200 ns window.
+       with D switched 1 ns after the capture for 171.2 ns, and every case
+       with D held lasted the whole 200 ns window.
      - moderate
      - The retention bench holds each stored 0 and 1 twice, once with D at
-       the stored value and once with D switched to the other value after
-       the last capture, at every corner at 25 and 125 C. hold_ns is the least
-       of the cases. DETSPC_X1 has a keeper on yr (a PMOS of 0.32 by 0.2 um
-       gated by dyn). At the fast corner and 125 C its failing case then holds
-       for the whole window and its least case is 193.7 ns (CLK held low,
-       stored 0, D switched), so EPTSPC_X1's stored 1 at 171.2 ns binds.
-     - ``itsy:spec:retention``
+       the stored value and once with D switched to the other value at the
+       cell's Liberty hold after the last capture, read from the corner's
+       Liberty, at every corner at 25 and 125 C. hold_ns is the least of the
+       cases. DETSPC_X1 has a keeper on yr (a PMOS of 0.32 by 0.2 um gated by
+       dyn).
+     - ``itsy:spec:retention``. In the signoff run on the extracted cells the
+       least case is EPTSPC_X1 with a stored 1 and D switched at its hold
+       (-9.3 ps) at fast_1p32V_m40C and 125 C, 140.2 ns. DETSPC_X1's least is
+       199.1 ns (CLK held low, stored 0, D switched at 120.3 ps), and every
+       other case holds through the 200 ns window
    * - S2
      - Energy from an ideal CLK source over whole cycles leaves out most of
        the CLK pin's own load, because the source takes the charge back on

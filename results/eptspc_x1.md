@@ -12,10 +12,10 @@ EPTSPC_X1 is compared with the kit's sg13g2_dlhq_1 (a latch, transparent while G
 | enable or clock to Q, Q fall (ps) | 183.1 | 218.7 | 231.9 |
 | D to Q while open, Q rise (ps) | 214.0 | 237.9 |  |
 | D to Q while open, Q fall (ps) | 213.8 | 213.1 |  |
-| setup, D rise (ps) | 196.0 | 118.3 | 126.3 |
-| setup, D fall (ps) | 168.0 | 44.7 | 123.6 |
-| hold, D rise (ps) | -12.0 | -108.6 | -69.3 |
-| hold, D fall (ps) | -19.0 | -35.6 | -41.1 |
+| setup, D rise (ps) | 182.0 | 118.3 | 126.3 |
+| setup, D fall (ps) | 154.0 | 44.7 | 123.6 |
+| hold, D rise (ps) | -26.0 | -108.6 | -69.3 |
+| hold, D fall (ps) | -31.0 | -35.6 | -41.1 |
 
 Our figures come from liberty/itsy_typ_1p20V_25C.lib (written by `itsy char`) and the kit's from sg13g2_stdcell_typ_1p20V_25C.lib. The areas are the Liberty areas, equal to the LEF sizes of lef/EPTSPC_X1.lef and lef/PGEN_DE.lef (16.13 and 72.58 um2).
 
