@@ -39,7 +39,7 @@ extract: setup
 
 # the register bank, placed and routed on our cells, with its wall time
 BLOCK := build/block
-BLOCK_STEPS := floorplan pins tapcell pdn place route fill
+BLOCK_STEPS := floorplan pins tapcell pdn place route fill parasitics
 OPENROAD := openroad -exit -no_init -no_splash -threads 2
 
 block: setup
@@ -51,9 +51,10 @@ block: setup
 	  grep '^block: ' $(BLOCK)/$$step.log; \
 	done; \
 	flow/regbank32/merge.sh > $(BLOCK)/merge.log 2>&1 || { tail -n 20 $(BLOCK)/merge.log; echo "GDS merge failed"; exit 1; }; \
-	echo "wrote $(BLOCK)/regbank32.odb, $(BLOCK)/regbank32.def and $(BLOCK)/regbank32.gds"; \
+	echo "wrote $(BLOCK)/regbank32.odb, $(BLOCK)/regbank32.def, $(BLOCK)/regbank32.spef and $(BLOCK)/regbank32.gds"; \
 	$(ITSY) pulse-nets $(BLOCK)/regbank32.v || exit 1; \
 	$(ITSY) junctions $(BLOCK)/regbank32.def || exit 1; \
+	$(ITSY) pulse-parasitics $(BLOCK)/regbank32.spef || exit 1; \
 	echo "make block: $$(( $$(date +%s) - start )) s"
 
 char: setup

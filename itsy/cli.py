@@ -161,6 +161,11 @@ def block_junctions(args):
         raise ItsyError(f"{args.design} has {', '.join(faults)}")
 
 
+def pulse_parasitics(args):
+    from itsy import block
+    print(block.pulse_summary(args.spef, args.liberty))
+
+
 def bench_command(name):
     def run(args):
         from itsy.bench import commands
@@ -214,6 +219,10 @@ def main(argv=None):
     command.add_argument("design", type=Path, help="the placed DEF")
     command.add_argument("--lef", type=Path, default=Path("lef"), help="folder of the cells' LEF")
     command.set_defaults(run=block_junctions)
+    command = commands.add_parser("pulse-parasitics", help="fail unless the routed bank's SPEF has a pulse net from PGEN_DE's P to its 32 latches, and print its R and C")
+    command.add_argument("spef", type=Path)
+    command.add_argument("--liberty", type=Path, default=Path("liberty/itsy_typ_1p20V_25C.lib"), help="Liberty file of the latch pin capacitance")
+    command.set_defaults(run=pulse_parasitics)
     command = commands.add_parser("update", help="copy the views in build/views over the committed ones")
     command.set_defaults(run=update)
     command = commands.add_parser("bench", help="a bench's figures for signoff, or the plain decks")

@@ -243,3 +243,18 @@ def test_router_violations_stop_the_flow(tmp_path, count, fails):
     assert ("passed" not in result.stdout) == fails, result.stdout + result.stderr
     if count == "1":
         assert "detailed route left 1 violations" in result.stdout + result.stderr
+
+
+# the routed bank, after make block
+
+def built(path):
+    path = ROOT / path
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make block first")
+    return path
+
+
+def test_routed_pulse_net_joins_the_generator_and_32_latches():
+    result = itsy("pulse-parasitics", str(built(block.PARASITICS)))
+    assert result.returncode == 0, result.stderr
+    assert "pulse net from pulse_gen.P to 32 latches" in result.stdout

@@ -28,9 +28,10 @@ The netlist `flow/regbank32/regbank32.v` is written by `itsy bank` from `itsy/bl
 | place | global placement at a density of 0.70, then detailed placement |
 | route | the platform's RC settings, global route and detailed route on Metal2 to Metal5; prints the router's final violation count and fails unless it is zero |
 | fill | fills the gaps of every row with FILL2 and FILL1, reports area and cell counts, and writes the routed netlist, DEF and ODB |
+| parasitics | OpenRCX extracts every net with the platform's RC rules into `build/block/regbank32.spef`, and OpenROAD reports the routed length of each net |
 | merge | KLayout merges `build/gds/*.gds` into the DEF through the platform's `def2stream.py` |
 
-At the end `itsy pulse-nets` checks the routed netlist as it checked the input. Then `itsy junctions` reads the DEF and fails unless the placement has the junctions whose DRC design review R7 relies on (a TAP beside logic, a TAP above or below logic, and cell sides one site apart where the pSD halves of two rows face each other), and it fails if two TAPs meet at a corner across pSD.
+At the end `itsy pulse-nets` checks the routed netlist as it checked the input. Then `itsy junctions` reads the DEF and fails unless the placement has the junctions whose DRC design review R7 relies on (a TAP beside logic, a TAP above or below logic, and cell sides one site apart where the pSD halves of two rows face each other), and it fails if two TAPs meet at a corner across pSD. Last, `itsy pulse-parasitics` fails unless the SPEF holds the pulse net with PGEN_DE's P and the P pins of the 32 latches and nothing else, and prints the net's resistance and capacitance and its farthest latch.
 
 tapcell puts its first TAP one tap distance into some rows and two into the others, so a row shorter than about 40 um gets none in every other row. The tapcell step therefore counts the taps of every row. The top and bottom rows get a TAP at every tap distance and are not staggered. In a first run with the bottom row unflipped, one of its TAPs sat exactly one TAP width beside a TAP of the next row, across VDD, and the pSD bands of their neighbours touched at a corner, which broke pSD.a and pSD.b. The rows therefore start flipped, and with an even number of rows both the top and the bottom row meet their neighbour across VSS.
 
