@@ -6,6 +6,7 @@ from pathlib import Path
 
 from itsy import ItsyError
 from itsy import cells as library
+from itsy.bench import decks
 from itsy.layout.template import Template
 from itsy.tech import RULES, check_against_deck, check_kit, kit_root, load_rules
 from itsy.views.cdl import cdl_text
@@ -225,17 +226,15 @@ def main(argv=None):
     command.set_defaults(run=pulse_parasitics)
     command = commands.add_parser("update", help="copy the views in build/views over the committed ones")
     command.set_defaults(run=update)
-    command = commands.add_parser("bench", help="a bench's figures for signoff, or the plain decks")
+    command = commands.add_parser("bench", help="a bench's figures for signoff")
     benches = command.add_subparsers(dest="bench", required=True)
-    benches.add_parser("pgen_de", help="figures of a pgen_de run, after the deck").set_defaults(run=bench_command("pgen_de"))
-    command = benches.add_parser("decks", help="write the plain decks")
-    command.add_argument("--folder", type=Path, default=None, help="where to write them (default: the project's benches folder)")
-    command.set_defaults(run=bench_command("write_decks"))
-    for name, run, each in (("capture_de", "capture", "corner and sample"), ("capture_det", "capture", "corner and sample"),
-                            ("retention", "retention", "corner and temperature")):
+    for name, run, each in (("pgen_de", "pgen_de", "corner"), ("capture_de", "capture", "corner and sample"),
+                            ("capture_det", "capture", "corner and sample"), ("retention", "retention", "corner and temperature")):
         command = benches.add_parser(name, help=f"the {name} bench, run by signoff for each {each}")
         command.add_argument("--liberty", default="liberty/itsy_{corner}.lib",
-                             help="Liberty file of the constraints, with {corner} for the corner's name")
+                             help="Liberty file, with {corner} for the corner's name")
+        if name in ("pgen_de", "capture_de"):
+            command.add_argument("--spef", type=Path, default=decks.SPEF, help="parasitics of the routed bank, from make block")
         command.set_defaults(run=bench_command(run))
     args = parser.parse_args(argv)
     try:

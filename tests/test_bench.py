@@ -31,9 +31,9 @@ def run_of(time, **vectors):
 
 def test_read_takes_names_without_v(tmp_path):
     path = tmp_path / "w.txt"
-    path.write_text(" time v(vdd) v(p32)\n 0 1.2 0\n 1e-12 1.2 0.5\n")
+    path.write_text(" time v(vdd) v(pfar)\n 0 1.2 0\n 1e-12 1.2 0.5\n")
     run = waves.read(path)
-    assert list(run.time) == [0, 1e-12] and list(run["p32"]) == [0, 0.5]
+    assert list(run.time) == [0, 1e-12] and list(run["pfar"]) == [0, 0.5]
     with pytest.raises(ItsyError, match="no vector q"):
         run["q"]
 
@@ -126,8 +126,8 @@ def pgen_run(widths):
                         for k, edge in enumerate(edges) for shift in (-10, 10)] + [(edges[-1] + 2500, 0)]
     time, clk = trace(clock)
     points = [(0, 0)] + [point for edge, width in zip(edges, widths) for point in pulse(edge + 300, width)] + [(edges[-1] + 2500, 0)]
-    _, p32 = trace(points)
-    return run_of(time, vdd=np.full_like(time, SUPPLY), clk=clk, p32=p32)
+    _, far = trace(points)
+    return run_of(time, vdd=np.full_like(time, SUPPLY), clk=clk, **{decks.FAR: far})
 
 
 def test_pgen_de_takes_the_narrowest_width_in_either_order():
@@ -142,7 +142,7 @@ def test_pgen_de_takes_the_narrowest_width_in_either_order():
 
 def test_pgen_de_counts_a_missing_pulse():
     run = pgen_run([200] * decks.PGEN_EDGES)
-    run.vectors["p32"][run.time > 6.1e-9] = 0
+    run.vectors[decks.FAR][run.time > 6.1e-9] = 0
     assert measure.pgen_de(run)["pulses_per_cycle"] == pytest.approx(2 / decks.PGEN_EDGES * 2)
 
 
@@ -492,12 +492,7 @@ def test_pattern_captures_each_bit_at_each_edge_after_each_bit():
     assert len(capture.PATTERN) == 16
 
 
-# Decks
-
-def test_committed_decks_are_the_generated_ones():
-    for name, make in decks.DECKS.items():
-        assert (decks.BENCHES / name).read_text() == make(), f"benches/{name} differs; run itsy bench decks"
-
+# Sources
 
 def levels_of(edges, initial=0):
     points = decks.normalised(edges, initial)
@@ -522,16 +517,6 @@ def test_separate_edges_keep_their_centre_and_slew():
     assert waves.transition(time, level, 1.0, 2e-9, False) == pytest.approx(0.05e-9, rel=1e-6)
     with pytest.raises(ItsyError, match="already high"):
         decks.normalised([decks.Edge(1e-9, True, 0.05), decks.Edge(2e-9, True, 0.05)], 0)
-
-
-def test_pulse_net_totals():
-    lines = decks.pulse_net(decks.ports(decks.pgen), decks.ports(decks.eptspc))
-    ohms = sum(float(line.split()[3]) for line in lines if line.startswith("rwire"))
-    farads = sum(float(line.split()[3]) for line in lines if line.startswith("cwire"))
-    latches = [line.split() for line in lines if line.startswith("xbit")]
-    assert ohms == pytest.approx(80) and farads == pytest.approx(30e-15)
-    assert len(latches) == 32 and latches[-1][1:4] == ["d", "p32", "q"]
-    assert {latch[1] for latch in latches[:-1]} == {"vdd", "0"}
 
 
 def test_judge_keeps_the_reason_of_an_edge_with_no_reference():

@@ -45,25 +45,31 @@ def measured(log, name):
 
 
 def pulse_deck(stop, step, measures=()):
+    parasitics = ROOT / decks.SPEF
+    if not parasitics.is_file():
+        pytest.fail(f"{parasitics} is missing; run make block first")
+    network = decks.pulse_network(parasitics, ROOT / "liberty" / "itsy_typ_1p20V_25C.lib")
     lines = ["vvdd vdd 0 {vdd}", *decks.source("clk", "clk", decks.normalised(decks.clock_edges(2), 0)), "vd d 0 0",
-             *decks.pulse_net(decks.ports(decks.pgen), decks.ports(decks.eptspc))]
-    control = decks.control(stop, ["vdd", "clk", "p32"], "pgen_de.txt", step)
+             *decks.pulse_net(network, cells.get("PGEN_DE").SPEC.ports, cells.get("EPTSPC_X1").SPEC.ports)]
+    control = decks.control(stop, ["vdd", "clk", decks.FAR], "pgen_de.txt", step)
     return "\n".join(lines + control[:5] + list(measures) + control[5:]) + "\n"
 
 
 def test_pulse_widths_against_a_second_simulation(tmp_path):
-    """width_ps of pgen_de and pw_ps of capture_de on one run at the typical corner, against ngspice's own
-    measure in a second run with a 1 ps step. A swapped edge would give about 1.8 ns and a halved width 95 ps."""
+    """width_ps of pgen_de and pw_ps of capture_de on one run of the schematics over the routed pulse net at the
+    typical corner, against ngspice's own measure in a second run with a 1 ps step. A swapped edge would give about
+    1.8 ns and a halved width 95 ps."""
     stop = decks.FIRST_EDGE + 2 * decks.HALF_PERIOD
     simulate(tmp_path / "bench", TYPICAL, ["PGEN_DE", "EPTSPC_X1"], pulse_deck(stop, decks.MAX_STEP))
     run = waves.read(tmp_path / "bench" / "pgen_de.txt")
     figures = measure.pgen_de(run, edges=2)
     supply = measure.supply_of(run)
-    width = capture.narrowest_pulse(run.time, run["p32"], supply, measure.clock_bounds(run, supply, 2))
+    width = capture.narrowest_pulse(run.time, run[decks.FAR], supply, measure.clock_bounds(run, supply, 2))
 
     half = f"{TYPICAL.vdd / 2:g}"
-    measures = [f"meas tran first trig v(p32) val={half} rise=1 targ v(p32) val={half} fall=1",
-                f"meas tran second trig v(p32) val={half} rise=2 targ v(p32) val={half} fall=2"]
+    far = f"v({decks.FAR})"
+    measures = [f"meas tran first trig {far} val={half} rise=1 targ {far} val={half} fall=1",
+                f"meas tran second trig {far} val={half} rise=2 targ {far} val={half} fall=2"]
     log = simulate(tmp_path / "second", TYPICAL, ["PGEN_DE", "EPTSPC_X1"], pulse_deck(stop, 1e-12, measures))
     narrowest = min(measured(log, "first"), measured(log, "second")) * 1e12
     assert figures["pulses_per_cycle"] == 2
@@ -160,7 +166,7 @@ def test_retention_switches_d_at_each_cells_liberty_hold(tmp_path):
     assert liberty.is_file()
 
 
-@pytest.mark.parametrize("bench", ["capture_de", "retention"])
+@pytest.mark.parametrize("bench", ["pgen_de", "capture_de", "retention"])
 def test_command_benches_fail_outside_signoff(tmp_path, bench):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", bench], cwd=ROOT, env=environment | {"PYTHONPATH": str(ROOT)},

@@ -136,7 +136,7 @@ def pulse_widths(folder, seed, runs=2):
     lines = ["* PGEN_DE pulse width under one seed", *spice.model_lines(SLOW, seed), f".param vdd={SLOW.vdd:g}",
              f'.include "{schematics(folder, ["PGEN_DE"])}"', "vvdd vdd 0 {vdd}",
              *decks.source("clk", "clk", decks.normalised(decks.clock_edges(1), 0)),
-             decks.instance("xpgen", decks.ports(decks.pgen), "PGEN_DE", {"CLK": "clk", "P": "p", "VDD": "vdd", "VSS": "0"}),
+             decks.instance("xpgen", cells.get("PGEN_DE").SPEC.ports, "PGEN_DE", {"CLK": "clk", "P": "p", "VDD": "vdd", "VSS": "0"}),
              "cp p 0 100f", ".control", "option numdgt=12"]
     for run in range(runs):
         lines += ["reset"] * (run > 0) + [decks.transient(decks.FIRST_EDGE + decks.HALF_PERIOD),

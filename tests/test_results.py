@@ -23,13 +23,13 @@ def test_largest_of_nothing_fails():
 
 
 def test_bench_figure_reads_one_value(tmp_path):
-    (tmp_path / "post.log").write_text("pulses_per_cycle = 2\nwidth_ps = 204.334\n")
+    (tmp_path / results.BENCH_LOG).write_text("pulses_per_cycle = 2\nwidth_ps = 204.334\n")
     assert results.bench_figure(tmp_path, "pgen_de", "width_ps") == pytest.approx(204.334)
 
 
 @pytest.mark.parametrize("text", ["pulses_per_cycle = 2\n", "width_ps = 1\nwidth_ps = 2\n", "width_ps = abc\n"])
 def test_bench_figure_fails_on_none_two_or_a_garbled_value(tmp_path, text):
-    (tmp_path / "post.log").write_text(text)
+    (tmp_path / results.BENCH_LOG).write_text(text)
     with pytest.raises(ItsyError, match="values of width_ps"):
         results.bench_figure(tmp_path, "pgen_de", "width_ps")
 

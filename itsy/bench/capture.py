@@ -1,7 +1,7 @@
 """Capture benches. A latch or flop is clocked 16 times with D switching at its own Liberty setup before each
 capturing edge and its Liberty hold after it, and Q is read before the next edge. For EPTSPC_X1 the edge is the
-fall of P at the farthest latch of the pulse net, found in a first run with D held (a second run must reproduce
-it), so the latch is held to its constraints in the circuit where it is used."""
+fall of P at the farthest latch of the routed pulse net, found in a first run with D held (a second run must
+reproduce it), so the latch is held to its constraints in the circuit where it is used."""
 import os
 import subprocess
 from dataclasses import dataclass
@@ -181,7 +181,7 @@ def run_ngspice(deck):
         raise ItsyError(f"{deck}: ngspice reported {errors[0]!r}" + f" and {len(errors) - 1} more errors" * (len(errors) > 1))
 
 
-def main(name, liberty_pattern):
+def main(name, liberty_pattern, spef_path=decks.SPEF):
     bench = BENCHES[name]
     settings = environment()
     folder, corner = Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"]
@@ -194,13 +194,15 @@ def main(name, liberty_pattern):
     captures = [Capture(edge, edge % 2 == 0, bit) for edge, bit in enumerate(PATTERN)]
 
     if name == "capture_de":
-        circuit = [*clock_source(), *decks.pulse_net(spice.subcircuit_ports(netlist, "PGEN_DE"), cell_ports)]
-        vectors = ["vdd", "clk", "p32", "d", "q"]
+        network = decks.pulse_network(spef_path, liberty)
+        print(decks.describe(network, spef_path))
+        circuit = [*clock_source(), *decks.pulse_net(network, spice.subcircuit_ports(netlist, "PGEN_DE"), cell_ports)]
+        vectors = ["vdd", "clk", decks.FAR, "d", "q"]
         held = simulate(folder / "held", f"{name} at {corner}, D held", header, netlist,
                         circuit + ["vd d 0 0"], vectors, stop)
         supply = measure.supply_of(held)
         bounds = measure.clock_bounds(held, supply, len(PATTERN))
-        find_references(captures, held.time, held["p32"], supply, bounds)
+        find_references(captures, held.time, held[decks.FAR], supply, bounds)
     else:
         circuit = [*clock_source(),
                    decks.instance("xdut", cell_ports, bench.cell, {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "0"}),
@@ -222,7 +224,7 @@ def main(name, liberty_pattern):
         raise ItsyError(f"CLK crosses half supply at {[round(t * 1e12, 2) for t in measured]} ps, not at the planned "
                         f"{[round(t * 1e12, 2) for t in bounds]} ps")
     if name == "capture_de":
-        repeated = falls_of_p(run.time, run["p32"], supply, bounds)
+        repeated = falls_of_p(run.time, run[decks.FAR], supply, bounds)
         for capture, fall in zip(captures, repeated):
             if capture.reference is not None and (fall is None or abs(fall - capture.reference) > REPEAT_TOLERANCE):
                 moved = "vanished" if fall is None else f"moved by {(fall - capture.reference) * 1e12:.2f} ps"
@@ -231,7 +233,7 @@ def main(name, liberty_pattern):
     errors = judge(captures, run.time, run["q"], supply)
     figures = {"errors": errors, "ok": int(errors == 0)}
     if name == "capture_de":
-        width = narrowest_pulse(run.time, run["p32"], supply, bounds)
+        width = narrowest_pulse(run.time, run[decks.FAR], supply, bounds)
         if width is not None:
             figures["pw_ps"] = width
     report(folder / f"{name}.txt", captures, figures)

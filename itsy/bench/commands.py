@@ -1,17 +1,6 @@
-"""The figures of each bench for signoff, and the plain decks, as subcommands of itsy bench."""
+"""The figures of each bench for signoff, as subcommands of itsy bench."""
 
-import os
-from pathlib import Path
-
-from itsy import ItsyError
-from itsy.bench import decks, measure, waves
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        raise ItsyError("SIGNOFF_DIR does not name a folder; signoff sets it for each run")
-    return Path(folder)
+from itsy.bench import decks
 
 
 def show(figures):
@@ -20,7 +9,8 @@ def show(figures):
 
 
 def pgen_de(args):
-    show(measure.pgen_de(waves.read(run_folder() / "pgen_de.txt")))
+    from itsy.bench import pulse
+    show(pulse.main(args.liberty, args.spef))
 
 
 def retention(args):
@@ -32,12 +22,6 @@ def retention(args):
     show(figures)
 
 
-def write_decks(args):
-    folder = args.folder or decks.BENCHES
-    for name in decks.write(folder):
-        print(f"wrote {folder / name}")
-
-
 def capture(args):
     from itsy.bench import capture as bench
-    show(bench.main(args.bench, args.liberty))
+    show(bench.main(args.bench, args.liberty, *([args.spef] if args.bench == "capture_de" else [])))

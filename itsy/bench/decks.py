@@ -1,21 +1,12 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsy import ItsyError, waveform
-from itsy.cells import eptspc, pgen
+from itsy import ItsyError, block, results, spef, waveform
 
-BENCHES = Path(__file__).resolve().parents[2] / "benches"
-
-# Pulse net of the 32-bit bank, a lumped estimate until the routed block gives its parasitics. The trunk stands for
-# 150 um of Metal2 at its 0.20 um minimum width. Resistance: 750 squares at the kit's high-resistance sheet value of
-# 103 mohm/sq (Magic extraction rules), 77 ohm, rounded up to 80 ohm for the vias along the way. Capacitance:
-# 0.2 fF/um, 30 fF in all, a usual figure for a routed minimum-width wire. The same rules give 0.073 fF/um of area
-# and fringe capacitance to substrate, and the rest stands for coupling to neighbouring wires, which the router
-# decides. The further latches sit at even steps along it and the bench's own latch is the last.
-BITS = 32
-WIRE_OHMS = 80.0
-WIRE_FARADS = 30e-15
+# P at the bench's own latch, the farthest of the pulse net
+FAR = "pfar"
 Q_LOAD = 3e-15  # F, one INV_X1 input (2.94 fF in its typical Liberty)
+SPEF = Path("build/block/regbank32.spef")
 
 CLK_SLEW = 0.05  # ns, 20 to 80 %
 D_SLEW = 0.05
@@ -33,10 +24,6 @@ SETTLE = 0.5e-9  # Q is judged from CAPTURE + SETTLE on
 WINDOW = 200e-9  # judged up to CAPTURE + WINDOW; a case that never fails reports the whole window
 RETENTION_PULSE = 0.4e-9  # s, high time of P at half supply in the EPTSPC_X1 cases
 RETENTION_STEP = 50e-12
-
-
-def ports(module):
-    return module.SPEC.ports
 
 
 def instance(name, cell_ports, cell, connections):
@@ -105,19 +92,35 @@ def clock_edges(count, first=FIRST_EDGE, half_period=HALF_PERIOD, slew=CLK_SLEW,
     return [Edge(first + k * half_period, rising == (k % 2 == 0), slew) for k in range(count)]
 
 
-def pulse_net(pgen_ports, latch_ports, clock="clk", data="d", output="q", far="p32"):
-    """PGEN_DE, the RC trunk with a further EPTSPC_X1 at each of its first 31 taps, and the bench's latch at the end.
+def pulse_network(spef_path, liberty_path):
+    """The routed bank's pulse net, with the P pin capacitance of EPTSPC_X1 in that Liberty at each latch for the
+    Elmore delays."""
+    capacitance = results.Source.read(liberty_path).capacitance(*spef.LATCH) * 1e-15
+    return spef.pulse_net(spef.read(spef_path), block.PULSE, block.BITS, capacitance, str(spef_path))
 
-    The further latches hold fixed data, 1 at odd taps and 0 at even ones, so that P sees both states of their
-    inputs. Their data must not switch with the bench's own: with all 32 bits switching together, D's coupling
-    moved the fall of P by 11 ps at the slow corner, and D could no longer be placed against it."""
+
+def describe(network, spef_path):
+    far = network.far
+    nearest = min(network.delays[pin.node] for pin in network.latches)
+    return (f"# {far.instance} is the farthest of {len(network.latches)} latches on the pulse net of {spef_path}, with an "
+            f"Elmore delay of {network.delays[far.node] * 1e12:.2f} ps (the nearest {nearest * 1e12:.2f} ps)")
+
+
+def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q"):
+    """PGEN_DE, the routed RC network of the pulse net and an EPTSPC_X1 at each of its latch pins, the bench's own at
+    the farthest one by Elmore delay.
+
+    The further latches hold fixed data, taken nearest first and tied high and low in turn, so that P sees both
+    states of their inputs. Their data must not switch with the bench's own: with all 32 bits switching together,
+    D's coupling moved the fall of P by 11 ps at the slow corner, and D could no longer be placed against it."""
+    far = network.far
     lines = [instance("xpgen", pgen_ports, "PGEN_DE", {"CLK": clock, "P": "p0", "VDD": "vdd", "VSS": "0"})]
-    for tap in range(1, BITS + 1):
-        net = far if tap == BITS else f"p{tap}"
-        before = "p0" if tap == 1 else f"p{tap - 1}"
-        lines += [f"rwire{tap} {before} {net} {WIRE_OHMS / BITS:g}", f"cwire{tap} {net} 0 {WIRE_FARADS / BITS:.6g}"]
-        latch = {"D": data if tap == BITS else "vdd" if tap % 2 else "0", "P": net, "Q": output if tap == BITS else f"q{tap}", "VDD": "vdd", "VSS": "0"}
-        lines.append(instance(f"xbit{tap}", latch_ports, "EPTSPC_X1", latch))
+    lines += spef.spice_lines(network.net, {network.driver.node: "p0", far.node: FAR})
+    further = sorted((pin for pin in network.latches if pin != far), key=lambda pin: (network.delays[pin.node], pin.node))
+    for tap, pin in enumerate(further, 1):
+        latch = {"D": "vdd" if tap % 2 else "0", "P": spef.spice_node(pin.node), "Q": f"q_{pin.instance}", "VDD": "vdd", "VSS": "0"}
+        lines.append(instance(f"x{pin.instance}", latch_ports, "EPTSPC_X1", latch))
+    lines.append(instance(f"x{far.instance}", latch_ports, "EPTSPC_X1", {"D": data, "P": FAR, "Q": output, "VDD": "vdd", "VSS": "0"}))
     return lines + [f"cq {output} 0 {Q_LOAD:.6g}"]
 
 
@@ -128,15 +131,6 @@ def transient(stop, step=MAX_STEP):
 def control(stop, vectors, data_file, step=MAX_STEP):
     return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", transient(stop, step),
             f"wrdata {data_file} {' '.join(f'v({vector})' for vector in vectors)}", "quit", ".endc", ".end"]
-
-
-# pgen_de
-
-def pgen_de_deck():
-    lines = ["* pgen_de: PGEN_DE into the 32-bit pulse net; generated by itsy bench decks, do not edit",
-             "vvdd vdd 0 {vdd}", *source("clk", "clk", normalised(clock_edges(PGEN_EDGES), 0)), "vd d 0 0",
-             *pulse_net(ports(pgen), ports(eptspc))]
-    return "\n".join(lines + control(PGEN_STOP + HALF_PERIOD / 2, ["vdd", "clk", "p32"], "pgen_de.txt")) + "\n"
 
 
 # retention
@@ -232,12 +226,3 @@ def retention_deck(cases, switches, cell_ports, window=WINDOW, step=RETENTION_ST
     """The supply, the circuit and its run, to follow a title and the models and cells."""
     lines = ["vvdd vdd 0 {vdd}", *retention_circuit(cases, switches, cell_ports, window)]
     return "\n".join(lines + control(retention_stop(window), retention_vectors(cases), data_file, step)) + "\n"
-
-
-DECKS = {"pgen_de.sp": pgen_de_deck}
-
-
-def write(folder=BENCHES):
-    for name, make in DECKS.items():
-        (Path(folder) / name).write_text(make())
-    return list(DECKS)

@@ -26,12 +26,12 @@ def pgen_de(run, edges=decks.PGEN_EDGES):
     half supply."""
     supply = supply_of(run)
     bounds = clock_bounds(run, supply, edges)
-    pulses = waves.full_swing_pulses(run.time, run["p32"], supply, bounds)
+    pulses = waves.full_swing_pulses(run.time, run[decks.FAR], supply, bounds)
     figures = {"pulses_per_cycle": len(pulses) / (edges / 2)}
     widths = []
     for interval, rise, fall in pulses:
-        start = waves.last_crossing(run.time, run["p32"], supply / 2, True, bounds[interval], rise)
-        end = waves.first_crossing(run.time, run["p32"], supply / 2, False, rise, fall)
+        start = waves.last_crossing(run.time, run[decks.FAR], supply / 2, True, bounds[interval], rise)
+        end = waves.first_crossing(run.time, run[decks.FAR], supply / 2, False, rise, fall)
         widths.append((end - start) * 1e12)
     if widths:
         figures["width_ps"] = min(widths)

@@ -54,7 +54,7 @@ def read(path):
 
 
 def _bare(name):
-    """v(p32) as p32; other names as they are, in lower case."""
+    """v(pfar) as pfar; other names as they are, in lower case."""
     name = name.lower()
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 

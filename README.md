@@ -9,14 +9,14 @@ On a fresh machine, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | creates `.venv`, draws every cell, extracts it, routes the register bank, characterises the cells at the three corners and runs `signoff run signoff/itsy.toml` |
-| `make block` | after `make draw`, places and routes the register bank in `build/block` with OpenROAD, merges our cell GDS into it with KLayout and prints its wall time |
+| `make block` | after `make draw`, places and routes the register bank in `build/block` with OpenROAD, extracts its parasitics, merges our cell GDS into it with KLayout and prints its wall time |
 | `make test` | the same, then the pytest suite; this is what `.ci/run` calls |
 | `make update` | copies the views rebuilt in `build/views` over the committed ones |
 | `make compare` | writes `results/inv_x1.md`, INV_X1 against the kit's sg13g2_inv_1 |
 | `make mismatch` | after `make extract`, writes `results/eptspc_x1_mismatch.md`, EPTSPC_X1 at its Liberty setup and hold in 20 slow-corner mismatch samples |
 | `make results` | after `make`, writes `results/eptspc_x1.md` and `results/detspc_x1.md`, our latch, pulse generator and dual-edge flip-flop against the kit's latch and flip-flop |
 
-Each stage prints its wall time. GDS, extracted netlists, characterisation runs and sign-off reports stay in `build/` and are never committed.
+Each stage prints its wall time. GDS, DEF, SPEF, extracted netlists, characterisation runs and sign-off reports stay in `build/` and are never committed.
 
 ## Tools
 
@@ -61,14 +61,14 @@ The rest of the library (INV_X4, BUF_X2, TIE, PGEN_SE, EPTSPC4_X1), the sizing l
 
 ## Register bank
 
-`regbank32` is a 32-bit bank of EPTSPC_X1 latches on one PGEN_DE, with a DETSPC_X1 status slice, placed and routed by `make block`. `doc/block.md` describes it and its flow.
+`regbank32` is a 32-bit bank of EPTSPC_X1 latches on one PGEN_DE, with a DETSPC_X1 status slice, placed and routed by `make block`. `doc/block.md` describes it and its flow. The capture_de and pgen_de benches drive the bank's routed pulse net from its SPEF.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `itsy/` | the Python package: tech, layout, cells, views, char, bench, cli |
-| `benches/` | SPICE testbenches and their README |
+| `benches/` | the README of the testbenches, whose decks `itsy/bench` writes into each run |
 | `cells/`, `lef/`, `liberty/`, `verilog/` | committed views, each generated and saying so in its first line |
 | `flow/regbank32/` | the bank's netlist, written by `itsy bank`, and its OpenROAD and KLayout steps |
 | `signoff/` | `itsy.toml`, the locked `itsy.limits.toml` and `pending` |

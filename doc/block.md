@@ -33,6 +33,8 @@ The netlist `flow/regbank32/regbank32.v` is written by `itsy bank` from `itsy/bl
 
 At the end `itsy pulse-nets` checks the routed netlist as it checked the input. Then `itsy junctions` reads the DEF and fails unless the placement has the junctions whose DRC design review R7 relies on (a TAP beside logic, a TAP above or below logic, and cell sides one site apart where the pSD halves of two rows face each other), and it fails if two TAPs meet at a corner across pSD. Last, `itsy pulse-parasitics` fails unless the SPEF holds the pulse net with PGEN_DE's P and the P pins of the 32 latches and nothing else, and prints the net's resistance and capacitance and its farthest latch.
 
+The capture_de and pgen_de benches simulate the pulse net from this SPEF (see the testbenches' README). The platform's rules file holds one process corner, so the same parasitics serve all three corners.
+
 tapcell puts its first TAP one tap distance into some rows and two into the others, so a row shorter than about 40 um gets none in every other row. The tapcell step therefore counts the taps of every row. The top and bottom rows get a TAP at every tap distance and are not staggered. In a first run with the bottom row unflipped, one of its TAPs sat exactly one TAP width beside a TAP of the next row, across VDD, and the pSD bands of their neighbours touched at a corner, which broke pSD.a and pSD.b. The rows therefore start flipped, and with an even number of rows both the top and the bottom row meet their neighbour across VSS.
 
 ## Results
