@@ -6,7 +6,7 @@ ITSY := PYTHONPATH=$(CURDIR) $(BIN)/python -m itsy.cli
 CONFIG := signoff/itsy.toml
 BUILD_STAGES := setup draw extract block char verilog
 
-.PHONY: all test setup draw extract block char verilog update compare results mismatch signoff pytest pending clean
+.PHONY: all test setup draw extract block char verilog update compare results bank-report mismatch signoff pytest pending clean
 
 # stages in turn, each with its wall time
 define stages
@@ -73,6 +73,10 @@ compare: extract
 # results/eptspc_x1.md and results/detspc_x1.md, after a signoff run
 results: setup
 	$(ITSY) results
+
+# results/regbank32.md, after make block and a signoff run
+bank-report: setup
+	$(ITSY) bank-report
 
 # results/eptspc_x1_mismatch.md, EPTSPC_X1 at its Liberty setup and hold in slow-corner mismatch samples
 mismatch: setup

@@ -1,5 +1,6 @@
 """The routed register bank: its structural netlist and the checks that the flow and tests run on it."""
 
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -256,10 +257,323 @@ def junction_faults(found):
     return faults
 
 
-# parasitics of the routed bank
+# routes of the DEF
 
+@dataclass
+class Route:
+    lengths: dict = field(default_factory=dict)  # routing layer to um of centre line
+    vias: dict = field(default_factory=dict)  # cut layer to count
+
+    @property
+    def length(self):
+        return sum(self.lengths.values())
+
+
+ROUTING = ("ROUTED", "FIXED", "COVER", "NOSHIELD")
+
+
+def cut_layer(via, source="DEF"):
+    """The cut layer of a via by its name: Via1_XY and via1_2_1200_... are on Via1."""
+    found = re.match(r"(?i)(top)?via(\d)", via)
+    if not found:
+        raise ItsyError(f"{source}: no cut layer is known for the via {via}")
+    return f"{'TopVia' if found.group(1) else 'Via'}{found.group(2)}"
+
+
+def read_routes(text, source="DEF"):
+    """The routed length of each layer and the vias of every net in the NETS section of a DEF file."""
+    units = re.search(r"^\s*UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    section = re.search(r"^NETS (\d+) ;(.*?)^END NETS", text, re.M | re.S)
+    if not units or not section:
+        raise ItsyError(f"{source}: no {'UNITS' if not units else 'NETS'} section")
+    scale = int(units.group(1))
+    routes = {}
+    for entry in section.group(2).split(";")[:-1]:
+        words = entry.replace("(", " ( ").replace(")", " ) ").split()
+        if len(words) < 2 or words[0] != "-":
+            raise ItsyError(f"{source}: unreadable net '{' '.join(words)[:60]}'")
+        route = routes[words[1]] = Route()
+        state, layer, last, after_via, skip, shape = None, None, None, False, False, None
+        at = 2
+        while at < len(words):
+            word = words[at]
+            at += 1
+            if skip:
+                skip = False
+            elif word == "+":
+                state = "layer" if words[at] in ROUTING else None
+                at += 1
+            elif state is None:
+                continue
+            elif word == "NEW":
+                state = "layer"
+            elif state == "layer":
+                layer, last, after_via, state = word, None, False, "wire"
+            elif word == "(":
+                end = words.index(")", at)
+                values, at = words[at:end], end + 1
+                if shape == "RECT":
+                    shape = None
+                    continue
+                if shape == "VIRTUAL" or len(values) not in (2, 3):
+                    raise ItsyError(f"{source}: net {words[1]} has a point ( {' '.join(values)} ) that this reader does not take")
+                if last is None and "*" in values[:2]:
+                    raise ItsyError(f"{source}: net {words[1]} starts a wire on {layer} with a * point")
+                point = tuple(last[axis] if value == "*" else int(value) for axis, value in enumerate(values[:2]))
+                if last is not None:
+                    if after_via:
+                        raise ItsyError(f"{source}: net {words[1]} goes on after a via on {layer}, which this reader does not take")
+                    route.lengths[layer] = route.lengths.get(layer, 0.0) + (abs(point[0] - last[0]) + abs(point[1] - last[1])) / scale
+                last = point
+            elif word in ("RECT", "VIRTUAL"):
+                shape = word
+            elif word in ("MASK", "STYLE", "TAPERRULE"):
+                skip = True
+            elif word != "TAPER":
+                cut = cut_layer(word, source)
+                route.vias[cut] = route.vias.get(cut, 0) + 1
+                after_via = True
+    if len(routes) != int(section.group(1)):
+        raise ItsyError(f"{source}: NETS gives {section.group(1)} nets and lists {len(routes)}")
+    return routes
+
+
+def read_area(text, source="DEF"):
+    """Die and core of a DEF file as (x0, y0, x1, y1) in um, the core being the box around its rows."""
+    units = re.search(r"^\s*UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
+    rows = re.findall(r"^ROW \S+ (\S+) (-?\d+) (-?\d+) \w+ DO (\d+) BY 1 STEP (\d+) 0 ;", text, re.M)
+    if not units or not die or not rows:
+        raise ItsyError(f"{source}: no {'UNITS' if not units else 'DIEAREA' if not die else 'ROW'}")
+    scale = int(units.group(1))
+    return tuple(int(value) / scale for value in die.groups()), rows, scale
+
+
+def core_box(rows, scale, site_height):
+    boxes = [(int(x), int(y), int(x) + int(count) * int(step), int(y) + site_height) for _, x, y, count, step in rows]
+    return tuple(value / scale for value in (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)))
+
+
+# kit and platform figures
+
+def tech_layers(text, source="technology LEF"):
+    """Each layer's WIDTH (um) and resistance: RPERSQ (ohm) of a routing layer, RESISTANCE (ohm) of a cut."""
+    text = re.sub(r"#[^\n]*", "", text)
+    layers = {}
+    for name, body in re.findall(r"^LAYER (\w+)\s*\n(.*?)^END \1", text, re.M | re.S):
+        width = re.search(r"^\s*WIDTH\s+([\d.]+)\s*;", body, re.M)
+        square = re.search(r"^\s*RESISTANCE\s+RPERSQ\s+([\d.eE+-]+)\s*;", body, re.M)
+        cut = re.search(r"^\s*RESISTANCE\s+([\d.eE+-]+)\s*;", body, re.M)
+        layers[name] = {"width": width and float(width.group(1)), "per_square": square and float(square.group(1)),
+                        "resistance": cut and float(cut.group(1))}
+    if not layers:
+        raise ItsyError(f"{source}: no LAYER")
+    return layers
+
+
+def layer_capacitance(text, source="setRC.tcl"):
+    """fF/um of each layer from set_layer_rc lines, which give pF/um, the capacitance unit of the Liberty files."""
+    found = re.findall(r"^set_layer_rc -layer (\w+) -resistance \S+ -capacitance (\S+)\s*$", text, re.M)
+    if not found:
+        raise ItsyError(f"{source}: no set_layer_rc line with a capacitance")
+    return {layer: float(value) * 1e3 for layer, value in found}
+
+
+def hand_resistance(route, layers, source="technology LEF"):
+    """ohm: every routed length as squares of its layer's minimum width, and every via, in series."""
+    total = 0.0
+    for layer, length in route.lengths.items():
+        figures = layers.get(layer) or {}
+        if not figures.get("width") or figures.get("per_square") is None:
+            raise ItsyError(f"{source}: no WIDTH or RESISTANCE RPERSQ for {layer}")
+        total += length / figures["width"] * figures["per_square"]
+    for cut, count in route.vias.items():
+        if (layers.get(cut) or {}).get("resistance") is None:
+            raise ItsyError(f"{source}: no RESISTANCE for {cut}")
+        total += count * layers[cut]["resistance"]
+    return total
+
+
+def hand_capacitance(route, per_um, source="setRC.tcl"):
+    """F: every routed length times its layer's capacitance per um."""
+    if missing := sorted(set(route.lengths) - set(per_um)):
+        raise ItsyError(f"{source}: no capacitance for {', '.join(missing)}")
+    return sum(length * per_um[layer] for layer, length in route.lengths.items()) * 1e-15
+
+
+# the routed bank's report
+
+DESIGN = Path("build/block/regbank32.def")
 PARASITICS = Path("build/block/regbank32.spef")
 TYPICAL = Path("liberty/itsy_typ_1p20V_25C.lib")
+RUNS = Path("build/signoff/itsy/spec")
+REPORT = Path("results/regbank32.md")
+TECH_LEF = ("PDK_ROOT", "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+SET_RC = ("FLOW_HOME", "platforms/ihp-sg13g2/setRC.tcl")
+
+# Narrowest pulse at the far latch over the lumped estimate of the pulse net (80 ohm and 30 fF in 32 steps), from the
+# pgen_de deck in the signoff run that results/eptspc_x1.md reported at commit d4057ae, each in that run's
+# build/signoff/itsy/spec/pgen_de/CORNER/post.log. The deck is gone with the estimate.
+LUMPED = {"typ_1p20V_25C": 204.3, "slow_1p08V_125C": 335.1, "fast_1p32V_m40C": 129.9}
+LUMPED_RUN = "the signoff run reported in results/eptspc_x1.md at commit d4057ae"
+
+
+def kit_file(variable, rest):
+    root = os.environ.get(variable)
+    if not root:
+        raise ItsyError(f"{variable} is not set")
+    return Path(root) / rest, f"${variable}/{rest}"
+
+
+def text_of(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ItsyError(f"cannot read {path}: {error.strerror}") from None
+
+
+@dataclass
+class BankFigures:
+    die: tuple  # um
+    core: tuple
+    counts: dict
+    used: float  # um2 of cells other than fillers
+    wire: float  # um of all signal nets
+    pulse: Route
+    network: object  # spef.PulseNet
+    pin_capacitance: float  # F, one latch P pin
+    far_resistance: float  # ohm
+    hand_resistance: float
+    hand_capacitance: float  # F, wire only
+    per_um: dict  # fF/um by layer
+    widths: dict  # corner to (ps, the file it came from)
+
+    @property
+    def core_area(self):
+        return (self.core[2] - self.core[0]) * (self.core[3] - self.core[1])
+
+    @property
+    def pins(self):
+        return len(self.network.latches) * self.pin_capacitance
+
+
+def bank_figures(design=DESIGN, parasitics=PARASITICS, liberty=TYPICAL, runs=RUNS, lef=Path("lef"), tech_lef=None, set_rc=None):
+    from itsy import results, spef
+    from itsy.char import spice
+    from itsy.layout.template import HEIGHT
+
+    text = text_of(design)
+    die, rows, scale = read_area(text, str(design))
+    units, placed = read_def(text, str(design))
+    core = core_box(rows, scale, HEIGHT * units // 1000)
+    counts, used = {}, 0.0
+    for part in placed:
+        counts[part.cell] = counts.get(part.cell, 0) + 1
+    for cell, count in counts.items():
+        if library.get(cell).SPEC.kind != "fill":
+            width, height = lef_size(Path(lef) / f"{cell}.lef")
+            used += count * width * height
+    routes = read_routes(text, str(design))
+    if PULSE not in routes:
+        raise ItsyError(f"{design}: no net {PULSE}")
+
+    pin = results.Source.read(liberty).capacitance(*spef.LATCH) * 1e-15
+    network = spef.pulse_net(spef.read(parasitics), PULSE, BITS, pin, str(parasitics))
+    far_resistance = spef.resistance_from(network.net, network.driver.node)[network.far.node]
+    tech_path, tech_name = tech_lef or kit_file(*TECH_LEF)
+    rc_path, rc_name = set_rc or kit_file(*SET_RC)
+    per_um = layer_capacitance(text_of(rc_path), rc_name)
+    widths = {}
+    for corner in spice.corners():
+        folder = Path(runs) / "pgen_de" / corner
+        widths[corner] = (results.bench_figure(folder, "pgen_de", "width_ps"), folder / results.BENCH_LOG)
+    return BankFigures(die, core, counts, used, sum(route.length for route in routes.values()), routes[PULSE], network, pin,
+                       far_resistance, hand_resistance(routes[PULSE], tech_layers(text_of(tech_path), tech_name), tech_name),
+                       hand_capacitance(routes[PULSE], per_um, rc_name), per_um, widths)
+
+
+def bank_report(figures, design=DESIGN, parasitics=PARASITICS, liberty=TYPICAL):
+    f, net = figures, figures.network.net
+    far = f.network.far
+    nearest = min(f.network.delays[pin.node] for pin in f.network.latches)
+    pulse = f.pulse
+    layers = sorted(pulse.lengths)
+    hand_wire = " + ".join(f"{pulse.lengths[layer]:.2f} um x {f.per_um[layer]:.4f} fF/um" for layer in layers)
+    cells = ["| cell | count |", "|---|---|"] + [f"| {cell} | {count} |" for cell, count in
+                                                sorted(f.counts.items(), key=lambda item: (library.get(item[0]).SPEC.kind == "fill", item[0]))]
+    corners = ["| corner | routed net (ps) | run | lumped estimate (ps) | run |", "|---|---|---|---|---|"]
+    for corner, (width, source) in f.widths.items():
+        corners.append(f"| {corner} | {width:.1f} | pgen_de bench, {source} | {LUMPED[corner]:.1f} | pgen_de deck, {LUMPED_RUN} |")
+    return "\n".join([
+        "<!-- Generated by itsy bank-report (itsy/block.py) from the routed bank in build/block and the pgen_de runs; do not edit. -->",
+        "# Register bank regbank32",
+        "",
+        f"These figures describe the bank as `make block` placed, routed and extracted it. Size, cells and wires come from "
+        f"{design}, the pulse net's resistance and capacitance from {parasitics}, written by OpenRCX with the platform's "
+        f"rules, and the latch pin capacitance from {liberty}.",
+        "",
+        "## Size and cells",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| die | {f.die[2] - f.die[0]:.2f} x {f.die[3] - f.die[1]:.2f} um |",
+        f"| core | {f.core[2] - f.core[0]:.2f} x {f.core[3] - f.core[1]:.2f} um ({f.core_area:.1f} um2) |",
+        f"| cells without fillers | {f.used:.1f} um2 |",
+        f"| utilisation | {100 * f.used / f.core_area:.1f} % |",
+        f"| wire length of all signal nets | {f.wire:.1f} um |",
+        "",
+        "Cell areas are the SIZE of each cell's LEF in lef/, and TAP counts as used. Wire lengths add up the centre lines "
+        "of the routes in the DEF.",
+        "",
+        *cells,
+        "",
+        "## Pulse net",
+        "",
+        f"The pulse net joins PGEN_DE's P to the P pins of the {len(f.network.latches)} latches. In the benches its "
+        f"capacitors to other nets are tied to ground, and the bench's own latch is the one with the largest Elmore "
+        f"delay from P, counting {f.pin_capacitance * 1e15:.3f} fF at each latch pin.",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        *(f"| wire length on {layer} | {pulse.lengths[layer]:.2f} um |" for layer in layers),
+        f"| wire length | {pulse.length:.2f} um |",
+        f"| vias | {', '.join(f'{count} {cut}' for cut, count in sorted(pulse.vias.items()))} |",
+        f"| resistance, all {len(net.resistors)} segments | {net.resistance:.1f} ohm |",
+        f"| resistance from P to the farthest latch | {f.far_resistance:.1f} ohm |",
+        f"| wire capacitance, coupling included | {net.capacitance * 1e15:.2f} fF |",
+        f"| latch pin capacitance | {len(f.network.latches)} x {f.pin_capacitance * 1e15:.3f} = {f.pins * 1e15:.2f} fF |",
+        f"| load on P | {(net.capacitance + f.pins) * 1e15:.2f} fF |",
+        f"| farthest latch | {far.instance}, Elmore delay {f.network.delays[far.node] * 1e12:.2f} ps (the nearest {nearest * 1e12:.2f} ps) |",
+        "",
+        "## Against a hand calculation",
+        "",
+        "| figure | SPEF | hand | SPEF over hand |",
+        "|---|---|---|---|",
+        f"| wire capacitance (fF) | {net.capacitance * 1e15:.2f} | {f.hand_capacitance * 1e15:.2f} | {net.capacitance / f.hand_capacitance:.3f} |",
+        f"| load on P (fF) | {(net.capacitance + f.pins) * 1e15:.2f} | {(f.hand_capacitance + f.pins) * 1e15:.2f} | "
+        f"{(net.capacitance + f.pins) / (f.hand_capacitance + f.pins):.3f} |",
+        f"| resistance, all segments (ohm) | {net.resistance:.1f} | {f.hand_resistance:.1f} | {net.resistance / f.hand_resistance:.3f} |",
+        "",
+        f"The hand capacitance is {hand_wire}, with the per-um capacitance of each layer from the set_layer_rc lines of "
+        f"${SET_RC[0]}/{SET_RC[1]}, and the load adds the latch pins. The hand resistance takes every "
+        f"length as squares of its layer's WIDTH at its RESISTANCE RPERSQ, and every via at its cut layer's RESISTANCE, "
+        f"all from ${TECH_LEF[0]}/{TECH_LEF[1]}.",
+        "",
+        "## Pulse width at the farthest latch",
+        "",
+        "The narrowest of the 8 full-swing pulses of the pgen_de bench, from rise to fall at half supply, on the routed "
+        "net and on the lumped estimate that it replaced.",
+        "",
+        *corners,
+        "",
+    ])
+
+
+def write_report(out=REPORT, **inputs):
+    text = bank_report(bank_figures(**inputs))
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    return Path(out)
 
 
 def pulse_summary(parasitics, liberty=TYPICAL):

@@ -162,6 +162,11 @@ def block_junctions(args):
         raise ItsyError(f"{args.design} has {', '.join(faults)}")
 
 
+def bank_report(args):
+    from itsy import block
+    print(f"wrote {block.write_report(args.out, runs=args.runs)}")
+
+
 def pulse_parasitics(args):
     from itsy import block
     print(block.pulse_summary(args.spef, args.liberty))
@@ -213,6 +218,10 @@ def main(argv=None):
     command = commands.add_parser("bank", help="the register bank's structural netlist")
     command.add_argument("--out", type=Path, default=Path("flow/regbank32/regbank32.v"))
     command.set_defaults(run=bank)
+    command = commands.add_parser("bank-report", help="results/regbank32.md, the routed bank's size, wires and pulse net, from make block and the pgen_de runs")
+    command.add_argument("--out", type=Path, default=Path("results/regbank32.md"))
+    command.add_argument("--runs", type=Path, default=Path("build/signoff/itsy/spec"), help="the spec folder of a signoff run with the pgen_de bench")
+    command.set_defaults(run=bank_report)
     command = commands.add_parser("pulse-nets", help="fail unless every pulse net of a netlist holds one generator output and latch enables only")
     command.add_argument("netlist", type=Path)
     command.set_defaults(run=pulse_nets)

@@ -1,11 +1,12 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from itsy import ItsyError, block
+from itsy import ItsyError, block, results, spef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/block"
@@ -245,6 +246,95 @@ def test_router_violations_stop_the_flow(tmp_path, count, fails):
         assert "detailed route left 1 violations" in result.stdout + result.stderr
 
 
+# routes of the DEF
+
+ROUTES = """VERSION 5.8 ;
+DESIGN regbank32 ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 52800 40320 ) ;
+ROW ROW_0 itsy_site 4800 6720 FS DO 90 BY 1 STEP 480 0 ;
+ROW ROW_1 itsy_site 4800 10080 N DO 90 BY 1 STEP 480 0 ;
+NETS 2 ;
+    - pulse ( pulse_gen P ) ( latch_0 P ) + USE SIGNAL
+      + ROUTED Metal3 ( 22800 13860 ) ( 27600 * )
+      NEW Metal2 ( 22800 11760 ) ( * 13860 )
+      NEW Metal2 ( 30960 8400 ) ( * 8820 ) ( 31440 * )
+      NEW Metal2 ( 22800 13860 ) Via2_YX
+      NEW Metal1 ( 22800 11760 ) Via1_XY
+      NEW Metal1 ( 30960 8400 ) via1_2_1200_360_1_3_410_410
+      NEW Metal2 ( 8880 31920 ) RECT ( -100 -155 100 0 ) ;
+    - STATUS_D ( PIN STATUS_D ) ( status_flop D ) + USE SIGNAL
+      + ROUTED Metal2 ( 1000 2000 0 ) ( * 3000 0 ) ;
+END NETS
+"""
+
+
+def test_route_lengths_and_vias_by_layer():
+    routes = block.read_routes(ROUTES)
+    assert routes["pulse"].lengths == {"Metal3": pytest.approx(4.8), "Metal2": pytest.approx(2.1 + 0.42 + 0.48)}
+    assert routes["pulse"].vias == {"Via2": 1, "Via1": 2}
+    assert routes["pulse"].length == pytest.approx(7.8)
+    assert routes["STATUS_D"].lengths == {"Metal2": pytest.approx(1.0)}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("NETS 2 ;", "NETS 3 ;", "NETS gives 3 nets and lists 2"),
+    ("Via2_YX", "ViaX_YX", "no cut layer is known for the via ViaX_YX"),
+    ("RECT ( -100", "VIRTUAL ( -100", "does not take"),
+    ("( 22800 11760 ) Via1_XY", "( 22800 11760 ) Via1_XY ( * 12000 )", "goes on after a via"),
+    ("( 22800 11760 ) ( * 13860 )", "( * 11760 ) ( * 13860 )", "starts a wire on Metal2 with a \\* point"),
+    ("END NETS", "END", "no NETS section"),
+])
+def test_garbled_routes_fail(old, new, message):
+    assert old in ROUTES
+    with pytest.raises(ItsyError, match=message):
+        block.read_routes(ROUTES.replace(old, new, 1))
+
+
+def test_die_and_core_of_the_rows():
+    die, rows, scale = block.read_area(ROUTES)
+    assert die == (0, 0, 52.8, 40.32)
+    assert block.core_box(rows, scale, 3360) == pytest.approx((4.8, 6.72, 48.0, 13.44))
+    with pytest.raises(ItsyError, match="no ROW"):
+        block.read_area(ROUTES.replace("ROW ROW", "#"))
+
+
+TECH = """LAYER Metal2
+  TYPE ROUTING ;
+  WIDTH 0.20 ;
+  SPACINGTABLE
+  WIDTH 0.00 0.21 0.21 ;
+  RESISTANCE RPERSQ 0.103 ;
+END Metal2
+
+LAYER Via1
+  TYPE CUT ;
+  #RESISTANCE 0.68 ;
+  RESISTANCE 20 ;
+END Via1
+"""
+
+
+def test_hand_resistance_counts_squares_and_vias():
+    route = block.Route({"Metal2": 10.0}, {"Via1": 3})
+    assert block.hand_resistance(route, block.tech_layers(TECH)) == pytest.approx(10 / 0.2 * 0.103 + 3 * 20)
+    with pytest.raises(ItsyError, match="no WIDTH or RESISTANCE RPERSQ for Metal3"):
+        block.hand_resistance(block.Route({"Metal3": 1.0}), block.tech_layers(TECH))
+    with pytest.raises(ItsyError, match="no RESISTANCE for Via2"):
+        block.hand_resistance(block.Route({}, {"Via2": 1}), block.tech_layers(TECH))
+
+
+def test_hand_capacitance_from_set_layer_rc():
+    per_um = block.layer_capacitance("set_layer_rc -layer Metal2 -resistance 2.5E-03 -capacitance 1.69121E-04\n"
+                                     "set_layer_rc -via Via1 -resistance 2.0E-3\n")
+    assert per_um == {"Metal2": pytest.approx(0.169121)}
+    assert block.hand_capacitance(block.Route({"Metal2": 100.0}), per_um) == pytest.approx(16.9121e-15)
+    with pytest.raises(ItsyError, match="no capacitance for Metal3"):
+        block.hand_capacitance(block.Route({"Metal3": 1.0}), per_um)
+    with pytest.raises(ItsyError, match="no set_layer_rc line"):
+        block.layer_capacitance("")
+
+
 # the routed bank, after make block
 
 def built(path):
@@ -258,3 +348,64 @@ def test_routed_pulse_net_joins_the_generator_and_32_latches():
     result = itsy("pulse-parasitics", str(built(block.PARASITICS)))
     assert result.returncode == 0, result.stderr
     assert "pulse net from pulse_gen.P to 32 latches" in result.stdout
+
+
+def test_route_lengths_agree_with_openroad():
+    """The centre lines of the DEF against OpenROAD's detailed route lengths in the log of the parasitics step,
+    within 3 %, for the pulse net and for the sum of all nets."""
+    routes = block.read_routes(built(block.DESIGN).read_text())
+    log = built("build/block/parasitics.log").read_text()
+    theirs = {net: float(length) for net, length in re.findall(r"GRT-0240\] Net (\S+) detailed route wire length: ([\d.]+)um", log)}
+    assert set(theirs) == set(routes)
+    assert routes["pulse"].length == pytest.approx(theirs["pulse"], rel=0.03)
+    assert sum(route.length for route in routes.values()) == pytest.approx(sum(theirs.values()), rel=0.03)
+
+
+def test_cells_and_area_agree_with_the_fill_step():
+    """Counts and area from the DEF and our LEF against what OpenROAD printed in the fill step."""
+    text = built(block.DESIGN).read_text()
+    log = built("build/block/fill.log").read_text()
+    units, placed = block.read_def(text)
+    counts = {}
+    for part in placed:
+        counts[part.cell] = counts.get(part.cell, 0) + 1
+    printed = re.search(r"^block: cells (\w+ \d+(?:, \w+ \d+)*)$", log, re.M)[1]
+    assert printed == ", ".join(f"{cell} {count}" for cell, count in sorted(counts.items()))
+    used = sum(count * block.lef_size(ROOT / "lef" / f"{cell}.lef")[0] * block.lef_size(ROOT / "lef" / f"{cell}.lef")[1]
+               for cell, count in counts.items() if not cell.startswith("FILL"))
+    assert f"cells without fillers {used:.1f} um2" in log
+
+
+def test_pulse_net_capacitance_and_resistance_against_a_hand_calculation():
+    """The SPEF against a hand sum. Capacitance: the pulse net's routed length on each layer times that layer's
+    capacitance per um in the set_layer_rc lines of the platform's setRC.tcl, and with the load 32 times EPTSPC_X1's
+    P pin capacitance in our typical Liberty. Resistance: every length as squares of its layer's minimum width and
+    every via, at the technology LEF's values. Each must agree within a third, so a factor of 2 in the extraction, the
+    lengths or a unit fails."""
+    route = block.read_routes(built(block.DESIGN).read_text())["pulse"]
+    per_um = block.layer_capacitance(Path(os.environ["FLOW_HOME"], block.SET_RC[1]).read_text())
+    layers = block.tech_layers(Path(os.environ["PDK_ROOT"], block.TECH_LEF[1]).read_text())
+    pin = results.Source.read(ROOT / block.TYPICAL).capacitance("EPTSPC_X1", "P") * 1e-15
+    net = spef.pulse_net(spef.read(built(block.PARASITICS)), block.PULSE, 32, pin).net
+    wire = block.hand_capacitance(route, per_um)
+    assert 1 / 1.33 < net.capacitance / wire < 1.33
+    assert 1 / 1.33 < (net.capacitance + 32 * pin) / (wire + 32 * pin) < 1.33
+    assert 1 / 1.33 < net.resistance / block.hand_resistance(route, layers) < 1.33
+
+
+# results/regbank32.md
+
+def test_committed_bank_report_is_the_generators():
+    """The committed report against a fresh run of the generator on make block's outputs and the pgen_de runs of
+    the signoff folder, which CI makes before the tests."""
+    os.chdir(ROOT)
+    assert block.bank_report(block.bank_figures()) == (ROOT / block.REPORT).read_text(), "results/regbank32.md is stale; run itsy bank-report"
+
+
+@pytest.mark.parametrize("missing, message", [("design", "cannot read"), ("parasitics", "cannot read .*run make block"),
+                                              ("runs", "No such file.*run signoff run")])
+def test_bank_report_fails_on_a_missing_input(tmp_path, missing, message):
+    os.chdir(ROOT)
+    built(block.DESIGN), built(block.PARASITICS)
+    with pytest.raises(ItsyError, match=message):
+        block.bank_figures(**{missing: tmp_path / "none"})

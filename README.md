@@ -15,6 +15,7 @@ On a fresh machine, from the repository root:
 | `make compare` | writes `results/inv_x1.md`, INV_X1 against the kit's sg13g2_inv_1 |
 | `make mismatch` | after `make extract`, writes `results/eptspc_x1_mismatch.md`, EPTSPC_X1 at its Liberty setup and hold in 20 slow-corner mismatch samples |
 | `make results` | after `make`, writes `results/eptspc_x1.md` and `results/detspc_x1.md`, our latch, pulse generator and dual-edge flip-flop against the kit's latch and flip-flop |
+| `make bank-report` | after `make`, writes `results/regbank32.md`, the routed bank's size, wires and pulse net, with the pulse width at its farthest latch |
 
 Each stage prints its wall time. GDS, DEF, SPEF, extracted netlists, characterisation runs and sign-off reports stay in `build/` and are never committed.
 
@@ -61,7 +62,7 @@ The rest of the library (INV_X4, BUF_X2, TIE, PGEN_SE, EPTSPC4_X1), the sizing l
 
 ## Register bank
 
-`regbank32` is a 32-bit bank of EPTSPC_X1 latches on one PGEN_DE, with a DETSPC_X1 status slice, placed and routed by `make block`. `doc/block.md` describes it and its flow. The capture_de and pgen_de benches drive the bank's routed pulse net from its SPEF.
+`regbank32` is a 32-bit bank of EPTSPC_X1 latches on one PGEN_DE, with a DETSPC_X1 status slice, placed and routed by `make block`. `doc/block.md` describes it and its flow, and `results/regbank32.md` gives its figures. The capture_de and pgen_de benches drive the bank's routed pulse net from its SPEF.
 
 ## Layout of the repository
 

@@ -39,7 +39,9 @@ tapcell puts its first TAP one tap distance into some rows and two into the othe
 
 ## Results
 
-A run of `make block` on the 8-core build machine gave these figures.
+`itsy bank-report` writes `results/regbank32.md` from the outputs of `make block` and the pgen_de runs of a signoff folder. It gives the bank's size, cells, utilisation and wire length, the pulse net's length, resistance and capacitance against a hand calculation, and the pulse width at the farthest latch on the routed net beside the lumped estimate. A test holds the committed report equal to the generator's output.
+
+A run of `make block` on the 8-core build machine gave these figures, before the parasitics step was added.
 
 | figure | value |
 |---|---|
@@ -51,6 +53,6 @@ A run of `make block` on the 8-core build machine gave these figures.
 | junctions | TAP beside logic 4, TAP above or below logic 11, pSD sides one site apart 47, TAP corners across pSD 0 |
 | wall time | 13 s |
 
-All 109 Via1 of the routed DEF lie on x = 0.24 + 0.48 k. The pulse net's centre lines in the DEF add up to about 104 um of Metal2 and 60 um of Metal3.
+All 109 Via1 of the routed DEF lie on x = 0.24 + 0.48 k. With the parasitics step, two runs of `make block` on a shared 8-core machine took 17 s and 12 s and gave the same placement and cell counts.
 
 `signoff run signoff/itsy.toml --only routed` passes: every row cell is used as drawn, the kit's DRC deck finds no violation in the merged GDS, and LVS matches its 399 devices. That check leaves out the block's timing, antennas and metal density.
