@@ -74,16 +74,23 @@ Findings
        blip.
      - serious
      - PGEN_DE drives its latches through its own driver, and no cell is
-       placed in a pulse net. Benches use the block's pulse path and judge
-       the pulse at the farthest latch, with the routed parasitics once the
-       block exists.
+       placed in a pulse net. Benches use the block's pulse path, extracted
+       from the routed bank, and judge the pulse at the latch with the
+       largest Elmore delay.
      - ``itsy:spec:capture_de`` and ``itsy:spec:pgen_de_pulses``, which drive
-       32 EPTSPC_X1 straight from PGEN_DE over a lumped estimate of the pulse
-       net for now (``itsy-project:bench.pulse_net_estimate``).
-       test_bank_pulse_net_holds_only_the_generator_and_latch_enables and
-       test_buffer_in_the_pulse_net_fails in tests/test_block.py, and
-       ``itsy pulse-nets`` at the start of ``make block``. The routed net's
-       parasitics wait for ``itsy-project:bench.pulse_net_estimate``
+       32 EPTSPC_X1 straight from PGEN_DE over the routed pulse net of
+       build/block/regbank32.spef, and their ``signoff sim`` runs at the
+       three corners that results/regbank32.md names.
+       test_32_latches_pass_and_one_short_fails,
+       test_other_pins_on_the_pulse_net_fail and
+       test_farthest_latch_has_the_largest_elmore_delay_in_both_orders in
+       tests/test_parasitics.py.
+       test_bank_pulse_net_holds_only_the_generator_and_latch_enables,
+       test_buffer_in_the_pulse_net_fails and
+       test_routed_pulse_net_joins_the_generator_and_32_latches in
+       tests/test_block.py, and ``itsy pulse-nets`` and
+       ``itsy pulse-parasitics`` in ``make block``. The parasitics have one
+       RC corner (``itsy-project:bench.pulse_net_rc_corner``)
    * - R6
      - The 0.36 um rails are wider than the 0.30 um at which M1.e applies, so
        Metal1 running over 1.0 um beside a rail needs 0.22 um of space and
@@ -107,11 +114,17 @@ Findings
        the pSD bands of their neighbours met at a corner (pSD.a, pSD.b). The
        bank's rows start flipped, so that its top and bottom rows meet their
        neighbours across VSS.
-     - signoff abutment of INV_X1 and TAP, and signoff routed, the DRC of
-       the routed bank. ``itsy junctions``
-       fails the bank's flow unless the placement has a TAP beside and above
-       logic and pSD sides one site apart, or if two TAPs meet at a corner
-       across pSD (tests/test_block.py)
+     - signoff abutment of INV_X1 and TAP, and
+       ``signoff run signoff/itsy.toml --only routed``, the DRC of the routed
+       bank. ``itsy junctions`` fails the bank's flow unless the placement
+       has a TAP beside and above logic and pSD sides one site apart, or if
+       two TAPs meet at a corner across pSD
+       (test_tap_beside_logic_is_counted_only_when_abutting,
+       test_tap_above_logic_needs_overlap_in_the_next_row,
+       test_sides_one_site_apart_only_across_the_psd_halves,
+       test_taps_meeting_at_a_corner_across_psd_are_counted and
+       test_junctions_command_fails_without_a_tap_beside_logic in
+       tests/test_block.py)
    * - R8
      - Retention was run only at tt and ss, where it cannot fail. At mos_ff,
        1.32 V and 125 C, off currents of about 2 nA (NMOS) and 5 nA (PMOS)
