@@ -447,6 +447,7 @@ class BankFigures:
     hand_capacitance: float  # F, wire only
     per_um: dict  # fF/um by layer
     widths: dict  # corner to (ps, the file it came from)
+    sources: dict  # the files that the figures came from, by kind
 
     @property
     def core_area(self):
@@ -489,11 +490,13 @@ def bank_figures(design=DESIGN, parasitics=PARASITICS, liberty=TYPICAL, runs=RUN
         widths[corner] = (results.bench_figure(folder, "pgen_de", "width_ps"), folder / results.BENCH_LOG)
     return BankFigures(die, core, counts, used, sum(route.length for route in routes.values()), routes[PULSE], network, pin,
                        far_resistance, hand_resistance(routes[PULSE], tech_layers(text_of(tech_path), tech_name), tech_name),
-                       hand_capacitance(routes[PULSE], per_um, rc_name), per_um, widths)
+                       hand_capacitance(routes[PULSE], per_um, rc_name), per_um, widths,
+                       {"design": design, "parasitics": parasitics, "liberty": liberty, "tech_lef": tech_name, "set_rc": rc_name})
 
 
-def bank_report(figures, design=DESIGN, parasitics=PARASITICS, liberty=TYPICAL):
+def bank_report(figures):
     f, net = figures, figures.network.net
+    design, parasitics, liberty = (f.sources[kind] for kind in ("design", "parasitics", "liberty"))
     far = f.network.far
     nearest = min(f.network.delays[pin.node] for pin in f.network.latches)
     pulse = f.pulse
@@ -555,9 +558,9 @@ def bank_report(figures, design=DESIGN, parasitics=PARASITICS, liberty=TYPICAL):
         f"| resistance, all segments (ohm) | {net.resistance:.1f} | {f.hand_resistance:.1f} | {net.resistance / f.hand_resistance:.3f} |",
         "",
         f"The hand capacitance is {hand_wire}, with the per-um capacitance of each layer from the set_layer_rc lines of "
-        f"${SET_RC[0]}/{SET_RC[1]}, and the load adds the latch pins. The hand resistance takes every "
+        f"{f.sources['set_rc']}, and the load adds the latch pins. The hand resistance takes every "
         f"length as squares of its layer's WIDTH at its RESISTANCE RPERSQ, and every via at its cut layer's RESISTANCE, "
-        f"all from ${TECH_LEF[0]}/{TECH_LEF[1]}.",
+        f"all from {f.sources['tech_lef']}.",
         "",
         "## Pulse width at the farthest latch",
         "",

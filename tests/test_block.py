@@ -406,6 +406,7 @@ def test_committed_bank_report_is_the_generators():
                                               ("runs", "No such file.*run signoff run")])
 def test_bank_report_fails_on_a_missing_input(tmp_path, missing, message):
     os.chdir(ROOT)
-    built(block.DESIGN), built(block.PARASITICS)
+    built(block.DESIGN)
+    built(block.PARASITICS)
     with pytest.raises(ItsyError, match=message):
         block.bank_figures(**{missing: tmp_path / "none"})
