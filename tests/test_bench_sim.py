@@ -173,3 +173,16 @@ def test_command_benches_fail_outside_signoff(tmp_path, bench):
                           capture_output=True, text=True)
     assert done.returncode == 2
     assert "itsy: error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER not set" in done.stderr
+
+
+@pytest.mark.parametrize("bench", ["pgen_de", "capture_de"])
+def test_pulse_benches_stop_on_a_missing_garbled_or_wrong_spef(tmp_path, bench):
+    """The small hand-made case has two latches on its pulse net, where the bench needs 32."""
+    cases = ROOT / "tests" / "cases" / "block"
+    for index, (parasitics, message) in enumerate(((tmp_path / "none.spef", "cannot read .*none.spef"),
+                                                   (cases / "garbled.spef", "garbled.spef:41: .* is not a number"),
+                                                   (cases / "pulse_small.spef", "joins 2 EPTSPC_X1 P .I., 1 PGEN_DE P .O., where it should"))):
+        environment = signoff_environment(tmp_path, TYPICAL, ["PGEN_DE", "EPTSPC_X1"], tmp_path / f"run{index}")
+        done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", bench, "--spef", str(parasitics)], cwd=ROOT,
+                              env=environment, capture_output=True, text=True)
+        assert done.returncode == 2 and re.search(message, done.stderr), done.stderr
