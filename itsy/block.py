@@ -301,6 +301,8 @@ def read_routes(text, source="DEF"):
             if skip:
                 skip = False
             elif word == "+":
+                if at == len(words):
+                    raise ItsyError(f"{source}: net {words[1]} ends in a + with nothing after it")
                 state = "layer" if words[at] in ROUTING else None
                 at += 1
             elif state is None:

@@ -284,6 +284,7 @@ def test_route_lengths_and_vias_by_layer():
     ("( 22800 11760 ) Via1_XY", "( 22800 11760 ) Via1_XY ( * 12000 )", "goes on after a via"),
     ("( 22800 11760 ) ( * 13860 )", "( * 11760 ) ( * 13860 )", "starts a wire on Metal2 with a \\* point"),
     ("END NETS", "END", "no NETS section"),
+    ("( * 3000 0 ) ;", "( * 3000 0 ) + ;", "net STATUS_D ends in a \\+ with nothing after it"),
 ])
 def test_garbled_routes_fail(old, new, message):
     assert old in ROUTES
