@@ -363,7 +363,7 @@ def test_route_lengths_agree_with_openroad():
 
 
 def test_cells_and_area_agree_with_the_fill_step():
-    """Counts and area from the DEF and our LEF against what OpenROAD printed in the fill step."""
+    """Counts, area, die and core from the DEF and our LEF against what OpenROAD printed in the fill step."""
     text = built(block.DESIGN).read_text()
     log = built("build/block/fill.log").read_text()
     units, placed = block.read_def(text)
@@ -375,6 +375,9 @@ def test_cells_and_area_agree_with_the_fill_step():
     used = sum(count * block.lef_size(ROOT / "lef" / f"{cell}.lef")[0] * block.lef_size(ROOT / "lef" / f"{cell}.lef")[1]
                for cell, count in counts.items() if not cell.startswith("FILL"))
     assert f"cells without fillers {used:.1f} um2" in log
+    die, rows, scale = block.read_area(text)
+    core = block.core_box(rows, scale, 3360)
+    assert f"die {die[2] - die[0]:.2f} x {die[3] - die[1]:.2f} um, core {core[2] - core[0]:.2f} x {core[3] - core[1]:.2f} um" in log
 
 
 def test_pulse_net_capacitance_and_resistance_against_a_hand_calculation():
