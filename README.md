@@ -50,8 +50,8 @@ Setup, hold and minimum pulse width are found by bisection to 1 ps on 4 by 4 tab
 |---|---|---|---|
 | INV_X1 | Y = !A | 4.84 | drawn, characterised, signed off in CI; compared with sg13g2_inv_1 in `results/inv_x1.md` |
 | TAP | VDD and VSS ties | 3.23 | drawn, signed off in CI |
-| FILL1 | one-site filler, no devices | 1.61 | drawn, in CI sign-off |
-| FILL2 | two-site filler, no devices | 3.23 | drawn, in CI sign-off |
+| FILL1 | one-site filler, no devices | 1.61 | drawn, signed off in CI, fills the rows of the register bank |
+| FILL2 | two-site filler, no devices | 3.23 | drawn, signed off in CI, fills the rows of the register bank |
 | PGEN_DE | one positive pulse on P after each CLK edge | 72.58 | drawn, characterised, signed off in CI; held to one full-swing pulse per edge by the pgen_de bench |
 | EPTSPC_X1 | latch, Q = D while P is high | 16.13 | drawn, characterised, signed off in CI; held to capture at its Liberty setup and hold by capture_de; against the kit in `results/eptspc_x1.md` |
 | DETSPC_X1 | dual-edge flip-flop, Q takes D at both CLK edges | 38.71 | drawn, characterised, signed off in CI; held to capture at both edges by capture_det; against the kit in `results/detspc_x1.md` |

@@ -41,18 +41,13 @@ tapcell puts its first TAP one tap distance into some rows and two into the othe
 
 `itsy bank-report` writes `results/regbank32.md` from the outputs of `make block` and the pgen_de runs of a signoff folder. It gives the bank's size, cells, utilisation and wire length, the pulse net's length, resistance and capacitance against a hand calculation, and the pulse width at the farthest latch on the routed net beside the lumped estimate. A test holds the committed report equal to the generator's output.
 
-A run of `make block` on the 8-core build machine gave these figures, before the parasitics step was added.
+The CI run of commit b45b0fe printed these figures from `make block`, beside those of the report.
 
 | figure | value |
 |---|---|
-| die | 52.80 x 40.32 um |
-| core | 43.20 x 26.88 um (1161.2 um2) |
-| cells without fillers | 674.2 um2, 58.1 % of the core |
-| cells | 32 EPTSPC_X1, 1 PGEN_DE, 1 DETSPC_X1, 3 INV_X1, 10 TAP, 143 FILL2, 16 FILL1 |
 | router violations after the last iteration | 0 |
+| TAPs per row | 2 in the top and bottom rows, 1 in each of the other six |
 | junctions | TAP beside logic 4, TAP above or below logic 11, pSD sides one site apart 47, TAP corners across pSD 0 |
-| wall time | 13 s |
-
-All 109 Via1 of the routed DEF lie on x = 0.24 + 0.48 k. With the parasitics step, two runs of `make block` on a shared 8-core machine took 17 s and 12 s and gave the same placement and cell counts.
+| wall time of the stage | 12 s |
 
 `signoff run signoff/itsy.toml --only routed` passes: every row cell is used as drawn, the kit's DRC deck finds no violation in the merged GDS, and LVS matches its 399 devices. That check leaves out the block's timing, antennas and metal density.
