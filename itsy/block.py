@@ -480,8 +480,7 @@ def bank_figures(design=DESIGN, parasitics=PARASITICS, liberty=TYPICAL, runs=RUN
     if PULSE not in routes:
         raise ItsyError(f"{design}: no net {PULSE}")
 
-    pin = results.Source.read(liberty).capacitance(*spef.LATCH) * 1e-15
-    network = spef.pulse_net(spef.read(parasitics), PULSE, BITS, pin, str(parasitics))
+    network, pin = pulse_network(parasitics, liberty)
     far_resistance = spef.resistance_from(network.net, network.driver.node)[network.far.node]
     tech_path, tech_name = tech_lef or kit_file(*TECH_LEF)
     rc_path, rc_name = set_rc or kit_file(*SET_RC)
@@ -581,10 +580,16 @@ def write_report(out=REPORT, **inputs):
     return Path(out)
 
 
-def pulse_summary(parasitics, liberty=TYPICAL):
+def pulse_network(parasitics, liberty=TYPICAL):
+    """The bank's pulse net from its SPEF, with the P pin capacitance of EPTSPC_X1 in that Liberty at each latch for
+    the Elmore delays. Returns the network and that capacitance in F."""
     from itsy import results, spef
     pin = results.Source.read(liberty).capacitance(*spef.LATCH) * 1e-15
-    network = spef.pulse_net(spef.read(parasitics), PULSE, BITS, pin, str(parasitics))
+    return spef.pulse_net(spef.read(parasitics), PULSE, BITS, pin, str(parasitics)), pin
+
+
+def pulse_summary(parasitics, liberty=TYPICAL):
+    network, pin = pulse_network(parasitics, liberty)
     net, far = network.net, network.far
     return (f"{parasitics}: pulse net from {network.driver.instance}.P to {len(network.latches)} latches, "
             f"{net.resistance:.1f} ohm in {len(net.resistors)} segments, {net.capacitance * 1e15:.2f} fF of wire and "

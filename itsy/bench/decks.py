@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsy import ItsyError, block, results, spef, waveform
+from itsy import ItsyError, block, spef, waveform
 
 # P at the bench's own latch, the farthest of the pulse net
 FAR = "pfar"
@@ -95,8 +95,7 @@ def clock_edges(count, first=FIRST_EDGE, half_period=HALF_PERIOD, slew=CLK_SLEW,
 def pulse_network(spef_path, liberty_path):
     """The routed bank's pulse net, with the P pin capacitance of EPTSPC_X1 in that Liberty at each latch for the
     Elmore delays."""
-    capacitance = results.Source.read(liberty_path).capacitance(*spef.LATCH) * 1e-15
-    return spef.pulse_net(spef.read(spef_path), block.PULSE, block.BITS, capacitance, str(spef_path))
+    return block.pulse_network(spef_path, liberty_path)[0]
 
 
 def describe(network, spef_path):
