@@ -6,15 +6,19 @@ ITSY := PYTHONPATH=$(CURDIR) $(BIN)/python -m itsy.cli
 CONFIG := signoff/itsy.toml
 BUILD_STAGES := setup draw extract block char verilog
 
-.PHONY: all test setup draw extract block char verilog update compare results bank-report mismatch signoff pytest pending clean
+.PHONY: all test setup draw extract block char verilog update compare results bank-report mismatch signoff pytest pending stage-table clean
 
-# stages in turn, each with its wall time
+# stages in turn, each with its wall time and the CPU time (user plus system) of all its processes
+STAGE_TIMES := build/stage-times.txt
+
 define stages
-	@total=$$(date +%s); for stage in $(1); do \
-	  start=$$(date +%s); \
-	  $(MAKE) --no-print-directory $$stage || { echo "stage $$stage failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
-	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
-	done; echo "all stages: $$(( $$(date +%s) - total )) s on $$(nproc) cores"
+	@mkdir -p build; : > $(STAGE_TIMES); for stage in $(1); do \
+	  /usr/bin/time -f "%e %U %S" -o build/stage.time $(MAKE) --no-print-directory $$stage; status=$$?; \
+	  set -- $$(tail -n 1 build/stage.time); wall=$$(echo $$1 | awk '{printf "%.0f", $$1}'); \
+	  cpu=$$(echo "$$2 $$3" | awk '{printf "%.0f", $$1 + $$2}'); echo "$$stage $$wall $$cpu" >> $(STAGE_TIMES); \
+	  [ $$status -eq 0 ] || { echo "stage $$stage failed after $$wall s of wall time and $$cpu s of CPU"; exit 1; }; \
+	  echo "stage $$stage: $$wall s of wall time, $$cpu s of CPU"; \
+	done; $(MAKE) --no-print-directory stage-table
 endef
 
 all:
@@ -90,6 +94,13 @@ pytest: setup
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# wall and CPU time of the stages of the last make or make test, on this machine's cores
+stage-table:
+	@[ -s $(STAGE_TIMES) ] || { echo "no stage times in $(STAGE_TIMES)"; exit 1; }
+	@awk -v cores=$$(nproc) 'BEGIN {print "| stage | wall s | CPU s |"; print "|---|---|---|"} \
+	  {printf "| %s | %.0f | %.0f |\n", $$1, $$2, $$3; wall += $$2; cpu += $$3} \
+	  END {printf "| all, on %d cores | %.0f | %.0f |\n", cores, wall, cpu}' $(STAGE_TIMES)
 
 clean:
 	rm -rf build

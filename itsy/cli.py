@@ -97,10 +97,10 @@ def verilog(args):
 
 def compare_kit(args):
     from itsy import compare
-    ours, kit, chained, wall = compare.compare(args.out, args.work)
+    ours, kit, chained, cpu = compare.compare(args.out, args.work)
     print(f"FO4 of {compare.CELL} from Liberty: rise {ours.rise * 1e3:.1f} ps, fall {ours.fall * 1e3:.1f} ps; "
           f"{compare.KIT_CELL}: rise {kit.rise * 1e3:.1f} ps, fall {kit.fall * 1e3:.1f} ps; "
-          f"chain: rise {chained.rise * 1e3:.1f} ps, fall {chained.fall * 1e3:.1f} ps in {wall:.1f} s")
+          f"chain: rise {chained.rise * 1e3:.1f} ps, fall {chained.fall * 1e3:.1f} ps in {cpu:.1f} s of CPU")
     print(f"wrote {args.out}")
 
 
@@ -123,8 +123,10 @@ def write_results(args):
 
 def mismatch(args):
     from itsy import mismatch as check
+    from itsy.char import spice
     samples, path = check.write(args.netlist, args.liberty, args.work, args.out, args.workers)
     print(f"{check.capturing(samples)} of {len(samples) - 1} mismatch samples of {check.CELL} capture every bit; wrote {path}")
+    print(f"{spice.TALLY.runs} ngspice runs, {spice.TALLY.cpu:.1f} s of CPU")
 
 
 def bank(args):

@@ -1,6 +1,5 @@
 import math
 import re
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -258,7 +257,7 @@ def chain_deck(netlist, corner, cell=CELL):
 
     before, after, half = f"n{MEASURED - 1}", f"n{MEASURED}", corner.vdd / 2
     lower, upper = 0.2 * corner.vdd, 0.8 * corner.vdd
-    lines += [f".save {' '.join(f'v(n{stage})' for stage in range(STAGES + 1))}", ".control",
+    lines += [f".save {' '.join(f'v(n{stage})' for stage in range(STAGES + 1))}", ".control", *spice.limit_lines(STOP, CHAIN_STEP),
               f"tran {jobs.seconds(CHAIN_STEP)} {jobs.seconds(STOP)} 0 {jobs.seconds(CHAIN_STEP)}", "echo ITSY fo4"]
     # An odd stage inverts the first ramp, so the measured output falls on the first edge when MEASURED is odd.
     first, second = ("fall", "rise") if MEASURED % 2 else ("rise", "fall")
@@ -271,20 +270,18 @@ def chain_deck(netlist, corner, cell=CELL):
 
 
 def chain(netlist, folder, corner_name=CORNER, cell=CELL):
-    """(Delay of the chain's middle stage, wall time in s) from one ngspice run in folder."""
+    """(Delay of the chain's middle stage, CPU time in s) from one ngspice run in folder."""
     corner = spice.corner(corner_name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
     deck.write_text(chain_deck(netlist, corner, cell))
-    begun = time.monotonic()
-    output = spice.run(deck, 1)
-    wall = time.monotonic() - begun
+    output, cpu = spice.run(deck)
     values = spice.parse(output, {"fo4": CHAIN_VALUES}, str(folder / "ngspice.log"))["fo4"]
     for key, value in values.items():
         if value <= 0:
             raise ItsyError(f"{folder / 'ngspice.log'}: {key} of stage {MEASURED} is {value:.4g} s, not positive")
-    return Delay(*(values[key] * 1e9 for key in CHAIN_VALUES)), wall
+    return Delay(*(values[key] * 1e9 for key in CHAIN_VALUES)), cpu
 
 
 def edge_shapes(netlist, folder, corner_name=CORNER, cell=CELL, shares=None):
@@ -301,7 +298,7 @@ def edge_shapes(netlist, folder, corner_name=CORNER, cell=CELL, shares=None):
     data = (folder / "edges.txt").resolve()
     deck = chain_deck(netlist, corner, cell).replace("echo ITSY done", f"wrdata {data} v(n{MEASURED - 1})\necho ITSY done")
     (folder / "deck.sp").write_text(deck)
-    spice.parse(spice.run(folder / "deck.sp", 1), {"fo4": CHAIN_VALUES}, str(folder / "ngspice.log"))
+    spice.parse(spice.run(folder / "deck.sp")[0], {"fo4": CHAIN_VALUES}, str(folder / "ngspice.log"))
     try:
         table = numpy.loadtxt(data)
     except (OSError, ValueError) as error:
@@ -386,7 +383,7 @@ def report(ours, kit, our_delay, kit_delay, lef, chained, kit_chained, deck, kit
 
 
 def compare(out=REPORT, work=WORK, root=REPOSITORY):
-    """Write the report and return (our Delay, the kit's Delay, the chain's Delay, chain wall time in s)."""
+    """Write the report and return (our Delay, the kit's Delay, the chain's Delay, the chain's CPU time in s)."""
     root = Path(root)
     ours = inverter(root / OUR_LIBERTY, CELL)
     kit = inverter(kit_liberty(), KIT_CELL)
@@ -399,10 +396,10 @@ def compare(out=REPORT, work=WORK, root=REPOSITORY):
     if not kit_netlist.is_file():
         raise ItsyError(f"{kit_netlist} is missing; run signoff extract signoff/itsy.toml {KIT_CELL} first")
     folder, kit_folder = root / work / "fo4_chain", root / work / "fo4_chain_kit"
-    chained, wall = chain(netlist, folder)
+    chained, cpu = chain(netlist, folder)
     kit_chained, _ = chain(kit_netlist, kit_folder, cell=KIT_CELL)
     decks = [(place / "deck.sp").relative_to(root) if (place / "deck.sp").is_relative_to(root) else place / "deck.sp" for place in (folder, kit_folder)]
     out = root / out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(ours, kit, our_delay, kit_delay, lef, chained, kit_chained, *decks))
-    return our_delay, kit_delay, chained, wall
+    return our_delay, kit_delay, chained, cpu

@@ -52,7 +52,8 @@ def pulse_deck(stop, step, measures=()):
     lines = ["vvdd vdd 0 {vdd}", *decks.source("clk", "clk", decks.normalised(decks.clock_edges(2), 0)), "vd d 0 0",
              *decks.pulse_net(network, cells.get("PGEN_DE").SPEC.ports, cells.get("EPTSPC_X1").SPEC.ports)]
     control = decks.control(stop, ["vdd", "clk", decks.FAR], "pgen_de.txt", step)
-    return "\n".join(lines + control[:5] + list(measures) + control[5:]) + "\n"
+    after = next(k for k, line in enumerate(control) if line.startswith("tran ")) + 1
+    return "\n".join(lines + control[:after] + list(measures) + control[after:]) + "\n"
 
 
 def test_pulse_widths_against_a_second_simulation(tmp_path):
@@ -138,6 +139,7 @@ def test_capture_det_passes_a_wide_window_and_fails_data_after_the_edge(tmp_path
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert f"errors = {errors}\n" in done.stdout and f"ok = {int(errors == 0)}\n" in done.stdout
+    assert re.search(r"^# 1 ngspice runs, \d+\.\d s of CPU$", done.stdout, re.M)
     assert liberty.is_file() and (run / "capture_det.txt").is_file()
 
 
@@ -151,7 +153,9 @@ def test_retention_switches_d_at_each_cells_liberty_hold(tmp_path):
     done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", "retention", "--liberty", str(tmp_path / "itsy_{corner}.lib")],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert sum(line.startswith("# ") for line in done.stdout.split("\n")) == len(decks.RETENTION_CASES)
+    lines = done.stdout.split("\n")
+    assert re.fullmatch(r"# 1 ngspice runs, \d+\.\d s of CPU", lines[-2])
+    assert sum(line.startswith("# ") for line in lines[:-2]) == len(decks.RETENTION_CASES)
     assert "hold_ns = 200\n" in done.stdout
     assert re.search(r"DETSPC_X1 +CLK high +1 +switched +hold_rising fall +350\.0 +0\.3500 +200", (run / "retention.txt").read_text())
 

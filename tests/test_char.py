@@ -1,5 +1,6 @@
 import functools
 import os
+import shutil
 import stat
 import warnings
 from pathlib import Path
@@ -190,15 +191,95 @@ def test_a_non_zero_exit_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
     (tmp_path / "deck.sp").write_text("* empty\n.end\n")
     with pytest.raises(ItsyError, match="exit code 3"):
-        spice.run(tmp_path / "deck.sp", 1)
+        spice.run(tmp_path / "deck.sp")
 
 
-def test_a_run_over_its_limit_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "SECONDS_PER_ANALYSIS", 0.5)
-    deck = "* long\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 10u 0 1p\necho ITSY done\nquit\n.endc\n.end\n"
-    (tmp_path / "deck.sp").write_text(deck)
-    with pytest.raises(ItsyError, match="over its limit of 1 s for 1 analyses"):
-        spice.run(tmp_path / "deck.sp", 1)
+# A square wave into an RC, whose transient takes a few hundred time points
+SQUARE = "* square\nv1 a 0 pulse(0 1 1n 0.1n 0.1n 2n 4n)\nr1 a b 1k\nc1 b 0 1p\n"
+SQUARE_STOP, SQUARE_STEP = 20e-9, 50e-12
+
+
+def square_deck(folder, limit=None):
+    control = [*spice.limit_lines(SQUARE_STOP, SQUARE_STEP, limit), f"tran 1p {SQUARE_STOP:g} 0 {SQUARE_STEP:g}",
+               "let points = length(time)", "echo ITSY run", "print points", "echo ITSY done", "quit"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(SQUARE + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    return folder / "deck.sp"
+
+
+def square_points(folder):
+    output, _ = spice.run(square_deck(folder))
+    return round(spice.parse(output, {"run": ("points",)})["run"]["points"])
+
+
+def test_a_transient_one_point_past_its_limit_fails_and_one_at_it_passes(tmp_path):
+    points = square_points(tmp_path / "free")
+    assert 200 < points < spice.point_limit(SQUARE_STOP, SQUARE_STEP)
+    output, _ = spice.run(square_deck(tmp_path / "at", points))
+    assert spice.parse(output, {"run": ("points",)})["run"]["points"] == points
+    with pytest.raises(ItsyError, match=f"ran past its limit of {points - 1} time points"):
+        spice.run(square_deck(tmp_path / "past", points - 1))
+
+
+def test_a_session_transient_one_point_past_its_limit_fails(tmp_path):
+    points = square_points(tmp_path / "free")
+    deck = tmp_path / "session" / "deck.sp"
+    deck.parent.mkdir()
+    deck.write_text(SQUARE + ".end\n")
+    run = [f"tran 1p {SQUARE_STOP:g} 0 {SQUARE_STEP:g}", "let points = length(time)", "print points"]
+    with spice.Session(deck) as session:
+        assert session.ask([*spice.limit_lines(SQUARE_STOP, SQUARE_STEP, points), *run], ["points"])["points"] == points
+        with pytest.raises(ItsyError, match=f"block 2: a transient ran past its limit of {points - 1} time points"):
+            session.ask([*spice.limit_lines(SQUARE_STOP, SQUARE_STEP, points - 1), *run], ["points"])
+
+
+def test_the_point_limit_grows_with_the_span_and_needs_a_span_and_a_step():
+    assert spice.point_limit(5e-9, 5e-12) == spice.POINTS_PER_STEP * 1000 + spice.POINTS_MORE
+    assert spice.point_limit(10e-9, 5e-12) > spice.point_limit(5e-9, 5e-12)
+    for stop, step in ((0, 5e-12), (5e-9, 0), (-1e-9, 5e-12)):
+        with pytest.raises(ItsyError, match="has no point limit"):
+            spice.point_limit(stop, step)
+    assert spice.limit_lines(5e-9, 5e-12, 99) == ["delete all", "stop after 100"]
+
+
+def test_each_run_and_session_counts_its_cpu_time(tmp_path):
+    before = (spice.TALLY.runs, spice.TALLY.cpu)
+    _, cpu = spice.run(square_deck(tmp_path / "batch"))
+    deck = tmp_path / "session" / "deck.sp"
+    deck.parent.mkdir()
+    deck.write_text(SQUARE + ".end\n")
+    with spice.Session(deck) as session:
+        session.ask([f"tran 1p {SQUARE_STOP:g} 0 {SQUARE_STEP:g}"], [])
+    assert cpu > 0 and session.cpu > 0
+    assert spice.TALLY.runs == before[0] + 2
+    assert spice.TALLY.cpu == pytest.approx(before[1] + cpu + session.cpu)
+
+
+def test_cpu_time_agrees_with_gnu_time_on_the_same_run(tmp_path, monkeypatch):
+    """A run of about a second of CPU through a stand-in ngspice that runs the real one under /usr/bin/time, so that both
+    count the same process. Within 10 %, which a doubled or halved count, or wall time on a busy machine, fails."""
+    real = shutil.which("ngspice")
+    wrapper = tmp_path / "bin" / "ngspice"
+    wrapper.parent.mkdir()
+    wrapper.write_text(f'#!/bin/sh\nexec /usr/bin/time -o {tmp_path / "gnu.txt"} -f "%U %S" {real} "$@"\n')
+    wrapper.chmod(wrapper.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{wrapper.parent}:{os.environ['PATH']}")
+    control = ".control\n" + "\n".join([*spice.limit_lines(150e-9, 1e-12), "tran 1p 150n 0 1p", "quit"]) + "\n.endc\n.end\n"
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "deck.sp").write_text(SQUARE.replace("4n)", "40n)") + control)
+    _, ours = spice.run(tmp_path / "run" / "deck.sp")
+    user, system = map(float, (tmp_path / "gnu.txt").read_text().split())
+    assert ours > 0.3
+    assert ours == pytest.approx(user + system, rel=0.1)
+
+
+def test_a_job_keeps_the_cpu_time_of_its_process(tmp_path):
+    control = ".control\n" + "\n".join([*spice.limit_lines(SQUARE_STOP, SQUARE_STEP), f"tran 1p {SQUARE_STOP:g} 0 {SQUARE_STEP:g}",
+                                         "echo ITSY run", "meas tran top max v(b)", "echo ITSY done", "quit"]) + "\n.endc\n.end\n"
+    job = Job("INV_X1", "square", tmp_path / "square", SQUARE + control, {"run": ("top",)}, 1)
+    (found,) = run_jobs([job], 1)
+    assert 0.8 < found["run"]["top"] < 1
+    assert job.cpu > 0
 
 
 # The kit's inverter against the kit's Liberty

@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -232,7 +231,7 @@ def hand_pulse(netlist, folder):
         points += [(start + (time - middle) * slew, level * vdd) for time, level in zip(times, levels)]
     pwl = " ".join(f"{time:.12g} {volts:.6g}" for time, volts in [(0, 0)] + points)
     lines = [f"* PGEN_DE at one point", *spice.model_lines(TYPICAL), f'.include "{netlist}"', "xg clk p vdd vss PGEN_DE", "vdd vdd 0 1.2",
-             "vss vss 0 0", f"vclk clk 0 pwl({pwl})", "cp p 0 70f", ".control", "tran 1p 9n 0 5p"]
+             "vss vss 0 0", f"vclk clk 0 pwl({pwl})", "cp p 0 70f", ".control", *spice.limit_lines(9e-9, 5e-12), "tran 1p 9n 0 5p"]
     for k, (edge, begin, end) in enumerate((("rise", 0.5e-9, 4.5e-9), ("fall", 4.5e-9, 8.9e-9))):
         lines += [f"meas tran up{k} trig v(clk) val=0.6 {edge}=1 td={begin} targ v(p) val=0.6 rise=1 td={begin}",
                   f"meas tran down{k} trig v(clk) val=0.6 {edge}=1 td={begin} targ v(p) val=0.6 fall=1 td={begin}",
@@ -242,9 +241,7 @@ def hand_pulse(netlist, folder):
                   f"meas tran clock{k} integ i(vclk) from={begin} to={end}", f"meas tran held{k} find i(vclk) at={end}"]
     lines += ["op", "let still = -1.2 * i(vdd)", "print still"]
     (folder / "hand.sp").write_text("\n".join(lines + ["quit", ".endc", ".end", ""]))
-    spice.write_spiceinit(folder)
-    text = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
+    text, _ = spice.run(folder / "hand.sp", error_lines=False)
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
     energies = [-vdd * (values[f"charge{k}"] - values[f"rest{k}"] * 4e-9) - 70e-15 * vdd ** 2 for k in (0, 1)]
     capacitance = abs(values["clock0"] - values["held0"] * 4e-9) / vdd
@@ -282,6 +279,7 @@ def hand_setup(netlist, folder, data_slew, clock_slew):
     """DETSPC_X1's setup of a falling D before a rising CLK, by a bisection written in ngspice's own language."""
     template = (CASES / "detspc_setup.sp").read_text()
     deck = template.replace("{models}", "\n".join(spice.model_lines(TYPICAL))).replace("{netlist}", str(netlist))
+    deck = deck.replace("{limits}", "\n".join(spice.limit_lines(4.5e-9, 5e-12)))
     shapes = {}
     for name, rising, slew in (("clk", True, clock_slew), ("d", False, data_slew)):
         times = waveform.times(rising)
@@ -291,9 +289,7 @@ def hand_setup(netlist, folder, data_slew, clock_slew):
                                 for time, level in zip(times, levels))
     deck = deck.replace("{clock_edge}", shapes["clk"]).replace("{data_edge}", shapes["d"])
     (folder / "setup.sp").write_text(deck)
-    spice.write_spiceinit(folder)
-    text = subprocess.run(["ngspice", "-b", "setup.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                          env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
+    text, _ = spice.run(folder / "setup.sp", error_lines=False)
     found = re.search(r"^setup_ps = (\S+)", text, re.M)
     assert found, text[-2000:]
     return float(found[1])
@@ -393,6 +389,7 @@ def hand_window(netlist, folder, slew):
     language, with every edge at one slew."""
     deck = (CASES / "eptspc_window.sp").read_text()
     deck = deck.replace("{models}", "\n".join(spice.model_lines(TYPICAL))).replace("{netlist}", str(netlist))
+    deck = deck.replace("{limits}", "\n".join(spice.limit_lines(5e-9, 5e-12)))
 
     def edge(rising, at, swing):
         times = waveform.times(rising)
@@ -403,9 +400,7 @@ def hand_window(netlist, folder, slew):
     deck = deck.replace("{enable_edge}", edge(False, "t0", 1.2)).replace("{data_fall}", edge(False, "t0 - setup", 1.2))
     deck = deck.replace("{data_rise}", edge(True, "t0 + hold", 1.2))
     (folder / "window.sp").write_text(deck)
-    spice.write_spiceinit(folder)
-    text = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
-                          env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
+    text, _ = spice.run(folder / "window.sp", error_lines=False)
     found = {name: re.search(rf"^{name}_ps = (\S+)", text, re.M) for name in ("setup", "hold")}
     assert all(found.values()), text[-2000:]
     return {name: float(match[1]) for name, match in found.items()}

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -77,13 +76,11 @@ def direct_clock_to_q(netlist, folder, captured):
         # CLK falls at 1 ns to take the other value, D moves at 2 ns, CLK rises at 3 ns to take D
         f"vclk clk 0 pwl(0 1.2 1n 1.2 {1e-9 + ramp:.6g} 0 3n 0 {3e-9 + ramp:.6g} 1.2)",
         f"vd d 0 pwl(0 {other:g} 2n {other:g} {2e-9 + ramp:.6g} {1.2 * captured:g})",
-        "xf d clk q vdd vss DETSPC_X1", "cq q 0 10f", ".control", "tran 1p 5n 0 5p",
+        "xf d clk q vdd vss DETSPC_X1", "cq q 0 10f", ".control", *spice.limit_lines(5e-9, 5e-12), "tran 1p 5n 0 5p",
         f"meas tran delay trig v(clk) val=0.6 rise=1 td=2.9n targ v(q) val=0.6 {'rise' if captured else 'fall'}=1 td=2.9n",
         "quit", ".endc", ".end", ""])
     (folder / "direct.sp").write_text(deck)
-    spice.write_spiceinit(folder)
-    text = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
+    text, _ = spice.run(folder / "direct.sp")
     found = re.search(rf"^delay\s*=\s*({spice.NUMBER})", text, re.M)
     assert found, text[-2000:]
     return float(found[1]) * 1e12

@@ -3,7 +3,6 @@ capturing edge and its Liberty hold after it, and Q is read before the next edge
 fall of P at the farthest latch of the routed pulse net, found in a first run with D held (a second run must
 reproduce it), so the latch is held to its constraints in the circuit where it is used."""
 import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -164,21 +163,9 @@ def simulate(folder, title, header, netlist, circuit, vectors, stop, step=decks.
 
 
 def run_ngspice(deck):
-    """ngspice in batch in the deck's folder, with the kit's models and one thread. signoff's minutes for the
-    bench bounds the time, so there is no limit of our own."""
-    folder = deck.parent
-    spice.write_spiceinit(folder)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)},
-                              capture_output=True, text=True, errors="replace")
-    except FileNotFoundError:
-        raise ItsyError("ngspice is not on PATH") from None
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ItsyError(f"{deck}: ngspice ended with exit code {done.returncode}; see {folder / 'ngspice.log'}")
-    errors = [line.strip() for line in (done.stdout + "\n" + done.stderr).split("\n") if spice.ERROR_LINE.search(line)]
-    if errors:
-        raise ItsyError(f"{deck}: ngspice reported {errors[0]!r}" + f" and {len(errors) - 1} more errors" * (len(errors) > 1))
+    """ngspice in batch in the deck's folder, with the kit's models and one thread. Its CPU time goes to the
+    process's tally, which the bench prints."""
+    spice.run(deck)
 
 
 def main(name, liberty_pattern, spef_path=decks.SPEF):

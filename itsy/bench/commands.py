@@ -1,11 +1,17 @@
 """The figures of each bench for signoff, as subcommands of itsy bench."""
 
 from itsy.bench import decks
+from itsy.char import spice
 
 
 def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(cost_line(spice.TALLY))
+
+
+def cost_line(tally):
+    return f"# {tally.runs} ngspice runs, {tally.cpu:.1f} s of CPU"
 
 
 def pgen_de(args):

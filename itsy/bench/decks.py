@@ -2,6 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from itsy import ItsyError, block, spef, waveform
+from itsy.char import spice
 
 # P at the bench's own latch, the farthest of the pulse net
 FAR = "pfar"
@@ -128,7 +129,7 @@ def transient(stop, step=MAX_STEP):
 
 
 def control(stop, vectors, data_file, step=MAX_STEP):
-    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", transient(stop, step),
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", *spice.limit_lines(stop, step), transient(stop, step),
             f"wrdata {data_file} {' '.join(f'v({vector})' for vector in vectors)}", "quit", ".endc", ".end"]
 
 

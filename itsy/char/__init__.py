@@ -13,24 +13,22 @@ CLOCKED = ("latch", "flop", "pulse")
 
 
 def run_job(job):
-    """{block: {name: value}} of one job, or what its drive returns from a session, from its own folder."""
-    begun = time.monotonic()
-    try:
-        return _run(job)
-    finally:
-        job.seconds = time.monotonic() - begun
-
-
-def _run(job):
+    """{block: {name: value}} of one job, or what its drive returns from a session, from its own folder. The job's
+    CPU time is set once its ngspice process has ended."""
     job.folder.mkdir(parents=True, exist_ok=True)
     deck = job.folder / "deck.sp"
     deck.write_text(job.deck)
     if job.drive:
-        with spice.Session(deck) as session:
-            found = job.drive(session)
-            job.analyses = session.blocks
-            return found
-    return spice.parse(spice.run(deck, job.analyses), job.expected, str(job.folder / "ngspice.log"))
+        session = spice.Session(deck)
+        try:
+            with session:
+                found = job.drive(session)
+                job.analyses = session.blocks
+        finally:
+            job.cpu = session.cpu
+        return found
+    output, job.cpu = spice.run(deck)
+    return spice.parse(output, job.expected, str(job.folder / "ngspice.log"))
 
 
 def run_jobs(jobs, workers=None):
@@ -128,13 +126,19 @@ def write_libraries(specs, corners, netlists, areas, out_dir, work_dir, workers=
         cells = assemble(planned, [next(results) for _ in found], corner, areas, grid)
         path = Path(out_dir) / f"itsy_{corner.name}.lib"
         liberty.write(liberty.Library(f"itsy_{corner.name}", corner.vdd, corner.temp, grid.slews, grid.loads, cells, clocked.CONSTRAINT_SLEWS), path)
-        seconds = sum(job.seconds for job in found)
-        print(f"{corner.name}: {len(found)} ngspice processes with {sum(job.analyses for job in found)} analyses, "
-              f"{seconds:.0f} s of process time, wrote {path}")
+        print(f"{corner.name}: wrote {path}")
         for spec, jobs, _ in planned:
             if jobs:
-                print(f"  {spec.name}: {len(jobs)} ngspice processes with {sum(job.analyses for job in jobs)} analyses, "
-                      f"{sum(job.seconds for job in jobs):.0f} s")
+                print(f"  {spec.name}: {cost(jobs)}")
+        print(f"  all cells: {cost(found)}")
         written[corner.name] = cells
-    print(f"characterised {len(specs)} cells at {len(corners)} corners in {time.monotonic() - begun:.1f} s with {workers or os.cpu_count()} workers")
+    everything = [job for planned in plans for job in jobs_of(planned)]
+    print(f"characterised {len(specs)} cells at {len(corners)} corners in {time.monotonic() - begun:.1f} s of wall time with "
+          f"{workers or os.cpu_count()} workers: {cost(everything)}")
     return written
+
+
+def cost(jobs):
+    """ngspice processes, analyses and CPU time of some jobs, as printed."""
+    return (f"{len(jobs)} ngspice processes, {sum(job.analyses for job in jobs)} analyses, "
+            f"{sum(job.cpu for job in jobs):.1f} s of CPU")

@@ -54,7 +54,7 @@ class Job:
     edge: int = None
     drive: object = None  # for a session: a function of the open session that returns the job's result
     weight: float = 0  # a rough cost, so that the longest jobs start first
-    seconds: float = 0  # how long its process ran
+    cpu: float = 0  # s of user and system time of its process, once it has run
     shape: waveform.Shape = waveform.FO4  # of its input edges
 
 
@@ -132,7 +132,8 @@ def arc_job(spec, netlist, corner, arc, edge, folder, grid, shape=waveform.FO4):
                 stop, mark = window(slew, load, shape), f"{k}.{i}.{j}"
                 expected[mark] = ARC_VALUES
                 loads = {other: load if other == arc.pin else grid.loads[0] for other in spec.outputs}
-                control += settings(spec, corner, slew, loads, levels, shape) + [transient(stop), f"echo ITSY {mark}"]
+                control += settings(spec, corner, slew, loads, levels, shape) + [*spice.limit_lines(stop, MAX_STEP), transient(stop),
+                                                                                 f"echo ITSY {mark}"]
                 control += [
                     f"meas tran delay trig v({related}) val={half:g} {related_word}=1 targ v({pin}) val={half:g} {word}=1",
                     f"meas tran transition trig v({pin}) val={first:g} {word}=1 targ v({pin}) val={second:g} {word}=1",
@@ -158,7 +159,8 @@ def pin_job(spec, netlist, corner, arcs, folder, grid, shape=waveform.FO4):
             mark = f"cap.{pin}.{EDGES[edge]}"
             levels = {other: (side.get(other, 0),) * 2 for other in spec.inputs} | {pin: (1 - edge, edge)}
             expected[mark] = ("qin", "iin")
-            control += settings(spec, corner, slew, loads, levels, shape) + [transient(stop), f"echo ITSY {mark}"]
+            control += settings(spec, corner, slew, loads, levels, shape) + [*spice.limit_lines(stop, MAX_STEP), transient(stop),
+                                                                             f"echo ITSY {mark}"]
             control += [f"meas tran qin integ i(vin_{node(pin)}) from=0 to={seconds(stop)}",
                         f"meas tran iin find i(vin_{node(pin)}) at={seconds(stop - TAIL)}", "destroy all"]
     for k, (_, state) in enumerate(logic.states(spec.inputs)):

@@ -130,7 +130,8 @@ def commands(run, corner):
         points = " ".join(f"{time:.12g} {volts:.6g}" for time, volts in drive.points(corner.vdd))
         lines.append(f"alter @vin_{node(pin)}[pwl] = [ {points} ]")
     lines += [f"alter cload_{node(pin)} = {seconds(load * 1e-12)}" for pin, load in run.loads.items()]
-    return lines + [f"tran 1e-12 {seconds(run.stop)} 0 {seconds(MAX_STEP)}", *run.measures, "destroy all"]
+    return lines + [*spice.limit_lines(run.stop, MAX_STEP), f"tran 1e-12 {seconds(run.stop)} 0 {seconds(MAX_STEP)}", *run.measures,
+                    "destroy all"]
 
 
 def measure(session, run, corner):

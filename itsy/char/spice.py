@@ -5,7 +5,7 @@ import re
 import subprocess
 import threading
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from itsy import ItsyError
@@ -15,10 +15,14 @@ REPOSITORY = Path(__file__).resolve().parents[2]
 LIMITS = REPOSITORY / "signoff" / "itsy.limits.toml"
 PROCESSES = ("tt", "ss", "ff")
 
-# The process is killed after this many seconds for each analysis in its deck. The bound is generous
-# and not tuned: a grid point of a small cell takes well under a second.
-SECONDS_PER_ANALYSIS = 60
+# Limits by count. ngspice bounds the Newton iterations of a time point (ITL4) and of an operating point (ITL1 with
+# its gmin and source steps) and fails a step below its least one, so what is left to bound is the number of time
+# points. Each transient is given ngspice's own breakpoint "stop after", which pauses a run at its first point past
+# the limit. The limit is generous and not tuned: our runs accept 1.1 to 1.4 points per max step of their span.
+POINTS_PER_STEP = 4
+POINTS_MORE = 1000  # for the breakpoints of short runs with many edges
 
+OVER_LIMIT = re.compile(r"condition met: stop\s+after\s+(\d+)", re.I)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(.*)$")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -88,6 +92,53 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def point_limit(stop, step):
+    """The most time points that a transient over stop s with a max step of step s may accept."""
+    if not (stop > 0 and step > 0):
+        raise ItsyError(f"a transient of {stop:g} s with a max step of {step:g} s has no point limit")
+    # rounded first, so that a span of whole steps is not pushed one point up by its last bit
+    return math.ceil(round(POINTS_PER_STEP * stop / step, 6)) + POINTS_MORE
+
+
+def limit_lines(stop, step, limit=None):
+    """Control lines to go just ahead of a tran, so that ngspice stops it past its point limit."""
+    limit = point_limit(stop, step) if limit is None else limit
+    return ["delete all", f"stop after {limit + 1}"]
+
+
+def over_limit(line):
+    """The point count at which a transient was stopped, if the line says so, or None."""
+    found = OVER_LIMIT.search(line)
+    return int(found[1]) - 1 if found else None
+
+
+@dataclass
+class Tally:
+    """ngspice processes started here and the CPU time (user plus system) that they used, in s."""
+
+    runs: int = 0
+    cpu: float = 0.0
+    lock: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
+
+    def add(self, cpu):
+        with self.lock:
+            self.runs += 1
+            self.cpu += cpu
+
+
+# every ngspice process of this Python process, for the cost lines that the benches print
+TALLY = Tally()
+
+
+def reap(process):
+    """(exit code, CPU s) of a child process, waited for here so that its own resource use can be read."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    TALLY.add(cpu)
+    return process.returncode, cpu
+
+
 def subcircuit_ports(path, name):
     """The ports of .subckt NAME in a SPICE file, in order."""
     path = Path(path)
@@ -137,28 +188,31 @@ def subcircuit_nodes(path, name):
     return list(found)
 
 
-def run(deck, analyses):
-    """Run a deck in batch in its own folder and return its standard output. Any error fails the run."""
+def run(deck, error_lines=True):
+    """(standard output, CPU s) of a deck run in batch in its own folder, its output kept in ngspice.log and
+    ngspice.err. A non-zero exit or a transient stopped at its point limit fails the run, and so does an error line
+    unless the deck's own measures may fail and its caller reads what they give."""
     deck = Path(deck)
     folder = deck.parent
     write_spiceinit(folder)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
-    limit = SECONDS_PER_ANALYSIS * (analyses + 1)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, errors="replace", timeout=limit)
-    except FileNotFoundError:
-        raise ItsyError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ItsyError(f"{deck}: ngspice ran over its limit of {limit:g} s for {analyses} analyses") from None
-    (folder / "ngspice.log").write_text(done.stdout)
-    (folder / "ngspice.err").write_text(done.stderr)
-    if done.returncode != 0:
-        raise ItsyError(f"{deck}: ngspice ended with exit code {done.returncode}; see {folder / 'ngspice.err'}")
-    errors = [line.strip() for line in (done.stdout + "\n" + done.stderr).split("\n") if ERROR_LINE.search(line)]
-    if errors:
+    with open(folder / "ngspice.log", "w") as out, open(folder / "ngspice.err", "w") as err:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=out, stderr=err)
+        except FileNotFoundError:
+            raise ItsyError("ngspice is not on PATH") from None
+        code, cpu = reap(process)
+    stdout = (folder / "ngspice.log").read_text(errors="replace")
+    stderr = (folder / "ngspice.err").read_text(errors="replace")
+    if code != 0:
+        raise ItsyError(f"{deck}: ngspice ended with exit code {code}; see {folder / 'ngspice.err'}")
+    lines = (stdout + "\n" + stderr).split("\n")
+    if stopped := [count for count in map(over_limit, lines) if count is not None]:
+        raise ItsyError(f"{deck}: a transient ran past its limit of {stopped[0]} time points")
+    errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
+    if errors and error_lines:
         raise ItsyError(f"{deck}: ngspice reported {errors[0]!r}" + f" and {len(errors) - 1} more errors" * (len(errors) > 1))
-    return done.stdout
+    return stdout, cpu
 
 
 def parse(text, expected, source="ngspice output"):
@@ -225,6 +279,7 @@ class Session:
             raise ItsyError("ngspice is not on PATH") from None
         threading.Thread(target=self._read, daemon=True).start()
         self.blocks = 0
+        self.cpu = None  # s, once closed
 
     def _read(self):
         for line in self.process.stdout:
@@ -237,9 +292,9 @@ class Session:
     def __exit__(self, *error):
         self.close(error[0] is None)
 
-    def ask(self, commands, names, may_fail=(), analyses=1):
+    def ask(self, commands, names, may_fail=()):
         """{name: value} printed by the commands as 'name = value'. A measure named in may_fail that fails gives None,
-        and any other error fails the session."""
+        and any other error, or a transient stopped at its point limit, fails the session."""
         self.blocks += 1
         mark = f"ITSY {self.blocks}"
         text = "\n".join([*commands, f"echo {mark}"]) + "\n"
@@ -249,20 +304,18 @@ class Session:
             self.process.stdin.flush()
         except (BrokenPipeError, OSError):
             raise ItsyError(f"{self.deck}: ngspice stopped; see {self.folder / 'ngspice.log'}") from None
-        found, limit = {}, SECONDS_PER_ANALYSIS * analyses
+        found = {}
         where = f"{self.folder / 'ngspice.log'}, block {self.blocks}"
         while True:
-            try:
-                line = self.lines.get(timeout=limit)
-            except queue.Empty:
-                self.process.kill()
-                raise ItsyError(f"{self.deck}: ngspice gave no answer within {limit:g} s for {analyses} analyses") from None
+            line = self.lines.get()
             if line is None:
                 raise ItsyError(f"{self.deck}: ngspice stopped in block {self.blocks}; see {self.folder / 'ngspice.log'}")
             self.log.write(line)
             line = line.strip()
             if line == mark:
                 break
+            if (count := over_limit(line)) is not None:
+                raise ItsyError(f"{where}: a transient ran past its limit of {count} time points")
             if failed := MEASURE_FAILED.match(line):
                 name = (failed[1] or failed[2]).lower()
                 if name not in may_fail:
@@ -290,11 +343,7 @@ class Session:
             self.process.stdin.close()
         except (BrokenPipeError, OSError):
             pass
-        try:
-            code = self.process.wait(timeout=SECONDS_PER_ANALYSIS)
-        except subprocess.TimeoutExpired:
-            self.process.kill()
-            code = None
+        code, self.cpu = reap(self.process)
         while (line := self.lines.get()) is not None:
             self.log.write(line)
         self.commands.close()

@@ -12,6 +12,8 @@ xf d clk q vdd vss DETSPC_X1
 cq q 0 1f
 
 .control
+* each analysis stopped past its point limit
+{limits}
 * vectors made before the first analysis stay visible after every later one
 let limit = 0
 let pass_ps = 500

@@ -14,6 +14,8 @@ xl d p q vdd vss EPTSPC_X1
 cq q 0 4f
 
 .control
+* each analysis stopped past its point limit
+{limits}
 * vectors made before the first analysis stay visible after every later one
 let limit = 0
 let captured = 0

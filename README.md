@@ -17,11 +17,11 @@ On a fresh machine, from the repository root:
 | `make results` | after `make`, writes `results/eptspc_x1.md` and `results/detspc_x1.md`, our latch, pulse generator and dual-edge flip-flop against the kit's latch and flip-flop |
 | `make bank-report` | after `make`, writes `results/regbank32.md`, the routed bank's size, wires and pulse net, with the pulse width at its farthest latch |
 
-Each stage prints its wall time. GDS, DEF, SPEF, extracted netlists, characterisation runs and sign-off reports stay in `build/` and are never committed.
+Each stage prints its wall time and the CPU time (user plus system) of all its processes, and `make` ends with a table of both for every stage; `make stage-table` prints the last one again. GDS, DEF, SPEF, extracted netlists, characterisation runs and sign-off reports stay in `build/` and are never committed.
 
 ## Tools
 
-The flow needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad`, `sta`, `yosys`, `make` and `patch`, with `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2` and `FLOW_HOME` at an OpenROAD-flow-scripts `flow` folder. The bank's flow reads the kit's technology LEF in place and calls the RC settings and the DEF to GDS merge of that folder's `ihp-sg13g2` platform. Python packages (gdstk, numpy, scipy, pytest) come from PyPI into `.venv`.
+The flow needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad`, `sta`, `yosys`, `make` and `patch`, GNU time as `/usr/bin/time`, with `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2` and `FLOW_HOME` at an OpenROAD-flow-scripts `flow` folder. The bank's flow reads the kit's technology LEF in place and calls the RC settings and the DEF to GDS merge of that folder's `ihp-sg13g2` platform. Python packages (gdstk, numpy, scipy, pytest) come from PyPI into `.venv`.
 
 `signoff` is the project's sign-off command. It judges what the flow has built and builds nothing itself. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints after every run.
 

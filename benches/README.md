@@ -9,7 +9,7 @@ These benches hold the central cells to the specification's rows in the circuit 
 | pgen_de | command | CLK into PGEN_DE and the same pulse net | pulses_per_cycle, width_ps | pgen_de_pulses |
 | retention | command | twelve cells holding a bit with their clock stopped, D switched at their Liberty hold | hold_ns | retention |
 
-Every bench is a command, `itsy bench NAME`, run with the project's `.venv` python from the project's root. Each writes its own decks from `itsy/bench/decks.py` into its run folder.
+Every bench is a command, `itsy bench NAME`, run with the project's `.venv` python from the project's root. Each writes its own decks from `itsy/bench/decks.py` into its run folder, and ends with a line `# N ngspice runs, S s of CPU` that gives the ngspice processes it ran and their CPU time (user plus system).
 
 ## Common conditions
 
@@ -20,6 +20,7 @@ Every bench is a command, `itsy bench NAME`, run with the project's `.venv` pyth
 | edge shape | the characteriser's kit-shaped edge (`itsy/waveform.py`), stretched so that 20 to 80 % takes the slew |
 | Q load | 3 fF, about one INV_X1 input |
 | time step | 5 ps at most (50 ps in retention) |
+| time points | at most 4 for each maximum step of a run's span, and 1000 more; ngspice stops a run that needs more and the bench fails |
 | thresholds | delay at 50 %, slew from 20 to 80 %, a bit read as 1 above 90 % and as 0 below 10 % of the supply |
 
 ### Pulse net
