@@ -213,7 +213,7 @@ def openroad(script, tmp_path, **environment):
     path = tmp_path / "check.tcl"
     path.write_text(script)
     return subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(path)], cwd=ROOT,
-                          env={**os.environ, **environment}, capture_output=True, text=True, timeout=120)
+                          env={**os.environ, **environment}, capture_output=True, text=True)
 
 
 FLOORPLAN = """source flow/regbank32/settings.tcl

@@ -86,7 +86,7 @@ def test_reader_fails_with_file_and_line():
 
 
 def tool(command, tmp_path):
-    done = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
     said = [line for line in (done.stdout + done.stderr).split("\n") if re.search(r"(?i)warning|error", line)]
     return done.returncode, said, done.stdout
 

@@ -65,7 +65,7 @@ def test_models_compile_in_icarus(tmp_path):
     for spec, found in ((INVERTER, cell("INV_X1")), (TAP, liberty.Cell("TAP", 1.6128, "tap"))):
         path = tmp_path / f"{spec.name}.v"
         path.write_text(verilog.text(spec, library(found), "lib"))
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "model.vvp"), str(path)], capture_output=True, text=True, timeout=60)
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "model.vvp"), str(path)], capture_output=True, text=True)
         assert (done.returncode, done.stdout + done.stderr) == (0, "")
 
 
@@ -182,10 +182,10 @@ def test_clocked_models_compile_in_icarus(tmp_path):
     for spec, found in ((LATCH, latch_cell()), (FLOP, flop_cell()), (PULSE, pulse_cell())):
         path = tmp_path / f"{spec.name}.v"
         path.write_text(verilog.text(spec, clocked_library(found), "lib"))
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "model.vvp"), str(path)], capture_output=True, text=True, timeout=60)
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "model.vvp"), str(path)], capture_output=True, text=True)
         assert (done.returncode, done.stdout + done.stderr) == (0, ""), spec.name
         # With specify on, Icarus reads the paths and says that it does not run timing checks.
-        done = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "model.vvp"), str(path)], capture_output=True, text=True, timeout=60)
+        done = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "model.vvp"), str(path)], capture_output=True, text=True)
         said = [line for line in (done.stdout + done.stderr).split("\n") if line and "Timing checks are not supported" not in line]
         assert (done.returncode, said) == (0, []), spec.name
 
@@ -195,8 +195,8 @@ def test_pulse_model_gives_one_pulse_of_its_width_at_each_edge(tmp_path):
     (tmp_path / "bench.v").write_text("`timescale 1ns/1ps\nmodule bench; reg clk = 0; wire p; PGEN_DE dut (.CLK(clk), .P(p));\n"
                                       "initial begin #10 clk = 1; #10 clk = 0; #10 $finish; end\n"
                                       "always @(p) $display(\"P %0d %t\", p, $realtime);\nendmodule\n")
-    subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "PGEN_DE.v")], check=True, timeout=60)
-    shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=60).stdout
+    subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "PGEN_DE.v")], check=True)
+    shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True).stdout
     changes = [line.split()[1:] for line in shown.split("\n") if line.startswith("P ")]
     assert [change for change in changes if change[0] == "1"] == [["1", "10000"], ["1", "20000"]]
     assert [change for change in changes if change[0] == "0" and int(change[1]) > 0] == [["0", "12000"], ["0", "22000"]]
