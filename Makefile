@@ -6,7 +6,7 @@ ITSY := PYTHONPATH=$(CURDIR) $(BIN)/python -m itsy.cli
 CONFIG := signoff/itsy.toml
 BUILD_STAGES := setup draw extract block char verilog
 
-.PHONY: all test setup draw extract block char verilog update compare results bank-report mismatch signoff pytest pending stage-table clean
+.PHONY: all test setup draw extract block char verilog update compare results bank-report mismatch signoff pytest pending bench-cost stage-table clean
 
 # stages in turn, each with its wall time and the CPU time (user plus system) of all its processes
 STAGE_TIMES := build/stage-times.txt
@@ -94,6 +94,10 @@ pytest: setup
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# ngspice runs and CPU time of each command bench in the last signoff run
+bench-cost: setup
+	$(ITSY) bench-cost
 
 # wall and CPU time of the stages of the last make or make test, on this machine's cores
 stage-table:

@@ -129,6 +129,11 @@ def mismatch(args):
     print(f"{spice.TALLY.runs} ngspice runs, {spice.TALLY.cpu:.1f} s of CPU")
 
 
+def bench_cost(args):
+    from itsy import results
+    print(results.cost_table(results.bench_costs(args.runs)))
+
+
 def bank(args):
     from itsy import block
     args.out.parent.mkdir(parents=True, exist_ok=True)
@@ -217,6 +222,9 @@ def main(argv=None):
     command.add_argument("--out", type=Path, default=Path("results/eptspc_x1_mismatch.md"))
     command.add_argument("--workers", type=int, default=None)
     command.set_defaults(run=mismatch)
+    command = commands.add_parser("bench-cost", help="ngspice runs and CPU time of every command bench in a signoff run")
+    command.add_argument("--runs", type=Path, default=Path("build/signoff/itsy/spec"), help="the spec folder of a signoff run")
+    command.set_defaults(run=bench_cost)
     command = commands.add_parser("bank", help="the register bank's structural netlist")
     command.add_argument("--out", type=Path, default=Path("flow/regbank32/regbank32.v"))
     command.set_defaults(run=bank)

@@ -87,6 +87,32 @@ def bench_figure(folder, name, figure):
     return float(found[0])
 
 
+COST_LINE = re.compile(r"^# (\d+) ngspice runs, (\d+\.\d+) s of CPU$", re.M)
+SAMPLE = re.compile(r"_sample_\d+$")
+
+
+def bench_costs(folder=SIGNOFF):
+    """[(bench, runs of signoff, ngspice runs, CPU s)] of the command benches in a signoff spec folder, from the cost
+    line that each run prints. The mismatch samples of one bench and corner are summed in one row."""
+    found = {}
+    for log in sorted(Path(folder).glob(f"*/*/{BENCH_LOG}")):
+        lines = COST_LINE.findall(log.read_text(errors="replace"))
+        if len(lines) != 1:
+            raise ItsyError(f"{log}: {len(lines)} cost lines, not one")
+        key = (log.parent.parent.name, SAMPLE.sub(" samples", log.parent.name))
+        runs, processes, cpu = found.get(key, (0, 0, 0.0))
+        found[key] = (runs + 1, processes + int(lines[0][0]), cpu + float(lines[0][1]))
+    if not found:
+        raise ItsyError(f"{folder} holds no command bench runs; run signoff run signoff/itsy.toml first")
+    return [(bench, run, *counts) for (bench, run), counts in found.items()]
+
+
+def cost_table(rows):
+    lines = ["| bench | run | signoff runs | ngspice runs | CPU s |", "|---|---|---|---|---|"]
+    lines += [f"| {bench} | {run} | {runs} | {processes} | {cpu:.1f} |" for bench, run, runs, processes, cpu in rows]
+    return "\n".join(lines)
+
+
 def chain_estimate(source, cell="INV_X1"):
     """ps: the pulse that a chain of CHAIN inverters sets, each a stage driving one like it (fan-out of one), from the
     mean of the FO1 rise and fall delays of INV_X1 in our Liberty. The chain's devices are INV_X1's scaled down

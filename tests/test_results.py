@@ -99,3 +99,35 @@ def test_detspc_clock_to_q_agrees_with_a_direct_run_of_the_extracted_cell(tmp_pa
     direct = direct_clock_to_q(netlist, tmp_path, captured)
     assert direct == pytest.approx(table, rel=0.10)
     assert abs(direct - other) > 0.10 * table
+
+
+# Bench costs
+
+def bench_log(folder, bench, run, text):
+    path = folder / bench / run / results.BENCH_LOG
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_bench_costs_sum_the_samples_of_a_bench_and_keep_each_corner(tmp_path):
+    bench_log(tmp_path, "capture_de", "typ_1p20V_25C", "errors = 0\n# 2 ngspice runs, 30.5 s of CPU\n")
+    bench_log(tmp_path, "capture_de", "slow_1p08V_125C_sample_1", "# 2 ngspice runs, 20.0 s of CPU\n")
+    bench_log(tmp_path, "capture_de", "slow_1p08V_125C_sample_2", "# 2 ngspice runs, 22.5 s of CPU\n")
+    bench_log(tmp_path, "pgen_de", "typ_1p20V_25C", "# 1 ngspice runs, 9.0 s of CPU\n")
+    rows = results.bench_costs(tmp_path)
+    assert rows == [("capture_de", "slow_1p08V_125C samples", 2, 4, 42.5), ("capture_de", "typ_1p20V_25C", 1, 2, 30.5),
+                    ("pgen_de", "typ_1p20V_25C", 1, 1, 9.0)]
+    assert "| capture_de | slow_1p08V_125C samples | 2 | 4 | 42.5 |" in results.cost_table(rows)
+
+
+@pytest.mark.parametrize("text, count", [("errors = 0\n", 0), ("# 2 ngspice runs, 1.0 s of CPU\n# 1 ngspice runs, 2.0 s of CPU\n", 2),
+                                         ("# two ngspice runs, 1.0 s of CPU\n", 0)])
+def test_a_bench_run_without_one_cost_line_fails(tmp_path, text, count):
+    bench_log(tmp_path, "capture_de", "typ_1p20V_25C", text)
+    with pytest.raises(ItsyError, match=f"{count} cost lines, not one"):
+        results.bench_costs(tmp_path)
+
+
+def test_a_folder_without_bench_runs_fails(tmp_path):
+    with pytest.raises(ItsyError, match="holds no command bench runs"):
+        results.bench_costs(tmp_path)

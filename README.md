@@ -15,6 +15,7 @@ On a fresh machine, from the repository root:
 | `make compare` | writes `results/inv_x1.md`, INV_X1 against the kit's sg13g2_inv_1 |
 | `make mismatch` | after `make extract`, writes `results/eptspc_x1_mismatch.md`, EPTSPC_X1 at its Liberty setup and hold in 20 slow-corner mismatch samples |
 | `make results` | after `make`, writes `results/eptspc_x1.md` and `results/detspc_x1.md`, our latch, pulse generator and dual-edge flip-flop against the kit's latch and flip-flop |
+| `make bench-cost` | after `make`, prints the ngspice runs and CPU time of every command bench in the last signoff run |
 | `make bank-report` | after `make`, writes `results/regbank32.md`, the routed bank's size, wires and pulse net, with the pulse width at its farthest latch |
 
 Each stage prints its wall time and the CPU time (user plus system) of all its processes, and `make` ends with a table of both for every stage; `make stage-table` prints the last one again. GDS, DEF, SPEF, extracted netlists, characterisation runs and sign-off reports stay in `build/` and are never committed.
