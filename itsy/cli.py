@@ -254,6 +254,9 @@ def main(argv=None):
                              help="Liberty file, with {corner} for the corner's name")
         if name in ("pgen_de", "capture_de"):
             command.add_argument("--spef", type=Path, default=decks.SPEF, help="parasitics of the routed bank, from make block")
+        if name == "retention":
+            command.add_argument("--window", type=float, default=decks.WINDOW * 1e9,
+                                 help="ns after the last capture that Q is watched; signoff's row takes the default")
         command.set_defaults(run=bench_command(run))
     args = parser.parse_args(argv)
     try:

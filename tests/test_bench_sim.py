@@ -82,9 +82,10 @@ def test_pulse_widths_against_a_second_simulation(tmp_path):
 def test_hold_time_against_a_second_simulation(tmp_path):
     """hold_ns of DETSPC_X1 with CLK stopped high, a stored 1 and D switched at a 0.3 ns hold from a stand-in
     Liberty, at the fast corner at 125 C, against ngspice's own measure of Q falling through 90 % of the supply in a
-    second run with a 10 ps step. The window is 1 us here, so that the case fails inside it."""
+    second run with a 10 ps step. The window is 500 ns here, so that the case fails inside it (at 328 ns in
+    the run of commit 26b05fd)."""
     case = decks.Case("DETSPC_X1", "CLK high", 1, True)
-    window = 1e-6
+    window = 0.5e-6
     switches = {case: retention.holds(standin(tmp_path, 0.5, 0.3), [case])[case] * 1e-9}
     ports = {"DETSPC_X1": cells.get("DETSPC_X1").SPEC.ports}
     simulate(tmp_path / "bench", FAST_HOT, ["DETSPC_X1"], decks.retention_deck([case], switches, ports, window))
@@ -146,18 +147,20 @@ def test_capture_det_passes_a_wide_window_and_fails_data_after_the_edge(tmp_path
 def test_retention_switches_d_at_each_cells_liberty_hold(tmp_path):
     """The command on the schematics at the typical corner, with holds of 0.3 ns for D rising and 0.35 ns for D
     falling in a stand-in Liberty. In the run itself, each switched D must cross half supply that long after the
-    last capture edge, and every case must keep its bit through the window."""
+    last capture edge, and every case must keep its bit through the window. signoff's runs judge the 200 ns window,
+    so this one watches 10 ns."""
     liberty = standin(tmp_path, 0.5, (0.3, 0.35), ("EPTSPC_X1", "DETSPC_X1"))
     run = tmp_path / "run"
     environment = signoff_environment(tmp_path, TYPICAL, ["EPTSPC_X1", "DETSPC_X1"], run)
-    done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", "retention", "--liberty", str(tmp_path / "itsy_{corner}.lib")],
+    done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", "retention", "--liberty", str(tmp_path / "itsy_{corner}.lib"),
+                           "--window", "10"],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.split("\n")
     assert re.fullmatch(r"# 1 ngspice runs, \d+\.\d s of CPU", lines[-2])
     assert sum(line.startswith("# ") for line in lines[:-2]) == len(decks.RETENTION_CASES)
-    assert "hold_ns = 200\n" in done.stdout
-    assert re.search(r"DETSPC_X1 +CLK high +1 +switched +hold_rising fall +350\.0 +0\.3500 +200", (run / "retention.txt").read_text())
+    assert "hold_ns = 10\n" in done.stdout
+    assert re.search(r"DETSPC_X1 +CLK high +1 +switched +hold_rising fall +350\.0 +0\.3500 +10 \(window\)", (run / "retention.txt").read_text())
 
     found = waves.read(run / "waves.txt")
     supply = measure.supply_of(found)
@@ -168,6 +171,15 @@ def test_retention_switches_d_at_each_cells_liberty_hold(tmp_path):
         assert edge == pytest.approx(decks.CAPTURE, abs=0.1e-12)
         assert leave == pytest.approx(expected, abs=0.1e-12), case.describe()
     assert liberty.is_file()
+
+
+def test_a_retention_window_that_ends_before_q_is_judged_is_refused(tmp_path):
+    """Q is first judged 0.5 ns after the capture, so a window of 0.5 ns is refused before anything runs."""
+    environment = signoff_environment(tmp_path, TYPICAL, ["EPTSPC_X1", "DETSPC_X1"], tmp_path / "run")
+    done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", "retention", "--window", "0.5"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and "a retention window of 0.5 ns ends before Q is first judged" in done.stderr
+    assert not any((tmp_path / "run").iterdir())
 
 
 @pytest.mark.parametrize("bench", ["pgen_de", "capture_de", "retention"])

@@ -21,9 +21,10 @@ def pgen_de(args):
 
 def retention(args):
     from itsy.bench import retention as bench
-    figures, held = bench.main(args.liberty)
+    window = args.window * 1e-9
+    figures, held = bench.main(args.liberty, window)
     for case, time in held.items():
-        whole = " (the whole window)" if time >= decks.WINDOW else ""
+        whole = " (the whole window)" if time >= window else ""
         print(f"# {case.describe()}: {time * 1e9:.4g} ns{whole}")
     show(figures)
 

@@ -56,7 +56,9 @@ def signoff_temperature():
         raise ItsyError(f"SIGNOFF_TEMP is {given!r}, not a temperature; signoff sets it for each run") from None
 
 
-def main(liberty_pattern):
+def main(liberty_pattern, window=decks.WINDOW):
+    if not window > decks.SETTLE:
+        raise ItsyError(f"a retention window of {window * 1e9:g} ns ends before Q is first judged, {decks.SETTLE * 1e9:g} ns after the capture")
     settings = capture.environment()
     wanted = signoff_temperature()
     folder, corner = Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"]
@@ -67,17 +69,17 @@ def main(liberty_pattern):
 
     # one run for all cases
     switches = {case: value * 1e-9 for case, value in found.items()}
-    circuit = decks.retention_circuit(decks.RETENTION_CASES, switches, cell_ports)
+    circuit = decks.retention_circuit(decks.RETENTION_CASES, switches, cell_ports, window)
     run = capture.simulate(folder, f"retention at {corner}, {wanted:g} C", settings["SIGNOFF_HEADER"], netlist, circuit,
-                           decks.retention_vectors(decks.RETENTION_CASES), decks.retention_stop(), decks.RETENTION_STEP)
+                           decks.retention_vectors(decks.RETENTION_CASES), decks.retention_stop(window), decks.RETENTION_STEP)
 
     check_temperature((folder / "ngspice.log").read_text(), wanted)
-    figures, held = measure.retention(run)
-    report(folder / "retention.txt", f"retention at {corner}, {wanted:g} C, holds from {liberty}", held, found, figures)
+    figures, held = measure.retention(run, window=window)
+    report(folder / "retention.txt", f"retention at {corner}, {wanted:g} C, holds from {liberty}", held, found, figures, window)
     return figures, held
 
 
-def report(path, heading, held, found, figures):
+def report(path, heading, held, found, figures, window=decks.WINDOW):
     lines = [heading, "cell       stop      stored  d         hold_table         hold_ps  switch_ns  held_ns"]
     for case, time in held.items():
         if case in found:
@@ -85,7 +87,7 @@ def report(path, heading, held, found, figures):
             switch = f"switched  {table:17s}  {found[case] * 1e3:7.1f}  {found[case]:9.4f}"
         else:
             switch = f"held      {'-':17s}  {'-':>7s}  {'-':>9s}"
-        whole = " (window)" if time >= decks.WINDOW else ""
+        whole = " (window)" if time >= window else ""
         lines.append(f"{case.cell:9s}  {case.stop:8s}  {case.stored:6d}  {switch}  {time * 1e9:7.4g}{whole}")
     lines += [f"{name}: {value:g}" for name, value in figures.items()]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -73,7 +73,7 @@ Each sequential cell stores a bit with its clock stopped, in twelve cases: EPTSP
 
 The holds come from `liberty/itsy_CORNER.lib` of the corner being run. Each is taken against the last capture edge at its half-supply crossing: the fall of P for EPTSPC_X1 (hold_falling), the rise of CLK for DETSPC_X1 stopped high (hold_rising) and the fall of CLK for DETSPC_X1 stopped low (hold_falling). The table is that of D's leaving edge, fall_constraint for a stored 1 and rise_constraint for a stored 0, looked up at D's 50 ps slew and the 50 ps slew of the deck's P or CLK edge. A negative hold moves D before the edge. D takes the stored value 1 ns before the capture, far ahead of any setup, and a hold so negative that D would start to leave before its arriving edge has ended is an error. So is a missing file, cell, group or table, as in the capture benches.
 
-hold_ns is the least time over all cases from the last capture until Q first leaves 10 % of its rail, judged from 0.5 ns after the capture. A case that holds through the whole window counts as 200 ns, so **hold_ns = 200 means that no case failed within the 200 ns window**. The window is twice the specification's 100 ns, so a case that fails between the two is still measured and not cut off. The bench also prints each case's time on a line starting with `#`.
+hold_ns is the least time over all cases from the last capture until Q first leaves 10 % of its rail, judged from 0.5 ns after the capture. A case that holds through the whole window counts as 200 ns, so **hold_ns = 200 means that no case failed within the 200 ns window**. The window is twice the specification's 100 ns, so a case that fails between the two is still measured and not cut off. The bench also prints each case's time on a line starting with `#`. `--window NS` watches a shorter or longer window while trying the bench; signoff's row runs the default.
 
 signoff runs the bench at 25 and 125 C at every corner. The header that it hands over sets the temperature with `.temp`, and the bench stops with an error unless ngspice reports the temperature of `SIGNOFF_TEMP`. The holds of a corner were characterised at that corner's own temperature, and the bench uses them at both.
 
