@@ -2,6 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from itsy import ItsyError, block, spef, waveform
+from itsy.bench import load
 from itsy.char import spice
 
 # P at the bench's own latch, the farthest of the pulse net
@@ -106,19 +107,25 @@ def describe(network, spef_path):
             f"Elmore delay of {network.delays[far.node] * 1e12:.2f} ps (the nearest {nearest * 1e12:.2f} ps)")
 
 
-def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q"):
+def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q", reduced=None):
     """PGEN_DE, the routed RC network of the pulse net and an EPTSPC_X1 at each of its latch pins, the bench's own at
     the farthest one by Elmore delay.
 
     The further latches hold fixed data, taken nearest first and tied high and low in turn, so that P sees both
     states of their inputs. Their data must not switch with the bench's own: with all 32 bits switching together,
-    D's coupling moved the fall of P by 11 ps at the slow corner, and D could no longer be placed against it."""
+    D's coupling moved the fall of P by 11 ps at the slow corner, and D could no longer be placed against it.
+    reduced, the lines of load.subcircuits, puts the reduced cell in place of each further latch."""
     far = network.far
     lines = [instance("xpgen", pgen_ports, "PGEN_DE", {"CLK": clock, "P": "p0", "VDD": "vdd", "VSS": "0"})]
     lines += spef.spice_lines(network.net, {network.driver.node: "p0", far.node: FAR})
     further = sorted((pin for pin in network.latches if pin != far), key=lambda pin: (network.delays[pin.node], pin.node))
+    lines += reduced or []
     for tap, pin in enumerate(further, 1):
-        latch = {"D": "vdd" if tap % 2 else "0", "P": spef.spice_node(pin.node), "Q": f"q_{pin.instance}", "VDD": "vdd", "VSS": "0"}
+        tied = tap % 2
+        if reduced:
+            lines.append(f"x{pin.instance} {spef.spice_node(pin.node)} vdd 0 {load.reduced_name(tied)}")
+            continue
+        latch = {"D": "vdd" if tied else "0", "P": spef.spice_node(pin.node), "Q": f"q_{pin.instance}", "VDD": "vdd", "VSS": "0"}
         lines.append(instance(f"x{pin.instance}", latch_ports, "EPTSPC_X1", latch))
     lines.append(instance(f"x{far.instance}", latch_ports, "EPTSPC_X1", {"D": data, "P": FAR, "Q": output, "VDD": "vdd", "VSS": "0"}))
     return lines + [f"cq {output} 0 {Q_LOAD:.6g}"]
