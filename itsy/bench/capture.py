@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from itsy import ItsyError
-from itsy.bench import constraints, decks, measure, waves
+from itsy.bench import constraints, decks, load, measure, waves
 from itsy.char import spice
 
 # Bit captured at each CLK edge, from a rising one: 0 and 1 at both edge kinds, each both after the same bit and
@@ -183,7 +183,8 @@ def main(name, liberty_pattern, spef_path=decks.SPEF):
     if name == "capture_de":
         network = decks.pulse_network(spef_path, liberty)
         print(decks.describe(network, spef_path))
-        circuit = [*clock_source(), *decks.pulse_net(network, spice.subcircuit_ports(netlist, "PGEN_DE"), cell_ports)]
+        circuit = [*clock_source(), *decks.pulse_net(network, spice.subcircuit_ports(netlist, "PGEN_DE"), cell_ports,
+                                                     reduced=load.subcircuits(netlist))]
         vectors = ["vdd", "clk", decks.FAR, "d", "q"]
         held = simulate(folder / "held", f"{name} at {corner}, D held", header, netlist,
                         circuit + ["vd d 0 0"], vectors, stop)
