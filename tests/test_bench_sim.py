@@ -1,12 +1,14 @@
 import os
 import re
+import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from itsy import cells
-from itsy.bench import capture, decks, measure, retention, waves
+from itsy.bench import capture, decks, load, measure, retention, waves
 from itsy.char import spice
 from itsy.views.cdl import cdl_text
 
@@ -77,6 +79,67 @@ def test_pulse_widths_against_a_second_simulation(tmp_path):
     assert 100 < narrowest < 400
     assert figures["width_ps"] == pytest.approx(narrowest, abs=2)
     assert width == pytest.approx(narrowest, abs=2)
+
+
+def extracted(folder):
+    """The extracted PGEN_DE and EPTSPC_X1 in one file, as signoff hands them to capture_de."""
+    paths = [ROOT / "build" / "extracted" / f"{name}.spice" for name in ("PGEN_DE", "EPTSPC_X1")]
+    if missing := [str(path) for path in paths if not path.is_file()]:
+        pytest.fail(f"{', '.join(missing)} missing; run make extract first")
+    path = folder / "cells.spice"
+    path.write_text("".join(path.read_text() for path in paths))
+    return path
+
+
+def pulse_at_far_latch(folder, corner, netlist, reduced, edges):
+    """Falls of P through half supply at the far latch after each CLK edge, and the width of each pulse, in s."""
+    parasitics = ROOT / decks.SPEF
+    if not parasitics.is_file():
+        pytest.fail(f"{parasitics} is missing; run make block first")
+    network = decks.pulse_network(parasitics, ROOT / "liberty" / f"itsy_{corner.name}.lib")
+    folder.mkdir(parents=True)
+    circuit = decks.pulse_net(network, spice.subcircuit_ports(netlist, "PGEN_DE"), spice.subcircuit_ports(netlist, "EPTSPC_X1"),
+                              reduced=load.subcircuits(netlist) if reduced else None)
+    lines = [f"* pulse net at {corner.name}, {'reduced' if reduced else 'full'} further latches", f'.include "{header(folder, corner)}"',
+             f'.include "{netlist}"', "vvdd vdd 0 {vdd}", *decks.source("clk", "clk", decks.normalised(decks.clock_edges(edges), 0)),
+             "vd d 0 0", *circuit, *decks.control(decks.FIRST_EDGE + edges * decks.HALF_PERIOD, ["vdd", "clk", decks.FAR], "waves.txt")]
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    capture.run_ngspice(folder / "deck.sp")
+    run = waves.read(folder / "waves.txt")
+    supply = measure.supply_of(run)
+    bounds = measure.clock_bounds(run, supply, edges)
+    pulses = [waves.pulse_after(run.time, run[decks.FAR], supply, start, end) for start, end in zip(bounds[:-1], bounds[1:])]
+    assert None not in pulses, f"{folder}: P made no pulse after some CLK edge"
+    return [fall for _, fall in pulses], [fall - rise for rise, fall in pulses]
+
+
+def test_reduced_load_gives_the_pulse_of_the_full_bank(tmp_path, capsys):
+    """P at the far latch with the 31 further latches as whole extracted cells and as load.subcircuits, on the routed
+    net at each corner: every fall within 1 ps and every width within 1 %. Three edges give the first one from the
+    operating point and a settled edge of each kind."""
+    edges = 3
+    netlist = extracted(tmp_path)
+    cases = [(corner, reduced) for corner in spice.corners().values() for reduced in (False, True)]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        found = list(pool.map(lambda case: pulse_at_far_latch(tmp_path / f"{case[0].name}_{'reduced' if case[1] else 'full'}",
+                                                              case[0], netlist, case[1], edges), cases))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results = dict(zip(cases, found))
+
+    lines = []
+    for corner in spice.corners().values():
+        (full_falls, full_widths), (falls, widths) = results[corner, False], results[corner, True]
+        moved = [(fall - full) * 1e12 for fall, full in zip(falls, full_falls)]
+        ratios = [width / full - 1 for width, full in zip(widths, full_widths)]
+        lines.append(f"{corner.name}: falls moved {', '.join(f'{value:+.2f}' for value in moved)} ps, widths "
+                     f"{', '.join(f'{value:+.2%}' for value in ratios)} of {', '.join(f'{width * 1e12:.1f}' for width in full_widths)} ps")
+        assert len(falls) == len(full_falls) == edges
+        assert all(abs(value) <= 1 for value in moved), lines[-1]
+        assert all(abs(value) <= 0.01 for value in ratios), lines[-1]
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    with capsys.disabled():
+        print("\n" + "\n".join(lines) + f"\nreduced-load test: {len(cases)} ngspice runs, {cpu:.1f} s of CPU")
 
 
 def test_hold_time_against_a_second_simulation(tmp_path):
