@@ -32,7 +32,7 @@ capture_de and pgen_de drive the pulse net of the routed bank, read from the SPE
 | network | every resistor and capacitor of the net `pulse` in the SPEF, each capacitor to another net tied to ground |
 | driver | PGEN_DE's P at the net's P pin of `pulse_gen` |
 | bench's latch | the latch whose P pin has the largest Elmore delay from PGEN_DE's P, counting the EPTSPC_X1 P pin capacitance of the corner's Liberty at every latch pin |
-| further latches | the other 31 EPTSPC_X1, each at its own pin of the net, D tied high and low in turn, nearest first |
+| further latches | the other 31 EPTSPC_X1 as reduced cells (below), each at its own pin of the net, D tied high and low in turn, nearest first |
 
 The bench's latch is chosen by Elmore delay and not by wire distance. Each of the 33 pins is reached through a Via1 of 20 ohm, about as much as 40 um of Metal2, so the length of wire says little about where the pulse arrives last, and the SPEF gives no coordinates to measure it anyway. In the routed bank that `results/regbank32.md` describes, the Elmore delays lie close together, from 2.1 ps at the nearest latch to 10.6 ps at the farthest, latch_29. Each bench prints the latch it took and its delay on a line starting with `#`.
 
@@ -41,6 +41,24 @@ A missing or unreadable SPEF stops the bench with an error, and so does a SPEF w
 The further latches hold fixed data because their D must not switch with the bench's own. In a trial with every bit switching together, the coupling from D moved the first fall of P at the far latch by 3.5 ps at the typical corner and by 11 ps at the slow corner, so D could not be placed against an edge that the first run had found.
 
 Until the bank was routed, the benches used a lumped estimate of 150 um of Metal2, 80 ohm and 30 fF in 32 equal steps. In `results/regbank32.md` the routed net has 163 um of Metal2 and Metal3 with 27.4 fF, and most of its resistance lies in the vias. The report sets the pulse widths on the two nets side by side.
+
+### Reduced load
+
+Only the bench's own latch is the whole extracted EPTSPC_X1. Each further latch is a reduced cell that keeps what P sees of it and nothing else. P gates two NMOS in the cell, MN1 from x to n1 and MN3 from y to n2, and the reduced cell keeps these two with their extracted geometry and every extracted capacitor that touches P, n1 or n2. The other nets take the levels that the tied D leaves once P has pulsed. D, db, x, y and Q are held at VDD or VSS, including x with D low and y with D high, which are dynamic in the whole cell. A net behind a conducting device is held at that device's rail (n1 with D low, n2 with D high). A net behind an off device floats on its own capacitors, as it does in the cell, where P charges it to about a threshold below VDD (n1 with D high, n2 with D low).
+
+`itsy/bench/load.py` builds both reduced cells at run time from the EPTSPC_X1 in the netlist that signoff hands the bench, so they follow the extraction. The bench stops with an error when that cell has a net that the schematic lacks or misses one it has, holds an element other than a transistor or a capacitor, or when P gates anything but those two NMOS. The 31 further latches held 310 of the deck's 372 transistors and their reduced cells hold 62, and one run of capture_de at the typical corner took 84 s of CPU with whole cells and 27 s with reduced ones, measured with `/usr/bin/time` on the held-D deck that `signoff sim` wrote at commits 2b896e8 and fb29662.
+
+The reduced cell serves the timing of P only. It draws none of a latch's own data and clock current, so no energy figure may come from a run that uses it, and a bench that reports energy must use whole cells.
+
+`tests/test_bench_sim.py` proves the reduction at every corner. It simulates the pulse net with whole and with reduced further latches on three CLK edges (the first from the operating point, then one settled edge of each kind) and requires every fall of P at the far latch through half supply to agree within 1 ps and every pulse width within 1 %. In its run at commit 5b0f5ba the reduced load was slightly heavier:
+
+| corner | fall of P moved, first edge (ps) | fall of P moved, later edges (ps) | width, first edge | width, later edges |
+|---|---|---|---|---|
+| typ_1p20V_25C | +0.70 | +0.08 to +0.16 | +0.30 % | -0.44 to -0.46 % |
+| slow_1p08V_125C | +0.74 | +0.08 to +0.16 | +0.19 % | -0.36 to -0.40 % |
+| fast_1p32V_m40C | +0.71 | +0.11 to +0.16 | +0.57 % | -0.53 to -0.57 % |
+
+The first edge differs most. It starts from the operating point, where no pulse has yet set the dynamic nodes of the whole cells.
 
 ## capture_de and capture_det
 
