@@ -58,6 +58,6 @@ The narrowest of the 8 full-swing pulses of the pgen_de bench, from rise to fall
 
 | corner | routed net (ps) | run | lumped estimate (ps) | run |
 |---|---|---|---|---|
-| typ_1p20V_25C | 205.0 | pgen_de bench, build/signoff/itsy/spec/pgen_de/typ_1p20V_25C/command.log | 204.3 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
-| slow_1p08V_125C | 336.1 | pgen_de bench, build/signoff/itsy/spec/pgen_de/slow_1p08V_125C/command.log | 335.1 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
-| fast_1p32V_m40C | 130.1 | pgen_de bench, build/signoff/itsy/spec/pgen_de/fast_1p32V_m40C/command.log | 129.9 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
+| typ_1p20V_25C | 204.0 | pgen_de bench, build/signoff/itsy/spec/pgen_de/typ_1p20V_25C/command.log | 204.3 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
+| slow_1p08V_125C | 334.8 | pgen_de bench, build/signoff/itsy/spec/pgen_de/slow_1p08V_125C/command.log | 335.1 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
+| fast_1p32V_m40C | 129.4 | pgen_de bench, build/signoff/itsy/spec/pgen_de/fast_1p32V_m40C/command.log | 129.9 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
