@@ -1,7 +1,7 @@
 """A reduced EPTSPC_X1 for the further latches of the pulse net, which keeps only what P sees of each one.
 
-The reduced cell serves the timing of P and nothing else: it draws none of a latch's own data and clock current,
-so no energy figure may come from a run that uses it."""
+The reduced cell serves the timing of P only. It draws none of a latch's own data and clock current, so no energy
+figure may come from a run that uses it."""
 from dataclasses import dataclass
 from pathlib import Path
 
