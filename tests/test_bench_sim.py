@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -120,11 +119,10 @@ def test_reduced_load_gives_the_pulse_of_the_full_bank(tmp_path, capsys):
     edges = 3
     netlist = extracted(tmp_path)
     cases = [(corner, reduced) for corner in spice.corners().values() for reduced in (False, True)]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spice.TALLY.cpu
     with ThreadPoolExecutor(max_workers=3) as pool:
         found = list(pool.map(lambda case: pulse_at_far_latch(tmp_path / f"{case[0].name}_{'reduced' if case[1] else 'full'}",
                                                               case[0], netlist, case[1], edges), cases))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = dict(zip(cases, found))
 
     lines = []
@@ -137,7 +135,7 @@ def test_reduced_load_gives_the_pulse_of_the_full_bank(tmp_path, capsys):
         assert len(falls) == len(full_falls) == edges
         assert all(abs(value) <= 1 for value in moved), lines[-1]
         assert all(abs(value) <= 0.01 for value in ratios), lines[-1]
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    cpu = spice.TALLY.cpu - before
     with capsys.disabled():
         print("\n" + "\n".join(lines) + f"\nreduced-load test: {len(cases)} ngspice runs, {cpu:.1f} s of CPU")
 

@@ -117,7 +117,7 @@ def test_the_bench_latch_stays_whole_and_the_others_take_the_reduced_cells(tmp_p
     whole = [line for line in instances if line.endswith(" EPTSPC_X1")]
     high = [line for line in instances if line.endswith(" EPTSPC_X1_LOAD_D1")]
     low = [line for line in instances if line.endswith(" EPTSPC_X1_LOAD_D0")]
-    assert whole == [f"x{network.far.instance} d {decks.FAR} q vdd 0 EPTSPC_X1"]
+    assert whole == [f"x{network.far.instance} d {decks.FAR} q vdd 0 EPTSPC_X1"] == instances[1:2]
     assert len(high) == 16 and len(low) == 15
     assert all(line.split()[2:4] == ["vdd", "0"] for line in high + low)
     assert sum(line.startswith(".subckt") for line in lines) == 2

@@ -175,13 +175,15 @@ def test_two_nodes_on_one_spice_name_fail():
         spef.spice_lines(network.net, {"pulse_gen:P": "p0", "latch_1:P": "p0"})
 
 
-def test_bench_circuit_puts_its_latch_at_the_far_end():
+def test_bench_circuit_puts_its_latch_at_the_far_end_right_after_the_generator():
+    """The generator and the bench's latch are instanced first, so that their mismatch draws do not hang on the
+    further latches."""
     network = spef.pulse_net(nets_of(SMALL), "pulse", 2, 0.0)
     lines = decks.pulse_net(network, ["CLK", "P", "VDD", "VSS"], ["D", "P", "Q", "VDD", "VSS"])
     latches = [line.split() for line in lines if line.endswith("EPTSPC_X1")]
-    assert lines[0] == "xpgen clk p0 vdd 0 PGEN_DE"
-    assert latches == [["xlatch_0", "vdd", "p_latch_0_P", "q_latch_0", "vdd", "0", "EPTSPC_X1"],
-                       ["xlatch_1", "d", decks.FAR, "q", "vdd", "0", "EPTSPC_X1"]]
+    assert lines[:2] == ["xpgen clk p0 vdd 0 PGEN_DE", f"xlatch_1 d {decks.FAR} q vdd 0 EPTSPC_X1"]
+    assert latches == [["xlatch_1", "d", decks.FAR, "q", "vdd", "0", "EPTSPC_X1"],
+                       ["xlatch_0", "vdd", "p_latch_0_P", "q_latch_0", "vdd", "0", "EPTSPC_X1"]]
     assert lines[-1] == "cq q 0 3e-15"
 
 
@@ -189,6 +191,6 @@ def test_further_latches_alternate_nearest_first():
     network = spef.pulse_net(nets_of(star(32).replace("17 *1:1 *18:P 10", "17 *1:1 *18:P 50")), "pulse", 32, 0.0)
     lines = decks.pulse_net(network, ["CLK", "P", "VDD", "VSS"], ["D", "P", "Q", "VDD", "VSS"])
     latches = [line.split() for line in lines if line.endswith("EPTSPC_X1")]
-    assert latches[-1][:3] == ["xlatch_15", "d", decks.FAR]
-    assert [latch[1] for latch in latches[:-1]] == ["vdd", "0"] * 15 + ["vdd"]
-    assert [latch[0] for latch in latches[:3]] == ["xlatch_0", "xlatch_10", "xlatch_11"]
+    assert latches[0][:3] == ["xlatch_15", "d", decks.FAR]
+    assert [latch[1] for latch in latches[1:]] == ["vdd", "0"] * 15 + ["vdd"]
+    assert [latch[0] for latch in latches[1:4]] == ["xlatch_0", "xlatch_10", "xlatch_11"]

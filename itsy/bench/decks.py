@@ -116,7 +116,11 @@ def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q
     D's coupling moved the fall of P by 11 ps at the slow corner, and D could no longer be placed against it.
     reduced, the lines of load.subcircuits, puts the reduced cell in place of each further latch."""
     far = network.far
-    lines = [instance("xpgen", pgen_ports, "PGEN_DE", {"CLK": clock, "P": "p0", "VDD": "vdd", "VSS": "0"})]
+
+    # Mismatch is drawn in the order of the instances, so the generator and the bench's own latch come first. Their
+    # draws for a seed then stay the same whatever load the further latches are given.
+    lines = [instance("xpgen", pgen_ports, "PGEN_DE", {"CLK": clock, "P": "p0", "VDD": "vdd", "VSS": "0"}),
+             instance(f"x{far.instance}", latch_ports, "EPTSPC_X1", {"D": data, "P": FAR, "Q": output, "VDD": "vdd", "VSS": "0"})]
     lines += spef.spice_lines(network.net, {network.driver.node: "p0", far.node: FAR})
     further = sorted((pin for pin in network.latches if pin != far), key=lambda pin: (network.delays[pin.node], pin.node))
     lines += reduced or []
@@ -127,7 +131,6 @@ def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q
             continue
         latch = {"D": "vdd" if tied else "0", "P": spef.spice_node(pin.node), "Q": f"q_{pin.instance}", "VDD": "vdd", "VSS": "0"}
         lines.append(instance(f"x{pin.instance}", latch_ports, "EPTSPC_X1", latch))
-    lines.append(instance(f"x{far.instance}", latch_ports, "EPTSPC_X1", {"D": data, "P": FAR, "Q": output, "VDD": "vdd", "VSS": "0"}))
     return lines + [f"cq {output} 0 {Q_LOAD:.6g}"]
 
 
