@@ -4,9 +4,10 @@ Design review
 The plan of the library and its tool was checked for faults before design
 work began, and this table keeps what was found. Each row gives the failing
 case, how serious it is, the fix or the reason for none, and the test or run
-that covers it. Rows R1 to R11 come from the first review of the plan. Rows S1
-to S6 come from a second review, and each says whether a short simulation
-bore the case out. Where the covering part is not built yet, the row names
+that covers it. Rows R1 to R11 come from the first review of the plan, and
+rows R12 to R15 from a review of its cost plan (simulation cost, the loop's
+yield and the study's reproduction). Rows S1 to S6 come from a second review,
+and each says whether a short simulation bore the case out. Where the covering part is not built yet, the row names
 the entry of ``signoff/pending`` that stands for it, either a sign-off row
 (``itsy:spec:ROW``) or one of the project's own rows (``itsy-project:NAME``).
 
@@ -155,7 +156,8 @@ Findings
        point, a 5 ps bound on the time step, one job per table and one
        characterised bit of EPTSPC4_X1. The budget is revisited once the
        sign-off stage is measured.
-     - the stage wall times and core count that .ci/run prints on every run
+     - the wall and CPU time of every stage and the core count that .ci/run
+       prints at the end of every run
    * - R11
      - The late-data case needs P to fall at least 150 ps after CLK at every
        corner, but a pulse sized for capture falls about 126 ps after CLK at
@@ -167,6 +169,57 @@ Findings
      - stretch row late_data once the stress bench exists
        (``itsy-project:benches.stress``), and the paper comparison
        (``itsy-project:results.paper``)
+   * - R12
+     - The capture benches may put a reduced load in place of the 31 further
+       latches. A bank energy at activity 1 taken on that load leaves out 31
+       of 32 latches' own data energy, while the kit's bank runs as full
+       cells, so the ratio to the kit favours us, and a CV\ :sup:`2` check of
+       the P net cannot see it.
+     - serious
+     - The reduced load serves the timing of P only. Every energy figure comes
+       from a run with all 32 latches as full cells, and the activity-1 hand
+       check adds 32 times one latch's own energy.
+     - test_reduced_load_gives_the_pulse_of_the_full_bank in
+       tests/test_bench_sim.py (each fall of P at the far latch within 1 ps
+       and each width within 1 % at every corner); no bench prints an energy
+       yet, and the bank bench's energy tests wait for
+       ``itsy-project:benches.bank``
+   * - R13
+     - The loop's feasibility was capture in 20 fixed mismatch samples. An
+       optimiser settles where the worst of them only just passes, and such a
+       design fails about one fresh sample in 21 (some 9 in 200, meeting 195
+       of 200 with probability about 0.09). Candidates have no Liberty, so D
+       at the Liberty setup and hold is undefined in the loop.
+     - serious
+     - D is placed at the candidate's own flop-level setup and hold from the
+       bank bench. Each tuning sample gives a margin in ps, and a candidate is
+       feasible only when the mean margin less three standard deviations is
+       positive.
+     - ``itsy-project:size.loop``, ``itsy-project:mc.study``
+   * - R14
+     - A budget of one CPU minute per candidate and three for its 20 samples
+       could not be met even at the capture benches' 15 s target, since one
+       capture check is two 16-edge runs and the samples alone need 600 s.
+     - serious
+     - Each candidate's CPU time is printed and the size of a search follows
+       from it. The target is five CPU minutes a candidate with its samples,
+       which run only for a candidate that captures at every corner. The
+       loop's capture check uses few edges, and the 16-edge benches stay for
+       sign-off.
+     - ``itsy-project:size.loop``. Every ngspice process now reports its CPU
+       time (``itsy char`` per cell and corner, each bench on a ``#`` line,
+       ``make bench-cost``), and CI prints the wall and CPU time of each stage
+   * - R15
+     - CI's reproduction of the study compared only pass or fail and the pulse
+       width of samples 1 to 20. A weaker storage stage leaves both as they
+       were, so a committed 197 of 200 could stand for a design that no
+       longer meets it.
+     - serious
+     - Each sample's lowest Q margin is compared too, and the study's results
+       file carries a checksum of the netlists, bench, constraints and
+       models. Any difference fails the gate until the study is run again
+       (S6).
+     - ``itsy-project:mc.gate``, ``itsy-project:review.yield_checksum``
    * - S1
      - A retention bench that keeps D at the stored value hides the latch's
        weakest state. In EPTSPC_X1 at the fast corner and 125 C, a D change
