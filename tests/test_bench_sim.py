@@ -45,13 +45,16 @@ def measured(log, name):
     return float(found[1])
 
 
-def pulse_deck(stop, step, measures=()):
+def pulse_deck(folder, stop, step, measures=()):
+    """The pulse benches' circuit on the schematics, with the reduced further latches that the benches use."""
     parasitics = ROOT / decks.SPEF
     if not parasitics.is_file():
         pytest.fail(f"{parasitics} is missing; run make block first")
     network = decks.pulse_network(parasitics, ROOT / "liberty" / "itsy_typ_1p20V_25C.lib")
+    folder.mkdir(parents=True, exist_ok=True)
+    reduced = load.subcircuits(schematics(folder, ["PGEN_DE", "EPTSPC_X1"]))
     lines = ["vvdd vdd 0 {vdd}", *decks.source("clk", "clk", decks.normalised(decks.clock_edges(2), 0)), "vd d 0 0",
-             *decks.pulse_net(network, cells.get("PGEN_DE").SPEC.ports, cells.get("EPTSPC_X1").SPEC.ports)]
+             *decks.pulse_net(network, cells.get("PGEN_DE").SPEC.ports, cells.get("EPTSPC_X1").SPEC.ports, reduced=reduced)]
     control = decks.control(stop, ["vdd", "clk", decks.FAR], "pgen_de.txt", step)
     after = next(k for k, line in enumerate(control) if line.startswith("tran ")) + 1
     return "\n".join(lines + control[:after] + list(measures) + control[after:]) + "\n"
@@ -59,10 +62,11 @@ def pulse_deck(stop, step, measures=()):
 
 def test_pulse_widths_against_a_second_simulation(tmp_path):
     """width_ps of pgen_de and pw_ps of capture_de on one run of the schematics over the routed pulse net at the
-    typical corner, against ngspice's own measure in a second run with a 1 ps step. A swapped edge would give about
+    typical corner, with the reduced further latches of both benches, against ngspice's own measure in a second run
+    with a 1 ps step. A swapped edge would give about
     1.8 ns and a halved width 95 ps."""
     stop = decks.FIRST_EDGE + 2 * decks.HALF_PERIOD
-    simulate(tmp_path / "bench", TYPICAL, ["PGEN_DE", "EPTSPC_X1"], pulse_deck(stop, decks.MAX_STEP))
+    simulate(tmp_path / "bench", TYPICAL, ["PGEN_DE", "EPTSPC_X1"], pulse_deck(tmp_path / "bench", stop, decks.MAX_STEP))
     run = waves.read(tmp_path / "bench" / "pgen_de.txt")
     figures = measure.pgen_de(run, edges=2)
     supply = measure.supply_of(run)
@@ -72,7 +76,7 @@ def test_pulse_widths_against_a_second_simulation(tmp_path):
     far = f"v({decks.FAR})"
     measures = [f"meas tran first trig {far} val={half} rise=1 targ {far} val={half} fall=1",
                 f"meas tran second trig {far} val={half} rise=2 targ {far} val={half} fall=2"]
-    log = simulate(tmp_path / "second", TYPICAL, ["PGEN_DE", "EPTSPC_X1"], pulse_deck(stop, 1e-12, measures))
+    log = simulate(tmp_path / "second", TYPICAL, ["PGEN_DE", "EPTSPC_X1"], pulse_deck(tmp_path / "second", stop, 1e-12, measures))
     narrowest = min(measured(log, "first"), measured(log, "second")) * 1e12
     assert figures["pulses_per_cycle"] == 2
     assert 100 < narrowest < 400
