@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import pytest
 
 from itsy import ItsyError, cells, waveform
 from itsy.char import clocked, search, spice
-from itsy.char.jobs import Grid
+from itsy.char.jobs import MAX_STEP, Grid
 from itsy.char.sequence import Drive, Edge, Run, circuit, held_states
 
 CASES = Path(__file__).parent / "cases" / "char"
@@ -25,18 +26,77 @@ def stand_in(name, folder):
 
 # Search
 
+EXCESSES = {
+    "none": lambda boundary, value: None,
+    "linear": lambda boundary, value: boundary - value - 0.5,
+    "steep": lambda boundary, value: (boundary - value - 0.5) ** 3,
+    # Steep on the failing side and nearly flat on the passing one, as a window hold's push-out is
+    "lopsided": lambda boundary, value: 1e3 * (boundary - value - 0.5) if value < boundary else -1e-4 * (value - boundary + 1),
+}
+
+
+def judge_of(boundary, shape):
+    return lambda value: (value >= boundary, EXCESSES[shape](boundary, value))
+
+
 @pytest.mark.parametrize("boundary", [-7, 0, 13, 250])
 @pytest.mark.parametrize("offset", [-40, 0, 1, 40])
 @pytest.mark.parametrize("step", [1, 2, 16])
-def test_search_finds_the_least_passing_value_from_either_side(boundary, offset, step):
-    found, tried = search.least_passing(lambda value: value >= boundary, boundary + offset, step)
+@pytest.mark.parametrize("shape", sorted(EXCESSES))
+def test_search_finds_the_least_passing_value_from_either_side(boundary, offset, step, shape):
+    found, tried = search.least_passing(judge_of(boundary, shape), boundary + offset, step)
     assert found == boundary
-    assert tried[boundary] and not tried[boundary - 1]
+    assert tried[boundary][0] and not tried[boundary - 1][0]
+
+
+def test_search_lands_on_a_linear_excess():
+    found, tried = search.least_passing(judge_of(30, "linear"), 0, 2)
+    _, bisected = search.least_passing(judge_of(30, "none"), 0, 2)
+    assert found == 30 and len(tried) < len(bisected)
+    found, tried = search.least_passing(judge_of(30, "linear"), 30, 2, slope=1)
+    assert found == 30 and sorted(tried) == [29, 30]
 
 
 def test_search_gives_up_after_its_tries():
     with pytest.raises(ItsyError, match="no bracket within 30 tries"):
-        search.least_passing(lambda value: False, 0, 2)
+        search.least_passing(lambda value: (False, None), 0, 2)
+
+
+def test_search_holds_to_its_count_of_tries():
+    _, tried = search.least_passing(judge_of(200, "none"), 0, 1)
+    assert search.least_passing(judge_of(200, "none"), 0, 1, most=len(tried))[0] == 200
+    with pytest.raises(ItsyError, match=f"no bracket within {len(tried) - 1} tries"):
+        search.least_passing(judge_of(200, "none"), 0, 1, most=len(tried) - 1)
+
+
+def test_search_reuses_what_it_is_given():
+    def judge(value):
+        assert value not in (9, 10), "a known try was run again"
+        return value >= 10, None
+
+    found, tried = search.least_passing(judge, 10, 4, known={9: (False, None), 10: (True, None)})
+    assert found == 10 and tried == {9: (False, None), 10: (True, None)}
+
+
+@pytest.mark.parametrize("garbled", [(1, None), (True, "late"), (True, float("nan")), (None, None)])
+def test_search_refuses_a_garbled_try(garbled):
+    with pytest.raises(ItsyError, match="not whether it passes"):
+        search.least_passing(lambda value: garbled, 0, 2)
+
+
+def test_bracket_takes_the_least_pass_and_the_greatest_fail_below_it_in_either_order():
+    tries = [(5, (True, None)), (3, (False, None)), (8, (True, None)), (1, (False, None)), (9, (False, None))]
+    for order in (tries, tries[::-1]):
+        assert search.bracket(dict(order)) == (3, 5)
+    assert search.bracket({4: (True, None)}) == (None, 4)
+    assert search.bracket({4: (False, None)}) == (4, None)
+
+
+def test_slope_at_an_answer_needs_a_fall_from_the_value_below():
+    assert search.slope_at({9: (False, 0.3), 10: (True, -0.2)}, 10) == pytest.approx(0.5)
+    assert search.slope_at({9: (False, None), 10: (True, -0.2)}, 10) is None
+    assert search.slope_at({10: (True, -0.2)}, 10) is None
+    assert search.slope_at({9: (False, -0.3), 10: (True, -0.2)}, 10) is None
 
 
 def test_guess_from_a_plane_a_line_one_point_or_none():
@@ -46,6 +106,89 @@ def test_guess_from_a_plane_a_line_one_point_or_none():
     assert search.guess({(0, 0): 50, (0, 1): 140}, 0, 2, axis, axis)[0] == pytest.approx(140 + 300)
     assert search.guess({(0, 0): 50, (1, 0): 60}, 2, 0, axis, axis)[0] == pytest.approx(60 + 300 * 10 / 90)
     assert search.guess({(0, 0): 50, (0, 1): 140, (1, 0): 60}, 1, 1, axis, axis)[0] == 150
+
+
+def test_guess_along_a_curve_of_the_index():
+    axis = (1, 4, 9, 16)
+    assert search.guess({(0, 0): 10, (0, 1): 20}, 0, 2, axis, axis, math.sqrt)[0] == pytest.approx(30)
+    assert search.guess({(0, 0): 10}, 0, 1, axis, axis, math.sqrt) == (10, 2)
+
+
+# Quick runs and full runs
+
+def fake_judges(timely, ending, calls):
+    """The Judges of a point whose output crosses in time from ps timely on and holds its level to the end from ending
+    on."""
+    def run(ps, quick):
+        calls.append(("quick" if quick else "full", ps))
+        on_time = ps >= timely
+        if quick:
+            return on_time, timely - ps - 0.5, not on_time
+        boundary = max(timely, ending)
+        return ps >= boundary, boundary - ps - 0.5 if on_time else None, not on_time
+
+    return clocked.Judges(run)
+
+
+def test_only_the_answer_of_a_quick_search_runs_in_full():
+    calls = []
+    found, _, late = clocked.least_passing(fake_judges(40, 0, calls), 0, 8)
+    assert found == 40 and late
+    assert [call for call in calls if call[0] == "full"] == [("full", 40)]
+
+
+def test_an_answer_that_the_end_level_decides_is_searched_in_full_runs():
+    calls = []
+    found, _, late = clocked.least_passing(fake_judges(40, 43, calls), 0, 8)
+    assert found == 43 and not late
+    assert {("full", 42), ("full", 43)} <= set(calls)
+
+
+def test_a_point_after_one_that_the_end_level_decided_is_searched_in_full_runs():
+    calls = []
+    found = clocked.searched_table(lambda i, j: fake_judges(40, 43 + j, calls), (0.01, 0.1), (0, 8), rows=[0])
+    assert found == {(0, 0): 43, (0, 1): 44}
+    second = calls[calls.index(("full", 42)) + 1:]
+    assert second and all(kind == "full" for kind, _ in second)
+
+
+def test_the_later_of_an_earlier_value_and_the_own_answer_in_either_order():
+    for earlier, own in ((100, 60), (60, 100)):
+        calls = []
+        found = clocked.later_table(lambda i, j: fake_judges(own, 0, calls), {(0, 0): earlier})
+        assert found == {(0, 0): max(earlier, own)}
+        if earlier > own:
+            assert calls == [("full", earlier)]
+        assert ("full", found[0, 0]) in calls
+
+
+def test_a_verdict_drops_an_excess_of_the_wrong_sign():
+    assert clocked.verdict(True, -0.01) == (True, -0.01, False)
+    assert clocked.verdict(False, 0.01, True) == (False, 0.01, True)
+    assert clocked.verdict(False, -0.01) == (False, None, False)
+    assert clocked.verdict(True, 0.01) == (True, None, False)
+    assert clocked.verdict(False, None) == (False, None, False)
+
+
+def test_excess_of_a_late_delay_and_of_a_glitch():
+    edge = Edge(1e-9, 1e-10, True)
+    assert clocked.delay_excess({"tq": 1e-9 + 120e-12}, edge, 100e-12) == pytest.approx(0.1)
+    assert clocked.delay_excess({"tq": None}, edge, 100e-12) is None
+    assert clocked.glitch_excess({"vend": 1.2, "far": 1.02}, 1, TYPICAL) == pytest.approx(0.05)
+    assert clocked.glitch_excess({"vend": 0.3, "far": 0.3}, 0, TYPICAL) is None
+    assert clocked.end_excess({"vend": 1.2 * 0.85}, 1, TYPICAL) == pytest.approx(0.05)
+    assert clocked.end_excess({"vend": 1.2 * 0.95}, 1, TYPICAL) == pytest.approx(-0.05)
+
+
+def test_a_quick_run_stops_past_the_delay_limit_and_reads_no_end_level():
+    kind = clocked.kind_of(cells.get("DETSPC_X1").SPEC)
+    reference = 100e-12
+    full, edge = clocked.flop_setup_run(kind, 1, 1, 50e-12, 0.1e-9, 0.1e-9, 0.004, TYPICAL, (reference, clocked.QUIET))
+    quick, quick_edge = clocked.flop_setup_run(kind, 1, 1, 50e-12, 0.1e-9, 0.1e-9, 0.004, TYPICAL, (reference, None))
+    assert quick.drives == full.drives and quick_edge == edge
+    assert quick.stop == pytest.approx(edge.time + (1 + clocked.DELAY_LIMIT + clocked.LATE) * reference + 2 * MAX_STEP)
+    assert quick.stop < full.stop
+    assert quick.names() == ["tq"] and full.names() == ["tq", "vend"]
 
 
 # Input edges
@@ -123,12 +266,8 @@ def test_pulse_tables_take_each_delay_from_the_slower_clock_edge_in_either_order
         assert tables["rise_power"].values[0][0] == tables["fall_power"].values[0][0] == pytest.approx(0.1)
 
 
-def test_pulse_width_takes_the_level_that_needs_the_longer_pulse_in_either_order():
-    slews = (0.01, 0.1)
-    low, high = {(0, 0): 40, (0, 1): 150}, {(0, 0): 45, (0, 1): 130}
-    for order in ((0, 1), (1, 0)):
-        found = {level: (low, high)[level] for level in order}
-        assert clocked.pulse_width_table(found, slews).values == ((0.045, 0.15),)
+def test_pulse_width_table_in_ns():
+    assert clocked.pulse_width_table({(0, 0): 45, (0, 1): 150}, (0.01, 0.1)).values == ((0.045, 0.15),)
 
 
 def test_constraint_table_in_ns():
@@ -308,17 +447,6 @@ def test_flop_setup_agrees_with_a_bisection_of_its_own(tmp_path):
 
 # Setup and hold used together
 
-def test_the_later_hold_is_taken_in_either_order():
-    early, late = {(0, 0): -106, (0, 1): 40}, {(0, 0): -44, (0, 1): 38}
-    for one, other in ((early, late), (late, early)):
-        assert clocked.later(one, other) == {(0, 0): -44, (0, 1): 40}
-
-
-def test_holds_of_other_points_are_not_joined():
-    with pytest.raises(ItsyError, match="cannot be joined"):
-        clocked.later({(0, 0): 1}, {(0, 1): 1})
-
-
 def test_pairs_join_each_setup_to_the_hold_that_takes_its_level_away():
     latch = cells.get("EPTSPC_X1").SPEC
     pairs = [(setup.name, hold.name) for setup, hold in clocked.constraint_pairs(latch)]
@@ -331,8 +459,8 @@ def test_pairs_join_each_setup_to_the_hold_that_takes_its_level_away():
 def test_a_departure_at_or_before_the_arrival_fails_without_a_run():
     probe = clocked.WindowProbe(None, "latch", clocked.kind_of(cells.get("EPTSPC_X1").SPEC), clocked.Constraint("hold", 1), 1e-15,
                                 TYPICAL, "here", {(0, 0): 100}, None)
-    assert probe.passes_at((0, 0), -100, 0.1e-9, 0.1e-9) is False
-    assert probe.passes_at((0, 0), -150, 0.1e-9, 0.1e-9) is False
+    assert probe.passes_at((0, 0), -100, 0.1e-9, 0.1e-9) == (False, None, True)
+    assert probe.passes_at((0, 0), -150, 0.1e-9, 0.1e-9, quick=True) == (False, None, True)
 
 
 def test_a_window_search_past_the_latest_hold_fails_clearly():
@@ -353,14 +481,15 @@ def test_a_latch_window_hold_is_no_earlier_than_the_latch_can_take_a_short_pulse
     setup, hold = clocked.Constraint("setup", 0), clocked.Constraint("hold", 1)
     grid = Grid((0.1,), (0.004,))
     with spice.Session(deck) as session:
-        tables = clocked.setup_and_window(session, "latch", kind, setup, hold, grid, TYPICAL, "stand-in", slews=(0.1,))
+        arrival, reference = clocked.constraint_table(session, "latch", kind, setup, grid, TYPICAL, "stand-in", slews=(0.1,))
+        windowed = clocked.window_table(session, "latch", kind, hold, 0.004, TYPICAL, "stand-in", arrival, reference, slews=(0.1,))
+        own = clocked.Probe(session, "latch", kind, hold, 0.004, TYPICAL, "stand-in")
+        joined = clocked.later_table(lambda i, j: own.point(0.1e-9, 0.1e-9), windowed)
         alone, _ = clocked.constraint_table(session, "latch", kind, hold, grid, TYPICAL, "stand-in", slews=(0.1,))
-        arrival, windowed = tables[setup.name][0, 0], tables[hold.name + clocked.WINDOW][0, 0]
-        probe = clocked.WindowProbe(session, "latch", kind, hold, 0.004, TYPICAL, "stand-in", {(0, 0): arrival},
-                                    clocked.Probe(session, "latch", kind, setup, 0.004, TYPICAL, "stand-in"))
-        assert probe.passes_at((0, 0), windowed, 0.1e-9, 0.1e-9)
-        assert not probe.passes_at((0, 0), windowed - 1, 0.1e-9, 0.1e-9)
-    assert clocked.later(alone, {(0, 0): windowed})[0, 0] == max(alone[0, 0], windowed)
+        probe = clocked.WindowProbe(session, "latch", kind, hold, 0.004, TYPICAL, "stand-in", arrival, reference)
+        assert probe.passes_at((0, 0), windowed[0, 0], 0.1e-9, 0.1e-9)[0]
+        assert not probe.passes_at((0, 0), windowed[0, 0] - 1, 0.1e-9, 0.1e-9)[0]
+    assert joined[0, 0] == max(alone[0, 0], windowed[0, 0])
 
 
 def test_a_flop_window_hold_is_timed_against_its_setup_and_found(tmp_path):
@@ -374,13 +503,13 @@ def test_a_flop_window_hold_is_timed_against_its_setup_and_found(tmp_path):
     setup, hold = clocked.Constraint("setup", 1, 0), clocked.Constraint("hold", 0, 0)
     grid = Grid((0.1,), (0.004,))
     with spice.Session(deck) as session:
-        tables = clocked.setup_and_window(session, "flop", kind, setup, hold, grid, TYPICAL, "stand-in", slews=(0.1,))
-        arrival, windowed = tables[setup.name][0, 0], tables[hold.name + clocked.WINDOW][0, 0]
-        reference = clocked.Probe(session, "flop", kind, setup, 0.004, TYPICAL, "stand-in")
-        probe = clocked.WindowProbe(session, "flop", kind, hold, 0.004, TYPICAL, "stand-in", {(0, 0): arrival}, reference)
+        arrivals, reference = clocked.constraint_table(session, "flop", kind, setup, grid, TYPICAL, "stand-in", slews=(0.1,))
+        found = clocked.window_table(session, "flop", kind, hold, 0.004, TYPICAL, "stand-in", arrivals, reference, slews=(0.1,))
+        arrival, windowed = arrivals[0, 0], found[0, 0]
+        probe = clocked.WindowProbe(session, "flop", kind, hold, 0.004, TYPICAL, "stand-in", arrivals, reference)
         assert 20e-12 < reference.reference(0.1e-9, 0.1e-9) < 1e-9
-        assert probe.passes_at((0, 0), 2000, 0.1e-9, 0.1e-9)
-        assert not probe.passes_at((0, 0), windowed - 1, 0.1e-9, 0.1e-9)
+        assert probe.passes_at((0, 0), 2000, 0.1e-9, 0.1e-9)[0]
+        assert not probe.passes_at((0, 0), windowed - 1, 0.1e-9, 0.1e-9)[0]
     assert 0 < windowed + arrival < 2000
 
 
@@ -412,9 +541,10 @@ def test_latch_window_hold_agrees_with_a_bisection_of_its_own(tmp_path):
     (tmp_path / "run").mkdir()
     (tmp_path / "run" / "deck.sp").write_text("\n".join(circuit(spec, netlist, TYPICAL)) + "\n")
     setup, hold = clocked.Constraint("setup", 0), clocked.Constraint("hold", 1)
+    kind = clocked.kind_of(spec)
     with spice.Session(tmp_path / "run" / "deck.sp") as session:
-        tables = clocked.setup_and_window(session, "latch", clocked.kind_of(spec), setup, hold, Grid((0.1,), (0.004,)), TYPICAL,
-                                          "stand-in", slews=(0.1,))
+        arrival, reference = clocked.constraint_table(session, "latch", kind, setup, Grid((0.1,), (0.004,)), TYPICAL, "stand-in", slews=(0.1,))
+        windowed = clocked.window_table(session, "latch", kind, hold, 0.004, TYPICAL, "stand-in", arrival, reference, slews=(0.1,))
     hand = hand_window(netlist, tmp_path, 0.1e-9)
-    assert tables[setup.name][0, 0] == pytest.approx(hand["setup"], abs=1)
-    assert tables[hold.name + clocked.WINDOW][0, 0] == pytest.approx(hand["hold"], abs=2)
+    assert arrival[0, 0] == pytest.approx(hand["setup"], abs=1)
+    assert windowed[0, 0] == pytest.approx(hand["hold"], abs=2)

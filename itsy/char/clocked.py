@@ -1,11 +1,12 @@
 import itertools
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from itsy import ItsyError
 from itsy.char import search, spice
-from itsy.char.jobs import EDGES, SETTLE_PER_FARAD, Grid, Job, node
+from itsy.char.jobs import EDGES, MAX_STEP, SETTLE_PER_FARAD, Grid, Job, node
 from itsy.char.sequence import (END_SHARE, Drive, Edge, Run, charge, circuit, crossing, current_at, extreme, held_states,
                                 measure, read_at, value_at)
 from itsy.views import liberty
@@ -20,11 +21,11 @@ DELAY_LIMIT = 0.1  # a constraint point passes with its delay at most this share
 GLITCH_LIMIT = 0.1  # share of the swing that a latch's held output may move at its hold
 COLD_STEP, WARM_STEP = 16, 2  # ps, the first steps of a search without and with a neighbour's result
 QUIET = 0.3e-9  # s that a search run goes on after the output would have crossed
+LATE = 0.1  # share of the reference delay that a quick run goes on past the delay limit, to show how late an output is
 CLOCKED_SETTLE = 0.5e-9  # s
 # A data edge just after the hold can leave a floating node part-way, and the output then flips some ns later,
 # so a hold run goes on this long after its last edge. Later flips are not seen.
 HOLD_WINDOW = 2e-9  # s
-WINDOW = "_after_setup"  # the name of a hold table searched with the data arriving at its setup
 LATEST_HOLD = 3000  # ps, beyond which such a search stops, rather than simulate ever longer runs
 PULSE_DRIVE = 8  # a pulse generator's output stage against an X1 inverter's, for its settling time
 PULSE_WINDOW = 1.5e-9  # s from the clock edge by which a pulse has passed at every corner; a later one fails the run
@@ -273,16 +274,24 @@ def pulse_width_run(kind, edge, width, slew, load, corner, wait=None):
 def constraint_run(drives, measured, kind, output_edge, load, corner, wait=None):
     """A run whose output must end at output_edge, its delay read from the measured edge on. A reference run (wait
     None) settles fully. A search run is given (the reference delay, a window): it lasts the window past the last
-    input edge, and at least until a passing output would have crossed and settled, because a later one fails."""
+    input edge, and at least until a passing output would have crossed and settled, because a later one fails. With
+    no window it is a quick run, which only shows whether the output crosses in time: it stops LATE of the reference
+    past the delay limit and reads no end level."""
     drives, _ = shifted(drives)
     pin, index = measured
     edge = drives[pin].edges[index]
+    measures = [crossing("tq", kind.output, corner.vdd / 2, bool(output_edge), edge.begins)]
     if wait is None:
         stop = last_end(drives) + settle(load)
     else:
         reference, window = wait
+        if window is None:
+            # Two steps past the limit, so that the points either side of an output crossing at the limit are
+            # those of the full run, which is the same up to there.
+            return Run(drives, {kind.output: load}, edge.time + (1 + DELAY_LIMIT + LATE) * reference + 2 * MAX_STEP, measures,
+                       may_fail=("tq",)), edge
         stop = max(last_end(drives) + window, edge.time + (2 + DELAY_LIMIT) * reference + QUIET)
-    measures = [crossing("tq", kind.output, corner.vdd / 2, bool(output_edge), edge.begins), value_at("vend", kind.output, read_at(stop))]
+    measures.append(value_at("vend", kind.output, read_at(stop)))
     return Run(drives, {kind.output: load}, stop, measures, may_fail=("tq",)), edge
 
 
@@ -290,14 +299,44 @@ def ends_at(values, level, corner):
     return abs(values["vend"] - level * corner.vdd) <= END_SHARE * corner.vdd
 
 
+def on_time(values, edge, reference):
+    return values["tq"] is not None and values["tq"] - edge.time <= (1 + DELAY_LIMIT) * reference
+
+
 def timed_pass(values, edge, level, reference, corner):
     """Whether the output ends at level with a delay at most DELAY_LIMIT above the reference delay."""
-    return ends_at(values, level, corner) and values["tq"] is not None and values["tq"] - edge.time <= (1 + DELAY_LIMIT) * reference
+    return ends_at(values, level, corner) and on_time(values, edge, reference)
 
 
 def held_pass(values, level, corner):
     """Whether a held output ends at its level and never moves more than GLITCH_LIMIT of the swing from it."""
     return ends_at(values, level, corner) and abs(values["far"] - level * corner.vdd) <= GLITCH_LIMIT * corner.vdd
+
+
+def delay_excess(values, edge, reference):
+    """The delay's share of the reference beyond 1 + DELAY_LIMIT, or None where the output did not cross."""
+    if values["tq"] is None:
+        return None
+    return (values["tq"] - edge.time) / reference - 1 - DELAY_LIMIT
+
+
+def glitch_excess(values, level, corner):
+    """The held output's furthest move, as a share of the swing, beyond GLITCH_LIMIT, or None where it flipped."""
+    if not ends_at(values, level, corner):
+        return None
+    return abs(values["far"] - level * corner.vdd) / corner.vdd - GLITCH_LIMIT
+
+
+def end_excess(values, level, corner):
+    """How far the output ends from its level, as a share of the swing, beyond END_SHARE."""
+    return abs(values["vend"] - level * corner.vdd) / corner.vdd - END_SHARE
+
+
+def verdict(passed, excess, late=False):
+    """(passed, excess, late), the excess dropped where its sign contradicts the verdict."""
+    if excess is not None and (excess <= 0) != passed:
+        excess = None
+    return passed, excess, late
 
 
 @dataclass(frozen=True)
@@ -365,15 +404,54 @@ class Probe:
                 self.references[key] = values["tq"] - edge.time
         return self.references[key]
 
-    def passes(self, ps, data_slew, clock_slew):
+    def timed(self, data_slew, clock_slew):
+        """Whether the points of these slews are judged by their delay, so that a quick run can fail them."""
+        return self.reference(data_slew, clock_slew) is not None
+
+    def passes(self, ps, data_slew, clock_slew, quick=False):
+        """(whether ps passes, its excess, whether the output was late). A quick run judges the delay alone."""
         reference, level = self.reference(data_slew, clock_slew), self.constraint.level()
         if reference is None:
             run, _ = self.make(ps, data_slew, clock_slew, HOLD_WINDOW)
-            return held_pass(measure(self.session, run, self.corner), level, self.corner)
+            values = measure(self.session, run, self.corner)
+            return verdict(held_pass(values, level, self.corner), glitch_excess(values, level, self.corner))
         if self.constraint.kind == "pulse" and ps <= 0:
-            return False
-        run, edge = self.make(ps, data_slew, clock_slew, (reference, HOLD_WINDOW if self.constraint.kind == "hold" else QUIET))
-        return timed_pass(measure(self.session, run, self.corner), edge, level, reference, self.corner)
+            return False, None, True
+        window = None if quick else HOLD_WINDOW if self.constraint.kind == "hold" else QUIET
+        run, edge = self.make(ps, data_slew, clock_slew, (reference, window))
+        return self.judged(measure(self.session, run, self.corner), edge, level, reference, quick)
+
+    def judged(self, values, edge, level, reference, quick):
+        """The verdict of a timed run. Its excess is the delay's for a quick run and the end level's for a full one."""
+        timely = on_time(values, edge, reference)
+        if quick:
+            return verdict(timely, delay_excess(values, edge, reference), not timely)
+        excess = None if values["tq"] is None else end_excess(values, level, self.corner)
+        return verdict(timely and ends_at(values, level, self.corner), excess, not timely)
+
+    def point(self, data_slew, clock_slew):
+        return Judges(lambda ps, quick: self.passes(ps, data_slew, clock_slew, quick), self.timed(data_slew, clock_slew))
+
+
+class Judges:
+    """The runs of one point. run(ps, quick) gives (passed, excess, late) of a quick or a full run, late where the
+    output crossed after the delay limit or not at all. Quick runs exist only where a delay limit applies (timed)."""
+
+    def __init__(self, run, timed=True):
+        self.run, self.timed, self.runs = run, timed, {}
+
+    def judge(self, quick):
+        quick = quick and self.timed
+
+        def judged(ps):
+            if (quick, ps) not in self.runs:
+                self.runs[quick, ps] = self.run(ps, quick)
+            return self.runs[quick, ps][:2]
+        return judged
+
+    def late(self, ps):
+        """Whether a run failed ps for lateness, which fails it whatever the run's length."""
+        return any(late and not passed for (_, value), (passed, _, late) in self.runs.items() if value == ps)
 
 
 class WindowProbe(Probe):
@@ -392,69 +470,92 @@ class WindowProbe(Probe):
             return latch_window_run(kind, constraint.edge, ps * 1e-12, arrival * 1e-12, *arguments)
         return flop_window_run(kind, constraint.capture, constraint.edge, ps * 1e-12, arrival * 1e-12, *arguments)
 
-    def passes_at(self, point, ps, data_slew, clock_slew):
+    def passes_at(self, point, ps, data_slew, clock_slew, quick=False):
         arrival = self.arrival[point]
         # A departure at or before the arrival leaves no pulse at all; closer edges overlap into a narrow one.
         if ps + arrival < 1:
-            return False
+            return False, None, True
         if ps > LATEST_HOLD:
             raise ItsyError(f"{self.where}: the data arriving at its setup of {arrival} ps is not taken even when it "
                             f"stays {LATEST_HOLD} ps past the edge")
         reference = self.reference_probe.reference(data_slew, clock_slew)
-        run, edge = self.make(ps, data_slew, clock_slew, (reference, HOLD_WINDOW), arrival)
-        return timed_pass(measure(self.session, run, self.corner), edge, 1 - self.constraint.edge, reference, self.corner)
+        run, edge = self.make(ps, data_slew, clock_slew, (reference, None if quick else HOLD_WINDOW), arrival)
+        return self.judged(measure(self.session, run, self.corner), edge, 1 - self.constraint.edge, reference, quick)
+
+    def point_at(self, point, data_slew, clock_slew):
+        return Judges(lambda ps, quick: self.passes_at(point, ps, data_slew, clock_slew, quick))
 
 
-def window_table(probe, slews):
-    """{(i, j): least passing ps} of a WindowProbe, each search started from its neighbours' results."""
-    found = {}
+def least_passing(judges, start, step, slope=None, known=None, quick=True):
+    """(the least ps that passes in full, {ps: (passed, excess)} of the search, whether lateness decided it).
+
+    The search runs on quick runs, and only its answer runs in full: a quick run fails a value exactly when the full
+    run would for lateness. Where the full run fails that answer all the same, because the output flips back, or
+    quick is False, the end level decides, and the search runs in full above any answer already failed."""
+    full = judges.judge(False)
+    if judges.timed and quick:
+        found, tried = search.least_passing(judges.judge(True), start, step, slope, known)
+        if full(found)[0]:
+            return found, tried, True
+        start, known = max(start, found + 1), {ps: (False, None) for ps, (passed, _) in tried.items() if not passed} | {found: (False, None)}
+    found, tried = search.least_passing(full, start, step, slope, known)
+    return found, tried, judges.late(found - 1)
+
+
+def searched_table(judges_at, slews, start, curve=math.sqrt, rows=None):
+    """{(i, j): least passing ps} over data slew i and clock slew j (rows of i, all of them unless given). Each point
+    starts from its neighbours' results, taken as linear in curve(slew), and their slope at the answer, and the first
+    from start (ps, step). judges_at(i, j) gives the Judges of a point. A point whose answer the end level decided
+    has its next point searched in full runs."""
+    found, slopes, quick = {}, {}, True
     picoseconds = [slew * 1000 for slew in slews]
-    for i, j in itertools.product(range(len(slews)), range(len(slews))):
-        data_slew, clock_slew = slews[i] * 1e-9, slews[j] * 1e-9
-        guess, step = search.guess(found, i, j, picoseconds, picoseconds)
+    for i, j in itertools.product(range(len(slews)) if rows is None else rows, range(len(slews))):
+        guess, step = search.guess(found, i, j, picoseconds, picoseconds, curve)
         if guess is None:
-            guess, step = 0, COLD_STEP
-        found[i, j], _ = search.least_passing(lambda ps: probe.passes_at((i, j), ps, data_slew, clock_slew), guess, step)
+            guess, step = start
+        slope = next((slopes[point] for point in ((i, j - 1), (i - 1, j)) if point in slopes), None)
+        found[i, j], tried, quick = least_passing(judges_at(i, j), guess, step, slope, quick=quick)
+        if (slope := search.slope_at(tried, found[i, j])) is not None:
+            slopes[i, j] = slope
     return found
 
 
-def setup_and_window(session, cell_kind, kind, setup, hold, grid, corner, where, slews=CONSTRAINT_SLEWS):
-    """{table name: {(i, j): ps}}: a setup, and the hold of the other data edge at the same clock edge with the data
-    arriving at that setup, under the hold's name with WINDOW added."""
-    load = grid.loads[0]
-    arrival, _ = constraint_table(session, cell_kind, kind, setup, grid, corner, f"{where}, {setup.name}", slews)
-    # The window is timed against the setup's own reference, because its arrival sits on that run's 10 % limit.
-    reference = Probe(session, cell_kind, kind, setup, load, corner, where)
-    probe = WindowProbe(session, cell_kind, kind, hold, load, corner, f"{where}, {hold.name} after its setup", arrival, reference)
-    return {setup.name: arrival, hold.name + WINDOW: window_table(probe, slews)}
-
-
-def later(one, other):
-    """{point: the later of two holds in ps}; both tables must have the same points."""
-    if set(one) != set(other):
-        raise ItsyError(f"hold tables of points {sorted(one)} and {sorted(other)} cannot be joined")
-    return {point: max(one[point], other[point]) for point in one}
-
-
-def constraint_table(session, cell_kind, kind, constraint, grid, corner, where, slews=CONSTRAINT_SLEWS, start=None):
-    """({(i, j): least passing ps}, {(i, j): what each try gave}) over data slew i and clock slew j (a pulse width
-    has j only, with i = 0). Each search starts from its neighbours' results, or from start {(i, j): ps}; the first
-    from the reference delay for a setup or pulse width and from 0 for a hold."""
+def constraint_table(session, cell_kind, kind, constraint, grid, corner, where, slews=CONSTRAINT_SLEWS):
+    """({(i, j): least passing ps}, the probe) over data slew i and clock slew j. The first search starts from the
+    reference delay for a setup and from 0 for a hold."""
     probe = Probe(session, cell_kind, kind, constraint, grid.loads[0], corner, where)
-    found, tried = {}, {}
-    rows = [0] if constraint.kind == "pulse" else range(len(slews))
-    picoseconds = [slew * 1000 for slew in slews]
-    for i, j in itertools.product(rows, range(len(slews))):
-        data_slew, clock_slew = slews[i] * 1e-9, slews[j] * 1e-9
-        if start and (i, j) in start:
-            guess, step = start[i, j], WARM_STEP
-        else:
-            guess, step = search.guess(found, i, j, picoseconds, picoseconds)
-        if guess is None:
-            reference = probe.reference(data_slew, clock_slew)
-            guess, step = (0 if constraint.kind == "hold" or reference is None else reference * 1e12), COLD_STEP
-        found[i, j], tried[i, j] = search.least_passing(lambda ps: probe.passes(ps, data_slew, clock_slew), guess, step)
-    return found, tried
+    reference = probe.reference(slews[0] * 1e-9, slews[0] * 1e-9)
+    start = (0 if constraint.kind == "hold" or reference is None else reference * 1e12, COLD_STEP)
+    return searched_table(lambda i, j: probe.point(slews[i] * 1e-9, slews[j] * 1e-9), slews, start), probe
+
+
+def later_table(judges_at, earlier):
+    """{point: the later of earlier[point] and the least ps that passes}. One full run at the earlier value settles a
+    point where it passes, because every later value passes too; otherwise the search starts just above it."""
+    found = {}
+    for point, ps in earlier.items():
+        judges = judges_at(*point)
+        passed = judges.judge(False)(ps)[0]
+        found[point] = ps if passed else least_passing(judges, ps + 1, WARM_STEP, known={ps: (False, None)}, quick=judges.late(ps))[0]
+    return found
+
+
+def window_table(session, cell_kind, kind, hold, load, corner, where, arrival, reference, slews=CONSTRAINT_SLEWS):
+    """{(i, j): least passing ps} of a hold with the data arriving at arrival {(i, j): ps}, the setup of its other edge,
+    timed against the setup's Probe reference. The window is timed so because its arrival sits on that run's 10 %
+    limit."""
+    probe = WindowProbe(session, cell_kind, kind, hold, load, corner, where, arrival, reference)
+    return searched_table(lambda i, j: probe.point_at((i, j), slews[i] * 1e-9, slews[j] * 1e-9), slews, (0, COLD_STEP))
+
+
+def setup_and_hold(session, cell_kind, kind, setup, hold, grid, corner, where, slews=CONSTRAINT_SLEWS):
+    """{table name: {(i, j): ps}}: a setup, and the hold of the other data edge at the same clock edge, the later of
+    the hold with the data arriving at that setup and the hold on its own."""
+    load = grid.loads[0]
+    arrival, reference = constraint_table(session, cell_kind, kind, setup, grid, corner, f"{where}, {setup.name}", slews)
+    windowed = window_table(session, cell_kind, kind, hold, load, corner, f"{where}, {hold.name} after its setup", arrival, reference, slews)
+    alone = Probe(session, cell_kind, kind, hold, load, corner, f"{where}, {hold.name}")
+    return {setup.name: arrival, hold.name: later_table(lambda i, j: alone.point(slews[i] * 1e-9, slews[j] * 1e-9), windowed)}
 
 
 # Pins: capacitance, an input's own energy and leakage
@@ -626,14 +727,18 @@ def grid_drive(make, point, grid, corner, where):
     return drive
 
 
-def pulse_width_drive(spec, kind, grid, corner, where):
-    """{level stored: {(0, j): least pulse width in ps}}, the second level's searches started from the first's."""
+def pulse_width_drive(spec, kind, grid, corner, where, slews=CONSTRAINT_SLEWS):
+    """{(0, j): least pulse width in ps that stores either level}: the pulse for 0, which is the longer at almost every
+    point, searched, then each point of the pulse for 1 run at that width and searched above it only where it fails
+    there."""
     def drive(session):
-        found = {}
-        for level in (1, 0):
-            found[level], _ = constraint_table(session, spec.kind, kind, Constraint("pulse", level), grid, corner,
-                                               f"{where}, min_pulse_width storing {level}", start=found.get(1))
-        return found
+        probes = {level: Probe(session, spec.kind, kind, Constraint("pulse", level), grid.loads[0], corner,
+                               f"{where}, min_pulse_width storing {level}") for level in (0, 1)}
+        first = probes[0]
+        start = (first.reference(slews[0] * 1e-9, slews[0] * 1e-9) * 1e12, COLD_STEP)
+        # A pulse width grows about linearly with the slew of its edges.
+        found = searched_table(lambda i, j: first.point(slews[i] * 1e-9, slews[j] * 1e-9), slews, start, None, [0])
+        return later_table(lambda i, j: probes[1].point(slews[i] * 1e-9, slews[j] * 1e-9), found)
     return drive
 
 
@@ -678,7 +783,7 @@ def jobs(spec, netlist, corner, folder, grid=Grid()):
                 lambda slew, load, edge=edge: transparent_run(kind, edge, slew, load, corner), switching(bool(edge)), grid, corner, where), cells)
             add(f"{kind.clock}_{kind.output}_{EDGES[edge]}", grid_drive(
                 lambda slew, load, edge=edge: enable_run(kind, edge, slew, load, corner), switching(bool(edge)), grid, corner, where), 2 * cells)
-        add("min_pulse_width", pulse_width_drive(spec, kind, grid, corner, where), 64)
+        add("min_pulse_width", pulse_width_drive(spec, kind, grid, corner, where), 32)
     elif spec.kind == "flop":
         for capture, edge in itertools.product((1, 0), (1, 0)):
             add(f"{kind.clock}_{kind.output}_{EDGES[capture]}_{EDGES[edge]}", grid_drive(
@@ -689,11 +794,10 @@ def jobs(spec, netlist, corner, folder, grid=Grid()):
             add(f"{kind.clock}_{kind.output}_{EDGES[clock_edge]}", grid_drive(
                 lambda slew, load, clock_edge=clock_edge: pulse_run(kind, clock_edge, slew, load, corner),
                 lambda run, edge, values, where: pulse_point(run, edge, values, corner, where), grid, corner, where), 2 * cells)
+    # A pair runs about twice as long as a flop's delay table
     for setup, hold in constraint_pairs(spec):
-        add(f"{setup.name}_and_{hold.name}{WINDOW}", lambda session, setup=setup, hold=hold: setup_and_window(
-            session, spec.kind, kind, setup, hold, grid, corner, where), 2 * 16 * 7)
-        add(hold.name, lambda session, hold=hold: {hold.name: constraint_table(
-            session, spec.kind, kind, hold, grid, corner, f"{where}, {hold.name}")[0]}, 16 * 7)
+        add(f"{setup.name}_and_{hold.name}", lambda session, setup=setup, hold=hold: setup_and_hold(
+            session, spec.kind, kind, setup, hold, grid, corner, where), 4 * cells)
     add("pins", pins_drive(spec, kind, grid, corner, where, netlist), 2 * len(grid.slews) + 8)
     return found
 
@@ -708,9 +812,9 @@ def constraint_values(found, slews=CONSTRAINT_SLEWS):
     return Table(slews, slews, tuple(tuple(round(found[i, j]) / 1000 for j in range(len(slews))) for i in range(len(slews))))
 
 
-def pulse_width_table(by_level, slews=CONSTRAINT_SLEWS):
-    """The least pulse width that stores either level, in ns, over the related pin's slew."""
-    return Table(slews, None, (tuple(max(found[0, j] for found in by_level.values()) / 1000 for j in range(len(slews))),))
+def pulse_width_table(found, slews=CONSTRAINT_SLEWS):
+    """A pulse width table in ns over the related pin's slew from {(0, j): ps}."""
+    return Table(slews, None, (tuple(found[0, j] / 1000 for j in range(len(slews))),))
 
 
 def mean_table(first, second):
@@ -747,9 +851,7 @@ def cell(spec, results, grid, area):
         if constraint.edge == 0:
             continue
         names = [Constraint(constraint.kind, edge, constraint.capture).name for edge in (1, 0)]
-        found = [later(tables_by_name[name], tables_by_name[name + WINDOW]) if constraint.kind == "hold" else tables_by_name[name]
-                 for name in names]
-        tables = [constraint_values(table) for table in found]
+        tables = [constraint_values(tables_by_name[name]) for name in names]
         data.timing.append(liberty.Timing(kind.clock, timing_type=constraint.timing_type, rise_constraint=tables[0], fall_constraint=tables[1]))
     if spec.kind == "latch":
         clock.timing.append(liberty.Timing(kind.clock, timing_type="min_pulse_width", rise_constraint=pulse_width_table(results["min_pulse_width"])))
