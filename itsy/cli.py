@@ -82,7 +82,8 @@ def characterise(args):
         if not path.is_file():
             raise ItsyError(f"{path} is missing; run signoff extract signoff/itsy.toml {name} first")
     (VIEWS / "liberty").mkdir(parents=True, exist_ok=True)
-    characterise_library(names, args.corners or list(spice.corners()), netlists, areas, VIEWS / "liberty", BUILD / "char", args.workers)
+    characterise_library(names, args.corners or list(spice.corners()), netlists, areas, VIEWS / "liberty", BUILD / "char", args.workers,
+                         starts_dir=None if args.cold else COMMITTED["liberty"])
 
 
 def verilog(args):
@@ -201,6 +202,7 @@ def main(argv=None):
     command.add_argument("cells", nargs="*")
     command.add_argument("--corner", dest="corners", action="append")
     command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--cold", action="store_true", help="search without starting from the committed Liberty")
     command.add_argument("--rules", default=RULES)
     command.set_defaults(run=characterise)
     command = commands.add_parser("verilog", help="Verilog models with delays from the typical Liberty")

@@ -152,6 +152,24 @@ def test_a_point_after_one_that_the_end_level_decided_is_searched_in_full_runs()
     assert second and all(kind == "full" for kind, _ in second)
 
 
+def test_an_unchanged_answer_is_settled_in_two_runs():
+    calls = []
+    assert clocked.from_previous(fake_judges(40, 0, calls), 40) == (40, True)
+    assert calls == [("full", 40), ("quick", 39)]
+    calls = []
+    assert clocked.from_previous(fake_judges(30, 40, calls), 40, quick=False) == (40, False)
+    assert calls == [("full", 40), ("full", 39)]
+
+
+@pytest.mark.parametrize("previous", [30, 50])
+@pytest.mark.parametrize("ending", [0, 45])
+def test_an_answer_that_moved_either_way_is_searched_from_the_previous_one(previous, ending):
+    calls = []
+    found, late = clocked.from_previous(fake_judges(40, ending, calls), previous)
+    assert found == max(40, ending) and late == (ending == 0)
+    assert ("full", found) in calls and (("full", found - 1) in calls or ("quick", found - 1) in calls)
+
+
 def test_the_later_of_an_earlier_value_and_the_own_answer_in_either_order():
     for earlier, own in ((100, 60), (60, 100)):
         calls = []

@@ -47,9 +47,10 @@ def run_jobs(jobs, workers=None):
     return results
 
 
-def plan(specs, corner, netlists, areas, work_dir, grid=Grid(), shape=waveform.FO4):
+def plan(specs, corner, netlists, areas, work_dir, grid=Grid(), shape=waveform.FO4, starts=None):
     """[(spec, jobs, arcs)] of the cells at one corner, the input edges of combinational cells of the given shape.
-    Runs go to work_dir/CORNER/CELL/JOB."""
+    Runs go to work_dir/CORNER/CELL/JOB. Constraint searches start from the tables of the Liberty library starts,
+    where it has them."""
     planned = []
     for spec in specs:
         if spec.name not in areas:
@@ -60,7 +61,7 @@ def plan(specs, corner, netlists, areas, work_dir, grid=Grid(), shape=waveform.F
         if spec.kind in CLOCKED:
             if shape != waveform.FO4:
                 raise ItsyError(f"{spec.name}: a {spec.kind} cell is characterised with the FO4 edge only")
-            found, arcs = clocked.jobs(spec, netlists[spec.name], corner, folder, grid), None
+            found, arcs = clocked.jobs(spec, netlists[spec.name], corner, folder, grid, clocked.starts_of(starts, spec) if starts else None), None
         else:
             found, arcs = decks.jobs(spec, netlists.get(spec.name), corner, folder, grid, shape)
         planned.append((spec, found, arcs))
@@ -107,19 +108,28 @@ def characterise(specs, corner, netlists, areas, work_dir, workers=None, grid=Gr
     return assemble(planned, results, corner, areas, grid), len(results), sum(job.analyses for job in jobs_of(planned))
 
 
-def characterise_library(cells, corner_names, netlists, areas, out_dir, work_dir, workers=None, limits=spice.LIMITS, grid=Grid()):
+def characterise_library(cells, corner_names, netlists, areas, out_dir, work_dir, workers=None, limits=spice.LIMITS, grid=Grid(),
+                         starts_dir=None):
     """Characterise the named cells at the named corners of the limits file and write out_dir/itsy_CORNER.lib for
-    each. The jobs of every corner share one pool, so that no corner's last long job leaves the cores idle."""
+    each. The jobs of every corner share one pool, so that no corner's last long job leaves the cores idle. Searches
+    start from starts_dir/itsy_CORNER.lib where it exists."""
     from itsy import cells as registry
 
     specs = [registry.get(name).SPEC for name in cells]
-    return write_libraries(specs, [spice.corner(name, limits) for name in corner_names], netlists, areas, out_dir, work_dir, workers, grid)
+    return write_libraries(specs, [spice.corner(name, limits) for name in corner_names], netlists, areas, out_dir, work_dir, workers, grid,
+                           starts_dir)
 
 
-def write_libraries(specs, corners, netlists, areas, out_dir, work_dir, workers=None, grid=Grid()):
+def starting_library(starts_dir, corner):
+    """The Liberty library of a corner in starts_dir to start searches from, or None where there is none."""
+    path = None if starts_dir is None else Path(starts_dir) / f"itsy_{corner.name}.lib"
+    return liberty.load(path) if path and path.is_file() else None
+
+
+def write_libraries(specs, corners, netlists, areas, out_dir, work_dir, workers=None, grid=Grid(), starts_dir=None):
     """Characterise at every corner and write itsy_CORNER.lib for each. The jobs of every corner share one pool."""
     begun = time.monotonic()
-    plans = [plan(specs, corner, netlists, areas, work_dir, grid) for corner in corners]
+    plans = [plan(specs, corner, netlists, areas, work_dir, grid, starts=starting_library(starts_dir, corner)) for corner in corners]
     results, written = iter(run_jobs([job for planned in plans for job in jobs_of(planned)], workers)), {}
     for corner, planned in zip(corners, plans):
         found = jobs_of(planned)

@@ -502,14 +502,34 @@ def least_passing(judges, start, step, slope=None, known=None, quick=True):
     return found, tried, judges.late(found - 1)
 
 
-def searched_table(judges_at, slews, start, curve=math.sqrt, rows=None):
-    """{(i, j): least passing ps} over data slew i and clock slew j (rows of i, all of them unless given). Each point
-    starts from its neighbours' results, taken as linear in curve(slew), and their slope at the answer, and the first
-    from start (ps, step). judges_at(i, j) gives the Judges of a point. A point whose answer the end level decided
-    has its next point searched in full runs."""
+def from_previous(judges, ps, quick=True):
+    """(the least ps that passes in full, whether lateness decided it) of a point whose answer was ps before. The
+    answer passing in full and the value below it failing, in a quick run where lateness decides, settle it in two
+    runs; otherwise the search goes on from there."""
+    full = judges.judge(False)
+    if not full(ps)[0]:
+        found, _, late = least_passing(judges, ps + 1, 1, known={ps: (False, None)}, quick=judges.late(ps))
+        return found, late
+    if quick and judges.timed and not judges.judge(True)(ps - 1)[0]:
+        return ps, True
+    if not full(ps - 1)[0]:
+        return ps, judges.late(ps - 1)
+    found, _, late = least_passing(judges, ps - 2, 1, known={ps - 1: (True, None)}, quick=quick)
+    return found, late
+
+
+def searched_table(judges_at, slews, start, curve=math.sqrt, rows=None, previous=None):
+    """{(i, j): least passing ps} over data slew i and clock slew j (rows of i, all of them unless given). A point
+    that previous {(i, j): ps} holds is settled from there (see from_previous); any other starts from its neighbours'
+    results, taken as linear in curve(slew), and their slope at the answer, and the first from start (ps, step).
+    judges_at(i, j) gives the Judges of a point. A point whose answer the end level decided has its next point
+    searched in full runs."""
     found, slopes, quick = {}, {}, True
     picoseconds = [slew * 1000 for slew in slews]
     for i, j in itertools.product(range(len(slews)) if rows is None else rows, range(len(slews))):
+        if previous and (i, j) in previous:
+            found[i, j], quick = from_previous(judges_at(i, j), previous[i, j], quick)
+            continue
         guess, step = search.guess(found, i, j, picoseconds, picoseconds, curve)
         if guess is None:
             guess, step = start
@@ -520,13 +540,13 @@ def searched_table(judges_at, slews, start, curve=math.sqrt, rows=None):
     return found
 
 
-def constraint_table(session, cell_kind, kind, constraint, grid, corner, where, slews=CONSTRAINT_SLEWS):
+def constraint_table(session, cell_kind, kind, constraint, grid, corner, where, slews=CONSTRAINT_SLEWS, previous=None):
     """({(i, j): least passing ps}, the probe) over data slew i and clock slew j. The first search starts from the
-    reference delay for a setup and from 0 for a hold."""
+    reference delay for a setup and from 0 for a hold, unless previous holds it."""
     probe = Probe(session, cell_kind, kind, constraint, grid.loads[0], corner, where)
     reference = probe.reference(slews[0] * 1e-9, slews[0] * 1e-9)
     start = (0 if constraint.kind == "hold" or reference is None else reference * 1e12, COLD_STEP)
-    return searched_table(lambda i, j: probe.point(slews[i] * 1e-9, slews[j] * 1e-9), slews, start), probe
+    return searched_table(lambda i, j: probe.point(slews[i] * 1e-9, slews[j] * 1e-9), slews, start, previous=previous), probe
 
 
 def later_table(judges_at, earlier):
@@ -540,20 +560,23 @@ def later_table(judges_at, earlier):
     return found
 
 
-def window_table(session, cell_kind, kind, hold, load, corner, where, arrival, reference, slews=CONSTRAINT_SLEWS):
+def window_table(session, cell_kind, kind, hold, load, corner, where, arrival, reference, slews=CONSTRAINT_SLEWS, previous=None):
     """{(i, j): least passing ps} of a hold with the data arriving at arrival {(i, j): ps}, the setup of its other edge,
     timed against the setup's Probe reference. The window is timed so because its arrival sits on that run's 10 %
     limit."""
     probe = WindowProbe(session, cell_kind, kind, hold, load, corner, where, arrival, reference)
-    return searched_table(lambda i, j: probe.point_at((i, j), slews[i] * 1e-9, slews[j] * 1e-9), slews, (0, COLD_STEP))
+    return searched_table(lambda i, j: probe.point_at((i, j), slews[i] * 1e-9, slews[j] * 1e-9), slews, (0, COLD_STEP), previous=previous)
 
 
-def setup_and_hold(session, cell_kind, kind, setup, hold, grid, corner, where, slews=CONSTRAINT_SLEWS):
+def setup_and_hold(session, cell_kind, kind, setup, hold, grid, corner, where, slews=CONSTRAINT_SLEWS, starts=None):
     """{table name: {(i, j): ps}}: a setup, and the hold of the other data edge at the same clock edge, the later of
-    the hold with the data arriving at that setup and the hold on its own."""
-    load = grid.loads[0]
-    arrival, reference = constraint_table(session, cell_kind, kind, setup, grid, corner, f"{where}, {setup.name}", slews)
-    windowed = window_table(session, cell_kind, kind, hold, load, corner, f"{where}, {hold.name} after its setup", arrival, reference, slews)
+    the hold with the data arriving at that setup and the hold on its own. Searches start from starts {table name:
+    {(i, j): ps}} where it holds a point; the window from the hold, which it is wherever it is the later."""
+    load, starts = grid.loads[0], starts or {}
+    arrival, reference = constraint_table(session, cell_kind, kind, setup, grid, corner, f"{where}, {setup.name}", slews,
+                                          starts.get(setup.name))
+    windowed = window_table(session, cell_kind, kind, hold, load, corner, f"{where}, {hold.name} after its setup", arrival, reference, slews,
+                            starts.get(hold.name))
     alone = Probe(session, cell_kind, kind, hold, load, corner, f"{where}, {hold.name}")
     return {setup.name: arrival, hold.name: later_table(lambda i, j: alone.point(slews[i] * 1e-9, slews[j] * 1e-9), windowed)}
 
@@ -727,17 +750,17 @@ def grid_drive(make, point, grid, corner, where):
     return drive
 
 
-def pulse_width_drive(spec, kind, grid, corner, where, slews=CONSTRAINT_SLEWS):
+def pulse_width_drive(spec, kind, grid, corner, where, slews=CONSTRAINT_SLEWS, previous=None):
     """{(0, j): least pulse width in ps that stores either level}: the pulse for 0, which is the longer at almost every
-    point, searched, then each point of the pulse for 1 run at that width and searched above it only where it fails
-    there."""
+    point, searched from previous {(0, j): ps} where it holds a point, then each point of the pulse for 1 run at that
+    width and searched above it only where it fails there."""
     def drive(session):
         probes = {level: Probe(session, spec.kind, kind, Constraint("pulse", level), grid.loads[0], corner,
                                f"{where}, min_pulse_width storing {level}") for level in (0, 1)}
         first = probes[0]
         start = (first.reference(slews[0] * 1e-9, slews[0] * 1e-9) * 1e12, COLD_STEP)
         # A pulse width grows about linearly with the slew of its edges.
-        found = searched_table(lambda i, j: first.point(slews[i] * 1e-9, slews[j] * 1e-9), slews, start, None, [0])
+        found = searched_table(lambda i, j: first.point(slews[i] * 1e-9, slews[j] * 1e-9), slews, start, None, [0], previous)
         return later_table(lambda i, j: probes[1].point(slews[i] * 1e-9, slews[j] * 1e-9), found)
     return drive
 
@@ -762,9 +785,10 @@ def cell_grid(spec, grid):
     return Grid(grid.pulse_slews, grid.pulse_loads) if spec.kind == "pulse" else grid
 
 
-def jobs(spec, netlist, corner, folder, grid=Grid()):
-    """The jobs of a latch, flop or pulse generator at one corner, each driving one ngspice session."""
-    kind, grid = kind_of(spec), cell_grid(spec, grid)
+def jobs(spec, netlist, corner, folder, grid=Grid(), starts=None):
+    """The jobs of a latch, flop or pulse generator at one corner, each driving one ngspice session. Constraint
+    searches start from starts {table name: {(i, j): ps}} where it holds a point (see starts_of)."""
+    kind, grid, starts = kind_of(spec), cell_grid(spec, grid), starts or {}
     deck = "\n".join(circuit(spec, netlist, corner)) + "\n"
     where = f"{spec.name} at {corner.name}"
     found, cells = [], len(grid.slews) * len(grid.loads)
@@ -783,7 +807,7 @@ def jobs(spec, netlist, corner, folder, grid=Grid()):
                 lambda slew, load, edge=edge: transparent_run(kind, edge, slew, load, corner), switching(bool(edge)), grid, corner, where), cells)
             add(f"{kind.clock}_{kind.output}_{EDGES[edge]}", grid_drive(
                 lambda slew, load, edge=edge: enable_run(kind, edge, slew, load, corner), switching(bool(edge)), grid, corner, where), 2 * cells)
-        add("min_pulse_width", pulse_width_drive(spec, kind, grid, corner, where), 32)
+        add("min_pulse_width", pulse_width_drive(spec, kind, grid, corner, where, previous=starts.get("min_pulse_width")), 32)
     elif spec.kind == "flop":
         for capture, edge in itertools.product((1, 0), (1, 0)):
             add(f"{kind.clock}_{kind.output}_{EDGES[capture]}_{EDGES[edge]}", grid_drive(
@@ -794,10 +818,10 @@ def jobs(spec, netlist, corner, folder, grid=Grid()):
             add(f"{kind.clock}_{kind.output}_{EDGES[clock_edge]}", grid_drive(
                 lambda slew, load, clock_edge=clock_edge: pulse_run(kind, clock_edge, slew, load, corner),
                 lambda run, edge, values, where: pulse_point(run, edge, values, corner, where), grid, corner, where), 2 * cells)
-    # A pair runs about twice as long as a flop's delay table
+    # Without starts a pair runs about twice as long as a flop's delay table
     for setup, hold in constraint_pairs(spec):
         add(f"{setup.name}_and_{hold.name}", lambda session, setup=setup, hold=hold: setup_and_hold(
-            session, spec.kind, kind, setup, hold, grid, corner, where), 4 * cells)
+            session, spec.kind, kind, setup, hold, grid, corner, where, starts=starts), 4 * cells)
     add("pins", pins_drive(spec, kind, grid, corner, where, netlist), 2 * len(grid.slews) + 8)
     return found
 
@@ -810,6 +834,24 @@ def arc_tables(rows, grid):
 def constraint_values(found, slews=CONSTRAINT_SLEWS):
     """A 4 by 4 table in ns from {(i, j): ps}."""
     return Table(slews, slews, tuple(tuple(round(found[i, j]) / 1000 for j in range(len(slews))) for i in range(len(slews))))
+
+
+def starts_of(library, spec, slews=CONSTRAINT_SLEWS):
+    """{table name: {(i, j): ps}} of the constraint tables of spec that a Liberty library holds over slews, to start
+    searches from; empty where it has no such cell."""
+    cells = [cell for cell in library.cells if cell.name == spec.name]
+    if spec.kind not in ("latch", "flop") or len(cells) != 1:
+        return {}
+    kind, pins = kind_of(spec), {pin.name: pin for pin in cells[0].pins}
+    found = {}
+    for constraint in constraints_of(spec) + ([Constraint("pulse", 1)] if spec.kind == "latch" else []):
+        pin = pins.get(kind.clock if constraint.kind == "pulse" else kind.data)
+        timings = [timing for timing in (pin.timing if pin else []) if timing.timing_type == constraint.timing_type]
+        table = getattr(timings[0], "fall_constraint" if constraint.edge == 0 and constraint.kind != "pulse" else "rise_constraint") if len(timings) == 1 else None
+        if table is None or table.index_1 != slews or table.index_2 not in (None, slews):
+            continue
+        found[constraint.name] = {(i, j): round(value * 1000) for i, row in enumerate(table.values) for j, value in enumerate(row)}
+    return found
 
 
 def pulse_width_table(found, slews=CONSTRAINT_SLEWS):
