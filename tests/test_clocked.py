@@ -8,6 +8,7 @@ from itsy import ItsyError, cells, waveform
 from itsy.char import clocked, search, spice
 from itsy.char.jobs import MAX_STEP, Grid
 from itsy.char.sequence import Drive, Edge, Run, circuit, held_states
+from itsy.views import liberty
 
 CASES = Path(__file__).parent / "cases" / "char"
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -168,6 +169,40 @@ def test_an_answer_that_moved_either_way_is_searched_from_the_previous_one(previ
     found, late = clocked.from_previous(fake_judges(40, ending, calls), previous)
     assert found == max(40, ending) and late == (ending == 0)
     assert ("full", found) in calls and (("full", found - 1) in calls or ("quick", found - 1) in calls)
+
+
+def starting_latch(slews=clocked.CONSTRAINT_SLEWS):
+    """A library of EPTSPC_X1 with its setup, hold and pulse width tables, each value 1 ns plus i and j in ps."""
+    def table(shift):
+        return liberty.Table(slews, slews, tuple(tuple(1 + (shift + i * 10 + j) / 1000 for j in range(len(slews))) for i in range(len(slews))))
+
+    data = liberty.Pin("D", "input")
+    data.timing = [liberty.Timing("P", timing_type=kind, rise_constraint=table(shift), fall_constraint=table(shift + 100))
+                   for kind, shift in (("setup_falling", 0), ("hold_falling", 200))]
+    enable = liberty.Pin("P", "input", clock=True)
+    enable.timing = [liberty.Timing("P", timing_type="min_pulse_width", rise_constraint=liberty.Table(slews, None, (tuple(table(300).values[0]),)))]
+    return liberty.Library("one", 1.2, 25, (0.01,), (0.001,), [liberty.Cell("EPTSPC_X1", 16.0, pins=[data, enable])], slews)
+
+
+def test_starts_come_from_the_constraint_tables_of_a_library():
+    starts = clocked.starts_of(starting_latch(), cells.get("EPTSPC_X1").SPEC)
+    assert sorted(starts) == ["hold_falling_fall", "hold_falling_rise", "min_pulse_width", "setup_falling_fall", "setup_falling_rise"]
+    assert starts["setup_falling_rise"][1, 2] == 1012 and starts["setup_falling_fall"][0, 0] == 1100
+    assert starts["hold_falling_rise"][3, 3] == 1233 and starts["min_pulse_width"] == {(0, j): 1300 + j for j in range(4)}
+
+
+def test_tables_over_other_slews_or_of_another_cell_give_no_starts():
+    assert clocked.starts_of(starting_latch((0.01, 0.1, 0.4, 1.0)), cells.get("EPTSPC_X1").SPEC) == {}
+    assert clocked.starts_of(starting_latch(), cells.get("DETSPC_X1").SPEC) == {}
+
+
+def test_a_missing_starting_library_gives_none_and_a_garbled_one_fails(tmp_path):
+    from itsy.char import starting_library
+    assert starting_library(tmp_path, TYPICAL) is None
+    assert starting_library(None, TYPICAL) is None
+    (tmp_path / f"itsy_{TYPICAL.name}.lib").write_text("library (one) {\n  cell (EPTSPC_X1) {\n")
+    with pytest.raises(ItsyError):
+        starting_library(tmp_path, TYPICAL)
 
 
 def test_the_later_of_an_earlier_value_and_the_own_answer_in_either_order():
