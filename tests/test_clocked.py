@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from itsy import ItsyError, cells, waveform
-from itsy.char import clocked, search, spice
+from itsy.char import clocked, run_jobs, search, spice
 from itsy.char.jobs import MAX_STEP, Grid
 from itsy.char.sequence import Drive, Edge, Run, circuit, held_states
 from itsy.views import liberty
@@ -601,3 +601,21 @@ def test_latch_window_hold_agrees_with_a_bisection_of_its_own(tmp_path):
     hand = hand_window(netlist, tmp_path, 0.1e-9)
     assert arrival[0, 0] == pytest.approx(hand["setup"], abs=1)
     assert windowed[0, 0] == pytest.approx(hand["hold"], abs=2)
+
+
+# A cold search against the committed table
+
+def test_a_cold_search_gives_the_committed_pulse_width_table(tmp_path):
+    """EPTSPC_X1's min_pulse_width at the typical corner, searched from its neighbours alone with no start from the
+    committed Liberty, on the netlist of CI's extract stage. Every point must lie within 1 ps of the committed table,
+    which the bisection of commit 2b896e8 made."""
+    netlist = Path(__file__).resolve().parents[1] / "build" / "extracted" / "EPTSPC_X1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract first")
+    spec = cells.get("EPTSPC_X1").SPEC
+    corner = spice.corner(TYPICAL.name)
+    committed = clocked.starts_of(liberty.load(Path(__file__).resolve().parents[1] / "liberty" / f"itsy_{corner.name}.lib"), spec)
+    (job,) = [job for job in clocked.jobs(spec, netlist, corner, tmp_path) if job.name == "min_pulse_width"]
+    (found,) = run_jobs([job], 1)
+    assert set(found) == set(committed["min_pulse_width"]) and len(found) == 4
+    assert all(abs(found[point] - committed["min_pulse_width"][point]) <= 1 for point in found), (found, committed["min_pulse_width"])
