@@ -45,9 +45,11 @@ Liberty files are written for the three corners of `signoff/itsy.limits.toml` fr
 
 Setup, hold and minimum pulse width are found to 1 ps on 4 by 4 tables of data and clock slew. A point passes only if the output ends at the right level with its delay at most 10 % above a run with the data early. Each hold is searched twice, once with the data long settled and once with it arriving at the setup of its other edge, and the table takes the later of the two. Taken apart, the two values can describe a data pulse too short for the cell: at the typical corner EPTSPC_X1's setup for a falling D and its hold for a rising D left D low for 18 ps, and the latch kept its 1. Setup and hold carry no pad for mismatch. Instead `make mismatch` clocks EPTSPC_X1 with D at exactly its Liberty setup and hold in 20 mismatch samples at the slow corner (seeds 1001 to 1020) and counts the samples that capture every bit, in `results/eptspc_x1_mismatch.md`. PGEN_DE's CLK pin has its own slews up to 0.2 ns, because a slower clock edge eats into the chain delay and the pulse no longer reaches the rails.
 
-Each search starts from the point's value in the committed Liberty file of its corner, and an unchanged point is settled by two runs: that value passing and the value 1 ps below it failing. A point that moved, and every point with no committed value or under `itsy char --cold`, is searched from a plane through its neighbours. Most tries are quick runs, which stop 10 % of the reference delay past the delay limit and only show whether the output crossed in time. Up to the limit a quick run is the full run, so it fails exactly the values that the full run fails for lateness, and only the answer runs through the whole window to have its end level checked. Where the end level decides instead, as at some points of EPTSPC_X1 where Q flips back after D leaves, the point is searched in full runs. The hold with the data arriving at its setup is the later one at every point of both cells at every corner, so the hold on its own is run once at that value and searched only where it fails there. Every answer passes and the value 1 ps below it fails, as for a bisection. That hold does not pass or fail monotonically at every point, though, because its arrival already sits on the delay limit. A scan of every ps from 400 to 450 ps of DETSPC_X1's hold of a falling D at the falling CLK edge at the fast corner, for 0.4 ns data and 0.01 ns clock slew, passed from 408 ps (the committed value), failed at 437 ps and from 440 to 444 ps, and passed again from 445 ps. There a search that takes another path lands on another answer, and `itsy char --cold` moved four such holds at the fast corner by 5 to 37 ps.
+Each search starts from the point's value in the committed Liberty file of its corner. An unchanged point is settled by two runs, that value passing and the value 1 ps below it failing, so a rebuild confirms every committed entry as a pass and fail boundary of the current netlist and searches on from any entry that moved. A cell with no committed tables, and every cell under `itsy char --cold`, is searched from a plane through each point's neighbours instead. Most tries are quick runs, which stop 10 % of the reference delay past the delay limit and only show whether the output crossed in time. Up to the limit a quick run is the full run, so it fails exactly the values that the full run fails for lateness, and only the answer runs through the whole window to have its end level checked. Where the end level decides instead, as at some points of EPTSPC_X1 where Q flips back after D leaves, the point is searched in full runs. The hold with the data arriving at its setup is the later one at every point of both cells at every corner, so the hold on its own is run once at that value and searched only where it fails there.
 
-Run back to back with 8 workers on an 8-core machine shared with other work, `itsy char` for the four characterised cells at the three corners took 1,802 s of CPU (user and system) at commit b92d4d3 against 4,667 s at commit 2b896e8, and 2,719 s with `--cold`. The analyses per corner fell from about 3,000 to about 1,200, and the built Liberty files were byte-equal to the committed ones.
+That hold does not pass or fail monotonically at every point, because its arrival already sits on the delay limit. A scan of every ps from 400 to 450 ps of DETSPC_X1's hold of a falling D at the falling CLK edge at the fast corner, for 0.4 ns data and 0.01 ns clock slew, passed from 408 ps (the committed value), failed at 437 ps and from 440 to 444 ps, and passed again from 445 ps. There a search that takes another path lands on another boundary. A cold run moved four such holds at the fast corner by 5 to 37 ps and left the typical and slow corners byte-equal to the committed files. A start from the committed file repeats the committed boundary at such a point.
+
+On this 8-core machine with nothing else running, `itsy char` with 8 workers took 4,114 s of CPU (user and system) for the four characterised cells at three corners at commit 2b896e8, which searched by bisection. With the characterisation code of commit 28f1382 it took 1,704 s from the committed starts, with byte-equal Liberty files, and 2,563 s with the starts switched off. The analyses per corner fell from about 3,000 to about 1,200 from the committed starts and about 2,400 cold.
 
 ## Cells
 
