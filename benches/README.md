@@ -46,11 +46,13 @@ Until the bank was routed, the benches used a lumped estimate of 150 um of Metal
 
 Only the bench's own latch is the whole extracted EPTSPC_X1. Each further latch is a reduced cell that keeps what P sees of it and nothing else. P gates two NMOS in the cell, MN1 from x to n1 and MN3 from y to n2, and the reduced cell keeps these two with their extracted geometry and every extracted capacitor that touches P, n1 or n2. The other nets take the levels that the tied D leaves once P has pulsed. D, db, x, y and Q are held at VDD or VSS, including x with D low and y with D high, which are dynamic in the whole cell. A net behind a conducting device is held at that device's rail (n1 with D low, n2 with D high). A net behind an off device floats on its own capacitors, as it does in the cell, where P charges it to about a threshold below VDD (n1 with D high, n2 with D low).
 
-`itsy/bench/load.py` builds both reduced cells at run time from the EPTSPC_X1 in the netlist that signoff hands the bench, so they follow the extraction. The bench stops with an error when that cell has a net that the schematic lacks or misses one it has, holds an element other than a transistor or a capacitor, or when P gates anything but those two NMOS. The 31 further latches held 310 of the deck's 372 transistors and their reduced cells hold 62, and one run of capture_de at the typical corner took 84 s of CPU with whole cells and 27 s with reduced ones, measured with `/usr/bin/time` on the held-D deck that `signoff sim` wrote at commits 2b896e8 and fb29662.
+`itsy/bench/load.py` builds both reduced cells at run time from the EPTSPC_X1 in the netlist that signoff hands the bench, so they follow the extraction. The bench stops with an error when that cell has a net that the schematic lacks or misses one it has, holds an element other than a transistor or a capacitor, or when P gates anything but those two NMOS. The 31 further latches held 310 of the deck's 372 transistors and their reduced cells hold 62. On an idle core of our 8-core machine, the two runs of capture_de at the typical corner took 79.5 s (D held) and 103.9 s (D at its constraints) of CPU with whole cells, and 22.0 s and 32.6 s with reduced ones, measured with `/usr/bin/time` on the decks that `signoff sim` wrote at commits 2b896e8 and 08c5278.
+
+The generator and the bench's own latch are instanced first, ahead of the network and the further latches, because ngspice draws mismatch in the order of the instances. A seed then gives them the same mismatch whatever the further latches are. In the 20 slow-corner samples of signoff's capture_de_mismatch row, whole and reduced further latches gave the same 17 passing samples and the same failing captures, with pw_ps within 1.3 ps.
 
 The reduced cell serves the timing of P only. It draws none of a latch's own data and clock current, so no energy figure may come from a run that uses it, and a bench that reports energy must use whole cells.
 
-`tests/test_bench_sim.py` proves the reduction at every corner. It simulates the pulse net with whole and with reduced further latches on three CLK edges (the first from the operating point, then one settled edge of each kind) and requires every fall of P at the far latch through half supply to agree within 1 ps and every pulse width within 1 %. In its run at commit 5b0f5ba the reduced load was slightly heavier:
+`tests/test_bench_sim.py` proves the reduction at every corner. It simulates the pulse net with whole and with reduced further latches on three CLK edges (the first from the operating point, then one settled edge of each kind) and requires every fall of P at the far latch through half supply to agree within 1 ps and every pulse width within 1 %. In its run at commit 94df292 the reduced load was slightly heavier:
 
 | corner | fall of P moved, first edge (ps) | fall of P moved, later edges (ps) | width, first edge | width, later edges |
 |---|---|---|---|---|
