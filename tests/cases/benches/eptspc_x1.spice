@@ -1,4 +1,4 @@
-* EPTSPC_X1 in the form that Magic extracts it, made by hand with a few of its capacitors
+* EPTSPC_X1 in the form that Magic extracts it, with a few of its capacitors, written for the tests of the reduced load
 .subckt PGEN_DE CLK P VDD VSS
 X0 P CLK VSS VSS sg13_lv_nmos w=0.7u l=0.13u
 .ends PGEN_DE
