@@ -363,6 +363,12 @@ def test_nets_of_a_netlist_are_read_and_an_unknown_element_fails(tmp_path):
         spice.subcircuit_nodes(path, "EPTSPC_X1")
 
 
+def test_nets_of_an_element_continued_on_a_second_line_are_read(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt CELL A Y VDD VSS\nX0 mid A VSS VSS\n+ sg13_lv_nmos w=0.5u l=0.13u\nX1 Y mid VSS VSS sg13_lv_nmos w=0.5u\n.ends CELL\n")
+    assert spice.subcircuit_nodes(path, "CELL") == ["mid"]
+
+
 def test_every_state_a_cell_can_hold_is_a_leakage_state():
     latch = clocked.leakage_states(cells.get("EPTSPC_X1").SPEC, clocked.kind_of(cells.get("EPTSPC_X1").SPEC))
     assert [state for state, _, _ in latch] == ["!D&!P&!Q", "!D&!P&Q", "!D&P&!Q", "D&!P&!Q", "D&!P&Q", "D&P&Q"]

@@ -3,7 +3,6 @@
 The reduced cell serves the timing of P only. It draws none of a latch's own data and clock current, so no energy
 figure may come from a run that uses it."""
 from dataclasses import dataclass
-from pathlib import Path
 
 from itsy import ItsyError
 from itsy.char import spice
@@ -55,41 +54,13 @@ class Cell:
     capacitors: list
 
 
-def statements(path, name):
-    """The element lines of .subckt NAME, continuation lines joined, with the line number of each."""
-    path = Path(path)
-    try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise ItsyError(f"{path}: {error.strerror}") from None
-    found, inside = [], False
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == name.lower()
-            continue
-        if not inside:
-            continue
-        if words[0].lower().startswith(".ends"):
-            return found
-        if words[0].startswith("+"):
-            if not found:
-                raise ItsyError(f"{path}:{number}: a continuation line before any element of .subckt {name}")
-            found[-1] = (found[-1][0], found[-1][1] + [word for word in [words[0][1:], *words[1:]] if word])
-        else:
-            found.append((number, words))
-    raise ItsyError(f"{path}: no .subckt {name} with its .ends")
-
-
 def read(path, name=CELL):
     """EPTSPC_X1 from a netlist, checked against what the reduction needs."""
     ports = [port.lower() for port in spice.subcircuit_ports(path, name)]
     if sorted(ports) != sorted(PORTS):
         raise ItsyError(f"{path}: {name} has ports {' '.join(ports)}, where the reduced load needs {' '.join(PORTS)}")
     cell = Cell(f"{name} in {path}", [], [])
-    for number, words in statements(path, name):
+    for number, words in spice.subcircuit_statements(path, name):
         kind = words[0][0].lower()
         if kind in "xm":
             plain = [word for word in words[1:] if "=" not in word]

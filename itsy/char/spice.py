@@ -161,21 +161,39 @@ def subcircuit_ports(path, name):
     raise ItsyError(f"{path}: no .subckt {name}")
 
 
-def subcircuit_nodes(path, name):
-    """The nets of .subckt NAME in a SPICE file that are no ports, in lower case as ngspice names them."""
-    ports = {port.lower() for port in subcircuit_ports(path, name)}
-    lines, inside, found = Path(path).read_text().split("\n"), False, {}
-    for line in lines:
+def subcircuit_statements(path, name):
+    """The element lines of .subckt NAME, continuation lines joined, with the line number of each."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise ItsyError(f"{path}: {error.strerror}") from None
+    found, inside = [], False
+    for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            inside = True
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name.lower()
             continue
-        if inside and words[0].lower().startswith(".ends"):
-            break
-        if not inside or words[0].startswith("+"):
+        if not inside:
             continue
+        if words[0].lower().startswith(".ends"):
+            return found
+        if words[0].startswith("+"):
+            if not found:
+                raise ItsyError(f"{path}:{number}: a continuation line before any element of .subckt {name}")
+            found[-1] = (found[-1][0], found[-1][1] + [word for word in [words[0][1:], *words[1:]] if word])
+        else:
+            found.append((number, words))
+    raise ItsyError(f"{path}: no .subckt {name} with its .ends")
+
+
+def subcircuit_nodes(path, name):
+    """The nets of .subckt NAME in a SPICE file that are no ports, in lower case as ngspice names them."""
+    ports = {port.lower() for port in subcircuit_ports(path, name)}
+    found = {}
+    for _, words in subcircuit_statements(path, name):
         kind = words[0][0].lower()
         if kind in "xm":
             plain = [word for word in words[1:] if "=" not in word]
