@@ -41,9 +41,14 @@ def _draw(template, sites):
     ptap = implant.grown(-nm("pSD.c1"))
     _tie(template, drawing, ptap, "VSS", nm("Cnt.g2") - nm("pSD.c1"))
 
+    # A pSD band along the top edge keeps the implant at the row boundary whole. Without it, two TAPs that meet
+    # at a corner leave their neighbours' implant touching only at that corner, which pSD.a and pSD.b refuse.
+    band = Box(0, HEIGHT - nm("pSD.a"), width, HEIGHT)
+    drawing.add("pSD", band)
+
     # ntap inside the well, no implant
     edge = max(nm("NW.e"), nm("pSD.d1"))
-    ntap = Box(edge, WELL_EDGE + edge, width - edge, HEIGHT - edge)
+    ntap = Box(edge, WELL_EDGE + edge, width - edge, min(HEIGHT - edge, band.y0 - nm("pSD.d1")))
     _tie(template, drawing, ntap, "VDD", 0)
     return drawing
 
