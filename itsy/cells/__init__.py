@@ -37,8 +37,8 @@ class CellSpec:
 
 
 def known():
-    from itsy.cells import detspc, eptspc, fill, inv, pgen, tap
-    return {module.SPEC.name: module for module in (inv, tap, fill.FILL1, fill.FILL2, pgen, eptspc, detspc)}
+    from itsy.cells import buf, detspc, eptspc, fill, inv, inv4, pgen, tap, tie
+    return {module.SPEC.name: module for module in (inv, tap, fill.FILL1, fill.FILL2, pgen, eptspc, detspc, inv4, buf, tie)}
 
 
 def get(name):
