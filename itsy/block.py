@@ -41,14 +41,13 @@ class Netlist:
 
 
 def bank_netlist(bits=BITS):
-    lines = [HEADER, f"module {MODULE} (CLK, D, Q, STATUS_D, STATUS_QN);",
+    lines = [HEADER, f"module {MODULE} (CLK, D, Q, STATUS_D, STATUS_Q, REV);",
              "  input CLK;", f"  input [{bits - 1}:0] D;", f"  output [{bits - 1}:0] Q;",
-             "  input STATUS_D;", "  output STATUS_QN;", "",
-             "  wire clock_b;", "  wire clock;", f"  wire {PULSE};", "  wire status;", ""]
+             "  input STATUS_D;", "  output STATUS_Q;", "  output [1:0] REV;", "",
+             "  wire clock;", f"  wire {PULSE};", "  wire status_d_b;", "  wire status_b;", ""]
 
-    # clock input, two inverters until BUF_X2 is drawn
-    lines += ["  INV_X1 clock_in (.A(CLK), .Y(clock_b));",
-              "  INV_X1 clock_out (.A(clock_b), .Y(clock));", ""]
+    # clock input
+    lines += ["  BUF_X2 clock_in (.A(CLK), .Y(clock));", ""]
 
     # one pulse generator driving every latch directly
     lines += [f"  PGEN_DE pulse_gen (.CLK(clock), .P({PULSE}));"]
@@ -56,8 +55,12 @@ def bank_netlist(bits=BITS):
     lines += [""]
 
     # status slice
-    lines += ["  DETSPC_X1 status_flop (.D(STATUS_D), .CLK(clock), .Q(status));",
-              "  INV_X1 status_out (.A(status), .Y(STATUS_QN));", "endmodule", ""]
+    lines += ["  INV_X1 status_in (.A(STATUS_D), .Y(status_d_b));",
+              "  DETSPC_X1 status_flop (.D(status_d_b), .CLK(clock), .Q(status_b));",
+              "  INV_X4 status_out (.A(status_b), .Y(STATUS_Q));", ""]
+
+    # revision code 2'b10
+    lines += ["  TIE revision (.HI(REV[1]), .LO(REV[0]));", "endmodule", ""]
     return "\n".join(lines)
 
 

@@ -31,8 +31,9 @@ def test_committed_netlist_is_the_generators():
 
 def test_bank_has_one_generator_and_32_latches():
     netlist = block.parse(COMMITTED)
-    assert block.cell_counts(netlist) == {"INV_X1": 3, "PGEN_DE": 1, "EPTSPC_X1": 32, "DETSPC_X1": 1}
-    assert sorted(netlist.ports) == sorted(["CLK", "STATUS_D", "STATUS_QN", *(f"D[{bit}]" for bit in range(32)),
+    assert block.cell_counts(netlist) == {"BUF_X2": 1, "INV_X1": 1, "INV_X4": 1, "PGEN_DE": 1, "EPTSPC_X1": 32, "DETSPC_X1": 1,
+                                          "TIE": 1}
+    assert sorted(netlist.ports) == sorted(["CLK", "STATUS_D", "STATUS_Q", "REV[0]", "REV[1]", *(f"D[{bit}]" for bit in range(32)),
                                             *(f"Q[{bit}]" for bit in range(32))])
 
 
@@ -60,26 +61,26 @@ def test_buffer_case_fails_the_command():
 
 
 def test_one_extra_pin_on_the_pulse_net_fails():
-    text = COMMITTED.replace(".A(status)", ".A(pulse)")
+    text = COMMITTED.replace(".A(status_b)", ".A(pulse)")
     assert faults_of(text) == ["pulse net pulse holds status_out.A besides its generator and latch enables"]
 
 
 def test_pulse_net_on_a_port_fails():
     text = COMMITTED.replace(".D(D[0]), .P(pulse)", ".D(pulse), .P(pulse)")
     assert faults_of(text) == ["pulse net pulse holds latch_0.D besides its generator and latch enables"]
-    text = COMMITTED.replace("PGEN_DE pulse_gen (.CLK(clock), .P(pulse))", "PGEN_DE pulse_gen (.CLK(clock), .P(STATUS_QN))")
-    text = text.replace(".A(status), .Y(STATUS_QN)", ".A(status), .Y(pulse)")
-    assert "pulse net STATUS_QN holds port STATUS_QN besides its generator and latch enables" in faults_of(text)
+    text = COMMITTED.replace("PGEN_DE pulse_gen (.CLK(clock), .P(pulse))", "PGEN_DE pulse_gen (.CLK(clock), .P(STATUS_Q))")
+    text = text.replace(".A(status_b), .Y(STATUS_Q)", ".A(status_b), .Y(pulse)")
+    assert "pulse net STATUS_Q holds port STATUS_Q besides its generator and latch enables" in faults_of(text)
 
 
 def test_latch_clocked_without_a_generator_fails():
     text = COMMITTED.replace(".D(D[5]), .P(pulse)", ".D(D[5]), .P(clock)")
-    assert faults_of(text) == ["pulse net clock has 0 generator outputs (clock_out.Y, pulse_gen.CLK, latch_5.P, status_flop.CLK)",
-                               "pulse net clock holds clock_out.Y, pulse_gen.CLK, status_flop.CLK besides its generator and latch enables"]
+    assert faults_of(text) == ["pulse net clock has 0 generator outputs (clock_in.Y, pulse_gen.CLK, latch_5.P, status_flop.CLK)",
+                               "pulse net clock holds clock_in.Y, pulse_gen.CLK, status_flop.CLK besides its generator and latch enables"]
 
 
 def test_generator_without_latches_fails():
-    text = COMMITTED.replace(".P(pulse), .Q(", ".P(clock_b), .Q(")
+    text = COMMITTED.replace(".P(pulse), .Q(", ".P(status_d_b), .Q(")
     faults = faults_of(text)
     assert "pulse net pulse reaches no latch" in faults
 
@@ -88,7 +89,7 @@ def test_generator_without_latches_fails():
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("endmodule", ""), "no endmodule"),
-    (lambda text: text.replace("  wire status;\n", ""), "status, which is not declared"),
+    (lambda text: text.replace("  wire status_b;\n", ""), "status_b, which is not declared"),
     (lambda text: text.replace("PGEN_DE pulse_gen", "PGEN_XX pulse_gen"), "PGEN_XX, which the library does not have"),
     (lambda text: text.replace(".CLK(clock), .P(pulse)", ".CLK(clock)"), "pulse_gen connects CLK, but PGEN_DE has CLK, P"),
     (lambda text: text.replace(".D(D[3]), .P(pulse)", ".D(D[3]) .P(pulse)"), "unreadable connection"),

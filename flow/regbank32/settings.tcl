@@ -5,7 +5,7 @@ set liberty liberty/itsy_typ_1p20V_25C.lib
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set rcx_rules $platform/rcx_patterns.rules
-set cells {INV_X1 TAP FILL1 FILL2 PGEN_DE EPTSPC_X1 DETSPC_X1}
+set cells {INV_X1 TAP FILL1 FILL2 PGEN_DE EPTSPC_X1 DETSPC_X1 INV_X4 BUF_X2 TIE}
 
 set fillers {FILL2 FILL1}
 

@@ -1,6 +1,6 @@
 # Register bank
 
-`regbank32` is a 32-bit register bank made of our own cells and placed and routed by OpenROAD. Its 32 EPTSPC_X1 latches hang on the pulse net of one PGEN_DE, so every bit takes D once after each CLK edge, rising and falling. CLK reaches PGEN_DE through two INV_X1 in series, which stand in for BUF_X2 until that cell is drawn. A status slice uses the other central cells: a DETSPC_X1 on the same buffered clock, with an INV_X1 on its output.
+`regbank32` is a 32-bit register bank made of our own cells and placed and routed by OpenROAD. Its 32 EPTSPC_X1 latches hang on the pulse net of one PGEN_DE, so every bit takes D once after each CLK edge, rising and falling. CLK reaches PGEN_DE through a BUF_X2. A status slice uses the other cells: an INV_X1 on its input, a DETSPC_X1 on the same buffered clock and an INV_X4 on its output. A TIE drives the two bits of a fixed revision code.
 
 | port | direction | function |
 |---|---|---|
@@ -8,7 +8,8 @@
 | D[31:0] | input | data |
 | Q[31:0] | output | D as taken at the last CLK edge |
 | STATUS_D | input | status bit |
-| STATUS_QN | output | STATUS_D as taken at the last CLK edge, inverted |
+| STATUS_Q | output | STATUS_D as taken at the last CLK edge |
+| REV[1:0] | output | revision code, 2'b10 |
 | VDD, VSS | supply | pins on the Metal4 straps |
 
 The pulse net joins PGEN_DE's P to the 32 latch P pins and to nothing else, because a buffer would turn a pulse of a few inverter delays into a blip at the slow corner (design review, R5). `itsy pulse-nets` checks every pulse net of the netlist at the start of the flow. tests/test_block.py shows it failing on a copy of the netlist with two inverters in the pulse net.
