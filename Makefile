@@ -37,9 +37,9 @@ $(BIN)/.installed: pyproject.toml
 draw: setup
 	$(ITSY) draw
 
-# the kit's inverter too, for results/inv_x1.md and its test
+# the kit's drivers too, for results/inv_x1.md, inv_x4.md and buf_x2.md and their tests
 extract: setup
-	signoff extract $(CONFIG) $$($(ITSY) list) sg13g2_inv_1
+	signoff extract $(CONFIG) $$($(ITSY) list) sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_2
 
 # the register bank, placed and routed on our cells, with its wall time
 BLOCK := build/block
@@ -70,7 +70,7 @@ verilog: setup
 update: setup
 	$(ITSY) update
 
-# results/inv_x1.md: INV_X1 against the kit's inverter
+# results/inv_x1.md, inv_x4.md and buf_x2.md: our drivers against the kit's
 compare: extract
 	$(ITSY) compare
 

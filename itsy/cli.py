@@ -98,11 +98,20 @@ def verilog(args):
 
 def compare_kit(args):
     from itsy import compare
-    ours, kit, chained, cpu = compare.compare(args.out, args.work)
-    print(f"FO4 of {compare.CELL} from Liberty: rise {ours.rise * 1e3:.1f} ps, fall {ours.fall * 1e3:.1f} ps; "
-          f"{compare.KIT_CELL}: rise {kit.rise * 1e3:.1f} ps, fall {kit.fall * 1e3:.1f} ps; "
-          f"chain: rise {chained.rise * 1e3:.1f} ps, fall {chained.fall * 1e3:.1f} ps in {cpu:.1f} s of CPU")
-    print(f"wrote {args.out}")
+    names = args.cells or list(compare.PAIRS)
+    for name in names:
+        if name not in compare.PAIRS:
+            raise ItsyError(f"no kit cell to compare {name} with; the pairs are {', '.join(compare.PAIRS)}")
+    if args.out and len(names) != 1:
+        raise ItsyError("--out takes one cell")
+    for name in names:
+        pair = compare.PAIRS[name]
+        out = args.out or pair.report
+        ours, kit, chained, cpu = compare.compare(out, args.work / name, pair=pair)
+        print(f"FO4 of {pair.cell} from Liberty: rise {ours.rise * 1e3:.1f} ps, fall {ours.fall * 1e3:.1f} ps; "
+              f"{pair.kit_cell}: rise {kit.rise * 1e3:.1f} ps, fall {kit.fall * 1e3:.1f} ps; "
+              f"chain: rise {chained.rise * 1e3:.1f} ps, fall {chained.fall * 1e3:.1f} ps; {cpu:.1f} s of CPU for both chains")
+        print(f"wrote {out}")
 
 
 def update(args):
@@ -210,8 +219,9 @@ def main(argv=None):
     command.set_defaults(run=verilog)
     command = commands.add_parser("list", help="the library's cells, in build order")
     command.set_defaults(run=lambda args: print(" ".join(library.known())))
-    command = commands.add_parser("compare", help="results/inv_x1.md, INV_X1 against the kit's inverter")
-    command.add_argument("--out", type=Path, default=Path("results/inv_x1.md"))
+    command = commands.add_parser("compare", help="results/inv_x1.md, inv_x4.md and buf_x2.md, each driver against the kit's")
+    command.add_argument("cells", nargs="*", help="INV_X1, INV_X4 or BUF_X2; all three by default")
+    command.add_argument("--out", type=Path, default=None, help="the report of the one cell named")
     command.add_argument("--work", type=Path, default=BUILD / "compare")
     command.set_defaults(run=compare_kit)
     command = commands.add_parser("results", help="results/eptspc_x1.md and results/detspc_x1.md, from Liberty and the last signoff run")

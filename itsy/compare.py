@@ -14,9 +14,6 @@ CELL = "INV_X1"
 KIT_CELL = "sg13g2_inv_1"
 KIT_LIBERTY = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 OUR_LIBERTY = Path("liberty", f"itsy_{CORNER}.lib")
-OUR_LEF = Path("lef", f"{CELL}.lef")
-NETLIST = Path("build", "extracted", f"{CELL}.spice")
-KIT_NETLIST = Path("build", "extracted", f"{KIT_CELL}.spice")
 WORK = Path("build", "compare")
 REPORT = Path("results", "inv_x1.md")
 COMMAND = "itsy compare"
@@ -37,6 +34,36 @@ STOP = 2.1e-9
 CHAIN_STEP = 1e-12
 CHAIN_VALUES = ("rise", "fall", "rise_transition", "fall_transition")
 INPUT, OUTPUT = "A", "Y"
+
+
+@dataclass(frozen=True)
+class Pair:
+    """One of our drivers and the kit cell that it is compared with."""
+
+    cell: str
+    kit_cell: str
+    report: Path
+    inverting: bool = True
+    kit_output: str = OUTPUT
+
+    @property
+    def lef(self):
+        return Path("lef", f"{self.cell}.lef")
+
+    @property
+    def netlist(self):
+        return Path("build", "extracted", f"{self.cell}.spice")
+
+    @property
+    def kit_netlist(self):
+        return Path("build", "extracted", f"{self.kit_cell}.spice")
+
+
+PAIRS = {pair.cell: pair for pair in (
+    Pair(CELL, KIT_CELL, REPORT),
+    Pair("INV_X4", "sg13g2_inv_4", Path("results", "inv_x4.md")),
+    Pair("BUF_X2", "sg13g2_buf_2", Path("results", "buf_x2.md"), inverting=False, kit_output="X"),
+)}
 
 
 @dataclass(frozen=True)
@@ -77,8 +104,9 @@ def _one(groups, what, where, line):
     return groups[0]
 
 
-def inverter(path, name, input_pin=INPUT, output_pin=OUTPUT):
-    """The Inverter named name in a Liberty file, with the arc from input_pin to output_pin."""
+def inverter(path, name, input_pin=INPUT, output_pin=OUTPUT, inverting=True):
+    """The Inverter named name in a Liberty file, with the arc from input_pin to output_pin. A buffer (inverting
+    false) is read the same way, with a positive_unate arc."""
     where = str(path)
     top = liberty.read(path)
     cell = _one([group for group in top.all("cell") if group.name == name], f"cells named {name}", where, top.line)
@@ -88,9 +116,10 @@ def inverter(path, name, input_pin=INPUT, output_pin=OUTPUT):
         found[pin] = _one([group for group in pins if group.name == pin], f"pins {pin} in cell {name}", where, cell.line)
     timing = _one([group for group in found[output_pin].all("timing") if group.get("related_pin") == input_pin],
                   f"timing groups of {output_pin} related to {input_pin} in cell {name}", where, found[output_pin].line)
-    if timing.get("timing_sense") != "negative_unate":
+    sense, kind = ("negative_unate", "an inverter's") if inverting else ("positive_unate", "a buffer's")
+    if timing.get("timing_sense") != sense:
         raise ItsyError(f"{where}:{timing.line}: the arc {input_pin} to {output_pin} of {name} is "
-                        f"{timing.get('timing_sense')}, not negative_unate as an inverter's")
+                        f"{timing.get('timing_sense')}, not {sense} as {kind}")
     tables = {kind: liberty.read_table(_one(timing.all(kind), f"{kind} tables", where, timing.line), where)
               for kind in liberty.TABLES}
     return Inverter(name, where, liberty.float_of(cell, "area", where), liberty.float_of(found[input_pin], "capacitance", where), **tables)
@@ -114,11 +143,12 @@ def interpolate(table, slew, load):
             + u * ((1 - v) * rows[i + 1][j] + v * rows[i + 1][j + 1]))
 
 
-def fo4(cell, fanout=FANOUT):
-    """The Delay of an inverter driving fanout copies of its own input capacitance, in a chain of like stages.
+def fo4(cell, fanout=FANOUT, inverting=True):
+    """The Delay of a driver driving fanout copies of its own input capacitance, in a chain of like stages.
 
-    A rising output follows a falling input, so each edge's input slew is the other edge's output slew,
-    and both are iterated until neither changes by more than SETTLED."""
+    In an inverter chain a rising output follows a falling input, so each edge's input slew is the other edge's
+    output slew. In a buffer chain it is the edge's own. Both are iterated until neither changes by more than
+    SETTLED."""
     load = fanout * cell.capacitance
 
     def look(kind, slew):
@@ -127,13 +157,18 @@ def fo4(cell, fanout=FANOUT):
         except ItsyError as error:
             raise ItsyError(f"{cell.source}: {cell.name} {kind}: {error}") from None
 
+    def inputs(rise_slew, fall_slew):
+        return (fall_slew, rise_slew) if inverting else (rise_slew, fall_slew)
+
     rise_slew, fall_slew = cell.rise_transition.index_1[0], cell.fall_transition.index_1[0]
     for step in range(1, STEPS + 1):
-        rise_next, fall_next = look("rise_transition", fall_slew), look("fall_transition", rise_slew)
+        before_rise, before_fall = inputs(rise_slew, fall_slew)
+        rise_next, fall_next = look("rise_transition", before_rise), look("fall_transition", before_fall)
         change = max(abs(rise_next - rise_slew), abs(fall_next - fall_slew))
         rise_slew, fall_slew = rise_next, fall_next
         if change <= SETTLED:
-            return Delay(look("cell_rise", fall_slew), look("cell_fall", rise_slew), rise_slew, fall_slew, load, step)
+            before_rise, before_fall = inputs(rise_slew, fall_slew)
+            return Delay(look("cell_rise", before_rise), look("cell_fall", before_fall), rise_slew, fall_slew, load, step)
     raise ItsyError(f"{cell.source}: the FO4 slews of {cell.name} still change by {change * 1e3:.3g} ps after {STEPS} steps, "
                     f"more than {SETTLED * 1e3:g} ps")
 
@@ -230,16 +265,16 @@ def lef_area(path, macro):
 
 # ngspice chain
 
-def chain_deck(netlist, corner, cell=CELL):
-    """A chain of STAGES inverters, each output loaded by FANOUT inverter inputs, with a rising and a falling ramp."""
+def chain_deck(netlist, corner, cell=CELL, output=OUTPUT, inverting=True):
+    """A chain of STAGES inverters or buffers, each output loaded by FANOUT inputs, with a rising and a falling ramp."""
     netlist = Path(netlist).resolve()
     ports = spice.subcircuit_ports(netlist, cell)
-    wanted = {INPUT, OUTPUT, jobs.SUPPLY, jobs.GROUND}
+    wanted = {INPUT, output, jobs.SUPPLY, jobs.GROUND}
     if {port.upper() for port in ports} != wanted or len(ports) != len(wanted):
         raise ItsyError(f"{netlist}: .subckt {cell} has ports {' '.join(ports)}, not {' '.join(sorted(wanted))}")
 
     def instance(name, source, drain):
-        nodes = {INPUT: source, OUTPUT: drain, jobs.SUPPLY: "vdd", jobs.GROUND: "vss"}
+        nodes = {INPUT: source, output: drain, jobs.SUPPLY: "vdd", jobs.GROUND: "vss"}
         return f"x{name} {' '.join(nodes[port.upper()] for port in ports)} {cell}"
 
     low, high = 0, corner.vdd
@@ -259,23 +294,22 @@ def chain_deck(netlist, corner, cell=CELL):
     lower, upper = 0.2 * corner.vdd, 0.8 * corner.vdd
     lines += [f".save {' '.join(f'v(n{stage})' for stage in range(STAGES + 1))}", ".control", *spice.limit_lines(STOP, CHAIN_STEP),
               f"tran {jobs.seconds(CHAIN_STEP)} {jobs.seconds(STOP)} 0 {jobs.seconds(CHAIN_STEP)}", "echo ITSY fo4"]
-    # An odd stage inverts the first ramp, so the measured output falls on the first edge when MEASURED is odd.
-    first, second = ("fall", "rise") if MEASURED % 2 else ("rise", "fall")
-    lines += [f"meas tran {first} trig v({before}) val={half:g} {second}=1 targ v({after}) val={half:g} {first}=1",
-              f"meas tran {second} trig v({before}) val={half:g} {first}=1 targ v({after}) val={half:g} {second}=1",
-              f"meas tran rise_transition trig v({after}) val={lower:g} rise=1 targ v({after}) val={upper:g} rise=1",
+    opposite = {"rise": "fall", "fall": "rise"}
+    lines += [f"meas tran {edge} trig v({before}) val={half:g} {opposite[edge] if inverting else edge}=1 "
+              f"targ v({after}) val={half:g} {edge}=1" for edge in ("fall", "rise")]
+    lines += [              f"meas tran rise_transition trig v({after}) val={lower:g} rise=1 targ v({after}) val={upper:g} rise=1",
               f"meas tran fall_transition trig v({after}) val={upper:g} fall=1 targ v({after}) val={lower:g} fall=1",
               "echo ITSY done", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def chain(netlist, folder, corner_name=CORNER, cell=CELL):
+def chain(netlist, folder, corner_name=CORNER, cell=CELL, output=OUTPUT, inverting=True):
     """(Delay of the chain's middle stage, CPU time in s) from one ngspice run in folder."""
     corner = spice.corner(corner_name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
-    deck.write_text(chain_deck(netlist, corner, cell))
+    deck.write_text(chain_deck(netlist, corner, cell, output, inverting))
     output, cpu = spice.run(deck)
     values = spice.parse(output, {"fo4": CHAIN_VALUES}, str(folder / "ngspice.log"))["fo4"]
     for key, value in values.items():
@@ -333,34 +367,37 @@ def difference(value, reference):
     return f"{(value - reference) / reference:+.1%}".replace("%", " %")
 
 
-def report(ours, kit, our_delay, kit_delay, lef, chained, kit_chained, deck, kit_deck):
+def report(pair, ours, kit, our_delay, kit_delay, lef, chained, kit_chained, deck, kit_deck):
+    cell, kit_cell = pair.cell, pair.kit_cell
+    kind = "inverter" if pair.inverting else "buffer"
     rows = [("area, Liberty (um2)", ours.area, kit.area, 1, 3), ("area, LEF SIZE (um2)", lef, None, 1, 3),
             ("input capacitance (fF)", ours.capacitance, kit.capacitance, 1e3, 3)]
     rows += [(f"FO4 delay, {key}, chain (ps)", getattr(chained, key), getattr(kit_chained, key), 1e3, 1) for key in ("rise", "fall", "mean")]
     rows += [(f"FO4 delay, {key}, Liberty (ps)", getattr(our_delay, key), getattr(kit_delay, key), 1e3, 1) for key in ("rise", "fall", "mean")]
     lines = [f"<!-- Generated by {COMMAND} (itsy/compare.py) from the Liberty files, the LEF and two ngspice runs; do not edit. -->",
-             f"# {CELL} against {KIT_CELL}", "",
-             f"{CELL} is compared with the kit's {KIT_CELL} at the typical corner (tt, 1.2 V, 25 C) in area, input "
-             f"capacitance and fan-out-of-4 (FO4) delay. The FO4 delay of {CELL} from our Liberty is then set against "
-             f"a direct ngspice run of a chain of extracted {CELL} cells.", "",
-             "## Our inverter and the kit's", "",
-             f"| figure | {CELL} (ours) | {KIT_CELL} (kit) | ours / kit |", "|---|---|---|---|"]
+             f"# {cell} against {kit_cell}", "",
+             f"{cell} is compared with the kit's {kit_cell} at the typical corner (tt, 1.2 V, 25 C) in area, input "
+             f"capacitance and fan-out-of-4 (FO4) delay. The FO4 delay of {cell} from our Liberty is then set against "
+             f"a direct ngspice run of a chain of extracted {cell} cells.", "",
+             f"## Our {kind} and the kit's", "",
+             f"| figure | {cell} (ours) | {kit_cell} (kit) | ours / kit |", "|---|---|---|---|"]
     for label, value, other, scale, digits in rows:
         lines.append(f"| {label} | {value * scale:.{digits}f} | " + ("| |" if other is None else f"{other * scale:.{digits}f} | {ratio(value, other)} |"))
+    follows = ("A rising output follows a falling input in a chain, so the input slew of each edge is the other edge's output slew"
+               if pair.inverting else "A rising output follows a rising input in a chain of buffers, so the input slew of each edge is its own output slew")
     lines += ["",
               f"The chain rows come from the same ngspice bench run on each extracted cell ({deck} and {kit_deck}), so they "
               "compare the two layouts directly. "
               f"The Liberty rows come from {OUR_LIBERTY}, which `itsy char` (run by `make char`) writes and `make update` copies, "
               f"and from the kit's {KIT_LIBERTY.name}. Each library was measured with its own input edge (ours is the "
               "normalized driver waveform that the file names), so the Liberty rows differ by more than the layouts do. "
-              f"Our area also comes from the SIZE of {OUR_LEF}. "
+              f"Our area also comes from the SIZE of {pair.lef}. "
               f"The FO4 delay is read from each cell's 7 x 7 tables by bilinear interpolation, at a load of four times the "
               f"input capacitance ({our_delay.load * 1e3:.2f} fF for ours, {kit_delay.load * 1e3:.2f} fF for the kit's). "
-              "A rising output follows a falling input in a chain, so the input slew of each edge is the other edge's "
-              "output slew at that load, iterated until both settle within 0.1 ps "
+              f"{follows} at that load, iterated until both settle within 0.1 ps "
               f"(ours settle at {our_delay.rise_transition * 1e3:.1f} ps rising and {our_delay.fall_transition * 1e3:.1f} ps falling, "
               f"the kit's at {kit_delay.rise_transition * 1e3:.1f} ps and {kit_delay.fall_transition * 1e3:.1f} ps).", "",
-              f"## FO4 delay of {CELL}, Liberty against ngspice", "",
+              f"## FO4 delay of {cell}, Liberty against ngspice", "",
               f"| figure (ps) | our Liberty | ngspice chain | chain against Liberty |", "|---|---|---|---|"]
     for label, key in (("delay, rise", "rise"), ("delay, fall", "fall"), ("delay, mean", "mean"),
                        ("output slew, rise", "rise_transition"), ("output slew, fall", "fall_transition")):
@@ -373,7 +410,7 @@ def report(ours, kit, our_delay, kit_delay, lef, chained, kit_chained, deck, kit
     lines += ["",
               f"The check of this agreement in tests/test_compare.py allows {AGREEMENT:.0%} on each delay, {verdict}.".replace("%", " %"),
               "",
-              f"The chain is {STAGES} inverters from build/extracted (written by `signoff extract signoff/itsy.toml {CELL} {KIT_CELL}`), each "
+              f"The chain is {STAGES} {kind}s from build/extracted (written by `signoff extract signoff/itsy.toml {cell} {kit_cell}`), each "
               f"output loaded by the next stage and further inputs of the same cell to four in all, driven by a ramp of "
               f"{RAMP_SLEW * 1e3:g} ps at the first stage. The delays are from 50 % to 50 % and the slews from 20 % to 80 % "
               f"of stage {MEASURED}. Both decks run in batch by `{COMMAND}` with the kit's typical models and "
@@ -382,24 +419,21 @@ def report(ours, kit, our_delay, kit_delay, lef, chained, kit_chained, deck, kit
     return "\n".join(lines)
 
 
-def compare(out=REPORT, work=WORK, root=REPOSITORY):
-    """Write the report and return (our Delay, the kit's Delay, the chain's Delay, the chain's CPU time in s)."""
+def compare(out=REPORT, work=WORK, root=REPOSITORY, pair=PAIRS[CELL]):
+    """Write the report of one pair and return (our Delay, the kit's Delay, the chain's Delay, the chain's CPU time in s)."""
     root = Path(root)
-    ours = inverter(root / OUR_LIBERTY, CELL)
-    kit = inverter(kit_liberty(), KIT_CELL)
-    our_delay, kit_delay = fo4(ours), fo4(kit)
-    lef = lef_area(root / OUR_LEF, CELL)
-    netlist = root / NETLIST
-    if not netlist.is_file():
-        raise ItsyError(f"{netlist} is missing; run signoff extract signoff/itsy.toml {CELL} first")
-    kit_netlist = root / KIT_NETLIST
-    if not kit_netlist.is_file():
-        raise ItsyError(f"{kit_netlist} is missing; run signoff extract signoff/itsy.toml {KIT_CELL} first")
+    ours = inverter(root / OUR_LIBERTY, pair.cell, inverting=pair.inverting)
+    kit = inverter(kit_liberty(), pair.kit_cell, output_pin=pair.kit_output, inverting=pair.inverting)
+    our_delay, kit_delay = fo4(ours, inverting=pair.inverting), fo4(kit, inverting=pair.inverting)
+    lef = lef_area(root / pair.lef, pair.cell)
+    for netlist, cell in ((root / pair.netlist, pair.cell), (root / pair.kit_netlist, pair.kit_cell)):
+        if not netlist.is_file():
+            raise ItsyError(f"{netlist} is missing; run signoff extract signoff/itsy.toml {cell} first")
     folder, kit_folder = root / work / "fo4_chain", root / work / "fo4_chain_kit"
-    chained, cpu = chain(netlist, folder)
-    kit_chained, _ = chain(kit_netlist, kit_folder, cell=KIT_CELL)
+    chained, cpu = chain(root / pair.netlist, folder, cell=pair.cell, inverting=pair.inverting)
+    kit_chained, kit_cpu = chain(root / pair.kit_netlist, kit_folder, cell=pair.kit_cell, output=pair.kit_output, inverting=pair.inverting)
     decks = [(place / "deck.sp").relative_to(root) if (place / "deck.sp").is_relative_to(root) else place / "deck.sp" for place in (folder, kit_folder)]
     out = root / out
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report(ours, kit, our_delay, kit_delay, lef, chained, kit_chained, *decks))
-    return our_delay, kit_delay, chained, cpu
+    out.write_text(report(pair, ours, kit, our_delay, kit_delay, lef, chained, kit_chained, *decks))
+    return our_delay, kit_delay, chained, cpu + kit_cpu

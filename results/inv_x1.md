@@ -17,7 +17,7 @@ INV_X1 is compared with the kit's sg13g2_inv_1 at the typical corner (tt, 1.2 V,
 | FO4 delay, fall, Liberty (ps) | 72.4 | 60.8 | 1.192 |
 | FO4 delay, mean, Liberty (ps) | 72.6 | 61.4 | 1.183 |
 
-The chain rows come from the same ngspice bench run on each extracted cell (build/compare/fo4_chain/deck.sp and build/compare/fo4_chain_kit/deck.sp), so they compare the two layouts directly. The Liberty rows come from liberty/itsy_typ_1p20V_25C.lib, which `itsy char` (run by `make char`) writes and `make update` copies, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. Each library was measured with its own input edge (ours is the normalized driver waveform that the file names), so the Liberty rows differ by more than the layouts do. Our area also comes from the SIZE of lef/INV_X1.lef. The FO4 delay is read from each cell's 7 x 7 tables by bilinear interpolation, at a load of four times the input capacitance (11.76 fF for ours, 11.47 fF for the kit's). A rising output follows a falling input in a chain, so the input slew of each edge is the other edge's output slew at that load, iterated until both settle within 0.1 ps (ours settle at 64.5 ps rising and 51.2 ps falling, the kit's at 58.9 ps and 48.0 ps).
+The chain rows come from the same ngspice bench run on each extracted cell (build/compare/INV_X1/fo4_chain/deck.sp and build/compare/INV_X1/fo4_chain_kit/deck.sp), so they compare the two layouts directly. The Liberty rows come from liberty/itsy_typ_1p20V_25C.lib, which `itsy char` (run by `make char`) writes and `make update` copies, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. Each library was measured with its own input edge (ours is the normalized driver waveform that the file names), so the Liberty rows differ by more than the layouts do. Our area also comes from the SIZE of lef/INV_X1.lef. The FO4 delay is read from each cell's 7 x 7 tables by bilinear interpolation, at a load of four times the input capacitance (11.76 fF for ours, 11.47 fF for the kit's). A rising output follows a falling input in a chain, so the input slew of each edge is the other edge's output slew at that load, iterated until both settle within 0.1 ps (ours settle at 64.5 ps rising and 51.2 ps falling, the kit's at 58.9 ps and 48.0 ps).
 
 ## FO4 delay of INV_X1, Liberty against ngspice
 
