@@ -17,7 +17,7 @@ SITE = 480
 HEIGHT = 3360
 RAIL = 360
 WELL_EDGE = 1680
-CELLS = ["INV_X1", "TAP", "FILL1", "FILL2", "PGEN_DE", "EPTSPC_X1", "DETSPC_X1"]
+CELLS = ["INV_X1", "TAP", "FILL1", "FILL2", "PGEN_DE", "EPTSPC_X1", "DETSPC_X1", "INV_X4", "BUF_X2", "TIE"]
 FULL_IMPLANT = [name for name in CELLS if name != "TAP"]
 
 RULES = load_rules()
@@ -84,13 +84,23 @@ def test_logic_and_fill_implant_covers_the_upper_half(name):
 
 def test_tap_implant_is_held_back_from_every_edge():
     drawing = draw("TAP")
-    implants = drawing.on("pSD")
+    implants = [box for box in drawing.on("pSD") if box.y1 <= WELL_EDGE]
     assert implants
     back = max(nm("pSD.d"), nm("Cnt.g1"))
     for box in implants:
         assert box.x0 >= back and drawing.width - box.x1 >= back
         assert box.y0 >= back and box.y1 <= WELL_EDGE
         assert HEIGHT - box.y1 >= back
+
+
+def test_tap_keeps_a_ps_d_band_of_full_width_along_its_top_edge_clear_of_the_ntap():
+    # Two TAPs that meet at a corner across VDD would otherwise leave their neighbours' implant touching at a point.
+    drawing = draw("TAP")
+    band = [box for box in drawing.on("pSD") if box.y1 > WELL_EDGE]
+    assert band == [Box(0, HEIGHT - nm("pSD.a"), drawing.width, HEIGHT)]
+    (ntap,) = [box for box in drawing.on("Activ") if box.y0 >= WELL_EDGE]
+    assert band[0].y0 - ntap.y1 >= nm("pSD.d1")
+    assert ntap.y0 - WELL_EDGE >= nm("NW.e")
 
 
 # signal pins
@@ -435,3 +445,11 @@ def test_short_split_gate_grows_into_the_channel_to_gate_area():
     assert lower.y0 == WELL_EDGE - nm("NW.d") - 300 - nm("Gat.c")
     assert upper.y1 == WELL_EDGE + nm("NW.c") + 300 + nm("Gat.c")
     assert gap(lower, upper) >= nm("Gat.b")
+
+
+def test_tie_drives_each_output_from_a_drain_whose_gate_is_the_other_output():
+    devices = library.get("TIE").devices()
+    assert not [device.name for device in devices if device.gate in ("VDD", "VSS")]
+    for output, other, rail in (("HI", "LO", "VDD"), ("LO", "HI", "VSS")):
+        (driver,) = [device for device in devices if output in (device.drain, device.source)]
+        assert (driver.drain, driver.gate, driver.source) == (output, other, rail)

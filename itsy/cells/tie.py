@@ -10,7 +10,8 @@ SPEC = CellSpec(
     about="tie-high and tie-low outputs",
 )
 
-DEFAULTS = {"width_n": 0.74, "width_p": 0.92}
+# The PMOS stays 40 nm under the widest that two tracks allow, so that any rule can rise by a grid step.
+DEFAULTS = {"width_n": 0.74, "width_p": 0.88}
 
 
 def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):

@@ -19,7 +19,8 @@ Horizontal Metal1 runs only in the channel between the two rows, on one to four 
 
 | tracks | names | widest NMOS and PMOS (um) | used by |
 |---|---|---|---|
-| 1 | mid | 1.10, 1.06 | INV_X1 |
+| 1 | mid | 1.10, 1.06 | INV_X1, INV_X4 |
+| 2 | lo, hi | 0.96, 0.92 | BUF_X2, TIE |
 | 3 | lo, mid, hi | 0.78, 0.74 | EPTSPC_X1, PGEN_DE |
 | 4 | lo, mid_lo, mid_hi, hi | 0.59, 0.55 | DETSPC_X1 |
 
@@ -31,7 +32,9 @@ A net whose NMOS and PMOS drains sit in different columns is usually closed thro
 
 Two poly buses run under the rails, `vss_bus` and `vdd_bus`, each half of Gat.b from the cell edge so that the bus of the next row keeps Gat.b. A gate tied to a bus runs on to it, and the bus joins every gate of the net tied there. PGEN_DE carries CLK on the bus under VSS from the first chain inverter to the XOR, and CLKD_B on the bus under VDD across the XOR, which frees the channel for the XOR's own nets. Gates that are not tied must end Gat.b short of a bus, which bounds the widths of the islands that it passes (0.47 um in a three-track cell).
 
-A gate tied to a channel track makes a poly comb along it instead. The buffer and driver fingers of PGEN_DE are joined this way, with one contact, so their output straps can cross the track in Metal1.
+A gate tied to a channel track makes a poly comb along it instead. The buffer and driver fingers of PGEN_DE are joined this way, with one contact, so their output straps can cross the track in Metal1. INV_X4 puts its comb on `mid` under the Y wire that joins its two output straps, and takes A from a contact past the last supply column. BUF_X2 runs A on `lo` and ab on `hi`, where a comb joins its two output fingers.
+
+TIE is the one plan whose gates are split between the rows. Its NMOS gate (HI) and PMOS gate (LO) sit one column apart, each with its contact on the track that the other output's drain strip reaches, because two contacts on one split gate would leave less than Gat.b of poly between them.
 
 ## Fillers
 
