@@ -206,3 +206,22 @@ def test_pulse_model_turns_off_pulse_rejection_on_its_path():
     text = verilog.text(PULSE, clocked_library(pulse_cell()), "lib")
     assert "specparam PATHPULSE$CLK$P = 0;" in text
     assert text.index("PATHPULSE$CLK$P") < text.index("(CLK => P)")
+
+
+def test_pulse_model_says_what_icarus_does_with_its_path(tmp_path):
+    """Icarus Verilog has no PATHPULSE$. With -gspecify it drops the pulse, which is narrower than its path delay,
+    and the model's comment must say so rather than claim that rejection is off. Here the pulse is 2 ns wide and
+    the path rises in 3 ns."""
+    text = verilog.text(PULSE, clocked_library(pulse_cell(0.3, 0.5)), "lib")
+    assert "localparam WIDTH = 2.000;" in text and delays_of(text) == [("CLK => P", 3.0, 5.0)]
+    assert "pulse rejection is off" not in text
+    assert "Icarus Verilog ignores it, so with -gspecify the pulse is rejected and without -gspecify it comes at zero delay." in text
+    (tmp_path / "PGEN_DE.v").write_text(text)
+    (tmp_path / "bench.v").write_text("`timescale 1ns/1ps\nmodule bench; reg clk = 0; wire p; PGEN_DE dut (.CLK(clk), .P(p));\n"
+                                      "initial begin #10 clk = 1; #10 clk = 0; #10 $finish; end\n"
+                                      "always @(p) $display(\"P %0d %t\", p, $realtime);\nendmodule\n")
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "PGEN_DE.v")],
+                   check=True, capture_output=True)
+    shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, check=True).stdout
+    changes = [line.split()[1:] for line in shown.split("\n") if line.startswith("P ")]
+    assert changes and all(level == "0" for level, _ in changes)

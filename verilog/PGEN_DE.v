@@ -22,7 +22,8 @@ module PGEN_DE (CLK, P);
 
   specify
     // cell_rise and cell_fall of itsy_typ_1p20V_25C at input slew 0.075 ns and load 0.01 pF
-    // A pulse on P is narrower than its path delay, so pulse rejection is off on this path.
+    // A pulse on P is narrower than its path delay. PATHPULSE$ of 0 keeps it where the simulator honours PATHPULSE$.
+    // Icarus Verilog ignores it, so with -gspecify the pulse is rejected and without -gspecify it comes at zero delay.
     specparam PATHPULSE$CLK$P = 0;
     (CLK => P) = (0.263, 0.475);
   endspecify

@@ -84,7 +84,8 @@ def specify(cell, library, pulse=False):
             if timing.timing_type in liberty.DELAY_TYPES:
                 rise, fall = _delays(cell, timing, row, column)
                 if pulse:
-                    paths += [f"    // A pulse on {pin.name} is narrower than its path delay, so pulse rejection is off on this path.",
+                    paths += [f"    // A pulse on {pin.name} is narrower than its path delay. PATHPULSE$ of 0 keeps it where the simulator honours PATHPULSE$.",
+                              "    // Icarus Verilog ignores it, so with -gspecify the pulse is rejected and without -gspecify it comes at zero delay.",
                               f"    specparam PATHPULSE${timing.related_pin}${pin.name} = 0;"]
                 paths.append(f"    {_path(cell, pin, timing)} = ({rise:.3f}, {fall:.3f});")
         checks += _checks(cell, pin, library)
