@@ -39,7 +39,7 @@ draw: setup
 
 # the kit's inverter too, for results/inv_x1.md and its test
 extract: setup
-	signoff extract $(CONFIG) $$($(ITSY) list) sg13g2_inv_1
+	signoff extract $(CONFIG) $$($(ITSY) list --names) sg13g2_inv_1
 
 # the register bank, placed and routed on our cells, with its wall time
 BLOCK := build/block

@@ -7,6 +7,7 @@ from pathlib import Path
 from itsy import ItsyError
 from itsy import cells as library
 from itsy.bench import decks
+from itsy.cells import SUPPLIES
 from itsy.layout.template import Template
 from itsy.tech import RULES, check_against_deck, check_kit, kit_root, load_rules
 from itsy.views.cdl import cdl_text
@@ -42,6 +43,24 @@ def draw(args):
         (VIEWS / "cells" / f"{name}.cdl").write_text(cdl_text(module.SPEC, devices))
         (VIEWS / "lef" / f"{name}.lef").write_text(cell_lef(module.SPEC, drawing, devices))
         print(f"drew {name}: {drawing.width / 1000:g} x {drawing.height / 1000:g} um")
+
+
+def list_cells(args):
+    if args.names:
+        print(" ".join(library.known()))
+        return
+    template = Template(load_rules(args.rules))
+    rows = [("cell", "size (um)", "area (um2)", "inputs", "outputs", "supplies")]
+    for name, module in library.known().items():
+        drawing = module.draw(template)
+        width, height = drawing.width / 1000, drawing.height / 1000
+        spec = module.SPEC
+        rows.append((name, f"{width:g} x {height:g}", f"{width * height:.2f}", " ".join(spec.inputs) or "-",
+                     " ".join(spec.outputs) or "-", " ".join(SUPPLIES)))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    for row in rows:
+        padded = [value.rjust(width) if column in (1, 2) else value.ljust(width) for column, (value, width) in enumerate(zip(row, widths))]
+        print("  ".join(padded).rstrip())
 
 
 def check_rules(args):
@@ -208,8 +227,10 @@ def main(argv=None):
     command = commands.add_parser("verilog", help="Verilog models with delays from the typical Liberty")
     command.add_argument("cells", nargs="*")
     command.set_defaults(run=verilog)
-    command = commands.add_parser("list", help="the library's cells, in build order")
-    command.set_defaults(run=lambda args: print(" ".join(library.known())))
+    command = commands.add_parser("list", help="each cell's size, area and pins, in build order")
+    command.add_argument("--names", action="store_true", help="the names alone, on one line")
+    command.add_argument("--rules", default=RULES)
+    command.set_defaults(run=list_cells)
     command = commands.add_parser("compare", help="results/inv_x1.md, INV_X1 against the kit's inverter")
     command.add_argument("--out", type=Path, default=Path("results/inv_x1.md"))
     command.add_argument("--work", type=Path, default=BUILD / "compare")

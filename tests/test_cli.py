@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -82,3 +83,33 @@ def test_char_and_verilog_name_the_cells_that_have_no_extracted_netlist(tmp_path
     left_out = next(line for line in result.stdout.split("\n") if line.startswith("no extracted netlist"))
     assert "INV_X1" not in left_out and all(name in left_out for name in ("PGEN_DE", "EPTSPC_X1", "DETSPC_X1"))
     assert "no .subckt INV_X1" in result.stderr
+
+
+def lef_cell(path):
+    """(width, height, {pin: direction}) of the one macro in a LEF file."""
+    text = path.read_text()
+    width, height = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M).groups()
+    pins = dict(re.findall(r"^\s*PIN (\w+)\s*\n\s*DIRECTION (\w+) ;", text, re.M))
+    return float(width), float(height), pins
+
+
+def test_list_shows_each_cells_lef_size_area_and_pins(tmp_path):
+    result = itsy(tmp_path, "list")
+    assert result.returncode == 0, result.stderr
+    lines = {line.split()[0]: line.split() for line in result.stdout.strip().split("\n")[1:]}
+    assert list(lines) == list(library.known())
+    for name, words in lines.items():
+        width, height, pins = lef_cell(ROOT / "lef" / f"{name}.lef")
+        assert words[1:4] == [f"{width:g}", "x", f"{height:g}"], name
+        assert words[4] == f"{width * height:.2f}", name
+        inputs = [pin for pin, direction in pins.items() if direction == "INPUT"] or ["-"]
+        outputs = [pin for pin, direction in pins.items() if direction == "OUTPUT"] or ["-"]
+        supplies = [pin for pin, direction in pins.items() if direction == "INOUT"]
+        assert words[5:] == [*inputs, *outputs, *supplies], name
+    assert contents(tmp_path) == []
+
+
+def test_list_names_gives_the_names_alone_for_make_extract(tmp_path):
+    result = itsy(tmp_path, "list", "--names")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == " ".join(library.known()) + "\n"
