@@ -183,6 +183,43 @@ def test_a_failing_deck_fails_its_job_and_every_failure_is_reported(tmp_path):
         run_jobs(broken, 2)
 
 
+class Recorder:
+    """A stdout that keeps what was flushed apart from what was only written."""
+
+    def __init__(self):
+        self.written, self.flushed = "", ""
+
+    def write(self, text):
+        self.written += text
+
+    def flush(self):
+        self.flushed = self.written
+
+
+def test_each_finished_job_prints_its_line_before_the_next_job_runs(tmp_path, monkeypatch):
+    """With one worker the jobs run in turn, heaviest first, so each job sees the lines of those before it."""
+    recorder = Recorder()
+    monkeypatch.setattr("sys.stdout", recorder)
+    seen = {}
+
+    def stub(job):
+        seen[job.name] = recorder.flushed.count("\n")
+        job.cpu = {"pins": 1.25, "A_Y_rise": 20.0, "A_Y_fall": 3.5}[job.name]
+        if job.name == "A_Y_fall":
+            raise ItsyError("stub failure")
+        return job.name
+
+    monkeypatch.setattr("itsy.char.run_job", stub)
+    stubs = [Job("INV_X1", name, tmp_path / name, "", {}, 1, weight=weight, corner="typ_1p20V_25C")
+             for name, weight in (("pins", 1), ("A_Y_rise", 3), ("A_Y_fall", 2))]
+    with pytest.raises(ItsyError, match="1 of 3 characterisation jobs failed"):
+        run_jobs(stubs, 1)
+    assert seen == {"A_Y_rise": 0, "A_Y_fall": 1, "pins": 2}
+    assert recorder.flushed.split("\n") == ["job 1 of 3: INV_X1 typ_1p20V_25C A_Y_rise took 20.0 s of CPU",
+                                            "job 2 of 3: INV_X1 typ_1p20V_25C A_Y_fall failed after 3.5 s of CPU",
+                                            "job 3 of 3: INV_X1 typ_1p20V_25C pins took 1.2 s of CPU", ""]
+
+
 def test_a_non_zero_exit_fails_the_run(tmp_path, monkeypatch):
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()

@@ -1,4 +1,5 @@
 import os
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -31,10 +32,29 @@ def run_job(job):
     return spice.parse(output, job.expected, str(job.folder / "ngspice.log"))
 
 
+def progress(job, count, total, failed=False):
+    """The line printed as a job finishes."""
+    where = " ".join(part for part in (job.cell, job.corner, job.name) if part)
+    return f"job {count} of {total}: {where} {'failed after' if failed else 'took'} {job.cpu:.1f} s of CPU"
+
+
 def run_jobs(jobs, workers=None):
     """[results] in the order of jobs, each from its own ngspice process. Every failure is reported together."""
+    lock, finished = threading.Lock(), []
+
+    def run(job):
+        failed = True
+        try:
+            found = run_job(job)
+            failed = False
+            return found
+        finally:
+            with lock:
+                finished.append(job)
+                print(progress(job, len(finished), len(jobs), failed), flush=True)
+
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
-        started = {id(job): pool.submit(run_job, job) for job in sorted(jobs, key=lambda job: -job.weight)}
+        started = {id(job): pool.submit(run, job) for job in sorted(jobs, key=lambda job: -job.weight)}
     futures = [started[id(job)] for job in jobs]
     results, failures = [], []
     for job, future in zip(jobs, futures):
@@ -64,6 +84,8 @@ def plan(specs, corner, netlists, areas, work_dir, grid=Grid(), shape=waveform.F
             found, arcs = clocked.jobs(spec, netlists[spec.name], corner, folder, grid, clocked.starts_of(starts, spec) if starts else None), None
         else:
             found, arcs = decks.jobs(spec, netlists.get(spec.name), corner, folder, grid, shape)
+        for job in found:
+            job.corner = corner.name
         planned.append((spec, found, arcs))
     return planned
 

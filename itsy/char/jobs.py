@@ -56,6 +56,7 @@ class Job:
     weight: float = 0  # a rough cost, so that the longest jobs start first
     cpu: float = 0  # s of user and system time of its process, once it has run
     shape: waveform.Shape = waveform.FO4  # of its input edges
+    corner: str = ""
 
 
 def seconds(value):
