@@ -1,5 +1,6 @@
 """EPTSPC_X1 under slow-corner mismatch with D at its Liberty setup and hold."""
 import os
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,6 +22,7 @@ KINDS = ("setup_falling", "hold_falling")
 class Sample:
     seed: int  # None for the nominal models
     captures: list
+    cpu: float = 0.0  # s of its ngspice process
 
     @property
     def errors(self):
@@ -81,7 +83,7 @@ def run_sample(corner, seed, netlist, ports, tables, width, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
     path.write_text(deck(corner, seed, netlist, ports, captures, bounds, width))
-    capture.run_ngspice(path)
+    _, cpu = capture.run_ngspice(path)
     run = waves.read(folder / "waves.txt")
     supply = measure.supply_of(run)
     falls = capture.falls_of_p(run.time, run["p"], supply, bounds)
@@ -89,7 +91,7 @@ def run_sample(corner, seed, netlist, ports, tables, width, folder):
         if fall is None or abs(fall - found.reference) > capture.REPEAT_TOLERANCE:
             raise ItsyError(f"{path}: P falls at {fall} s after pulse {found.edge}, not at the planned {found.reference:.6g} s")
     capture.judge(captures, run.time, run["q"], supply)
-    return Sample(seed, captures)
+    return Sample(seed, captures, cpu)
 
 
 def check(netlist, library, work, seeds=SEEDS, limits=spice.LIMITS, workers=None):
@@ -100,10 +102,29 @@ def check(netlist, library, work, seeds=SEEDS, limits=spice.LIMITS, workers=None
     width = pulse_width(path)
     ports = spice.subcircuit_ports(netlist, CELL)
     chosen = (None, *seeds)
+    lock, finished = threading.Lock(), []
+
+    def run(seed):
+        found = None
+        try:
+            found = run_sample(corner, seed, Path(netlist).resolve(), ports, tables, width,
+                               Path(work) / ("nominal" if seed is None else f"seed{seed}"))
+            return found
+        finally:
+            with lock:
+                finished.append(seed)
+                print(progress(corner, seed, found, len(finished), len(chosen)), flush=True)
+
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
-        futures = [pool.submit(run_sample, corner, seed, Path(netlist).resolve(), ports, tables, width,
-                               Path(work) / ("nominal" if seed is None else f"seed{seed}")) for seed in chosen]
+        futures = [pool.submit(run, seed) for seed in chosen]
     return corner, path, width, [future.result() for future in futures]
+
+
+def progress(corner, seed, sample, count, total):
+    """The line printed as a sample finishes, or fails when sample is None."""
+    name = "nominal" if seed is None else f"seed {seed}"
+    done = "failed" if sample is None else f"{sample.errors} errors, {sample.cpu:.1f} s of CPU"
+    return f"sample {count} of {total}: {CELL} {corner.name} {name}, {done}"
 
 
 def capturing(samples):

@@ -118,6 +118,28 @@ def test_a_wide_window_captures_and_data_after_the_pulse_never_does(tmp_path, se
     assert mismatch.capturing(samples) == int(errors == 0)
 
 
+def test_each_finished_sample_prints_its_line_before_the_next_one_runs(tmp_path, monkeypatch):
+    """With one worker the nominal run comes first, and its line is out before the sample of seed 1001 starts."""
+    printed = []
+    monkeypatch.setattr("builtins.print", lambda *words, flush=False, **rest: printed.append((" ".join(map(str, words)), flush)))
+    seen = {}
+    real = mismatch.run_sample
+
+    def watched(corner, seed, *rest):
+        seen[seed] = len(printed)
+        return real(corner, seed, *rest)
+
+    monkeypatch.setattr(mismatch, "run_sample", watched)
+    liberty = stand_in(tmp_path, 0.5, 0.3)
+    _, _, _, samples = mismatch.check(schematics(tmp_path, ["EPTSPC_X1"]), liberty, tmp_path / "work", seeds=(1001,), workers=1)
+    assert seen == {None: 0, 1001: 1}
+    assert [flush for _, flush in printed] == [True, True]
+    lines = [line for line, _ in printed]
+    assert all(sample.cpu > 0 for sample in samples)
+    assert lines == [f"sample 1 of 2: EPTSPC_X1 slow_1p08V_125C nominal, 0 errors, {samples[0].cpu:.1f} s of CPU",
+                     f"sample 2 of 2: EPTSPC_X1 slow_1p08V_125C seed 1001, 0 errors, {samples[1].cpu:.1f} s of CPU"]
+
+
 def test_the_committed_report_is_the_checks_own(monkeypatch):
     """results/eptspc_x1_mismatch.md, made again from the extracted netlist and the committed Liberty."""
     monkeypatch.chdir(ROOT)

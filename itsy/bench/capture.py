@@ -163,9 +163,9 @@ def simulate(folder, title, header, netlist, circuit, vectors, stop, step=decks.
 
 
 def run_ngspice(deck):
-    """ngspice in batch in the deck's folder, with the kit's models and one thread. Its CPU time goes to the
-    process's tally, which the bench prints."""
-    spice.run(deck)
+    """(standard output, CPU s) of ngspice in batch in the deck's folder, with the kit's models and one thread. Its
+    CPU time also goes to the process's tally, which the bench prints."""
+    return spice.run(deck)
 
 
 def main(name, liberty_pattern, spef_path=decks.SPEF):
