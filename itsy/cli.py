@@ -202,6 +202,8 @@ def pulse_parasitics(args):
 def bench_command(name):
     def run(args):
         from itsy.bench import commands
+        if args.corner and not args.decks_only:
+            raise ItsyError("--corner goes with --decks-only; signoff gives the corner of every run")
         getattr(commands, name)(args)
     return run
 
@@ -280,6 +282,9 @@ def main(argv=None):
         if name == "retention":
             command.add_argument("--window", type=float, default=decks.WINDOW * 1e9,
                                  help="ns after the last capture that Q is watched; signoff's row takes the default")
+        command.add_argument("--decks-only", type=Path, metavar="FOLDER",
+                             help="write the decks of one corner into this new or empty folder and run nothing")
+        command.add_argument("--corner", help="the corner of --decks-only, typ_1p20V_25C unless given")
         command.set_defaults(run=bench_command(run))
     args = parser.parse_args(argv)
     try:

@@ -2,16 +2,24 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
+import pytest
+
+from itsy import ItsyError
 from itsy import cells as library
+from itsy.bench import commands
+from itsy.char import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def itsy(folder, *args, unset=()):
+def itsy(folder, *args, unset=(), path=None):
     env = {key: value for key, value in os.environ.items() if key not in unset}
     env["PYTHONPATH"] = str(ROOT)
+    if path:
+        env["PATH"] = path
     return subprocess.run([sys.executable, "-m", "itsy.cli", *args], cwd=folder, env=env,
                           capture_output=True, text=True)
 
@@ -113,3 +121,104 @@ def test_list_names_gives_the_names_alone_for_make_extract(tmp_path):
     result = itsy(tmp_path, "list", "--names")
     assert result.returncode == 0, result.stderr
     assert result.stdout == " ".join(library.known()) + "\n"
+
+
+def command_benches():
+    entries = tomllib.loads((ROOT / "signoff" / "itsy.toml").read_text())["bench"]
+    return [entry["name"] for entry in entries if entry.get("command", "").endswith(f"itsy.cli bench {entry['name']}")]
+
+
+def no_ngspice(folder):
+    """A PATH whose ngspice leaves a mark and fails, so that any run shows."""
+    fake = folder / "bin" / "ngspice"
+    fake.parent.mkdir(parents=True)
+    fake.write_text(f"#!/bin/sh\ntouch {folder / 'ngspice_ran'}\nexit 1\n")
+    fake.chmod(0o755)
+    return f"{fake.parent}:{os.environ['PATH']}"
+
+
+def test_every_bench_of_the_command_is_signed_off():
+    shown = itsy(ROOT, "bench", "--help").stdout
+    offered = re.search(r"\{([\w,]+)\}", shown)[1].split(",")
+    assert sorted(offered) == sorted(command_benches())
+
+
+@pytest.mark.parametrize("name", command_benches())
+def test_decks_only_writes_the_decks_of_a_bench_and_runs_nothing(tmp_path, name):
+    folder = tmp_path / "decks"
+    result = itsy(ROOT, "bench", name, "--decks-only", str(folder), path=no_ngspice(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert not (tmp_path / "ngspice_ran").exists()
+    assert "ngspice runs" not in result.stdout
+    found = sorted(folder.rglob("*.sp"))
+    assert found and result.stdout.count("wrote ") == len(found)
+    for deck in found:
+        lines = deck.read_text().strip().split("\n")
+        assert lines[0].startswith(f"* {name} at typ_1p20V_25C"), deck
+        assert lines[-1] == ".end", deck
+        assert (deck.parent / ".spiceinit").read_text().startswith("set num_threads=1\n"), deck
+        for include in re.findall(r'^\.include "(.+)"$', deck.read_text(), re.M):
+            assert Path(include).is_file() and Path(include).is_relative_to(folder), include
+    assert not list(folder.rglob("waves.txt"))
+
+
+def test_decks_only_takes_the_corner_and_the_rows_temperatures(tmp_path):
+    folder = tmp_path / "decks"
+    result = itsy(ROOT, "bench", "retention", "--decks-only", str(folder), "--corner", "slow_1p08V_125C", path=no_ngspice(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in folder.iterdir()) == ["125C", "25C"]
+    for temperature in (25, 125):
+        header = (folder / f"{temperature}C" / "header.spice").read_text()
+        assert f".temp {temperature}\n" in header and "mos_ss" in header and ".param vdd=1.08\n" in header
+        assert (folder / f"{temperature}C" / "deck.sp").read_text().startswith(f"* retention at slow_1p08V_125C, {temperature} C\n")
+    assert not (tmp_path / "ngspice_ran").exists()
+
+
+def test_decks_only_refuses_a_full_folder_an_unknown_corner_and_a_corner_alone(tmp_path):
+    folder = tmp_path / "decks"
+    folder.mkdir()
+    (folder / "old.sp").write_text("* an older deck\n.end\n")
+    path = no_ngspice(tmp_path)
+    result = itsy(ROOT, "bench", "capture_det", "--decks-only", str(folder), path=path)
+    assert result.returncode == 2 and "is not an empty folder" in result.stderr
+    result = itsy(ROOT, "bench", "capture_det", "--decks-only", str(tmp_path / "other"), "--corner", "typ", path=path)
+    assert result.returncode == 2 and "no corner 'typ'" in result.stderr
+    result = itsy(ROOT, "bench", "capture_det", "--corner", "typ_1p20V_25C", path=path)
+    assert result.returncode == 2 and "--corner goes with --decks-only" in result.stderr
+    assert not (tmp_path / "ngspice_ran").exists()
+    assert sorted(path.name for path in folder.iterdir()) == ["old.sp"]
+
+
+def test_decks_take_the_temperatures_of_the_benchs_own_rows(tmp_path):
+    limits = tmp_path / "limits.toml"
+    typical = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+    limits.write_text('[[spec]]\nname = "a"\nfigure = "retention.hold_ns"\nat = {temp = [125, 25]}\n'
+                      '[[spec]]\nname = "b"\nfigure = "retention.hold_ns"\nat = {temp = -40}\n'
+                      '[[spec]]\nname = "c"\nfigure = "retention_long.hold_ns"\nat = {temp = 85}\n'
+                      '[[spec]]\nname = "d"\nfigure = "capture_det.errors"\n')
+    assert commands.bench_temperatures("retention", typical, limits) == [-40, 25, 125]
+    assert commands.bench_temperatures("capture_det", typical, limits) == [25]
+    assert commands.bench_temperatures("pgen_de", typical, limits) == [25]
+    limits.write_text('[[spec]]\nname = "a"\nfigure = "retention.hold_ns"\nat = {temp = [25], vdd = 1.0}\n')
+    with pytest.raises(ItsyError, match="sweeps vdd"):
+        commands.bench_temperatures("retention", typical, limits)
+    limits.write_text('[[spec]\nname = "a"\n')
+    with pytest.raises(ItsyError, match=str(limits)):
+        commands.bench_temperatures("retention", typical, limits)
+    with pytest.raises(ItsyError, match="nofile.toml"):
+        commands.bench_temperatures("retention", typical, tmp_path / "nofile.toml")
+
+
+def test_decks_take_the_cells_of_the_benchs_entry_and_their_netlists(tmp_path):
+    config = tmp_path / "itsy.toml"
+    config.write_text('[[bench]]\nname = "one"\ncell = "DETSPC_X1"\n[[bench]]\nname = "two"\ncell = ["PGEN_DE", "EPTSPC_X1"]\n'
+                      '[[bench]]\nname = "twice"\ncell = "A"\n[[bench]]\nname = "twice"\ncell = "B"\n[[bench]]\nname = "none"\n')
+    assert commands.bench_cells("one", config) == ["DETSPC_X1"]
+    assert commands.bench_cells("two", config) == ["PGEN_DE", "EPTSPC_X1"]
+    for name in ("twice", "none", "missing"):
+        with pytest.raises(ItsyError, match=f"entries named {name}"):
+            commands.bench_cells(name, config)
+    (tmp_path / "A.spice").write_text(".subckt A x\n.ends A\n")
+    assert commands.netlist_text("twice", ["A"], tmp_path) == "* The cells of bench twice\n.subckt A x\n.ends A\n"
+    with pytest.raises(ItsyError, match="B.spice is missing; run make extract first"):
+        commands.netlist_text("twice", ["A", "B"], tmp_path)

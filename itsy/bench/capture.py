@@ -152,12 +152,16 @@ def data_source(edges, initial):
     return decks.source("d", "d", decks.normalised(edges, initial))
 
 
-def simulate(folder, title, header, netlist, circuit, vectors, stop, step=decks.MAX_STEP):
+def simulate(folder, title, header, netlist, circuit, vectors, stop, step=decks.MAX_STEP, decks_only=False):
+    """The waveforms of the deck's run, or with decks_only None, once the deck and its .spiceinit are written."""
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "vvdd vdd 0 {vdd}", *circuit,
              *decks.control(stop, vectors, "waves.txt", step)]
     deck = folder / "deck.sp"
     deck.write_text("\n".join(lines) + "\n")
+    if decks_only:
+        spice.write_spiceinit(folder)
+        return None
     run_ngspice(deck)
     return waves.read(folder / "waves.txt")
 
@@ -168,9 +172,11 @@ def run_ngspice(deck):
     return spice.run(deck)
 
 
-def main(name, liberty_pattern, spef_path=decks.SPEF):
+def main(name, liberty_pattern, spef_path=decks.SPEF, settings=None, decks_only=False):
+    """The bench's figures. With decks_only its first deck is written and nothing runs: capture_de's second deck
+    places D against the falls of P that the first run finds."""
     bench = BENCHES[name]
-    settings = environment()
+    settings = settings or environment()
     folder, corner = Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"]
     liberty = Path(liberty_pattern.format(corner=corner))
     kinds = sorted({kind for pair in bench.kinds.values() for kind in pair})
@@ -187,7 +193,9 @@ def main(name, liberty_pattern, spef_path=decks.SPEF):
                                                      reduced=load.subcircuits(netlist))]
         vectors = ["vdd", "clk", decks.FAR, "d", "q"]
         held = simulate(folder / "held", f"{name} at {corner}, D held", header, netlist,
-                        circuit + ["vd d 0 0"], vectors, stop)
+                        circuit + ["vd d 0 0"], vectors, stop, decks_only=decks_only)
+        if decks_only:
+            return None
         supply = measure.supply_of(held)
         bounds = measure.clock_bounds(held, supply, len(PATTERN))
         find_references(captures, held.time, held[decks.FAR], supply, bounds)
@@ -205,7 +213,9 @@ def main(name, liberty_pattern, spef_path=decks.SPEF):
             capture.setup, capture.hold = constraint_values(tables, bench, capture, decks.D_SLEW)
     edges, initial = place(captures, bounds, decks.D_SLEW)
     run = simulate(folder / "capture", f"{name} at {corner}, D at its setup and hold", header, netlist,
-                   circuit + data_source(edges, initial), vectors, stop)
+                   circuit + data_source(edges, initial), vectors, stop, decks_only=decks_only)
+    if decks_only:
+        return None
     supply = measure.supply_of(run)
     measured = measure.clock_bounds(run, supply, len(PATTERN))
     if any(abs(a - b) > 1e-13 for a, b in zip(measured, bounds)):

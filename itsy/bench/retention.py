@@ -56,11 +56,11 @@ def signoff_temperature():
         raise ItsyError(f"SIGNOFF_TEMP is {given!r}, not a temperature; signoff sets it for each run") from None
 
 
-def main(liberty_pattern, window=decks.WINDOW):
+def main(liberty_pattern, window=decks.WINDOW, settings=None, temperature=None, decks_only=False):
     if not window > decks.SETTLE:
         raise ItsyError(f"a retention window of {window * 1e9:g} ns ends before Q is first judged, {decks.SETTLE * 1e9:g} ns after the capture")
-    settings = capture.environment()
-    wanted = signoff_temperature()
+    settings = settings or capture.environment()
+    wanted = signoff_temperature() if temperature is None else temperature
     folder, corner = Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"]
     liberty = Path(liberty_pattern.format(corner=corner))
     found = holds(liberty)
@@ -71,7 +71,10 @@ def main(liberty_pattern, window=decks.WINDOW):
     switches = {case: value * 1e-9 for case, value in found.items()}
     circuit = decks.retention_circuit(decks.RETENTION_CASES, switches, cell_ports, window)
     run = capture.simulate(folder, f"retention at {corner}, {wanted:g} C", settings["SIGNOFF_HEADER"], netlist, circuit,
-                           decks.retention_vectors(decks.RETENTION_CASES), decks.retention_stop(window), decks.RETENTION_STEP)
+                           decks.retention_vectors(decks.RETENTION_CASES), decks.retention_stop(window), decks.RETENTION_STEP,
+                           decks_only=decks_only)
+    if decks_only:
+        return None
 
     check_temperature((folder / "ngspice.log").read_text(), wanted)
     figures, held = measure.retention(run, window=window)

@@ -9,7 +9,7 @@ These benches hold the central cells to the specification's rows in the circuit 
 | pgen_de | command | CLK into PGEN_DE and the same pulse net | pulses_per_cycle, width_ps | pgen_de_pulses |
 | retention | command | twelve cells holding a bit with their clock stopped, D switched at their Liberty hold | hold_ns | retention |
 
-Every bench is a command, `itsy bench NAME`, run with the project's `.venv` python from the project's root. Each writes its own decks from `itsy/bench/decks.py` into its run folder, and ends with a line `# N ngspice runs, S s of CPU` that gives the ngspice processes it ran and their CPU time (user plus system).
+Every bench is a command, `itsy bench NAME`, run with the project's `.venv` python from the project's root. Each writes its own decks from `itsy/bench/decks.py` into its run folder, and ends with a line `# N ngspice runs, S s of CPU` that gives the ngspice processes it ran and their CPU time (user plus system). This folder holds no deck, because the decks are made at run time. `--decks-only` writes them without a run (see the last section).
 
 ## Common conditions
 
@@ -140,3 +140,22 @@ minutes = 10
 ## Trying a bench
 
 While the layouts are drawn, a copy of `signoff/itsy.toml` in `build/try.toml` with these entries and the three cells runs a bench on the schematics, for example `signoff sim build/try.toml retention --schematic --at temp=25,125`. capture_de and pgen_de need `make block` first, for the pulse net. Until the characteriser writes EPTSPC_X1 and DETSPC_X1 into the corner Liberty files, the capture and retention benches can read another file with `--liberty 'PATH/itsy_{corner}.lib'` on their command line.
+
+## Reading a bench's decks
+
+`itsy bench NAME --decks-only FOLDER` writes the decks that the bench would run at one corner into FOLDER, a new or empty folder, and starts no ngspice. The corner is typ_1p20V_25C unless `--corner` names another one of `signoff/itsy.limits.toml`. For example, from the project's root:
+
+```
+.venv/bin/python -m itsy.cli bench pgen_de --decks-only build/decks/pgen_de
+```
+
+FOLDER is laid out like signoff's run folder for that corner. `header.spice` holds the corner's nominal models, its temperature and `.param vdd`, and `cells.spice` holds the extracted netlists of the bench's cells (its `cell` entry above) from `build/extracted`. Each deck lies in a folder of its own with a `.spiceinit` that loads the kit's compiled models on one thread, and runs there with `ngspice -b deck.sp`, which leaves `waves.txt` beside it. The decks include the header and the netlists by absolute path, so FOLDER should not be moved.
+
+| bench | decks |
+|---|---|
+| capture_de | `held/deck.sp`, the first run with D held low |
+| capture_det | `capture/deck.sp` |
+| pgen_de | `deck.sp` |
+| retention | `25C/deck.sp` and `125C/deck.sp`, one for each temperature of the retention row, each with its own header |
+
+capture_de's second deck is not written, because it places D against the falls of P that the first run finds. No deck is a mismatch sample. The command needs the same inputs as a run: the Liberty file of the corner, `make extract` for the netlists and, for capture_de and pgen_de, `make block` for the pulse net.
