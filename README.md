@@ -4,21 +4,52 @@ ITSY is a cell library of pulsed true-single-phase flip-flops for IHP SG13G2, wi
 
 ## Commands
 
-On a fresh machine, from the repository root:
+Every command, `make` and `itsy` alike, runs from the project's root, because the configuration, the benches and the committed views are found by their paths from there. On a fresh machine, `make` builds and signs off everything:
 
 | command | what it does |
 |---|---|
 | `make` | creates `.venv`, draws every cell, extracts it, routes the register bank, characterises the cells at the three corners and runs `signoff run signoff/itsy.toml` |
+| `make setup` | creates `.venv` with the `itsy` package, its Python packages and pytest |
+| `make draw` | draws every cell into `build/gds` and writes its CDL and LEF into `build/views` |
+| `make extract` | runs `signoff extract` on every cell and the kit's sg13g2_inv_1, which writes `build/extracted/CELL.spice` |
 | `make block` | after `make draw`, places and routes the register bank in `build/block` with OpenROAD, extracts its parasitics, merges our cell GDS into it with KLayout and prints its wall time |
-| `make test` | the same, then the pytest suite; this is what `.ci/run` calls |
+| `make char` | characterises the extracted cells at the three corners into `build/views/liberty` |
+| `make verilog` | writes the Verilog models into `build/views/verilog`, with delays from the typical Liberty there |
+| `make signoff` | runs `signoff run signoff/itsy.toml` on what has been built |
+| `make test` | the same as `make`, then the pytest suite; this is what `.ci/run` calls |
+| `make pytest` | the pytest suite alone |
+| `make pending` | prints `signoff/pending` |
 | `make update` | copies the views rebuilt in `build/views` over the committed ones |
 | `make compare` | writes `results/inv_x1.md`, INV_X1 against the kit's sg13g2_inv_1 |
 | `make mismatch` | after `make extract`, writes `results/eptspc_x1_mismatch.md`, EPTSPC_X1 at its Liberty setup and hold in 20 slow-corner mismatch samples |
 | `make results` | after `make`, writes `results/eptspc_x1.md` and `results/detspc_x1.md`, our latch, pulse generator and dual-edge flip-flop against the kit's latch and flip-flop |
 | `make bench-cost` | after `make`, prints the ngspice runs and CPU time of every command bench in the last signoff run |
 | `make bank-report` | after `make`, writes `results/regbank32.md`, the routed bank's size, wires and pulse net, with the pulse width at its farthest latch |
+| `make stage-table` | prints the wall and CPU time of each stage of the last `make` or `make test` |
+| `make clean` | removes `build/` |
 
 Each stage prints its wall time and the CPU time (user plus system) of all its processes, and `make` ends with a table of both for every stage; `make stage-table` prints the last one again. GDS, DEF, SPEF, extracted netlists, characterisation runs and sign-off reports stay in `build/` and are never committed.
+
+`make setup` installs the `itsy` command as `.venv/bin/itsy`, and the Makefile runs the same code as `python -m itsy.cli`. `itsy COMMAND --help` lists the options of each command.
+
+| command | what it does |
+|---|---|
+| `itsy list` | prints each cell's size, area and pins in build order, with `--names` the names alone |
+| `itsy check-rules` | compares each row of `itsy/tech/sg13g2_rules.csv` with the kit's DRC deck |
+| `itsy draw [CELL ...]` | writes the GDS, CDL and LEF of the cells into `build/` |
+| `itsy char [CELL ...]` | writes the Liberty file of each corner from the extracted netlists, with one line for each ngspice job as it finishes |
+| `itsy verilog [CELL ...]` | writes the Verilog models, with delays from the typical Liberty in `build/views` |
+| `itsy update` | copies the views in `build/views` over the committed ones |
+| `itsy compare` | writes `results/inv_x1.md` |
+| `itsy results` | writes `results/eptspc_x1.md` and `results/detspc_x1.md` from Liberty and the last signoff run |
+| `itsy mismatch` | writes `results/eptspc_x1_mismatch.md`, with one line for each sample as it finishes |
+| `itsy bench NAME` | prints a bench's figures for signoff, and with `--decks-only FOLDER` writes its decks for one corner without running them (`benches/README.md`) |
+| `itsy bench-cost` | prints the ngspice runs and CPU time of every command bench in the last signoff run |
+| `itsy bank` | writes the bank's netlist, `flow/regbank32/regbank32.v` |
+| `itsy bank-report` | writes `results/regbank32.md` |
+| `itsy pulse-nets NETLIST` | fails unless every pulse net holds one generator output and latch enables only |
+| `itsy junctions DEF` | fails unless a placed block has the TAP and pSD junctions that `doc/block.md` describes |
+| `itsy pulse-parasitics SPEF` | fails unless the bank's pulse net joins PGEN_DE's P to the P pins of its 32 latches, and prints its R and C |
 
 ## Tools
 
