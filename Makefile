@@ -39,7 +39,7 @@ draw: setup
 
 # the kit's drivers too, for results/inv_x1.md, inv_x4.md and buf_x2.md and their tests
 extract: setup
-	signoff extract $(CONFIG) $$($(ITSY) list) sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_2
+	signoff extract $(CONFIG) $$($(ITSY) list --names) sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_2
 
 # the register bank, placed and routed on our cells, with its wall time
 BLOCK := build/block
