@@ -11,7 +11,7 @@ Every command, `make` and `itsy` alike, runs from the project's root, because th
 | `make` | creates `.venv`, draws every cell, extracts it, routes the register bank, characterises the cells at the three corners and runs `signoff run signoff/itsy.toml` |
 | `make setup` | creates `.venv` with the `itsy` package, its Python packages and pytest |
 | `make draw` | draws every cell into `build/gds` and writes its CDL and LEF into `build/views` |
-| `make extract` | runs `signoff extract` on every cell and the kit's sg13g2_inv_1, which writes `build/extracted/CELL.spice` |
+| `make extract` | runs `signoff extract` on every cell and the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2, which writes `build/extracted/CELL.spice` |
 | `make block` | after `make draw`, places and routes the register bank in `build/block` with OpenROAD, extracts its parasitics, merges our cell GDS into it with KLayout and prints its wall time |
 | `make char` | characterises the extracted cells at the three corners into `build/views/liberty` |
 | `make verilog` | writes the Verilog models into `build/views/verilog`, with delays from the typical Liberty there |
@@ -20,7 +20,7 @@ Every command, `make` and `itsy` alike, runs from the project's root, because th
 | `make pytest` | the pytest suite alone |
 | `make pending` | prints `signoff/pending` |
 | `make update` | copies the views rebuilt in `build/views` over the committed ones |
-| `make compare` | writes `results/inv_x1.md`, INV_X1 against the kit's sg13g2_inv_1 |
+| `make compare` | writes `results/inv_x1.md`, `inv_x4.md` and `buf_x2.md`, INV_X1, INV_X4 and BUF_X2 against the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 |
 | `make mismatch` | after `make extract`, writes `results/eptspc_x1_mismatch.md`, EPTSPC_X1 at its Liberty setup and hold in 20 slow-corner mismatch samples |
 | `make results` | after `make`, writes `results/eptspc_x1.md` and `results/detspc_x1.md`, our latch, pulse generator and dual-edge flip-flop against the kit's latch and flip-flop |
 | `make bench-cost` | after `make`, prints the ngspice runs and CPU time of every command bench in the last signoff run |
@@ -40,7 +40,7 @@ Each stage prints its wall time and the CPU time (user plus system) of all its p
 | `itsy char [CELL ...]` | writes the Liberty file of each corner from the extracted netlists, with one line for each ngspice job as it finishes |
 | `itsy verilog [CELL ...]` | writes the Verilog models, with delays from the typical Liberty in `build/views` |
 | `itsy update` | copies the views in `build/views` over the committed ones |
-| `itsy compare` | writes `results/inv_x1.md` |
+| `itsy compare [CELL ...]` | writes the report of each of INV_X1, INV_X4 and BUF_X2 against its kit cell, or of those named |
 | `itsy results` | writes `results/eptspc_x1.md` and `results/detspc_x1.md` from Liberty and the last signoff run |
 | `itsy mismatch` | writes `results/eptspc_x1_mismatch.md`, with one line for each sample as it finishes |
 | `itsy bench NAME` | prints a bench's figures for signoff, and with `--decks-only FOLDER` writes its decks for one corner without running them (`benches/README.md`) |
@@ -93,14 +93,17 @@ On this 8-core machine with nothing else running, `itsy char` with 8 workers too
 | PGEN_DE | one positive pulse on P after each CLK edge | 72.58 | drawn, characterised, signed off in CI; held to one full-swing pulse per edge by the pgen_de bench |
 | EPTSPC_X1 | latch, Q = D while P is high | 16.13 | drawn, characterised, signed off in CI; held to capture at its Liberty setup and hold by capture_de; against the kit in `results/eptspc_x1.md` |
 | DETSPC_X1 | dual-edge flip-flop, Q takes D at both CLK edges | 38.71 | drawn, characterised, signed off in CI; held to capture at both edges by capture_det; against the kit in `results/detspc_x1.md` |
+| INV_X4 | Y = !A, four fingers | 9.68 | drawn, characterised, signed off in CI; compared with sg13g2_inv_4 in `results/inv_x4.md` |
+| BUF_X2 | Y = A, two-finger output stage | 9.68 | drawn, characterised, signed off in CI; compared with sg13g2_buf_2 in `results/buf_x2.md`; the CLK buffer of the register bank |
+| TIE | HI = 1 and LO = 0, each from a drain whose gate hangs on the other output | 6.45 | drawn, characterised, signed off in CI; the kit needs sg13g2_tiehi and sg13g2_tielo, 7.26 um2 each in its typical Liberty, for the same two outputs |
 
 The areas are the LEF sizes of the committed views. Every logic cell is drawn from a column plan in its module under `itsy/cells`, and TAP and the fillers straight from the row template; `doc/layout.md` explains the plans, the channel tracks and the poly buses under the rails. The testbenches and what they print are described in `benches/README.md`.
 
-The rest of the library (INV_X4, BUF_X2, TIE, PGEN_SE, EPTSPC4_X1), the sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
+The rest of the library (PGEN_SE, EPTSPC4_X1), the sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
 
 ## Register bank
 
-`regbank32` is a 32-bit bank of EPTSPC_X1 latches on one PGEN_DE, with a DETSPC_X1 status slice, placed and routed by `make block`. `doc/block.md` describes it and its flow, and `results/regbank32.md` gives its figures. The capture_de and pgen_de benches drive the bank's routed pulse net from its SPEF.
+`regbank32` is a 32-bit bank of EPTSPC_X1 latches on one PGEN_DE behind a BUF_X2, with a status slice of INV_X1, DETSPC_X1 and INV_X4 and a TIE, placed and routed by `make block`. `doc/block.md` describes it and its flow, and `results/regbank32.md` gives its figures. The capture_de and pgen_de benches drive the bank's routed pulse net from its SPEF.
 
 ## Layout of the repository
 
