@@ -9,7 +9,7 @@ module BUF_X2 (A, Y);
 
   specify
     // cell_rise and cell_fall of itsy_typ_1p20V_25C at input slew 0.1 ns and load 0.004 pF
-    (A +=> Y) = (0.094, 0.097);
+    (A +=> Y) = (0.094, 0.098);
   endspecify
 endmodule
 `endcelldefine
