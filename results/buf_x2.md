@@ -9,25 +9,25 @@ BUF_X2 is compared with the kit's sg13g2_buf_2 at the typical corner (tt, 1.2 V,
 |---|---|---|---|
 | area, Liberty (um2) | 9.677 | 9.072 | 1.067 |
 | area, LEF SIZE (um2) | 9.677 | | |
-| input capacitance (fF) | 3.145 | 2.619 | 1.201 |
-| FO4 delay, rise, chain (ps) | 75.3 | 77.9 | 0.967 |
-| FO4 delay, fall, chain (ps) | 75.0 | 78.2 | 0.958 |
-| FO4 delay, mean, chain (ps) | 75.2 | 78.1 | 0.963 |
-| FO4 delay, rise, Liberty (ps) | 82.7 | 78.0 | 1.061 |
-| FO4 delay, fall, Liberty (ps) | 80.5 | 79.0 | 1.018 |
-| FO4 delay, mean, Liberty (ps) | 81.6 | 78.5 | 1.039 |
+| input capacitance (fF) | 3.094 | 2.619 | 1.181 |
+| FO4 delay, rise, chain (ps) | 76.0 | 77.9 | 0.975 |
+| FO4 delay, fall, chain (ps) | 75.6 | 78.2 | 0.966 |
+| FO4 delay, mean, chain (ps) | 75.8 | 78.1 | 0.971 |
+| FO4 delay, rise, Liberty (ps) | 83.5 | 78.0 | 1.071 |
+| FO4 delay, fall, Liberty (ps) | 81.1 | 79.0 | 1.026 |
+| FO4 delay, mean, Liberty (ps) | 82.3 | 78.5 | 1.049 |
 
-The chain rows come from the same ngspice bench run on each extracted cell (build/compare/BUF_X2/fo4_chain/deck.sp and build/compare/BUF_X2/fo4_chain_kit/deck.sp), so they compare the two layouts directly. The Liberty rows come from liberty/itsy_typ_1p20V_25C.lib, which `itsy char` (run by `make char`) writes and `make update` copies, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. Each library was measured with its own input edge (ours is the normalized driver waveform that the file names), so the Liberty rows differ by more than the layouts do. Our area also comes from the SIZE of lef/BUF_X2.lef. The FO4 delay is read from each cell's 7 x 7 tables by bilinear interpolation, at a load of four times the input capacitance (12.58 fF for ours, 10.48 fF for the kit's). A rising output follows a rising input in a chain of buffers, so the input slew of each edge is its own output slew at that load, iterated until both settle within 0.1 ps (ours settle at 40.0 ps rising and 31.3 ps falling, the kit's at 33.9 ps and 29.8 ps).
+The chain rows come from the same ngspice bench run on each extracted cell (build/compare/BUF_X2/fo4_chain/deck.sp and build/compare/BUF_X2/fo4_chain_kit/deck.sp), so they compare the two layouts directly. The Liberty rows come from liberty/itsy_typ_1p20V_25C.lib, which `itsy char` (run by `make char`) writes and `make update` copies, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. Each library was measured with its own input edge (ours is the normalized driver waveform that the file names), so the Liberty rows differ by more than the layouts do. Our area also comes from the SIZE of lef/BUF_X2.lef. The FO4 delay is read from each cell's 7 x 7 tables by bilinear interpolation, at a load of four times the input capacitance (12.38 fF for ours, 10.48 fF for the kit's). A rising output follows a rising input in a chain of buffers, so the input slew of each edge is its own output slew at that load, iterated until both settle within 0.1 ps (ours settle at 40.9 ps rising and 31.1 ps falling, the kit's at 33.9 ps and 29.8 ps).
 
 ## FO4 delay of BUF_X2, Liberty against ngspice
 
 | figure (ps) | our Liberty | ngspice chain | chain against Liberty |
 |---|---|---|---|
-| delay, rise | 82.7 | 75.3 | -8.9 % |
-| delay, fall | 80.5 | 75.0 | -6.9 % |
-| delay, mean | 81.6 | 75.2 | -7.9 % |
-| output slew, rise | 40.0 | 36.1 | -9.8 % |
-| output slew, fall | 31.3 | 26.9 | -13.8 % |
+| delay, rise | 83.5 | 76.0 | -9.0 % |
+| delay, fall | 81.1 | 75.6 | -6.8 % |
+| delay, mean | 82.3 | 75.8 | -8.0 % |
+| output slew, rise | 40.9 | 37.1 | -9.3 % |
+| output slew, fall | 31.1 | 26.9 | -13.7 % |
 
 The check of this agreement in tests/test_compare.py allows 15 % on each delay, and all three delays lie within it.
 

@@ -9,21 +9,24 @@ These figures describe the bank as `make block` placed, routed and extracted it.
 |---|---|
 | die | 52.80 x 40.32 um |
 | core | 43.20 x 26.88 um (1161.2 um2) |
-| cells without fillers | 674.2 um2 |
-| utilisation | 58.1 % |
-| wire length of all signal nets | 2068.9 um |
+| cells without fillers | 690.3 um2 |
+| utilisation | 59.4 % |
+| wire length of all signal nets | 2094.8 um |
 
 Cell areas are the SIZE of each cell's LEF in lef/, and TAP counts as used. Wire lengths add up the centre lines of the routes in the DEF.
 
 | cell | count |
 |---|---|
+| BUF_X2 | 1 |
 | DETSPC_X1 | 1 |
 | EPTSPC_X1 | 32 |
-| INV_X1 | 3 |
+| INV_X1 | 1 |
+| INV_X4 | 1 |
 | PGEN_DE | 1 |
 | TAP | 10 |
-| FILL1 | 16 |
-| FILL2 | 143 |
+| TIE | 1 |
+| FILL1 | 10 |
+| FILL2 | 141 |
 
 ## Pulse net
 
@@ -31,26 +34,27 @@ The pulse net joins PGEN_DE's P to the P pins of the 32 latches. In the benches 
 
 | figure | value |
 |---|---|
-| wire length on Metal2 | 103.74 um |
-| wire length on Metal3 | 59.64 um |
-| wire length | 163.38 um |
-| vias | 35 Via1, 23 Via2 |
-| resistance, all 64 segments | 1238.8 ohm |
-| resistance from P to the farthest latch | 226.0 ohm |
-| wire capacitance, coupling included | 27.36 fF |
+| wire length on Metal2 | 102.48 um |
+| wire length on Metal3 | 57.84 um |
+| wire length on Metal4 | 4.62 um |
+| wire length | 164.94 um |
+| vias | 34 Via1, 28 Via2, 2 Via3 |
+| resistance, all 64 segments | 1358.7 ohm |
+| resistance from P to the farthest latch | 392.7 ohm |
+| wire capacitance, coupling included | 29.75 fF |
 | latch pin capacitance | 32 x 1.854 = 59.31 fF |
-| load on P | 86.67 fF |
-| farthest latch | latch_29, Elmore delay 10.55 ps (the nearest 2.08 ps) |
+| load on P | 89.06 fF |
+| farthest latch | latch_20, Elmore delay 16.22 ps (the nearest 3.93 ps) |
 
 ## Against a hand calculation
 
 | figure | SPEF | hand | SPEF over hand |
 |---|---|---|---|
-| wire capacitance (fF) | 27.36 | 28.45 | 0.962 |
-| load on P (fF) | 86.67 | 87.76 | 0.988 |
-| resistance, all segments (ohm) | 1238.8 | 1244.1 | 0.996 |
+| wire capacitance (fF) | 29.75 | 28.68 | 1.037 |
+| load on P (fF) | 89.06 | 87.99 | 1.012 |
+| resistance, all segments (ohm) | 1358.7 | 1364.9 | 0.995 |
 
-The hand capacitance is 103.74 um x 0.1691 fF/um + 59.64 um x 0.1828 fF/um, with the per-um capacitance of each layer from the set_layer_rc lines of $FLOW_HOME/platforms/ihp-sg13g2/setRC.tcl, and the load adds the latch pins. The hand resistance takes every length as squares of its layer's WIDTH at its RESISTANCE RPERSQ, and every via at its cut layer's RESISTANCE, all from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef.
+The hand capacitance is 102.48 um x 0.1691 fF/um + 57.84 um x 0.1828 fF/um + 4.62 um x 0.1665 fF/um, with the per-um capacitance of each layer from the set_layer_rc lines of $FLOW_HOME/platforms/ihp-sg13g2/setRC.tcl, and the load adds the latch pins. The hand resistance takes every length as squares of its layer's WIDTH at its RESISTANCE RPERSQ, and every via at its cut layer's RESISTANCE, all from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef.
 
 ## Pulse width at the farthest latch
 
@@ -58,6 +62,6 @@ The narrowest of the 8 full-swing pulses of the pgen_de bench, from rise to fall
 
 | corner | routed net (ps) | run | lumped estimate (ps) | run |
 |---|---|---|---|---|
-| typ_1p20V_25C | 204.0 | pgen_de bench, build/signoff/itsy/spec/pgen_de/typ_1p20V_25C/command.log | 204.3 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
-| slow_1p08V_125C | 334.8 | pgen_de bench, build/signoff/itsy/spec/pgen_de/slow_1p08V_125C/command.log | 335.1 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
-| fast_1p32V_m40C | 129.4 | pgen_de bench, build/signoff/itsy/spec/pgen_de/fast_1p32V_m40C/command.log | 129.9 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
+| typ_1p20V_25C | 203.3 | pgen_de bench, build/signoff/itsy/spec/pgen_de/typ_1p20V_25C/command.log | 204.3 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
+| slow_1p08V_125C | 334.1 | pgen_de bench, build/signoff/itsy/spec/pgen_de/slow_1p08V_125C/command.log | 335.1 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
+| fast_1p32V_m40C | 128.6 | pgen_de bench, build/signoff/itsy/spec/pgen_de/fast_1p32V_m40C/command.log | 129.9 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
