@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, read_text
 from itsy import cells as library
 
 MODULE = "regbank32"
@@ -157,7 +157,7 @@ def pulse_faults(netlist):
 
 def read(path):
     try:
-        text = open(path).read()
+        text = read_text(path)
     except OSError as error:
         raise ItsyError(f"cannot read {path}: {error.strerror}") from None
     return parse(text, str(path))
@@ -200,7 +200,7 @@ def read_def(text, source="DEF"):
 
 def lef_size(path):
     try:
-        text = open(path).read()
+        text = read_text(path)
     except OSError as error:
         raise ItsyError(f"cannot read {path}: {error.strerror}") from None
     size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)
@@ -429,7 +429,7 @@ def kit_file(variable, rest):
 
 def text_of(path):
     try:
-        return Path(path).read_text()
+        return read_text(path)
     except OSError as error:
         raise ItsyError(f"cannot read {path}: {error.strerror}") from None
 

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, read_text
 from itsy import cells as library
 from itsy.bench import decks
 from itsy.layout.template import Template
@@ -158,7 +158,7 @@ def block_junctions(args):
     from itsy import block
     from itsy.layout.template import HEIGHT, SITE_WIDTH
     try:
-        text = args.design.read_text()
+        text = read_text(args.design)
     except OSError as error:
         raise ItsyError(f"cannot read {args.design}: {error.strerror}") from None
     units, placed = block.read_def(text, str(args.design))

@@ -3,9 +3,8 @@
 import math
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, read_text
 
 UNITS = {"*C_UNIT": {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}, "*R_UNIT": {"OHM": 1.0, "KOHM": 1e3}}
 HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER", "*BUS_DELIMITER",
@@ -160,7 +159,7 @@ def parse(text, source="SPEF"):
 
 def read(path):
     try:
-        text = Path(path).read_text()
+        text = read_text(path)
     except OSError as error:
         raise ItsyError(f"cannot read {path}: {error.strerror}; run make block first") from None
     return parse(text, str(path))

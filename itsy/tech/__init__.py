@@ -1,4 +1,5 @@
 import csv
+import io
 import json
 import math
 import os
@@ -6,7 +7,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, read_text
 
 KIT = "ihp-sg13g2"
 RULES = Path(__file__).with_name("sg13g2_rules.csv")
@@ -91,8 +92,12 @@ def load_rules(path=RULES):
     path = Path(path)
     if not path.is_file():
         raise ItsyError(f"rule table {path} is missing")
+    try:
+        text = read_text(path)
+    except OSError as error:
+        raise ItsyError(f"cannot read rule table {path}: {error.strerror}") from None
     rows = []
-    with path.open(newline="") as handle:
+    with io.StringIO(text, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
         if header != COLUMNS:

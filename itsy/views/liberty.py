@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, read_text
 from itsy import waveform
 
 DELAY_TEMPLATE = "delay_7x7"
@@ -388,7 +388,7 @@ def parse(source, where="liberty"):
 
 def _source(path):
     try:
-        return Path(path).read_text()
+        return read_text(path)
     except OSError as error:
         raise ItsyError(f"{path}: {error.strerror}") from None
 

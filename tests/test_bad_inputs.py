@@ -1,0 +1,59 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from itsy import cells as library
+from itsy.layout.template import Template
+from itsy.tech import RULES, load_rules
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL = ROOT / "liberty/itsy_typ_1p20V_25C.lib"
+
+
+def itsy(folder, *args, **environment):
+    return subprocess.run([sys.executable, "-m", "itsy.cli", *map(str, args)], cwd=folder,
+                          env={**os.environ, "PYTHONPATH": str(ROOT), **environment}, capture_output=True, text=True)
+
+
+def refused(result, *names):
+    """The run ended in one line of error that names each of names, with no traceback."""
+    assert result.returncode == 2, result.stdout + result.stderr
+    lines = result.stderr.strip().split("\n")
+    assert len(lines) == 1 and lines[0].startswith("itsy: error: "), result.stderr
+    for name in names:
+        assert str(name) in lines[0], lines[0]
+    return lines[0]
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    path = tmp_path_factory.mktemp("gds") / "INV_X1.gds"
+    library.get("INV_X1").draw(Template(load_rules())).write_gds(path)
+    return path
+
+
+# files that are not text
+
+def test_rule_table_with_a_byte_that_is_not_utf8(tmp_path):
+    data = RULES.read_bytes()
+    table = tmp_path / "rules.csv"
+    table.write_bytes(data.replace(b"contact size", b"contact s\xe9ze"))
+    offset = data.index(b"contact size") + len("contact s")
+    line = data[:offset].count(b"\n") + 1
+    for command in ("check-rules", "draw"):
+        message = refused(itsy(tmp_path, command, "--rules", table), f"{table}:{line}:", f"offset {offset}", "0xe9")
+        assert "UTF-8" in message
+    assert not (tmp_path / "build").exists()
+
+
+def test_gds_given_to_the_block_commands(tmp_path, gds):
+    refused(itsy(tmp_path, "pulse-parasitics", gds, "--liberty", TYPICAL), gds, "UTF-8")
+    refused(itsy(tmp_path, "pulse-nets", gds), gds, "UTF-8")
+    refused(itsy(tmp_path, "junctions", gds), gds, "UTF-8")
+
+
+def test_gds_given_as_the_liberty_of_pulse_parasitics(tmp_path, gds):
+    refused(itsy(tmp_path, "pulse-parasitics", ROOT / "tests/cases/block/pulse_small.spef", "--liberty", gds), gds, "UTF-8")
