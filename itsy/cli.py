@@ -17,6 +17,16 @@ VIEWS = BUILD / "views"
 COMMITTED = {"cells": "cells", "lef": "lef", "liberty": "liberty", "verilog": "verilog"}
 
 
+def workers(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a count of one or more")
+    return count
+
+
 def chosen(names):
     known = library.known()
     for name in names:
@@ -201,7 +211,7 @@ def main(argv=None):
     command = commands.add_parser("char", help="Liberty of each corner from the extracted netlists")
     command.add_argument("cells", nargs="*")
     command.add_argument("--corner", dest="corners", action="append")
-    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--workers", type=workers, default=None)
     command.add_argument("--cold", action="store_true", help="search without starting from the committed Liberty")
     command.add_argument("--rules", default=RULES)
     command.set_defaults(run=characterise)
@@ -222,7 +232,7 @@ def main(argv=None):
     command.add_argument("--liberty", default="liberty/itsy_{corner}.lib", help="Liberty file, with {corner} for the corner's name")
     command.add_argument("--work", type=Path, default=BUILD / "mismatch")
     command.add_argument("--out", type=Path, default=Path("results/eptspc_x1_mismatch.md"))
-    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--workers", type=workers, default=None)
     command.set_defaults(run=mismatch)
     command = commands.add_parser("bench-cost", help="ngspice runs and CPU time of every command bench in a signoff run")
     command.add_argument("--runs", type=Path, default=Path("build/signoff/itsy/spec"), help="the spec folder of a signoff run")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from itsy import ItsyError
 from itsy.bench import capture, constraints, decks, measure, waves
-from itsy.char import spice
+from itsy.char import check_workers, spice
 from itsy.views import liberty, verilog
 
 CELL, GENERATOR = "EPTSPC_X1", "PGEN_DE"
@@ -94,6 +94,7 @@ def run_sample(corner, seed, netlist, ports, tables, width, folder):
 
 def check(netlist, library, work, seeds=SEEDS, limits=spice.LIMITS, workers=None):
     """The nominal sample and one per seed at the slow corner, each in its own ngspice process."""
+    check_workers(workers)
     corner = slow_corner(limits)
     path = Path(str(library).format(corner=corner.name))
     tables = constraints.read(path, CELL, "D", "P", KINDS)

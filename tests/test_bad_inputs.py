@@ -57,3 +57,29 @@ def test_gds_given_to_the_block_commands(tmp_path, gds):
 
 def test_gds_given_as_the_liberty_of_pulse_parasitics(tmp_path, gds):
     refused(itsy(tmp_path, "pulse-parasitics", ROOT / "tests/cases/block/pulse_small.spef", "--liberty", gds), gds, "UTF-8")
+
+
+# worker counts
+
+def argument_refused(result, value):
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "Traceback" not in result.stderr
+    assert result.stderr.strip().split("\n")[-1].endswith(f"argument --workers: '{value}' is not a count of one or more")
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "two"])
+def test_char_and_mismatch_refuse_a_worker_count_below_one(tmp_path, value):
+    argument_refused(itsy(tmp_path, "char", "INV_X1", "--workers", value), value)
+    argument_refused(itsy(tmp_path, "mismatch", "--workers", value), value)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("workers", [0, -1])
+def test_the_job_pools_refuse_a_worker_count_below_one(tmp_path, workers):
+    from itsy import ItsyError, mismatch
+    from itsy.char import run_jobs
+    with pytest.raises(ItsyError, match=f"{workers} workers"):
+        run_jobs([], workers)
+    with pytest.raises(ItsyError, match=f"{workers} workers"):
+        mismatch.check(tmp_path / "none.spice", tmp_path / "none_{corner}.lib", tmp_path / "work", workers=workers)
+    assert list(tmp_path.iterdir()) == []

@@ -33,6 +33,7 @@ def run_job(job):
 
 def run_jobs(jobs, workers=None):
     """[results] in the order of jobs, each from its own ngspice process. Every failure is reported together."""
+    check_workers(workers)
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
         started = {id(job): pool.submit(run_job, job) for job in sorted(jobs, key=lambda job: -job.weight)}
     futures = [started[id(job)] for job in jobs]
@@ -45,6 +46,11 @@ def run_jobs(jobs, workers=None):
     if failures:
         raise ItsyError(f"{len(failures)} of {len(jobs)} characterisation jobs failed:\n  " + "\n  ".join(failures))
     return results
+
+
+def check_workers(workers):
+    if workers is not None and (not isinstance(workers, int) or workers < 1):
+        raise ItsyError(f"{workers!r} workers: give a count of one or more, or none for one a core")
 
 
 def plan(specs, corner, netlists, areas, work_dir, grid=Grid(), shape=waveform.FO4, starts=None):
