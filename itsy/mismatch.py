@@ -96,7 +96,7 @@ def check(netlist, library, work, seeds=SEEDS, limits=spice.LIMITS, workers=None
     """The nominal sample and one per seed at the slow corner, each in its own ngspice process."""
     check_workers(workers)
     corner = slow_corner(limits)
-    path = Path(str(library).format(corner=corner.name))
+    path = decks.liberty_file(library, corner.name)
     tables = constraints.read(path, CELL, "D", "P", KINDS)
     width = pulse_width(path)
     ports = spice.subcircuit_ports(netlist, CELL)

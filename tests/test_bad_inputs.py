@@ -83,3 +83,35 @@ def test_the_job_pools_refuse_a_worker_count_below_one(tmp_path, workers):
     with pytest.raises(ItsyError, match=f"{workers} workers"):
         mismatch.check(tmp_path / "none.spice", tmp_path / "none_{corner}.lib", tmp_path / "work", workers=workers)
     assert list(tmp_path.iterdir()) == []
+
+
+# Liberty patterns
+
+def signoff_run(folder):
+    """What signoff sets for a command bench, with files that exist and are never read before the Liberty."""
+    (folder / "run").mkdir()
+    for name in ("header.lib", "netlist.spice"):
+        (folder / name).write_text("* empty\n")
+    return {"SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(folder / "header.lib"),
+            "SIGNOFF_NETLIST": str(folder / "netlist.spice"), "SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_TEMP": "25"}
+
+
+PATTERNS = {"unknown field": ("liberty/itsy_{corners}.lib", "{corners}"), "positional field": ("liberty/itsy_{0}.lib", "{0}"),
+            "attribute": ("liberty/itsy_{corner.name}.lib", "{corner.name}"), "open brace": ("liberty/itsy_{corner.lib", "garbled")}
+
+
+@pytest.mark.parametrize("case", PATTERNS, ids=list(PATTERNS))
+def test_liberty_pattern_with_an_unknown_field(tmp_path, case):
+    pattern, named = PATTERNS[case]
+    environment = signoff_run(tmp_path)
+    for bench in ("pgen_de", "capture_de", "capture_det", "retention"):
+        refused(itsy(tmp_path, "bench", bench, "--liberty", pattern, **environment), pattern, named)
+    refused(itsy(tmp_path, "mismatch", "--liberty", pattern, "--work", tmp_path / "work", "--out", tmp_path / "out.md"), pattern, named)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["header.lib", "netlist.spice", "run"]
+    assert list((tmp_path / "run").iterdir()) == []
+
+
+def test_liberty_pattern_of_the_corner(tmp_path):
+    from itsy.bench import decks
+    assert decks.liberty_file("liberty/itsy_{corner}.lib", "slow_1p08V_125C") == Path("liberty/itsy_slow_1p08V_125C.lib")
+    assert decks.liberty_file(tmp_path / "one.lib", "slow_1p08V_125C") == tmp_path / "one.lib"

@@ -172,7 +172,7 @@ def main(name, liberty_pattern, spef_path=decks.SPEF):
     bench = BENCHES[name]
     settings = environment()
     folder, corner = Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"]
-    liberty = Path(liberty_pattern.format(corner=corner))
+    liberty = decks.liberty_file(liberty_pattern, corner)
     kinds = sorted({kind for pair in bench.kinds.values() for kind in pair})
     tables = constraints.read(liberty, bench.cell, "D", bench.related, kinds)
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]

@@ -1,3 +1,4 @@
+import string
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +19,18 @@ MAX_STEP = 5e-12
 
 PGEN_EDGES = 8
 PGEN_STOP = FIRST_EDGE + PGEN_EDGES * HALF_PERIOD
+
+
+def liberty_file(pattern, corner):
+    """The Liberty file of a corner, from a pattern in which {corner} stands for the corner's name."""
+    try:
+        fields = [field for _, field, _, _ in string.Formatter().parse(str(pattern)) if field is not None]
+        if unknown := [field for field in fields if field != "corner"]:
+            raise ItsyError(f"the Liberty pattern {pattern} holds {{{unknown[0]}}}, and {{corner}} is the only field it may hold")
+        return Path(str(pattern).format(corner=corner))
+    except ValueError as error:
+        raise ItsyError(f"the Liberty pattern {pattern} is garbled: {error}") from None
+
 
 # Retention: two captures, the second at CAPTURE, then the clock stops. A switched D moves at the cell's Liberty
 # hold after it.

@@ -9,7 +9,7 @@ def main(liberty_pattern, spef_path=decks.SPEF):
     settings = capture.environment()
     folder, corner = Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"]
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
-    network = decks.pulse_network(spef_path, Path(liberty_pattern.format(corner=corner)))
+    network = decks.pulse_network(spef_path, decks.liberty_file(liberty_pattern, corner))
     print(decks.describe(network, spef_path))
     circuit = [*decks.source("clk", "clk", decks.normalised(decks.clock_edges(decks.PGEN_EDGES), 0)), "vd d 0 0",
                *decks.pulse_net(network, spice.subcircuit_ports(netlist, "PGEN_DE"), spice.subcircuit_ports(netlist, "EPTSPC_X1"),

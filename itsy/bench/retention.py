@@ -62,7 +62,7 @@ def main(liberty_pattern, window=decks.WINDOW):
     settings = capture.environment()
     wanted = signoff_temperature()
     folder, corner = Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"]
-    liberty = Path(liberty_pattern.format(corner=corner))
+    liberty = decks.liberty_file(liberty_pattern, corner)
     found = holds(liberty)
     netlist = settings["SIGNOFF_NETLIST"]
     cell_ports = {cell: spice.subcircuit_ports(netlist, cell) for cell in RELATED}
