@@ -1,4 +1,5 @@
 """ITSY: pulsed TSPC flip-flops for IHP SG13G2."""
+import os
 from pathlib import Path
 
 
@@ -14,3 +15,25 @@ def read_text(path):
     except UnicodeDecodeError as error:
         line = data.count(b"\n", 0, error.start) + 1
         raise ItsyError(f"{path}:{line}: byte {data[error.start]:#04x} at offset {error.start} is not UTF-8 text") from None
+
+
+def writable(path):
+    """A folder to write into, made with its parents where they are missing."""
+    path = Path(path)
+    for part in (*reversed(path.parents), path):
+        if part.exists() and not part.is_dir():
+            raise ItsyError(f"cannot write into {path}: {part} is a file, not a folder")
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise ItsyError(f"cannot make the folder {path}: {error.strerror}") from None
+    if not os.access(path, os.W_OK | os.X_OK):
+        raise ItsyError(f"cannot write into the folder {path}")
+    return path
+
+
+def write_text(path, text):
+    try:
+        Path(path).write_text(text)
+    except OSError as error:
+        raise ItsyError(f"cannot write {path}: {error.strerror}") from None

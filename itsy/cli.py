@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from itsy import ItsyError, read_text
+from itsy import ItsyError, read_text, writable, write_text
 from itsy import cells as library
 from itsy.bench import decks
 from itsy.layout.template import Template
@@ -42,15 +42,14 @@ def draw(args):
         module = library.get(name)
         drawn.append((module, module.draw(template), module.devices()))
 
-    (BUILD / "gds").mkdir(parents=True, exist_ok=True)
-    for folder in ("cells", "lef"):
-        (VIEWS / folder).mkdir(parents=True, exist_ok=True)
-    (VIEWS / "lef/itsy_site.lef").write_text(site_lef())
+    for path in (BUILD / "gds", VIEWS / "cells", VIEWS / "lef"):
+        writable(path)
+    write_text(VIEWS / "lef/itsy_site.lef", site_lef())
     for module, drawing, devices in drawn:
         name = module.SPEC.name
         drawing.write_gds(BUILD / "gds" / f"{name}.gds")
-        (VIEWS / "cells" / f"{name}.cdl").write_text(cdl_text(module.SPEC, devices))
-        (VIEWS / "lef" / f"{name}.lef").write_text(cell_lef(module.SPEC, drawing, devices))
+        write_text(VIEWS / "cells" / f"{name}.cdl", cdl_text(module.SPEC, devices))
+        write_text(VIEWS / "lef" / f"{name}.lef", cell_lef(module.SPEC, drawing, devices))
         print(f"drew {name}: {drawing.width / 1000:g} x {drawing.height / 1000:g} um")
 
 
@@ -91,7 +90,8 @@ def characterise(args):
     for name, path in netlists.items():
         if not path.is_file():
             raise ItsyError(f"{path} is missing; run signoff extract signoff/itsy.toml {name} first")
-    (VIEWS / "liberty").mkdir(parents=True, exist_ok=True)
+    writable(VIEWS / "liberty")
+    writable(BUILD / "char")
     characterise_library(names, args.corners or list(spice.corners()), netlists, areas, VIEWS / "liberty", BUILD / "char", args.workers,
                          starts_dir=None if args.cold else COMMITTED["liberty"])
 
@@ -101,7 +101,7 @@ def verilog(args):
     typical = VIEWS / "liberty" / "itsy_typ_1p20V_25C.lib"
     if not typical.is_file():
         raise ItsyError(f"{typical} is missing; characterise first")
-    (VIEWS / "verilog").mkdir(parents=True, exist_ok=True)
+    writable(VIEWS / "verilog")
     for name in extracted(args.cells):
         write_verilog(name, typical, VIEWS / "verilog" / f"{name}.v")
 

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, writable
 from itsy.char import jobs, spice
 from itsy.tech import kit_root
 from itsy.views import liberty
@@ -272,8 +272,7 @@ def chain_deck(netlist, corner, cell=CELL):
 def chain(netlist, folder, corner_name=CORNER, cell=CELL):
     """(Delay of the chain's middle stage, CPU time in s) from one ngspice run in folder."""
     corner = spice.corner(corner_name)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = writable(folder)
     deck = folder / "deck.sp"
     deck.write_text(chain_deck(netlist, corner, cell))
     output, cpu = spice.run(deck)
@@ -293,8 +292,7 @@ def edge_shapes(netlist, folder, corner_name=CORNER, cell=CELL, shares=None):
 
     shares = waveform.SHARES if shares is None else shares
     corner = spice.corner(corner_name)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = writable(folder)
     data = (folder / "edges.txt").resolve()
     deck = chain_deck(netlist, corner, cell).replace("echo ITSY done", f"wrdata {data} v(n{MEASURED - 1})\necho ITSY done")
     (folder / "deck.sp").write_text(deck)

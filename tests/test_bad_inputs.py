@@ -115,3 +115,45 @@ def test_liberty_pattern_of_the_corner(tmp_path):
     from itsy.bench import decks
     assert decks.liberty_file("liberty/itsy_{corner}.lib", "slow_1p08V_125C") == Path("liberty/itsy_slow_1p08V_125C.lib")
     assert decks.liberty_file(tmp_path / "one.lib", "slow_1p08V_125C") == tmp_path / "one.lib"
+
+
+# build folders that cannot be written
+
+@pytest.mark.parametrize("blocked", ["build", "build/views", "build/gds"])
+def test_draw_into_a_build_folder_that_is_a_file(tmp_path, blocked):
+    (tmp_path / blocked).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / blocked).write_text("")
+    refused(itsy(tmp_path, "draw", "INV_X1"), blocked, "is a file, not a folder")
+
+
+@pytest.mark.parametrize("blocked", ["build/gds/INV_X1.gds", "build/views/cells/INV_X1.cdl", "build/views/lef/itsy_site.lef"])
+def test_draw_over_a_view_that_is_a_folder(tmp_path, blocked):
+    (tmp_path / blocked).mkdir(parents=True)
+    refused(itsy(tmp_path, "draw", "INV_X1"), f"cannot write {blocked}")
+
+
+@pytest.mark.parametrize("blocked", ["build/views", "build/views/liberty", "build/char"])
+def test_char_into_a_build_folder_that_is_a_file(tmp_path, blocked):
+    netlist = tmp_path / "build/extracted/INV_X1.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* never simulated\n")
+    (tmp_path / blocked).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / blocked).write_text("")
+    refused(itsy(tmp_path, "char", "INV_X1"), blocked, "is a file, not a folder")
+    assert not (tmp_path / "build/char").is_dir()
+
+
+def test_verilog_into_a_build_folder_that_is_a_file(tmp_path):
+    typical = tmp_path / "build/views/liberty" / TYPICAL.name
+    typical.parent.mkdir(parents=True)
+    typical.write_bytes(TYPICAL.read_bytes())
+    (tmp_path / "build/views/verilog").write_text("")
+    refused(itsy(tmp_path, "verilog", "INV_X1"), "build/views/verilog", "is a file, not a folder")
+
+
+def test_folder_that_cannot_be_written(tmp_path, monkeypatch):
+    # Tests may run as root, which writes into any folder, so the permission is faked.
+    import itsy
+    monkeypatch.setattr(itsy.os, "access", lambda path, mode: False)
+    with pytest.raises(itsy.ItsyError, match=f"cannot write into the folder {tmp_path}"):
+        itsy.writable(tmp_path)

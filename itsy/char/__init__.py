@@ -3,7 +3,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from itsy import ItsyError, waveform
+from itsy import ItsyError, waveform, writable, write_text
 from itsy.char import clocked, spice
 from itsy.char import jobs as decks
 from itsy.char.jobs import Grid
@@ -15,9 +15,8 @@ CLOCKED = ("latch", "flop", "pulse")
 def run_job(job):
     """{block: {name: value}} of one job, or what its drive returns from a session, from its own folder. The job's
     CPU time is set once its ngspice process has ended."""
-    job.folder.mkdir(parents=True, exist_ok=True)
-    deck = job.folder / "deck.sp"
-    deck.write_text(job.deck)
+    deck = writable(job.folder) / "deck.sp"
+    write_text(deck, job.deck)
     if job.drive:
         session = spice.Session(deck)
         try:

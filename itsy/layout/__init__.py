@@ -109,4 +109,9 @@ class Drawing:
     def write_gds(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.gds_cell())
+        # gdstk prints its own line for a file that it can't open, so we open it first
+        try:
+            open(path, "ab").close()
+        except OSError as error:
+            raise ItsyError(f"cannot write {path}: {error.strerror}") from None
         library.write_gds(str(path), timestamp=GDS_TIME)

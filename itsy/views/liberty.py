@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from itsy import ItsyError, read_text
+from itsy import ItsyError, read_text, writable, write_text
 from itsy import waveform
 
 DELAY_TEMPLATE = "delay_7x7"
@@ -272,8 +272,8 @@ def text(library):
 
 def write(library, path):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(library))
+    writable(path.parent)
+    write_text(path, text(library))
 
 
 # Reader

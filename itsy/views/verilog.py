@@ -1,7 +1,7 @@
 import textwrap
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, writable, write_text
 from itsy.views import liberty
 
 TICK = 0.001  # ns, the precision of `timescale 1ns/1ps
@@ -147,6 +147,6 @@ def write_verilog(cell_name, typical_lib_path, out_path):
     spec = cells.get(cell_name).SPEC
     library = liberty.load(typical_lib_path)
     out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text(spec, library, Path(typical_lib_path).name))
+    writable(out_path.parent)
+    write_text(out_path, text(spec, library, Path(typical_lib_path).name))
     return out_path
