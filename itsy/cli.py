@@ -64,17 +64,16 @@ def check_rules(args):
 
 
 def extracted(names):
-    """The named cells, or with none named every known cell that has an extracted netlist or needs none. The
-    others are named on the way, since their views are then left out."""
+    """The named cells, or with none named every known cell. Each of them must have an extracted netlist, apart
+    from TAP and the fillers, which have no logic."""
     if names:
         return chosen(names)
-    found, missing = [], []
-    for name, module in library.known().items():
-        ready = module.SPEC.kind in ("tap", "fill") or (BUILD / "extracted" / f"{name}.spice").is_file()
-        (found if ready else missing).append(name)
+    known = library.known()
+    missing = [BUILD / "extracted" / f"{name}.spice" for name, module in known.items()
+               if module.SPEC.kind not in ("tap", "fill") and not (BUILD / "extracted" / f"{name}.spice").is_file()]
     if missing:
-        print(f"no extracted netlist, so left out: {', '.join(missing)}")
-    return found
+        raise ItsyError(f"no extracted netlist {', '.join(map(str, missing))}; run make extract first")
+    return list(known)
 
 
 def characterise(args):

@@ -157,3 +157,17 @@ def test_folder_that_cannot_be_written(tmp_path, monkeypatch):
     monkeypatch.setattr(itsy.os, "access", lambda path, mode: False)
     with pytest.raises(itsy.ItsyError, match=f"cannot write into the folder {tmp_path}"):
         itsy.writable(tmp_path)
+
+
+# char with no cell named
+
+def test_char_of_every_cell_refuses_a_missing_netlist(tmp_path):
+    needed = [name for name, module in library.known().items() if module.SPEC.kind not in ("tap", "fill")]
+    assert "PGEN_DE" in needed and "TAP" not in needed and "FILL1" not in needed
+    for name in needed:
+        if name != "PGEN_DE":
+            (tmp_path / "build/extracted").mkdir(parents=True, exist_ok=True)
+            (tmp_path / f"build/extracted/{name}.spice").write_text("* never simulated\n")
+    message = refused(itsy(tmp_path, "char", "--corner", "typ_1p20V_25C"), "build/extracted/PGEN_DE.spice")
+    assert message.count("build/extracted/") == 1
+    assert [path.name for path in (tmp_path / "build").iterdir()] == ["extracted"]

@@ -77,8 +77,14 @@ def test_char_and_verilog_name_the_cells_that_have_no_extracted_netlist(tmp_path
     netlist = tmp_path / "build" / "extracted" / "INV_X1.spice"
     netlist.parent.mkdir(parents=True)
     netlist.write_text("* no INV_X1 here\n")
-    result = itsy(tmp_path, "char", "--corner", "typ_1p20V_25C")
-    assert result.returncode == 2
-    left_out = next(line for line in result.stdout.split("\n") if line.startswith("no extracted netlist"))
-    assert "INV_X1" not in left_out and all(name in left_out for name in ("PGEN_DE", "EPTSPC_X1", "DETSPC_X1"))
-    assert "no .subckt INV_X1" in result.stderr
+    typical = tmp_path / "build/views/liberty/itsy_typ_1p20V_25C.lib"
+    typical.parent.mkdir(parents=True)
+    typical.write_bytes((ROOT / "liberty" / typical.name).read_bytes())
+    for command in ("char", "verilog"):
+        result = itsy(tmp_path, command)
+        assert result.returncode == 2
+        assert result.stderr.startswith("itsy: error: no extracted netlist ")
+        for name, module in library.known().items():
+            named = f"build/extracted/{name}.spice" in result.stderr
+            assert named == (name != "INV_X1" and module.SPEC.kind not in ("tap", "fill")), name
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["extracted", "views"]
