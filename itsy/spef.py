@@ -90,9 +90,14 @@ def parse(text, source="SPEF"):
             delimiter = words[1]
             continue
         if key in UNITS and net is None:
+            if nets or key in units:
+                raise ItsyError(f"{source}:{number}: {line.strip()!r} after {'a D_NET' if nets else f'a first {key}'}; "
+                                f"the header gives each unit once")
             if len(words) != 3 or words[2].upper() not in UNITS[key]:
                 raise ItsyError(f"{source}:{number}: {line.strip()!r} gives no unit that this reader knows")
             units[key] = _number(words[1], source, number) * UNITS[key][words[2].upper()]
+            if units[key] == 0:
+                raise ItsyError(f"{source}:{number}: {line.strip()!r} makes every value zero")
             continue
         if key in ("*NAME_MAP", "*PORTS") and net is None:
             section = key

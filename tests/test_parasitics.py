@@ -194,3 +194,27 @@ def test_further_latches_alternate_nearest_first():
     assert latches[0][:3] == ["xlatch_15", "d", decks.FAR]
     assert [latch[1] for latch in latches[1:]] == ["vdd", "0"] * 15 + ["vdd"]
     assert [latch[0] for latch in latches[1:4]] == ["xlatch_0", "xlatch_10", "xlatch_11"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*C_UNIT 1 PF", "*C_UNIT 1 PF\n*C_UNIT 1 FF", r"'\*C_UNIT 1 FF' after a first \*C_UNIT"),
+    ("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM\n*R_UNIT 1 OHM", r"'\*R_UNIT 1 OHM' after a first \*R_UNIT"),
+    ("*D_NET *1 0.004", "*C_UNIT 1 FF\n*D_NET *1 0.004", r"'\*C_UNIT 1 FF' after a D_NET"),
+    ("*D_NET *1 0.004", "*R_UNIT 1 KOHM\n*D_NET *1 0.004", r"'\*R_UNIT 1 KOHM' after a D_NET"),
+    ("*C_UNIT 1 PF", "*C_UNIT 0 PF", r"'\*C_UNIT 0 PF' makes every value zero"),
+    ("*R_UNIT 1 OHM", "*R_UNIT 0 OHM", r"'\*R_UNIT 0 OHM' makes every value zero"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 F", r"'\*C_UNIT 1 F' gives no unit"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1", r"'\*C_UNIT 1' gives no unit"),
+    ("*R_UNIT 1 OHM\n", "", r"a D_NET before \*R_UNIT"),
+])
+def test_units_come_once_each_in_the_header(old, new, message):
+    assert old in SMALL
+    with pytest.raises(ItsyError, match=f"case.spef:\\d+: {message}"):
+        nets_of(SMALL.replace(old, new, 1))
+
+
+def test_units_scale_every_value():
+    pulse = nets_of(SMALL)["pulse"]
+    scaled = nets_of(SMALL.replace("*C_UNIT 1 PF", "*C_UNIT 2 FF").replace("*R_UNIT 1 OHM", "*R_UNIT 0.5 KOHM"))["pulse"]
+    assert scaled.capacitance == pytest.approx(pulse.capacitance * 2e-3) and scaled.total == pytest.approx(pulse.total * 2e-3)
+    assert scaled.resistance == pytest.approx(pulse.resistance * 500)
