@@ -171,3 +171,36 @@ def test_char_of_every_cell_refuses_a_missing_netlist(tmp_path):
     message = refused(itsy(tmp_path, "char", "--corner", "typ_1p20V_25C"), "build/extracted/PGEN_DE.spice")
     assert message.count("build/extracted/") == 1
     assert [path.name for path in (tmp_path / "build").iterdir()] == ["extracted"]
+
+
+# cell sizes
+
+COUNTS = {"PGEN_DE": ("stages", "buffer_fingers", "drive_fingers")}
+SIZED = [(name, parameter) for name in ("INV_X1", "PGEN_DE", "EPTSPC_X1", "DETSPC_X1") for parameter in library.get(name).DEFAULTS]
+
+
+@pytest.mark.parametrize("name, parameter", SIZED, ids=[f"{name}-{parameter}" for name, parameter in SIZED])
+def test_size_that_makes_no_device_is_refused(name, parameter):
+    from itsy import ItsyError
+    module = library.get(name)
+    template = Template(load_rules())
+    counted = parameter in COUNTS.get(name, ())
+    for value in ([0, -1, 2.5, 3.0] if counted else [0, -0.5, float("nan"), float("inf")]):
+        for make in (module.devices, lambda **size: module.draw(template, **size)):
+            with pytest.raises(ItsyError, match=f"{name}: {parameter} must be"):
+                make(**{parameter: value})
+
+
+def test_pgen_de_drives_p_with_every_finger_count_it_takes():
+    from itsy.cells import pgen
+    for fingers in (1, 2):
+        drivers = [device for device in pgen.devices(drive_fingers=fingers) if device.drain == "P"]
+        assert len(drivers) == 2 * fingers
+
+
+def test_tap_of_no_sites_is_refused():
+    from itsy import ItsyError
+    template = Template(load_rules())
+    for sites in (0, -2, 2.0):
+        with pytest.raises(ItsyError, match="TAP: sites must be"):
+            library.get("TAP").draw(template, sites=sites)

@@ -1,3 +1,5 @@
+import math
+import numbers
 from dataclasses import dataclass, field
 
 from itsy import ItsyError
@@ -34,6 +36,19 @@ class CellSpec:
     @property
     def ports(self):
         return (*self.inputs, *self.outputs, *SUPPLIES)
+
+
+def check_sizes(cell, params, widths=(), counts=()):
+    """Refuse a width or length that is not above zero, or a count that is not a whole number of one or more. Either
+    would leave out a device, and with it perhaps the only driver of a net."""
+    for name in widths:
+        value = params[name]
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise ItsyError(f"{cell}: {name} must be above zero (um), not {value!r}")
+    for name in counts:
+        value = params[name]
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+            raise ItsyError(f"{cell}: {name} must be a whole number of one or more, not {value!r}")
 
 
 def known():

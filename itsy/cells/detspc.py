@@ -1,4 +1,4 @@
-from itsy.cells import CellSpec, Device
+from itsy.cells import CellSpec, Device, check_sizes
 from itsy.layout.plan import Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
@@ -22,6 +22,7 @@ DEFAULTS = {"width_n": 0.5, "width_p": 0.52, "out_n": 0.42, "out_p": 0.52, "keep
 
 def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"],
             keeper=DEFAULTS["keeper"], keeper_length=DEFAULTS["keeper_length"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     return [
         # rising path: xr follows !D while CLK is low, yr evaluates at the rising edge and drives dyn while CLK is high
@@ -61,6 +62,7 @@ def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULT
     joins its NMOS drain on lo and its PMOS drain on hi, and the gate that it drives carries a contact on both,
     so the poly of that gate closes the net.
     """
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     local = {"n_to": "lo", "p_to": "hi"}
     return Plan([
         # output inverter

@@ -1,4 +1,4 @@
-from itsy.cells import CellSpec, Device
+from itsy.cells import CellSpec, Device, check_sizes
 from itsy.layout.plan import Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
@@ -21,6 +21,7 @@ DEFAULTS = {"width_n": 0.56, "width_p": 0.56, "out_n": 0.42, "out_p": 0.56}
 
 
 def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     return [
         # input inverter
@@ -43,6 +44,7 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFA
 def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"], out_p=DEFAULTS["out_p"]):
     """Three islands on a three-track channel. Each stage output reaches the next gate twice, its NMOS drain on
     the lower track and its PMOS drain on the upper one, so the middle track is free for D and P."""
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     return Plan([
         # input inverter and first stage
         Diff("db", "db", n_to="lo", p_to="hi"),

@@ -1,4 +1,4 @@
-from itsy.cells import CellSpec, Device
+from itsy.cells import CellSpec, Device, check_sizes
 from itsy.layout.plan import Contact, Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
@@ -15,6 +15,7 @@ DEFAULTS = {"width_n": 0.74, "width_p": 1.0}
 
 
 def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     return [
         Device("MN0", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", width_n),
         Device("MP0", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", width_p),
@@ -22,6 +23,7 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
 
 
 def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     # The A contact moves one pin column right of its gate, clear of the Y strap.
     return Plan([Diff("Y", "Y", strap=True), Pin("Y"), Gate("A", "A"), Contact("A", pin=True), Diff("VSS", "VDD")],
                 width_n=round(width_n * 1000), width_p=round(width_p * 1000), directions={"Y": "OUTPUT"})

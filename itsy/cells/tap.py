@@ -1,5 +1,5 @@
 from itsy import ItsyError
-from itsy.cells import CellSpec
+from itsy.cells import CellSpec, check_sizes
 from itsy.layout import Box
 from itsy.layout.template import HEIGHT, SITE_WIDTH, WELL_EDGE, up
 
@@ -16,6 +16,7 @@ def devices(**params):
 def draw(template, sites=DEFAULTS["sites"]):
     """TAP of the given width, or of the fewest sites (two or more) that hold both ties."""
     if sites is not None:
+        check_sizes(SPEC.name, {"sites": sites}, counts=["sites"])
         return _draw(template, sites)
     for count in range(2, WIDEST + 1):
         try:
