@@ -49,6 +49,7 @@ OPENROAD := openroad -exit -no_init -no_splash -threads 2
 block: setup
 	@start=$$(date +%s); mkdir -p $(BLOCK); \
 	$(ITSY) pulse-nets flow/regbank32/regbank32.v || exit 1; \
+	distance=$$($(ITSY) tap-distance) || exit 1; export ITSY_TAP_DISTANCE=$$distance; \
 	for step in $(BLOCK_STEPS); do \
 	  $(OPENROAD) flow/regbank32/$$step.tcl > $(BLOCK)/$$step.log 2>&1 || \
 	    { tail -n 20 $(BLOCK)/$$step.log; echo "block step $$step failed, log in $(BLOCK)/$$step.log"; exit 1; }; \

@@ -403,6 +403,17 @@ def hand_capacitance(route, per_um, source="setRC.tcl"):
     return sum(length * per_um[layer] for layer, length in route.lengths.items()) * 1e-15
 
 
+# flow settings from the rule table
+
+def tap_distance(rules):
+    """The distance (um) that tapcell takes between TAPs."""
+    # tapcell places a TAP every two distances along a row, one distance or two in from its start, and staggers
+    # neighbouring rows by one distance. A diffusion is thus at most about one distance from a TAP of its own row or
+    # of the row that shares its well or its substrate, so one distance must meet both LU.a (P+ diffusion to an
+    # ntap) and LU.b (N+ diffusion to a ptap).
+    return min(rules["LU.a"], rules["LU.b"])
+
+
 # the routed bank's report
 
 DESIGN = Path("build/block/regbank32.def")

@@ -63,6 +63,11 @@ def check_rules(args):
     print(f"{len(list(rules))} rows of {rules.path} agree with the kit's DRC deck")
 
 
+def tap_distance(args):
+    from itsy import block
+    print(f"{block.tap_distance(load_rules(args.rules)):g}")
+
+
 def extracted(names):
     """The named cells, or with none named every known cell. Each of them must have an extracted netlist, apart
     from TAP and the fillers, which have no logic."""
@@ -203,6 +208,9 @@ def main(argv=None):
     command = commands.add_parser("check-rules", help="compare the rule table with the kit's DRC deck")
     command.add_argument("--rules", default=RULES)
     command.set_defaults(run=check_rules)
+    command = commands.add_parser("tap-distance", help="the bank's TAP distance in um, from LU.a and LU.b of the rule table")
+    command.add_argument("--rules", default=RULES)
+    command.set_defaults(run=tap_distance)
     command = commands.add_parser("draw", help="GDS, CDL and LEF of each cell into build/")
     command.add_argument("cells", nargs="*")
     command.add_argument("--rules", default=RULES)

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from itsy import ItsyError, block, results, spef
+from itsy.tech import RULES, load_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/block"
@@ -232,10 +233,44 @@ puts "bare: [rows_without_tap]"
 
 
 def test_every_row_gets_a_tap_from_two_tap_distances_on(tmp_path):
-    result = openroad(FLOORPLAN, tmp_path, CORE_WIDTH="40.32")
+    distance = f"{block.tap_distance(load_rules()):g}"
+    result = openroad(FLOORPLAN, tmp_path, CORE_WIDTH="40.32", ITSY_TAP_DISTANCE=distance)
     assert "bare: \n" in result.stdout, result.stdout + result.stderr
-    result = openroad(FLOORPLAN, tmp_path, CORE_WIDTH="39.84")
+    result = openroad(FLOORPLAN, tmp_path, CORE_WIDTH="39.84", ITSY_TAP_DISTANCE=distance)
     assert "bare: ROW_2 ROW_4 ROW_6\n" in result.stdout, result.stdout + result.stderr
+
+
+# tap distance from the rule table
+
+def test_tap_distance_is_the_nearer_latch_up_limit():
+    rules = load_rules()
+    assert block.tap_distance(rules) == min(rules["LU.a"], rules["LU.b"]) == 20
+    assert block.tap_distance(rules.replaced(LU_a=15.0, LU_b=17.5)) == 15
+    assert block.tap_distance(rules.replaced(LU_a=17.5, LU_b=15.0)) == 15
+
+
+def test_tap_distance_command(tmp_path):
+    table = tmp_path / "rules.csv"
+    table.write_text(RULES.read_text().replace("LU.b,,20.0,", "LU.b,,12.5,"))
+    result = itsy("tap-distance", "--rules", str(table))
+    assert result.returncode == 0 and result.stdout == "12.5\n", result.stderr
+    table.write_text("".join(line for line in RULES.read_text().splitlines(True) if not line.startswith("LU.a,")))
+    result = itsy("tap-distance", "--rules", str(table))
+    assert result.returncode == 2 and f"{table}: no rule LU.a" in result.stderr
+
+
+@pytest.mark.parametrize("given, expected", [("12.5", "tap_distance 12.5"), (None, "ITSY_TAP_DISTANCE is not set"),
+                                             ("", "ITSY_TAP_DISTANCE is '', not a distance"), ("0", "is '0', not a distance"),
+                                             ("x", "is 'x', not a distance")])
+def test_flow_takes_the_tap_distance_from_make(tmp_path, given, expected):
+    environment = {key: value for key, value in os.environ.items() if key != "ITSY_TAP_DISTANCE"}
+    if given is not None:
+        environment["ITSY_TAP_DISTANCE"] = given
+    path = tmp_path / "check.tcl"
+    path.write_text("source flow/regbank32/settings.tcl\nputs \"tap_distance $tap_distance\"\n")
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(path)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert expected in result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("count, fails", [("0", False), ("1", True), ("{}", True), ("x", True), ("-1", True)])

@@ -14,5 +14,14 @@ set fillers {FILL2 FILL1}
 # that the top row too meets its neighbour across VSS.
 set die_area {0 0 52.80 40.32}
 set core_area {4.80 6.72 48.00 33.60}
-set tap_distance 20
+
+# TAP distance in um, from LU.a and LU.b of the rule table by itsy tap-distance, which make block runs
+if {![info exists ::env(ITSY_TAP_DISTANCE)]} {
+  error "ITSY_TAP_DISTANCE is not set; make block sets it with itsy tap-distance"
+}
+set tap_distance $::env(ITSY_TAP_DISTANCE)
+if {![string is double -strict $tap_distance] || $tap_distance <= 0} {
+  error "ITSY_TAP_DISTANCE is '$tap_distance', not a distance in um"
+}
+
 set place_density 0.70

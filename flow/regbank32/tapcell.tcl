@@ -1,4 +1,4 @@
-# Taps every 20 um in staggered rows
+# Taps at the tap distance in staggered rows
 source flow/regbank32/settings.tcl
 source flow/regbank32/checks.tcl
 read_db $block/2_pins.odb

@@ -23,7 +23,7 @@ The netlist `flow/regbank32/regbank32.v` is written by `itsy bank` from `itsy/bl
 |---|---|
 | floorplan | reads the kit's technology LEF in place and our cell LEF, makes 8 rows of 90 itsy_site sites from (4.80, 6.72) um with the first row flipped, and sets tracks with Metal2 on x = 0.24 + 0.48 k |
 | pins | places the ports on Metal2 and Metal3 at the die edge |
-| tapcell | places TAP at a distance of 20 um in staggered rows and fails if a row holds no TAP |
+| tapcell | places TAP at the tap distance in staggered rows and fails if a row holds no TAP |
 | pdn | Metal1 followpins of 0.36 um on the cell rails, joined by Metal4 straps that are also the supply pins |
 | place | global placement at a density of 0.70, then detailed placement |
 | route | the platform's RC settings, global route and detailed route on Metal2 to Metal5; prints the router's final violation count and fails unless it is zero |
@@ -34,6 +34,8 @@ The netlist `flow/regbank32/regbank32.v` is written by `itsy bank` from `itsy/bl
 At the end `itsy pulse-nets` checks the routed netlist as it checked the input. Then `itsy junctions` reads the DEF and fails unless the placement has the junctions whose DRC design review R7 relies on (a TAP beside logic, a TAP above or below logic, and cell sides one site apart where the pSD halves of two rows face each other), and it fails if two TAPs meet at a corner across pSD. Last, `itsy pulse-parasitics` fails unless the SPEF holds the pulse net with PGEN_DE's P and the P pins of the 32 latches and nothing else, and prints the net's resistance and capacitance and its farthest latch.
 
 The capture_de and pgen_de benches simulate the pulse net from this SPEF (see the testbenches' README). The platform's rules file holds one process corner, so the same parasitics serve all three corners.
+
+The tap distance is the smaller of LU.a and LU.b in the rule table (20 um), which `itsy tap-distance` prints and `make block` hands to the flow in `ITSY_TAP_DISTANCE`. Inside the core tapcell places a TAP every two tap distances along a row and staggers neighbouring rows by one, so a diffusion is at most about one tap distance from a TAP of its own row or of the row that shares its well or substrate.
 
 tapcell puts its first TAP one tap distance into some rows and two into the others, so a row shorter than about 40 um gets none in every other row. The tapcell step therefore counts the taps of every row. The top and bottom rows get a TAP at every tap distance and are not staggered. In a first run with the bottom row unflipped, one of its TAPs sat exactly one TAP width beside a TAP of the next row, across VDD, and the pSD bands of their neighbours touched at a corner, which broke pSD.a and pSD.b. The rows therefore start flipped, and with an even number of rows both the top and the bottom row meet their neighbour across VSS.
 
