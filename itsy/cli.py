@@ -8,7 +8,7 @@ from itsy import ItsyError, read_text, writable, write_text
 from itsy import cells as library
 from itsy.bench import decks
 from itsy.layout.template import Template
-from itsy.tech import RULES, check_against_deck, check_kit, kit_root, load_rules
+from itsy.tech import RULES, check_against_deck, check_kit, kit_root, load_rules, missing_rows
 from itsy.views.cdl import cdl_text
 from itsy.views.lef import cell_lef, site_lef
 
@@ -56,11 +56,14 @@ def draw(args):
 def check_rules(args):
     rules = load_rules(args.rules)
     faults = check_against_deck(rules, args.kit)
-    for fault in faults:
+    missing = missing_rows(rules, args.kit)
+    for fault in faults + missing:
         print(fault)
-    if faults:
-        raise ItsyError(f"{len(faults)} rows of {rules.path} disagree with the kit's DRC deck")
-    print(f"{len(list(rules))} rows of {rules.path} agree with the kit's DRC deck")
+    if faults or missing:
+        raise ItsyError(f"{rules.path}: {len(faults)} rows disagree with the kit's DRC deck, and {len(missing)} rows that the "
+                        f"generator or the bank's flow reads are missing")
+    print(f"{len(list(rules))} rows of {rules.path} agree with the kit's DRC deck and hold every rule that the generator "
+          f"and the bank's flow read")
 
 
 def tap_distance(args):

@@ -204,3 +204,61 @@ def test_tap_of_no_sites_is_refused():
     for sites in (0, -2, 2.0):
         with pytest.raises(ItsyError, match="TAP: sites must be"):
             library.get("TAP").draw(template, sites=sites)
+
+
+# rows that the generator and the flow read
+
+def table_without(folder, *keys):
+    rules = load_rules()
+    lines = {rules.rows[key].line for key in keys}
+    path = folder / "rules.csv"
+    path.write_text("".join(line for number, line in enumerate(RULES.read_text().splitlines(True), 1) if number not in lines))
+    return path
+
+
+@pytest.mark.parametrize("key, reader", [("LU.a", "the bank's flow"), ("LU.b", "the bank's flow"), ("Cnt.f", "PGEN_DE"),
+                                         ("pSD.k", "FILL1"), ("pSD.d1", "TAP"), ("grid", "INV_X1"),
+                                         ("M1.e", "itsy/layout/template.py"), ("Act.c", "itsy/layout/plan.py")])
+def test_check_rules_fails_on_a_table_without_a_row_in_use(tmp_path, key, reader):
+    table = table_without(tmp_path, key)
+    result = itsy(tmp_path, "check-rules", "--rules", table)
+    refused(result, table, "1 rows that the generator or the bank's flow reads are missing")
+    assert result.stdout.splitlines() == [next(line for line in result.stdout.splitlines() if f"no row {key}," in line)]
+    assert reader in result.stdout
+
+
+def test_check_rules_names_every_missing_row(tmp_path):
+    table = table_without(tmp_path, "LU.a", "Gat.a", "M1.e.w")
+    result = itsy(tmp_path, "check-rules", "--rules", table)
+    refused(result, "3 rows that the generator or the bank's flow reads are missing")
+    assert [line.split(" no row ")[1].split(",")[0] for line in result.stdout.splitlines()] == ["Gat.a", "LU.a", "M1.e.w"]
+
+
+def test_every_row_of_the_table_is_in_use():
+    from itsy.tech import deck_values, rows_in_use
+    rules = load_rules()
+    readers = rows_in_use(rules, deck_values()[0])
+    assert set(rules.rows) <= set(readers)
+    assert "the bank's flow" in readers["LU.a"] and "the bank's flow" in readers["LU.b"]
+
+
+def test_a_cell_added_to_the_library_is_covered(tmp_path, monkeypatch):
+    from itsy.tech import missing_rows
+
+    class Added:
+        SPEC = library.CellSpec(name="ADDED_X1", kind="combinational")
+
+        @staticmethod
+        def draw(template):
+            return template.nm("pSD.h")
+
+    known = library.known()
+    monkeypatch.setattr(library, "known", lambda: {**known, "ADDED_X1": Added})
+    rules = load_rules()
+    assert missing_rows(rules) == [f"{rules.path}: no row pSD.h, which ADDED_X1 reads"]
+
+
+def test_check_rules_fails_on_a_table_that_no_cell_fits(tmp_path):
+    table = tmp_path / "rules.csv"
+    table.write_text(RULES.read_text().replace("NW.a,,0.62,", "NW.a,,2.0,"))
+    refused(itsy(tmp_path, "check-rules", "--rules", table), "INV_X1 cannot be drawn with", "NW.a")

@@ -170,3 +170,61 @@ def check_against_deck(rules, kit=KIT):
         elif row.bound == "multiple" and abs(row.value / deck - round(row.value / deck)) > 1e-9:
             faults.append(f"{rules.path}:{row.line}: {row.key} = {row.value} is not a multiple of the deck's {deck}")
     return faults
+
+
+class Recording(Rules):
+    """A rule table that notes each key read from it. A key that the table lacks reads the deck's value, so that one
+    pass finds every missing row."""
+
+    def __init__(self, rules, deck):
+        super().__init__(rules, rules.path)
+        self.deck = deck
+        self.read = set()
+
+    def __getitem__(self, key):
+        self.read.add(key)
+        if key in self.rows:
+            return self.rows[key].value
+        try:
+            return float(self.deck[key.replace(".", "_")])
+        except (KeyError, TypeError, ValueError):
+            raise ItsyError(f"{self.path}: no rule {key}, and the kit's deck has no value for it") from None
+
+
+# A rule key in the code. Some keys are read only by sizes that no default drawing takes (M1.e past a long run
+# beside a rail, for one), so the code is searched for them as well.
+NAMED = re.compile(r"""(?:\b(?:nm|half|area)\(|rules\[)\s*["']([A-Za-z][A-Za-z0-9]*(?:\.[A-Za-z0-9]+)*)["']""")
+
+
+def rows_in_use(rules, deck):
+    """{key: [readers]} of the rows that the package names, or that drawing every known cell and setting up the
+    bank's flow read."""
+    from itsy import block, cells
+    from itsy.layout.template import Template
+
+    readers = {}
+    for name, module in cells.known().items():
+        recording = Recording(rules, deck)
+        try:
+            module.draw(Template(recording))
+        except ItsyError as error:
+            raise ItsyError(f"{name} cannot be drawn with {rules.path}: {error}") from None
+        for key in recording.read:
+            readers.setdefault(key, []).append(name)
+    recording = Recording(rules, deck)
+    block.tap_distance(recording)
+    for key in recording.read:
+        readers.setdefault(key, []).append("the bank's flow")
+    package = Path(__file__).resolve().parents[1]
+    for path in sorted(package.rglob("*.py")):
+        for key in dict.fromkeys(NAMED.findall(path.read_text())):
+            readers.setdefault(key, []).append(f"itsy/{path.relative_to(package)}")
+    return readers
+
+
+def missing_rows(rules, kit=KIT):
+    """Rows that the generator or the flow reads and the table lacks: a list of messages."""
+    values, _ = deck_values(kit)
+    readers = rows_in_use(rules, values)
+    return [f"{rules.path}: no row {key}, which {', '.join(readers[key])} {'reads' if len(readers[key]) == 1 else 'read'}"
+            for key in sorted(readers) if key not in rules.rows]
