@@ -17,7 +17,7 @@ VIEWS = BUILD / "views"
 COMMITTED = {"cells": "cells", "lef": "lef", "liberty": "liberty", "verilog": "verilog"}
 
 
-def workers(text):
+def worker_count(text):
     try:
         count = int(text)
     except ValueError:
@@ -221,7 +221,7 @@ def main(argv=None):
     command = commands.add_parser("char", help="Liberty of each corner from the extracted netlists")
     command.add_argument("cells", nargs="*")
     command.add_argument("--corner", dest="corners", action="append")
-    command.add_argument("--workers", type=workers, default=None)
+    command.add_argument("--workers", type=worker_count, default=None)
     command.add_argument("--cold", action="store_true", help="search without starting from the committed Liberty")
     command.add_argument("--rules", default=RULES)
     command.set_defaults(run=characterise)
@@ -242,7 +242,7 @@ def main(argv=None):
     command.add_argument("--liberty", default="liberty/itsy_{corner}.lib", help="Liberty file, with {corner} for the corner's name")
     command.add_argument("--work", type=Path, default=BUILD / "mismatch")
     command.add_argument("--out", type=Path, default=Path("results/eptspc_x1_mismatch.md"))
-    command.add_argument("--workers", type=workers, default=None)
+    command.add_argument("--workers", type=worker_count, default=None)
     command.set_defaults(run=mismatch)
     command = commands.add_parser("bench-cost", help="ngspice runs and CPU time of every command bench in a signoff run")
     command.add_argument("--runs", type=Path, default=Path("build/signoff/itsy/spec"), help="the spec folder of a signoff run")

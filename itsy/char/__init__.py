@@ -49,7 +49,7 @@ def run_jobs(jobs, workers=None):
 
 def check_workers(workers):
     if workers is not None and (not isinstance(workers, int) or workers < 1):
-        raise ItsyError(f"{workers!r} workers: give a count of one or more, or none for one a core")
+        raise ItsyError(f"{workers!r} workers: give a count of one or more, or none for one worker per core")
 
 
 def plan(specs, corner, netlists, areas, work_dir, grid=Grid(), shape=waveform.FO4, starts=None):
