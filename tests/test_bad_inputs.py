@@ -175,16 +175,16 @@ def test_char_of_every_cell_refuses_a_missing_netlist(tmp_path):
 
 # cell sizes
 
-COUNTS = {"PGEN_DE": ("stages", "buffer_fingers", "drive_fingers")}
-SIZED = [(name, parameter) for name in ("INV_X1", "PGEN_DE", "EPTSPC_X1", "DETSPC_X1") for parameter in library.get(name).DEFAULTS]
+SIZED = [(name, parameter, default) for name, module in library.known().items()
+         for parameter, default in getattr(module, "DEFAULTS", {}).items() if default is not None]
 
 
-@pytest.mark.parametrize("name, parameter", SIZED, ids=[f"{name}-{parameter}" for name, parameter in SIZED])
-def test_size_that_makes_no_device_is_refused(name, parameter):
+@pytest.mark.parametrize("name, parameter, default", SIZED, ids=[f"{name}-{parameter}" for name, parameter, _ in SIZED])
+def test_size_that_makes_no_device_is_refused(name, parameter, default):
     from itsy import ItsyError
     module = library.get(name)
     template = Template(load_rules())
-    counted = parameter in COUNTS.get(name, ())
+    counted = isinstance(default, int)
     for value in ([0, -1, 2.5, 3.0] if counted else [0, -0.5, float("nan"), float("inf")]):
         for make in (module.devices, lambda **size: module.draw(template, **size)):
             with pytest.raises(ItsyError, match=f"{name}: {parameter} must be"):

@@ -38,19 +38,6 @@ class CellSpec:
         return (*self.inputs, *self.outputs, *SUPPLIES)
 
 
-def check_sizes(cell, params, widths=(), counts=()):
-    """Refuse a width or length that is not above zero, or a count that is not a whole number of one or more. Either
-    would leave out a device, and with it perhaps the only driver of a net."""
-    for name in widths:
-        value = params[name]
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
-            raise ItsyError(f"{cell}: {name} must be above zero (um), not {value!r}")
-    for name in counts:
-        value = params[name]
-        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
-            raise ItsyError(f"{cell}: {name} must be a whole number of one or more, not {value!r}")
-
-
 def known():
     from itsy.cells import detspc, eptspc, fill, inv, pgen, tap
     return {module.SPEC.name: module for module in (inv, tap, fill.FILL1, fill.FILL2, pgen, eptspc, detspc)}
@@ -61,3 +48,15 @@ def get(name):
     if name not in cells:
         raise ItsyError(f"unknown cell '{name}'; the library has {', '.join(cells)}")
     return cells[name]
+
+
+def check_sizes(cell, params, defaults):
+    """Refuse a size that leaves out a device, and with it perhaps the only driver of a net. A parameter whose
+    default is a whole number is a count, which must be one or more, and any other is a width or length above zero."""
+    for name, default in defaults.items():
+        value = params[name]
+        if isinstance(default, int):
+            if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+                raise ItsyError(f"{cell}: {name} must be a whole number of one or more, not {value!r}")
+        elif isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise ItsyError(f"{cell}: {name} must be above zero (um), not {value!r}")

@@ -23,7 +23,6 @@ SPEC = CellSpec(
     about="pulse generator, one positive pulse on P after each CLK edge",
 )
 
-COUNTS = ("stages", "buffer_fingers", "drive_fingers")
 DEFAULTS = {"stages": 7, "chain_n": 0.42, "chain_p": 0.56, "gate_n": 0.44, "gate_p": 0.44,
             "buffer_n": 0.72, "buffer_p": 0.72, "buffer_fingers": 3, "drive_n": 0.7, "drive_p": 0.72, "drive_fingers": 10}
 
@@ -39,7 +38,7 @@ def devices(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFA
             gate_n=DEFAULTS["gate_n"], gate_p=DEFAULTS["gate_p"], buffer_n=DEFAULTS["buffer_n"],
             buffer_p=DEFAULTS["buffer_p"], buffer_fingers=DEFAULTS["buffer_fingers"], drive_n=DEFAULTS["drive_n"],
             drive_p=DEFAULTS["drive_p"], drive_fingers=DEFAULTS["drive_fingers"]):
-    check_sizes(SPEC.name, locals(), [name for name in DEFAULTS if name not in COUNTS], COUNTS)
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     nets = chain_nets(stages)
     clkd_b = nets[-1]
@@ -81,7 +80,7 @@ def plan(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFAULT
     the XOR, so the channel tracks stay free for the local nets. The NMOS of the chain and the XOR stay clear of
     the lower bus, and the PMOS of the XOR of the upper one.
     """
-    check_sizes(SPEC.name, locals(), [name for name in DEFAULTS if name not in COUNTS], COUNTS)
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     nets = chain_nets(stages)
     clkd_b = nets[-1]
     chain = {"width_n": _nm(chain_n), "width_p": _nm(chain_p)}

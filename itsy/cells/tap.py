@@ -16,7 +16,7 @@ def devices(**params):
 def draw(template, sites=DEFAULTS["sites"]):
     """TAP of the given width, or of the fewest sites (two or more) that hold both ties."""
     if sites is not None:
-        check_sizes(SPEC.name, {"sites": sites}, counts=["sites"])
+        check_sizes(SPEC.name, {"sites": sites}, {"sites": 2})
         return _draw(template, sites)
     for count in range(2, WIDEST + 1):
         try:
