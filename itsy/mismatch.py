@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsy import ItsyError, writable, write_text
+from itsy import ItsyError, writable
 from itsy.bench import capture, constraints, decks, measure, waves
 from itsy.char import check_workers, spice
 from itsy.views import liberty, verilog
@@ -80,7 +80,7 @@ def run_sample(corner, seed, netlist, ports, tables, width, folder):
     captures, bounds = plan(tables, width)
     writable(folder)
     path = folder / "deck.sp"
-    write_text(path, deck(corner, seed, netlist, ports, captures, bounds, width))
+    path.write_text(deck(corner, seed, netlist, ports, captures, bounds, width))
     capture.run_ngspice(path)
     run = waves.read(folder / "waves.txt")
     supply = measure.supply_of(run)

@@ -77,9 +77,11 @@ def test_char_and_mismatch_refuse_a_worker_count_below_one(tmp_path, value):
 @pytest.mark.parametrize("workers", [0, -1])
 def test_the_job_pools_refuse_a_worker_count_below_one(tmp_path, workers):
     from itsy import ItsyError, mismatch
-    from itsy.char import run_jobs
+    from itsy.char import characterise, write_libraries
     with pytest.raises(ItsyError, match=f"{workers} workers"):
-        run_jobs([], workers)
+        write_libraries([], [], {}, {}, tmp_path / "liberty", tmp_path / "char", workers)
+    with pytest.raises(ItsyError, match=f"{workers} workers"):
+        characterise([], None, {}, {}, tmp_path / "char", workers)
     with pytest.raises(ItsyError, match=f"{workers} workers"):
         mismatch.check(tmp_path / "none.spice", tmp_path / "none_{corner}.lib", tmp_path / "work", workers=workers)
     assert list(tmp_path.iterdir()) == []

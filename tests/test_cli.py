@@ -88,3 +88,6 @@ def test_char_and_verilog_name_the_cells_that_have_no_extracted_netlist(tmp_path
             named = f"build/extracted/{name}.spice" in result.stderr
             assert named == (name != "INV_X1" and module.SPEC.kind not in ("tap", "fill")), name
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["extracted", "views"]
+    result = itsy(tmp_path, "char", "INV_X1", "--corner", "typ_1p20V_25C")
+    assert result.returncode == 2
+    assert "no .subckt INV_X1" in result.stderr

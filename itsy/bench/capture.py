@@ -6,7 +6,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsy import ItsyError, writable, write_text
+from itsy import ItsyError
 from itsy.bench import constraints, decks, load, measure, waves
 from itsy.char import spice
 
@@ -153,11 +153,11 @@ def data_source(edges, initial):
 
 
 def simulate(folder, title, header, netlist, circuit, vectors, stop, step=decks.MAX_STEP):
-    writable(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "vvdd vdd 0 {vdd}", *circuit,
              *decks.control(stop, vectors, "waves.txt", step)]
     deck = folder / "deck.sp"
-    write_text(deck, "\n".join(lines) + "\n")
+    deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck)
     return waves.read(folder / "waves.txt")
 

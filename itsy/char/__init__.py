@@ -32,7 +32,6 @@ def run_job(job):
 
 def run_jobs(jobs, workers=None):
     """[results] in the order of jobs, each from its own ngspice process. Every failure is reported together."""
-    check_workers(workers)
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
         started = {id(job): pool.submit(run_job, job) for job in sorted(jobs, key=lambda job: -job.weight)}
     futures = [started[id(job)] for job in jobs]
@@ -108,6 +107,7 @@ def jobs_of(planned):
 
 def characterise(specs, corner, netlists, areas, work_dir, workers=None, grid=Grid(), shape=waveform.FO4):
     """(Liberty cells, ngspice processes, analyses) of the cells at one corner."""
+    check_workers(workers)
     planned = plan(specs, corner, netlists, areas, work_dir, grid, shape)
     results = run_jobs(jobs_of(planned), workers)
     return assemble(planned, results, corner, areas, grid), len(results), sum(job.analyses for job in jobs_of(planned))
@@ -133,6 +133,7 @@ def starting_library(starts_dir, corner):
 
 def write_libraries(specs, corners, netlists, areas, out_dir, work_dir, workers=None, grid=Grid(), starts_dir=None):
     """Characterise at every corner and write itsy_CORNER.lib for each. The jobs of every corner share one pool."""
+    check_workers(workers)
     begun = time.monotonic()
     plans = [plan(specs, corner, netlists, areas, work_dir, grid, starts=starting_library(starts_dir, corner)) for corner in corners]
     results, written = iter(run_jobs([job for planned in plans for job in jobs_of(planned)], workers)), {}
