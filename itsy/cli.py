@@ -128,7 +128,7 @@ def verilog(args):
     if not typical.is_file():
         raise ItsyError(f"{typical} is missing; characterise first")
     writable(VIEWS / "verilog")
-    for name in extracted(args.cells):
+    for name in chosen(args.cells):
         write_verilog(name, typical, VIEWS / "verilog" / f"{name}.v")
 
 

@@ -89,14 +89,18 @@ def test_char_and_verilog_name_the_cells_that_have_no_extracted_netlist(tmp_path
     typical = tmp_path / "build/views/liberty/itsy_typ_1p20V_25C.lib"
     typical.parent.mkdir(parents=True)
     typical.write_bytes((ROOT / "liberty" / typical.name).read_bytes())
-    for command in ("char", "verilog"):
-        result = itsy(tmp_path, command)
-        assert result.returncode == 2
-        assert result.stderr.startswith("itsy: error: no extracted netlist ")
-        for name, module in library.known().items():
-            named = f"build/extracted/{name}.spice" in result.stderr
-            assert named == (name != "INV_X1" and module.SPEC.kind not in ("tap", "fill")), name
+    result = itsy(tmp_path, "char")
+    assert result.returncode == 2
+    assert result.stderr.startswith("itsy: error: no extracted netlist ")
+    for name, module in library.known().items():
+        named = f"build/extracted/{name}.spice" in result.stderr
+        assert named == (name != "INV_X1" and module.SPEC.kind not in ("tap", "fill")), name
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["extracted", "views"]
+
+    # The models come from the typical Liberty alone, so no netlist is needed for them.
+    result = itsy(tmp_path, "verilog")
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.stem for path in (tmp_path / "build/views/verilog").iterdir()) == sorted(library.known())
     result = itsy(tmp_path, "char", "INV_X1", "--corner", "typ_1p20V_25C")
     assert result.returncode == 2
     assert "no .subckt INV_X1" in result.stderr

@@ -1,4 +1,4 @@
-from itsy.cells import CellSpec, Device
+from itsy.cells import CellSpec, Device, check_sizes
 from itsy.layout.plan import Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
@@ -16,6 +16,7 @@ DEFAULTS = {"width_n": 0.74, "width_p": 0.88}
 
 
 def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     return [
         Device("MN0", n, "ab", "A", "VSS", "VSS", width_n),
@@ -26,6 +27,7 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
 
 
 def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     # Both stages share one diffusion row and its supply column. A runs on the lower track and ab on the upper
     # one, where a poly comb joins the output gates, so the channel holds two tracks and the PMOS is narrower.
     return Plan([

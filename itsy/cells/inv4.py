@@ -1,5 +1,5 @@
 from itsy import ItsyError
-from itsy.cells import CellSpec, Device
+from itsy.cells import CellSpec, Device, check_sizes
 from itsy.layout.plan import Contact, Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
@@ -16,6 +16,7 @@ DEFAULTS = {"width_n": 0.74, "width_p": 1.0, "fingers": 4}
 
 
 def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], fingers=DEFAULTS["fingers"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     return [
         Device("MN0", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", width_n * fingers, fingers=fingers),
         Device("MP0", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", width_p * fingers, fingers=fingers),
@@ -23,6 +24,7 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], fingers=DE
 
 
 def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], fingers=DEFAULTS["fingers"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     # One diffusion row with Y between supply columns. The gates share a poly comb on the middle track, under the
     # Y wire, and A is contacted past the last supply column.
     if fingers < 2 or fingers % 2:

@@ -1,4 +1,4 @@
-from itsy.cells import CellSpec, Device
+from itsy.cells import CellSpec, Device, check_sizes
 from itsy.layout.plan import Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
@@ -15,6 +15,7 @@ DEFAULTS = {"width_n": 0.74, "width_p": 0.88}
 
 
 def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     # Each output is a drain and each gate hangs on the other output, so no pin is a rail and no gate sees one.
     return [
         Device("MN0", "sg13_lv_nmos", "LO", "HI", "VSS", "VSS", width_n),
@@ -23,6 +24,7 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
 
 
 def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     # The two gates are offset by one column, so that each takes its contact on the track of the other output's wire.
     return Plan([
         Diff("VSS", None),

@@ -36,6 +36,7 @@ Each stage prints its wall time and the CPU time (user plus system) of all its p
 |---|---|
 | `itsy list` | prints each cell's size, area and pins in build order, with `--names` the names alone |
 | `itsy check-rules` | compares each row of `itsy/tech/sg13g2_rules.csv` with the kit's DRC deck |
+| `itsy tap-distance` | prints the TAP distance of the register bank, the nearer of LU.a and LU.b in the rule table; `make block` passes it to the flow |
 | `itsy draw [CELL ...]` | writes the GDS, CDL and LEF of the cells into `build/` |
 | `itsy char [CELL ...]` | writes the Liberty file of each corner from the extracted netlists, with one line for each ngspice job as it finishes |
 | `itsy verilog [CELL ...]` | writes the Verilog models, with delays from the typical Liberty in `build/views` |
