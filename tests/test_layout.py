@@ -453,3 +453,12 @@ def test_tie_drives_each_output_from_a_drain_whose_gate_is_the_other_output():
     for output, other, rail in (("HI", "LO", "VDD"), ("LO", "HI", "VSS")):
         (driver,) = [device for device in devices if output in (device.drain, device.source)]
         assert (driver.drain, driver.gate, driver.source) == (output, other, rail)
+
+
+def test_inv_x4_draws_even_finger_counts_and_refuses_odd_ones():
+    assert draw("INV_X4", fingers=2).width < draw("INV_X4").width < draw("INV_X4", fingers=6).width
+    for odd in (1, 3):
+        with pytest.raises(ItsyError, match=f"INV_X4: fingers must be an even count of two or more, not {odd}"):
+            draw("INV_X4", fingers=odd)
+    with pytest.raises(ItsyError, match="INV_X4: fingers must be an even count of two or more, not 3"):
+        library.get("INV_X4").devices(fingers=3)
