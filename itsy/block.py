@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, read_text
 from itsy import cells as library
 
 MODULE = "regbank32"
@@ -160,7 +160,7 @@ def pulse_faults(netlist):
 
 def read(path):
     try:
-        text = open(path).read()
+        text = read_text(path)
     except OSError as error:
         raise ItsyError(f"cannot read {path}: {error.strerror}") from None
     return parse(text, str(path))
@@ -203,7 +203,7 @@ def read_def(text, source="DEF"):
 
 def lef_size(path):
     try:
-        text = open(path).read()
+        text = read_text(path)
     except OSError as error:
         raise ItsyError(f"cannot read {path}: {error.strerror}") from None
     size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)
@@ -406,6 +406,17 @@ def hand_capacitance(route, per_um, source="setRC.tcl"):
     return sum(length * per_um[layer] for layer, length in route.lengths.items()) * 1e-15
 
 
+# flow settings from the rule table
+
+def tap_distance(rules):
+    """The distance (um) that tapcell takes between TAPs."""
+    # tapcell places a TAP every two distances along a row, one distance or two in from its start, and staggers
+    # neighbouring rows by one distance. A diffusion is thus at most about one distance from a TAP of its own row or
+    # of the row that shares its well or its substrate, so one distance must meet both LU.a (P+ diffusion to an
+    # ntap) and LU.b (N+ diffusion to a ptap).
+    return min(rules["LU.a"], rules["LU.b"])
+
+
 # the routed bank's report
 
 DESIGN = Path("build/block/regbank32.def")
@@ -432,7 +443,7 @@ def kit_file(variable, rest):
 
 def text_of(path):
     try:
-        return Path(path).read_text()
+        return read_text(path)
     except OSError as error:
         raise ItsyError(f"cannot read {path}: {error.strerror}") from None
 

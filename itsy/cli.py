@@ -4,18 +4,28 @@ import sys
 import time
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, read_text, writable, write_text
 from itsy import cells as library
 from itsy.bench import decks
 from itsy.cells import SUPPLIES
 from itsy.layout.template import Template
-from itsy.tech import RULES, check_against_deck, check_kit, kit_root, load_rules
+from itsy.tech import RULES, check_against_deck, check_kit, kit_root, load_rules, missing_rows
 from itsy.views.cdl import cdl_text
 from itsy.views.lef import cell_lef, site_lef
 
 BUILD = Path("build")
 VIEWS = BUILD / "views"
 COMMITTED = {"cells": "cells", "lef": "lef", "liberty": "liberty", "verilog": "verilog"}
+
+
+def worker_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a count of one or more")
+    return count
 
 
 def chosen(names):
@@ -33,15 +43,14 @@ def draw(args):
         module = library.get(name)
         drawn.append((module, module.draw(template), module.devices()))
 
-    (BUILD / "gds").mkdir(parents=True, exist_ok=True)
-    for folder in ("cells", "lef"):
-        (VIEWS / folder).mkdir(parents=True, exist_ok=True)
-    (VIEWS / "lef/itsy_site.lef").write_text(site_lef())
+    for path in (BUILD / "gds", VIEWS / "cells", VIEWS / "lef"):
+        writable(path)
+    write_text(VIEWS / "lef/itsy_site.lef", site_lef())
     for module, drawing, devices in drawn:
         name = module.SPEC.name
         drawing.write_gds(BUILD / "gds" / f"{name}.gds")
-        (VIEWS / "cells" / f"{name}.cdl").write_text(cdl_text(module.SPEC, devices))
-        (VIEWS / "lef" / f"{name}.lef").write_text(cell_lef(module.SPEC, drawing, devices))
+        write_text(VIEWS / "cells" / f"{name}.cdl", cdl_text(module.SPEC, devices))
+        write_text(VIEWS / "lef" / f"{name}.lef", cell_lef(module.SPEC, drawing, devices))
         print(f"drew {name}: {drawing.width / 1000:g} x {drawing.height / 1000:g} um")
 
 
@@ -66,25 +75,32 @@ def list_cells(args):
 def check_rules(args):
     rules = load_rules(args.rules)
     faults = check_against_deck(rules, args.kit)
-    for fault in faults:
+    missing = missing_rows(rules, args.kit)
+    for fault in faults + missing:
         print(fault)
-    if faults:
-        raise ItsyError(f"{len(faults)} rows of {rules.path} disagree with the kit's DRC deck")
-    print(f"{len(list(rules))} rows of {rules.path} agree with the kit's DRC deck")
+    if faults or missing:
+        raise ItsyError(f"{rules.path}: {len(faults)} rows disagree with the kit's DRC deck, and {len(missing)} rows that the "
+                        f"generator or the bank's flow reads are missing")
+    print(f"{len(list(rules))} rows of {rules.path} agree with the kit's DRC deck and hold every rule that the generator "
+          f"and the bank's flow read")
+
+
+def tap_distance(args):
+    from itsy import block
+    print(f"{block.tap_distance(load_rules(args.rules)):g}")
 
 
 def extracted(names):
-    """The named cells, or with none named every known cell that has an extracted netlist or needs none. The
-    others are named on the way, since their views are then left out."""
+    """The named cells, or with none named every known cell. Each of them must have an extracted netlist, apart
+    from TAP and the fillers, which have no logic."""
     if names:
         return chosen(names)
-    found, missing = [], []
-    for name, module in library.known().items():
-        ready = module.SPEC.kind in ("tap", "fill") or (BUILD / "extracted" / f"{name}.spice").is_file()
-        (found if ready else missing).append(name)
+    known = library.known()
+    missing = [BUILD / "extracted" / f"{name}.spice" for name, module in known.items()
+               if module.SPEC.kind not in ("tap", "fill") and not (BUILD / "extracted" / f"{name}.spice").is_file()]
     if missing:
-        print(f"no extracted netlist, so left out: {', '.join(missing)}")
-    return found
+        raise ItsyError(f"no extracted netlist {', '.join(map(str, missing))}; run make extract first")
+    return list(known)
 
 
 def characterise(args):
@@ -100,7 +116,8 @@ def characterise(args):
     for name, path in netlists.items():
         if not path.is_file():
             raise ItsyError(f"{path} is missing; run signoff extract signoff/itsy.toml {name} first")
-    (VIEWS / "liberty").mkdir(parents=True, exist_ok=True)
+    writable(VIEWS / "liberty")
+    writable(BUILD / "char")
     characterise_library(names, args.corners or list(spice.corners()), netlists, areas, VIEWS / "liberty", BUILD / "char", args.workers,
                          starts_dir=None if args.cold else COMMITTED["liberty"])
 
@@ -110,8 +127,8 @@ def verilog(args):
     typical = VIEWS / "liberty" / "itsy_typ_1p20V_25C.lib"
     if not typical.is_file():
         raise ItsyError(f"{typical} is missing; characterise first")
-    (VIEWS / "verilog").mkdir(parents=True, exist_ok=True)
-    for name in extracted(args.cells):
+    writable(VIEWS / "verilog")
+    for name in chosen(args.cells):
         write_verilog(name, typical, VIEWS / "verilog" / f"{name}.v")
 
 
@@ -186,7 +203,7 @@ def block_junctions(args):
     from itsy import block
     from itsy.layout.template import HEIGHT, SITE_WIDTH
     try:
-        text = args.design.read_text()
+        text = read_text(args.design)
     except OSError as error:
         raise ItsyError(f"cannot read {args.design}: {error.strerror}") from None
     units, placed = block.read_def(text, str(args.design))
@@ -224,6 +241,9 @@ def main(argv=None):
     command = commands.add_parser("check-rules", help="compare the rule table with the kit's DRC deck")
     command.add_argument("--rules", default=RULES)
     command.set_defaults(run=check_rules)
+    command = commands.add_parser("tap-distance", help="the bank's TAP distance in um, from LU.a and LU.b of the rule table")
+    command.add_argument("--rules", default=RULES)
+    command.set_defaults(run=tap_distance)
     command = commands.add_parser("draw", help="GDS, CDL and LEF of each cell into build/")
     command.add_argument("cells", nargs="*")
     command.add_argument("--rules", default=RULES)
@@ -231,7 +251,7 @@ def main(argv=None):
     command = commands.add_parser("char", help="Liberty of each corner from the extracted netlists")
     command.add_argument("cells", nargs="*")
     command.add_argument("--corner", dest="corners", action="append")
-    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--workers", type=worker_count, default=None)
     command.add_argument("--cold", action="store_true", help="search without starting from the committed Liberty")
     command.add_argument("--rules", default=RULES)
     command.set_defaults(run=characterise)
@@ -255,7 +275,7 @@ def main(argv=None):
     command.add_argument("--liberty", default="liberty/itsy_{corner}.lib", help="Liberty file, with {corner} for the corner's name")
     command.add_argument("--work", type=Path, default=BUILD / "mismatch")
     command.add_argument("--out", type=Path, default=Path("results/eptspc_x1_mismatch.md"))
-    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--workers", type=worker_count, default=None)
     command.set_defaults(run=mismatch)
     command = commands.add_parser("bench-cost", help="ngspice runs and CPU time of every command bench in a signoff run")
     command.add_argument("--runs", type=Path, default=Path("build/signoff/itsy/spec"), help="the spec folder of a signoff run")

@@ -5,9 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, writable
 from itsy.bench import capture, constraints, decks, measure, waves
-from itsy.char import spice
+from itsy.char import check_workers, spice
 from itsy.views import liberty, verilog
 
 CELL, GENERATOR = "EPTSPC_X1", "PGEN_DE"
@@ -80,7 +80,7 @@ def deck(corner, seed, netlist, ports, captures, bounds, width):
 
 def run_sample(corner, seed, netlist, ports, tables, width, folder):
     captures, bounds = plan(tables, width)
-    folder.mkdir(parents=True, exist_ok=True)
+    writable(folder)
     path = folder / "deck.sp"
     path.write_text(deck(corner, seed, netlist, ports, captures, bounds, width))
     _, cpu = capture.run_ngspice(path)
@@ -96,8 +96,9 @@ def run_sample(corner, seed, netlist, ports, tables, width, folder):
 
 def check(netlist, library, work, seeds=SEEDS, limits=spice.LIMITS, workers=None):
     """The nominal sample and one per seed at the slow corner, each in its own ngspice process."""
+    check_workers(workers)
     corner = slow_corner(limits)
-    path = Path(str(library).format(corner=corner.name))
+    path = decks.liberty_file(library, corner.name)
     tables = constraints.read(path, CELL, "D", "P", KINDS)
     width = pulse_width(path)
     ports = spice.subcircuit_ports(netlist, CELL)

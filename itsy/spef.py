@@ -3,9 +3,8 @@
 import math
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, read_text
 
 UNITS = {"*C_UNIT": {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}, "*R_UNIT": {"OHM": 1.0, "KOHM": 1e3}}
 HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER", "*BUS_DELIMITER",
@@ -91,9 +90,14 @@ def parse(text, source="SPEF"):
             delimiter = words[1]
             continue
         if key in UNITS and net is None:
+            if nets or key in units:
+                raise ItsyError(f"{source}:{number}: {line.strip()!r} after {'a D_NET' if nets else f'a first {key}'}; "
+                                f"the header gives each unit once")
             if len(words) != 3 or words[2].upper() not in UNITS[key]:
                 raise ItsyError(f"{source}:{number}: {line.strip()!r} gives no unit that this reader knows")
             units[key] = _number(words[1], source, number) * UNITS[key][words[2].upper()]
+            if units[key] == 0:
+                raise ItsyError(f"{source}:{number}: {line.strip()!r} makes every value zero")
             continue
         if key in ("*NAME_MAP", "*PORTS") and net is None:
             section = key
@@ -160,7 +164,7 @@ def parse(text, source="SPEF"):
 
 def read(path):
     try:
-        text = Path(path).read_text()
+        text = read_text(path)
     except OSError as error:
         raise ItsyError(f"cannot read {path}: {error.strerror}; run make block first") from None
     return parse(text, str(path))

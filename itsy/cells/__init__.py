@@ -1,3 +1,5 @@
+import math
+import numbers
 from dataclasses import dataclass, field
 
 from itsy import ItsyError
@@ -46,3 +48,15 @@ def get(name):
     if name not in cells:
         raise ItsyError(f"unknown cell '{name}'; the library has {', '.join(cells)}")
     return cells[name]
+
+
+def check_sizes(cell, params, defaults):
+    """Refuse a size that leaves out a device, and with it perhaps the only driver of a net. A parameter whose
+    default is a whole number is a count, which must be one or more, and any other is a width or length above zero."""
+    for name, default in defaults.items():
+        value = params[name]
+        if isinstance(default, int):
+            if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+                raise ItsyError(f"{cell}: {name} must be a whole number of one or more, not {value!r}")
+        elif isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise ItsyError(f"{cell}: {name} must be above zero (um), not {value!r}")

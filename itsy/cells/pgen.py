@@ -1,5 +1,5 @@
 from itsy import ItsyError
-from itsy.cells import CellSpec, Device
+from itsy.cells import CellSpec, Device, check_sizes
 from itsy.layout.plan import Contact, Diff, Gate, Pin, Plan, draw_plan
 
 SPEC = CellSpec(
@@ -38,6 +38,7 @@ def devices(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFA
             gate_n=DEFAULTS["gate_n"], gate_p=DEFAULTS["gate_p"], buffer_n=DEFAULTS["buffer_n"],
             buffer_p=DEFAULTS["buffer_p"], buffer_fingers=DEFAULTS["buffer_fingers"], drive_n=DEFAULTS["drive_n"],
             drive_p=DEFAULTS["drive_p"], drive_fingers=DEFAULTS["drive_fingers"]):
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     nets = chain_nets(stages)
     clkd_b = nets[-1]
@@ -79,6 +80,7 @@ def plan(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFAULT
     the XOR, so the channel tracks stay free for the local nets. The NMOS of the chain and the XOR stay clear of
     the lower bus, and the PMOS of the XOR of the upper one.
     """
+    check_sizes(SPEC.name, locals(), DEFAULTS)
     nets = chain_nets(stages)
     clkd_b = nets[-1]
     chain = {"width_n": _nm(chain_n), "width_p": _nm(chain_p)}

@@ -4,7 +4,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from itsy import ItsyError, waveform
+from itsy import ItsyError, waveform, writable, write_text
 from itsy.char import clocked, spice
 from itsy.char import jobs as decks
 from itsy.char.jobs import Grid
@@ -16,9 +16,8 @@ CLOCKED = ("latch", "flop", "pulse")
 def run_job(job):
     """{block: {name: value}} of one job, or what its drive returns from a session, from its own folder. The job's
     CPU time is set once its ngspice process has ended."""
-    job.folder.mkdir(parents=True, exist_ok=True)
-    deck = job.folder / "deck.sp"
-    deck.write_text(job.deck)
+    deck = writable(job.folder) / "deck.sp"
+    write_text(deck, job.deck)
     if job.drive:
         session = spice.Session(deck)
         try:
@@ -65,6 +64,11 @@ def run_jobs(jobs, workers=None):
     if failures:
         raise ItsyError(f"{len(failures)} of {len(jobs)} characterisation jobs failed:\n  " + "\n  ".join(failures))
     return results
+
+
+def check_workers(workers):
+    if workers is not None and (not isinstance(workers, int) or workers < 1):
+        raise ItsyError(f"{workers!r} workers: give a count of one or more, or none for one worker per core")
 
 
 def plan(specs, corner, netlists, areas, work_dir, grid=Grid(), shape=waveform.FO4, starts=None):
@@ -125,6 +129,7 @@ def jobs_of(planned):
 
 def characterise(specs, corner, netlists, areas, work_dir, workers=None, grid=Grid(), shape=waveform.FO4):
     """(Liberty cells, ngspice processes, analyses) of the cells at one corner."""
+    check_workers(workers)
     planned = plan(specs, corner, netlists, areas, work_dir, grid, shape)
     results = run_jobs(jobs_of(planned), workers)
     return assemble(planned, results, corner, areas, grid), len(results), sum(job.analyses for job in jobs_of(planned))
@@ -150,6 +155,7 @@ def starting_library(starts_dir, corner):
 
 def write_libraries(specs, corners, netlists, areas, out_dir, work_dir, workers=None, grid=Grid(), starts_dir=None):
     """Characterise at every corner and write itsy_CORNER.lib for each. The jobs of every corner share one pool."""
+    check_workers(workers)
     begun = time.monotonic()
     plans = [plan(specs, corner, netlists, areas, work_dir, grid, starts=starting_library(starts_dir, corner)) for corner in corners]
     results, written = iter(run_jobs([job for planned in plans for job in jobs_of(planned)], workers)), {}
