@@ -38,7 +38,7 @@ The capture_de and pgen_de benches simulate the pulse net from this SPEF (see th
 
 The tap distance is the smaller of LU.a and LU.b in the rule table (20 um), which `itsy tap-distance` prints and `make block` hands to the flow in `ITSY_TAP_DISTANCE`. Inside the core tapcell places a TAP every two tap distances along a row and staggers neighbouring rows by one, so a diffusion is at most about one tap distance from a TAP of its own row or of the row that shares its well or substrate.
 
-tapcell puts its first TAP one tap distance into some rows and two into the others, so a row shorter than about 40 um gets none in every other row. The tapcell step therefore counts the taps of every row. The top and bottom rows get a TAP at every tap distance and are not staggered. In a first run with the bottom row unflipped, one of its TAPs sat exactly one TAP width beside a TAP of the next row, across VDD, and the pSD bands of their neighbours touched at a corner, which broke pSD.a and pSD.b. The rows therefore start flipped, and with an even number of rows both the top and the bottom row meet their neighbour across VSS.
+tapcell puts its first TAP one tap distance into some rows and two into the others, so a row shorter than about 40 um gets none in every other row. The tapcell step therefore counts the taps of every row. The top and bottom rows get a TAP at every tap distance and are not staggered. In a first run with the bottom row unflipped, one of its TAPs sat exactly one TAP width beside a TAP of the next row, across VDD, and the pSD bands of their neighbours touched at a corner, which broke pSD.a and pSD.b. The rows therefore start flipped, and with an even number of rows both the top and the bottom row meet their neighbour across VSS. The same corner later turned up in signoff's abutment check, which placed a TAP above a FILL2 with a TAP beside the FILL2 once INV_X4, BUF_X2 and TIE had joined its sample of neighbours. TAP has since drawn a pSD band, pSD.a high, along its top edge, so the implant along the row boundary stays whole at such a corner and the abutment check passes. The flipped rows and the junctions check that refuses two TAPs meeting at a corner are kept, because the routed bank was signed off with both.
 
 ## Results
 
