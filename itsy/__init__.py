@@ -17,6 +17,14 @@ def read_text(path):
         raise ItsyError(f"{path}:{line}: byte {data[error.start]:#04x} at offset {error.start} is not UTF-8 text") from None
 
 
+def read_file(path):
+    """The text of a UTF-8 file, with a file that can't be opened or decoded as a one-line error."""
+    try:
+        return read_text(path)
+    except OSError as error:
+        raise ItsyError(f"{path}: {error.strerror}") from None
+
+
 def writable(path):
     """A folder to write into, made with its parents where they are missing."""
     path = Path(path)

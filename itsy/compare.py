@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsy import ItsyError, writable
+from itsy import ItsyError, read_file, writable
 from itsy.char import jobs, spice
 from itsy.tech import kit_root
 from itsy.views import liberty
@@ -244,10 +244,7 @@ def disagreements(points, bound, misses, tolerance):
 def lef_area(path, macro):
     """Width times height in um2 from the SIZE of a LEF macro."""
     path = Path(path)
-    try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise ItsyError(f"{path}: {error.strerror}") from None
+    lines = read_file(path).split("\n")
     inside = False
     for number, line in enumerate(lines, 1):
         words = line.split()

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from itsy import ItsyError
 from itsy import cells as library
 from itsy.layout.template import Template
 from itsy.tech import RULES, load_rules
@@ -264,3 +265,17 @@ def test_check_rules_fails_on_a_table_that_no_cell_fits(tmp_path):
     table = tmp_path / "rules.csv"
     table.write_text(RULES.read_text().replace("NW.a,,0.62,", "NW.a,,2.0,"))
     refused(itsy(tmp_path, "check-rules", "--rules", table), "INV_X1 cannot be drawn with", "NW.a")
+
+
+def test_netlist_and_lef_with_a_byte_that_is_not_utf8(tmp_path):
+    from itsy import compare
+    from itsy.char import spice
+
+    netlist = tmp_path / "cell.spice"
+    netlist.write_bytes(b".subckt INV_X1 A Y VDD VSS\n* caf\xe9\n.ends INV_X1\n")
+    lef = tmp_path / "cell.lef"
+    lef.write_bytes(b"MACRO INV_X1\n  SIZE 1.44 BY 3.36 ;\n# caf\xe9\nEND INV_X1\n")
+    for read in (lambda: spice.subcircuit_ports(netlist, "INV_X1"), lambda: spice.subcircuit_statements(netlist, "INV_X1"),
+                 lambda: compare.lef_area(lef, "INV_X1")):
+        with pytest.raises(ItsyError, match=r"cell\.(spice:2|lef:3): byte 0xe9 at offset \d+ is not UTF-8 text"):
+            read()

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from itsy import ItsyError
+from itsy import ItsyError, read_file
 from itsy.tech import kit_root
 
 REPOSITORY = Path(__file__).resolve().parents[2]
@@ -142,11 +142,7 @@ def reap(process):
 def subcircuit_ports(path, name):
     """The ports of .subckt NAME in a SPICE file, in order."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ItsyError(f"{path}: {error.strerror}") from None
-    lines = text.split("\n")
+    lines = read_file(path).split("\n")
     for number, line in enumerate(lines, 1):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
@@ -164,10 +160,7 @@ def subcircuit_ports(path, name):
 def subcircuit_statements(path, name):
     """The element lines of .subckt NAME, continuation lines joined, with the line number of each."""
     path = Path(path)
-    try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise ItsyError(f"{path}: {error.strerror}") from None
+    lines = read_file(path).split("\n")
     found, inside = [], False
     for number, line in enumerate(lines, 1):
         words = line.split()
