@@ -32,6 +32,7 @@ class CellSpec:
     verilog: str = ""  # behaviour inside the module, without ports or specify
     about: str = ""
     storage: dict = field(default_factory=dict)  # Liberty latch or ff group: its kind, state names and attributes
+    bank: tuple = ()  # a multi-bit cell's bits, each {data_in, output, states}; storage is the bit characterised
 
     @property
     def ports(self):
@@ -39,8 +40,8 @@ class CellSpec:
 
 
 def known():
-    from itsy.cells import buf, detspc, eptspc, fill, inv, inv4, pgen, tap, tie
-    return {module.SPEC.name: module for module in (inv, tap, fill.FILL1, fill.FILL2, pgen, eptspc, detspc, inv4, buf, tie)}
+    from itsy.cells import buf, detspc, eptspc, eptspc4, fill, inv, inv4, pgen, tap, tie
+    return {module.SPEC.name: module for module in (inv, tap, fill.FILL1, fill.FILL2, pgen, eptspc, detspc, inv4, buf, tie, eptspc4)}
 
 
 def get(name):

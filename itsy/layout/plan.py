@@ -60,6 +60,17 @@ class Contact:
 
 
 @dataclass(frozen=True)
+class Jumper:
+    """A poly strap across the channel with a contact on each of its tracks, which joins the net's wires there.
+
+    It stays clear of both diffusion rows, so a Metal1 wire on a track between its contacts passes over it.
+    """
+
+    net: str
+    tracks: tuple
+
+
+@dataclass(frozen=True)
 class Pin:
     """A signal pin on the pin grid: a Metal1 pad on the track that holds one Via1."""
 
@@ -360,6 +371,17 @@ class Placer:
             shapes.append(self.pin_shape(left + size // 2 // grid * grid, y, net, upright))
         return shapes
 
+    def jumper_shapes(self, index, element):
+        nm, grid = self.nm, self.template.grid
+        if len(set(element.tracks)) < 2:
+            raise ItsyError(f"{self.name}: the jumper of {element.net} at element {index} needs two tracks or more")
+        left = -(nm("Cnt.a") // 2 // grid * grid)
+        heights = sorted(self.frame.track(track) for track in element.tracks)
+        shapes = [shape for y in heights for shape in self.contact_shapes(left, y, element.net, pin=False)]
+        bar = centred(left + nm("Cnt.a") // 2, nm("Gat.a"), grid)
+        shapes.append(Shape("GatPoly", Box(bar[0], heights[0], bar[1], heights[-1]), element.net))
+        return shapes
+
     def pin_shape(self, centre, y, net, upright=False):
         """The pad under a pin's via, with the via's end caps along the track or, upright, across it."""
         along, across = self.frame.pad
@@ -377,6 +399,8 @@ class Placer:
             return self.contact_shapes(left, self.frame.track(element.track), element.net, element.pin, upright)
         if isinstance(element, Pin):
             return [self.pin_shape(0, self.frame.track(element.track), element.net, upright)]
+        if isinstance(element, Jumper):
+            return self.jumper_shapes(index, element)
         raise ItsyError(f"{self.name}: element {index} is a {type(element).__name__}, which a plan cannot hold")
 
     # placement
@@ -531,6 +555,8 @@ def _touches(placer, index, element, track):
             nets.add(placer._owner(stripes, placer.frame.track(track), index)[1])
     elif isinstance(element, (Contact, Pin)) and element.track == track:
         nets.add(element.net)
+    elif isinstance(element, Jumper) and track in element.tracks:
+        nets.add(element.net)
     return nets
 
 
@@ -626,6 +652,7 @@ def _drawing(placer, name, plan, absolute, wires):
             box = placer.pin_shape(placer.origins[index], placer.frame.track(element.track), element.net,
                                    placer.upright[index]).box
             pins[element.net] = _grown_pad(template, drawing, element.net, box, placer.origins[index])
+            _bridge(template, drawing, element.net, pins[element.net])
             drawing.pin(element.net, pins[element.net], direction=plan.directions.get(element.net, "INPUT"))
     _check_area(template, drawing)
     return drawing
@@ -680,6 +707,31 @@ def _grown_pad(template, drawing, net, pad, centre):
                 drawing.add("Metal1", box, net)
                 return box
     raise ItsyError(f"{drawing.name}: no room to give the {net} pin {template.rules['M1.d']} um2")
+
+
+def _bridge(template, drawing, net, pad):
+    """Fill a gap between a pin pad and its own net's Metal1 where it is narrower than M1.b and no other piece of the
+    net covers it, which the kit's deck would flag as a notch."""
+    space = template.nm("M1.b")
+    own = [box for layer, box, owner in drawing.shapes if layer == "Metal1" and owner == net]
+    gaps = []
+    for box in own:
+        low, high = max(box.y0, pad.y0), min(box.y1, pad.y1)
+        if high > low:
+            if 0 < pad.x0 - box.x1 < space:
+                gaps.append(Box(box.x1, low, pad.x0, high))
+            elif 0 < box.x0 - pad.x1 < space:
+                gaps.append(Box(pad.x1, low, box.x0, high))
+        low, high = max(box.x0, pad.x0), min(box.x1, pad.x1)
+        if high > low:
+            if 0 < pad.y0 - box.y1 < space:
+                gaps.append(Box(low, box.y1, high, pad.y0))
+            elif 0 < box.y0 - pad.y1 < space:
+                gaps.append(Box(low, pad.y1, high, box.y0))
+    covered = [gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1)) for box in own]
+    for gap in gaps:
+        if gdstk.boolean(gdstk.rectangle((gap.x0, gap.y0), (gap.x1, gap.y1)), covered, "not"):
+            drawing.add("Metal1", gap, net)
 
 
 def _check_area(template, drawing):
