@@ -164,11 +164,19 @@ class Case:
     stop: str  # what the clock does after the last capture
     stored: int
     switched: bool  # D moves to the other value after the capture
+    bit: int = None  # of a multi-bit cell, whose bits share one instance and its clock
 
     @property
     def name(self):
-        return f"{'ep' if self.cell == 'EPTSPC_X1' else 'de'}_{self.stop.replace(' ', '_').lower()}_{self.stored}" \
-               f"_{'switched' if self.switched else 'held'}"
+        prefix = {"EPTSPC_X1": "ep", "EPTSPC4_X1": f"ep4_{self.bit}"}.get(self.cell, "de")
+        return f"{prefix}_{self.stop.replace(' ', '_').lower()}_{self.stored}_{'switched' if self.switched else 'held'}"
+
+    @property
+    def instance(self):
+        """The instance that holds the case, and for a multi-bit cell its other bits too."""
+        if self.bit is None:
+            return self.name
+        return f"ep4_{self.stop.replace(' ', '_').lower()}_{'switched' if self.switched else 'held'}"
 
     @property
     def output(self):
@@ -176,25 +184,34 @@ class Case:
 
     @property
     def clock(self):
-        return f"c_{self.name}"
+        return f"c_{self.instance}"
 
     @property
     def data(self):
         return f"d_{self.name}"
 
+    @property
+    def pins(self):
+        """The case's data and output pins of its cell."""
+        return ("D", "Q") if self.bit is None else (f"D{self.bit}", f"Q{self.bit}")
+
     def describe(self):
-        return f"{self.cell}, {self.stop}, stored {self.stored}, D {'switched' if self.switched else 'held'}"
+        bit = "" if self.bit is None else f" bit {self.bit}"
+        return f"{self.cell}{bit}, {self.stop}, stored {self.stored}, D {'switched' if self.switched else 'held'}"
 
 
+# EPTSPC4_X1 holds 0 in its even bits and 1 in its odd ones, so every bit sits beside the other value; in the
+# switched instance neighbouring D pins leave their values in opposite directions at once.
 RETENTION_CASES = tuple(Case(cell, stop, stored, switched)
                         for cell, stop in (("EPTSPC_X1", "P low"), ("DETSPC_X1", "CLK high"), ("DETSPC_X1", "CLK low"))
-                        for stored in (0, 1) for switched in (False, True))
+                        for stored in (0, 1) for switched in (False, True)) + tuple(
+    Case("EPTSPC4_X1", "P low", bit % 2, switched, bit) for switched in (False, True) for bit in range(4))
 
 
 def retention_clock(case):
     """Edges of P or CLK: two captures, the first of the other value and the last, at CAPTURE, of the stored one."""
     step = HALF_PERIOD
-    if case.cell == "EPTSPC_X1":
+    if case.cell in ("EPTSPC_X1", "EPTSPC4_X1"):
         falls = (CAPTURE - step, CAPTURE)
         return [Edge(time, rising, CLK_SLEW) for fall in falls for time, rising in ((fall - RETENTION_PULSE, True), (fall, False))]
     count = 3 if case.stop == "CLK high" else 2
@@ -226,22 +243,28 @@ def retention_stop(window=WINDOW):
 
 
 def retention_vectors(cases):
-    return ["vdd", *(net for case in cases for net in (case.clock, case.data, case.output))]
+    clocks = list(dict.fromkeys(case.clock for case in cases))
+    return ["vdd", *clocks, *(net for case in cases for net in (case.data, case.output))]
 
 
 def retention_circuit(cases, switches, cell_ports, window=WINDOW):
-    """Sources, cell and Q load of each case. switches gives each switched case's D edge in s after the capture,
-    and cell_ports each cell's ports in the netlist's order."""
-    lines = []
+    """Sources, cells and Q loads of the cases. switches gives each switched case's D edge in s after the capture,
+    and cell_ports each cell's ports in the netlist's order. The bits of a multi-bit cell share its instance."""
+    lines, instances = [], {}
     for case in cases:
         if case.cell not in cell_ports:
             raise ItsyError(f"no ports are given for {case.cell}")
-        pin = "P" if case.cell == "EPTSPC_X1" else "CLK"
-        lines += source(case.clock, case.clock, normalised(retention_clock(case), 0))
-        lines += source(case.data, case.data, retention_data(case, switches.get(case), window))
-        lines.append(instance(f"x_{case.name}", cell_ports[case.cell], case.cell,
-                              {"D": case.data, pin: case.clock, "Q": case.output, "VDD": "vdd", "VSS": "0"}))
-        lines.append(f"c{case.output} {case.output} 0 {Q_LOAD:.6g}")
+        instances.setdefault(case.instance, []).append(case)
+    for name, members in instances.items():
+        first = members[0]
+        pin = "CLK" if first.cell == "DETSPC_X1" else "P"
+        connections = {pin: first.clock, "VDD": "vdd", "VSS": "0"}
+        lines += source(first.clock, first.clock, normalised(retention_clock(first), 0))
+        for case in members:
+            lines += source(case.data, case.data, retention_data(case, switches.get(case), window))
+            connections |= dict(zip(case.pins, (case.data, case.output)))
+            lines.append(f"c{case.output} {case.output} 0 {Q_LOAD:.6g}")
+        lines.append(instance(f"x_{name}", cell_ports[first.cell], first.cell, connections))
     return lines
 
 

@@ -9,7 +9,7 @@ from itsy import ItsyError
 from itsy.bench import capture, constraints, decks, measure
 from itsy.char import spice
 
-RELATED = {"EPTSPC_X1": "P", "DETSPC_X1": "CLK"}
+RELATED = {"EPTSPC_X1": "P", "DETSPC_X1": "CLK", "EPTSPC4_X1": "P"}
 
 
 def hold_kind(case):
@@ -31,10 +31,10 @@ def holds(liberty, cases=decks.RETENTION_CASES):
     """{case: hold in ns} for each switched case, from one Liberty file."""
     switched = [case for case in cases if case.switched]
     tables = {}
-    for cell in dict.fromkeys(case.cell for case in switched):
+    for cell, data in dict.fromkeys((case.cell, case.pins[0]) for case in switched):
         kinds = sorted({hold_kind(case) for case in switched if case.cell == cell})
-        tables[cell] = constraints.read(liberty, cell, "D", RELATED[cell], kinds)
-    return {case: hold(tables[case.cell], case) for case in switched}
+        tables[cell, data] = constraints.read(liberty, cell, data, RELATED[cell], kinds)
+    return {case: hold(tables[case.cell, case.pins[0]], case) for case in switched}
 
 
 def check_temperature(log, wanted):
@@ -83,7 +83,7 @@ def main(liberty_pattern, window=decks.WINDOW, settings=None, temperature=None, 
 
 
 def report(path, heading, held, found, figures, window=decks.WINDOW):
-    lines = [heading, "cell       stop      stored  d         hold_table         hold_ps  switch_ns  held_ns"]
+    lines = [heading, "cell          stop      stored  d         hold_table         hold_ps  switch_ns  held_ns"]
     for case, time in held.items():
         if case in found:
             table = f"{hold_kind(case)} {leaving_edge(case)}"
@@ -91,6 +91,7 @@ def report(path, heading, held, found, figures, window=decks.WINDOW):
         else:
             switch = f"held      {'-':17s}  {'-':>7s}  {'-':>9s}"
         whole = " (window)" if time >= window else ""
-        lines.append(f"{case.cell:9s}  {case.stop:8s}  {case.stored:6d}  {switch}  {time * 1e9:7.4g}{whole}")
+        cell = case.cell if case.bit is None else f"{case.cell}.{case.bit}"
+        lines.append(f"{cell:12s}  {case.stop:8s}  {case.stored:6d}  {switch}  {time * 1e9:7.4g}{whole}")
     lines += [f"{name}: {value:g}" for name, value in figures.items()]
     Path(path).write_text("\n".join(lines) + "\n")

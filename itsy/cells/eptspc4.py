@@ -24,12 +24,12 @@ SPEC = CellSpec(
     about="four explicit-pulsed TSPC latches on one P pin, each transparent while P is high",
 )
 
-# The PMOS stop at 0.55 um, the widest that a four-track channel leaves. The output inverter shares the second
-# stage's island, so it takes the stages' widths.
-DEFAULTS = {"width_n": 0.56, "width_p": 0.55}
+# The PMOS stop at 0.55 um, the widest that a four-track channel leaves. The output NMOS stays at EPTSPC_X1's
+# 0.42 um: with 0.56 um, a y left part-way when P falls at the fast corner pulled Q below 90 % of the supply.
+DEFAULTS = {"width_n": 0.56, "width_p": 0.55, "out_n": 0.42}
 
 
-def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
+def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"]):
     check_sizes(SPEC.name, locals(), DEFAULTS)
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     found = []
@@ -48,19 +48,20 @@ def devices(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
             Device(f"MN3_{bit}", n, y, "P", n2, "VSS", width_n),
             Device(f"MN4_{bit}", n, n2, x, "VSS", "VSS", width_n),
             # output inverter
-            Device(f"MN5_{bit}", n, q, y, "VSS", "VSS", width_n),
+            Device(f"MN5_{bit}", n, q, y, "VSS", "VSS", out_n),
             Device(f"MP5_{bit}", p, q, y, "VDD", "VDD", width_p),
         ]
     return found
 
 
-def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
+def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULTS["out_n"]):
     """Two islands a bit on a four-track channel, with P on mid_hi from end to end.
 
     The first island is the input inverter and the first stage on one supply column, as in EPTSPC_X1. The second
     stage and the output inverter share the second island's supply column, so x has to cross y's diffusion to
     reach its gate: x takes mid_lo, and a poly jumper joins its PMOS drain there from hi. Q's drains meet through a
-    jumper too, because a Metal1 strap would cut P.
+    jumper too, because a Metal1 strap would cut P. The NMOS diffusion steps down to the output inverter's width in
+    the middle of the shared supply column.
     """
     check_sizes(SPEC.name, locals(), DEFAULTS)
     elements = []
@@ -76,7 +77,7 @@ def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"]):
 
         # second stage and output inverter
         elements += [Diff(y, y, n_to="lo", p_to="hi"),
-                     Gate("P", None, at=("mid_hi",)), Diff("~", "~"), Gate(x, x, at=("mid_lo",)), Diff("VSS", "VDD"),
+                     Gate("P", None, at=("mid_hi",)), Diff("~", "~"), Gate(x, x, at=("mid_lo",)), Diff("VSS", "VDD", step_n=_nm(out_n)),
                      Gate(y, y, at=("lo", "hi")), Diff(q, q, n_to="lo", p_to="hi"), Jumper(q, ("lo", "hi")), Pin(q, "hi"),
                      Diff(None, None)]
     return Plan(elements, width_n=_nm(width_n), width_p=_nm(width_p), channel=4,

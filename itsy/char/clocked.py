@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import math
 import re
@@ -62,7 +63,11 @@ class Kind:
 
 def kind_of(spec):
     if spec.kind == "latch":
-        return Kind(spec.storage["data_in"], spec.storage["enable"], spec.outputs[0])
+        data = spec.storage["data_in"]
+        outputs = [bit["output"] for bit in spec.bank if bit["data_in"] == data] if spec.bank else [spec.outputs[0]]
+        if len(outputs) != 1:
+            raise ItsyError(f"{spec.name}: {len(outputs)} bits take {data}, not one")
+        return Kind(data, spec.storage["enable"], outputs[0])
     if spec.kind == "flop":
         return Kind(spec.storage["next_state"], spec.storage["clocked_on"], spec.outputs[0])
     if spec.kind == "pulse":
@@ -642,7 +647,9 @@ def leakage_states(spec, kind):
             capture = Edge(0.0, QUICK, bool(clock))
             drives = {kind.clock: Drive(1 - clock, (capture,)),
                       kind.data: Drive(stored, (Edge(capture.ends + GAP + QUICK * 2, QUICK, bool(data)),) if data != stored else ())}
-        levels = {pin: {kind.data: data, kind.clock: clock}[pin] for pin in spec.inputs} | {kind.output: stored}
+        # The other bits of a multi-bit cell take 0, which every pulse of the state's run stores.
+        levels = {pin: {kind.data: data, kind.clock: clock}.get(pin, 0) for pin in spec.inputs}
+        levels |= {pin: 0 for pin in spec.outputs} | {kind.output: stored}
         found.append((when(levels), drives, stored))
     return found
 
@@ -910,5 +917,22 @@ def cell(spec, results, grid, area):
             energies.append((rise[2], fall[2]))
         # Both edges take the bit, and they come in turn, so each output edge's energy is the mean of the two.
         output.internal_power.append(liberty.Power(kind.clock, *(mean_table(energies[0][k], energies[1][k]) for k in (0, 1))))
-    made.pins = [{pin.name: pin for pin in (data, clock)}[name] for name in spec.inputs] + [output]
+    made.pins = [data, clock, output]
+    if spec.bank:
+        made.pins, made.storage, made.bank = bank_pins(spec, kind, data, clock, output), None, [
+            dict(spec.storage) | bit for bit in spec.bank]
+    made.pins = [next(pin for pin in made.pins if pin.name == name) for name in (*spec.inputs, *spec.outputs)]
     return made
+
+
+def bank_pins(spec, kind, data, clock, output):
+    """The pins of a multi-bit cell, every bit with the tables of the one characterised."""
+    pins = [clock]
+    for bit in spec.bank:
+        renamed = {kind.data: bit["data_in"], kind.output: bit["output"]}
+        pins.append(dataclasses.replace(data, name=bit["data_in"]))
+        timings = [dataclasses.replace(timing, related_pin=renamed.get(timing.related_pin, timing.related_pin)) for timing in output.timing]
+        powers = [dataclasses.replace(power, related_pin=renamed.get(power.related_pin, power.related_pin)) for power in output.internal_power]
+        pins.append(dataclasses.replace(output, name=bit["output"], function=spec.functions[bit["output"]], timing=timings,
+                                        internal_power=powers))
+    return pins

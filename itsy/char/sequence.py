@@ -8,6 +8,8 @@ from itsy.char import spice
 from itsy.char.jobs import GROUND, MAX_STEP, OPTIONS, SUPPLY, TAIL, node, seconds
 
 END_SHARE = 0.1  # an output ends right within this share of the swing from its rail
+RELTOL = float(re.search(r"reltol=(\S+)", OPTIONS)[1])
+RETRY_RELTOL = RELTOL / 10
 
 
 @dataclass(frozen=True)
@@ -118,6 +120,7 @@ def held_states(spec, netlist, corner, states):
         lines.append(f"xs{k} {' '.join(f's{k}_{node(port)}' for port in ports)} {spec.name}")
         lines += [f"vpower{k} s{k}_{node(SUPPLY)} 0 {corner.vdd:g}", f"vground{k} s{k}_{node(GROUND)} 0 0"]
         lines += [f"vin{k}_{node(pin)} s{k}_{node(pin)} 0 {level * corner.vdd:g}" for pin, level in levels.items()]
+        lines += [f"vin{k}_{node(pin)} s{k}_{node(pin)} 0 0" for pin in spec.inputs if pin not in levels]
         for net, volts in nets.items():
             inner = net.removeprefix("xdut.")
             lines.append(f".nodeset v({f'xs{k}.{inner}' if net.startswith('xdut.') else f's{k}_{inner}'})={volts:.6g}")
@@ -135,7 +138,15 @@ def commands(run, corner):
 
 
 def measure(session, run, corner):
-    return session.ask(commands(run, corner), run.names(), run.may_fail)
+    """The run's values. ngspice can stop a transient on "Timestep too small" at an input's breakpoint by numerical
+    chance (EPTSPC4_X1's first P to Q3 point), so such a run is tried once more with a tighter reltol, and only then fails."""
+    try:
+        return session.ask(commands(run, corner), run.names(), run.may_fail)
+    except ItsyError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    return session.ask([f"option reltol={RETRY_RELTOL:g}", *commands(run, corner), f"option reltol={RELTOL:g}"], run.names(),
+                       run.may_fail)
 
 
 # Measures, each named; times in s

@@ -315,8 +315,9 @@ class Session:
             self.process.stdin.flush()
         except (BrokenPipeError, OSError):
             raise ItsyError(f"{self.deck}: ngspice stopped; see {self.folder / 'ngspice.log'}") from None
-        found = {}
+        found, failure = {}, None
         where = f"{self.folder / 'ngspice.log'}, block {self.blocks}"
+        # The block is read to its mark even after an error, so that the session can take the next one.
         while True:
             line = self.lines.get()
             if line is None:
@@ -325,25 +326,32 @@ class Session:
             line = line.strip()
             if line == mark:
                 break
+            if failure:
+                continue
             if (count := over_limit(line)) is not None:
-                raise ItsyError(f"{where}: a transient ran past its limit of {count} time points")
+                failure = f"{where}: a transient ran past its limit of {count} time points"
+                continue
             if failed := MEASURE_FAILED.match(line):
                 name = (failed[1] or failed[2]).lower()
                 if name not in may_fail:
-                    raise ItsyError(f"{where}: the measure {name} failed")
+                    failure = f"{where}: the measure {name} failed"
                 found.setdefault(name, None)
                 continue
             if ERROR_LINE.search(line) or (missing := NOT_AVAILABLE.search(line)) and missing[1].lower() not in may_fail:
-                raise ItsyError(f"{where}: ngspice reported {line!r}")
+                failure = f"{where}: ngspice reported {line!r}"
+                continue
             match = VALUE_LINE.match(line)
             if not match or match[1].lower() not in names:
                 continue
             key = match[1].lower()
             if not re.fullmatch(NUMBER, match[2]) or not math.isfinite(float(match[2])):
-                raise ItsyError(f"{where}: {key} is {match[2]!r}, not a number")
-            if found.get(key) is not None:
-                raise ItsyError(f"{where}: {key} is given twice")
-            found[key] = float(match[2])
+                failure = f"{where}: {key} is {match[2]!r}, not a number"
+            elif found.get(key) is not None:
+                failure = f"{where}: {key} is given twice"
+            else:
+                found[key] = float(match[2])
+        if failure:
+            raise ItsyError(failure)
         if missing := [name for name in names if name not in found]:
             raise ItsyError(f"{where}: no {', '.join(missing)}")
         return found

@@ -20,7 +20,9 @@ class Diff:
     """A diffusion column. Each row holds a net (contacted), "~" (diffusion without contact) or None.
 
     n_to and p_to name the channel track that the row's contact strip runs to; strap joins both strips
-    across the channel. width_n and width_p (nm) set the width of the island that holds the column.
+    across the channel. width_n and width_p (nm) set the width of the island that holds the column. step_n and
+    step_p (nm) give the island another width from the middle of this column on; the column's contacts keep to the
+    narrower of the two, and both edges of the island on the channel side stay in line.
     """
 
     n: str = None
@@ -30,6 +32,8 @@ class Diff:
     strap: bool = False
     width_n: int = None
     width_p: int = None
+    step_n: int = None
+    step_p: int = None
 
 
 @dataclass(frozen=True)
@@ -94,9 +98,11 @@ class Shape:
     net: str = None
     island: tuple = None  # (row, number) of an Activ footprint or of the diffusion a gate crosses
     row: str = None
+    segment: tuple = ()  # the stretch of one width within each island, for the diffusion drawn
 
     def moved(self, dx):
-        return Shape(self.layer, Box(self.box.x0 + dx, self.box.y0, self.box.x1 + dx, self.box.y1), self.net, self.island, self.row)
+        return Shape(self.layer, Box(self.box.x0 + dx, self.box.y0, self.box.x1 + dx, self.box.y1), self.net, self.island, self.row,
+                     self.segment)
 
 
 class Frame:
@@ -197,6 +203,29 @@ def _islands(plan):
     return member, widths
 
 
+def _stretches(plan, member, widths):
+    """{(row, element index): (width left of the column's middle, width right of it, segment of each side)} of every
+    column of an island, where step_n and step_p change the width on the way."""
+    found, current, segment = {}, {}, {}
+    for index, element in enumerate(plan.elements):
+        for row in ("n", "p"):
+            if (row, index) not in member:
+                continue
+            island = member[row, index]
+            if current.get(row, (None,))[0] != island:
+                current[row] = (island, widths[row, island])
+                segment[row] = 0
+            width = current[row][1]
+            step = getattr(element, f"step_{row}", None) if isinstance(element, Diff) else None
+            if step is not None and step != width:
+                found[row, index] = (width, step, (segment[row], segment[row] + 1))
+                current[row] = (island, step)
+                segment[row] += 1
+            else:
+                found[row, index] = (width, width, (segment[row], segment[row]))
+    return found
+
+
 class Placer:
     """Places the plan's elements left to right, each as far left as the rules allow."""
 
@@ -204,7 +233,9 @@ class Placer:
         self.template, self.plan, self.name = template, plan, name
         self.frame = Frame(template, plan)
         self.member, self.widths = _islands(plan)
-        self.bands = {key: self.frame.band(key[0], width) for key, width in self.widths.items()}
+        self.stretches = _stretches(plan, self.member, self.widths)
+        self.bands = {(row, width): self.frame.band(row, width) for (row, _), (left, right, _) in self.stretches.items()
+                      for width in (left, right)}
         self.placed = []  # absolute shapes
         self.origins = []
         self.spacing = self._spacing()
@@ -229,8 +260,15 @@ class Placer:
                 ("diffcont", "polycont"): nm("Cnt.b"), ("diffcont", "GatPoly"): nm("Cnt.f"),
                 ("polycont", "Activ"): nm("Cnt.e"), ("GatPoly", "Activ"): nm("Gat.d"), ("Activ", "Activ"): nm("Act.b")}
 
-    def band(self, row, index):
-        return self.bands[row, self.member[row, index]]
+    def band(self, row, index, side=None):
+        """(low, high) of the island at a column: the narrower side of a step, or the side named (0 left, 1 right)."""
+        left, right, _ = self.stretches[row, index]
+        if side is None:
+            return max((self.bands[row, left], self.bands[row, right]), key=lambda band: band[0] if row == "n" else -band[1])
+        return self.bands[row, (left, right)[side]]
+
+    def segments(self, row, index):
+        return self.stretches[row, index][2]
 
     # shapes of each element, relative to its origin
     def strip(self, index, row, net):
@@ -261,8 +299,29 @@ class Placer:
             extra = length - metal.height
             metal = Box(left, metal.y0, right, metal.y1 + extra) if row == "n" else Box(left, metal.y0 - extra, right, metal.y1)
         island = (row, self.member[row, index])
-        activ = Shape("Activ", Box(-nm("Cnt.c"), low, nm("Cnt.a") + nm("Cnt.c"), high), island=island, row=row)
-        return shapes + [activ], metal
+        middle = self.step_at(row, index)
+        activ = []
+        for side, (x0, x1) in enumerate(((-nm("Cnt.c"), middle), (middle, nm("Cnt.a") + nm("Cnt.c")))):
+            low, high = self.band(row, index, side)
+            activ.append(Shape("Activ", Box(x0, low, x1, high), island=island, row=row, segment=self.segments(row, index)[side]))
+        return shapes + activ, metal
+
+    def step_at(self, row, index):
+        """x of a step in the island's width within a contacted column, from the left edge of its contacts. The wider
+        side must reach Act.c past its own gate, and the narrower side's gate must keep Gat.d from the wider side."""
+        nm, grid = self.nm, self.template.grid
+        left, right, _ = self.stretches[row, index]
+        if left == right:
+            return nm("Cnt.a") // 2 // grid * grid
+        if left > right:
+            step, limit = up(nm("Act.c") - nm("Cnt.f"), grid), nm("Cnt.a") + nm("Cnt.f") - nm("Gat.d")
+            fits = step <= limit
+        else:
+            step, limit = (nm("Cnt.a") + nm("Cnt.f") - nm("Act.c")) // grid * grid, nm("Gat.d") - nm("Cnt.f")
+            fits = step >= limit
+        if not fits:
+            raise ItsyError(f"{self.name}: the step in width at element {index} leaves no room for Act.c and Gat.d")
+        return step
 
     def diff_shapes(self, index, element):
         nm = self.nm
@@ -272,10 +331,11 @@ class Placer:
             if net == OPEN and (row, index) in self.member:
                 low, high = self.band(row, index)
                 island = (row, self.member[row, index])
+                segment = self.segments(row, index)[0]
                 if _first_of_island(self, row, index):
-                    shapes.append(Shape("Activ", Box(0, low, 1, high), island=island, row=row))
+                    shapes.append(Shape("Activ", Box(0, low, 1, high), island=island, row=row, segment=segment))
                 elif _last_of_island(self, row, index):
-                    shapes.append(Shape("Activ", Box(-1, low, 0, high), island=island, row=row))
+                    shapes.append(Shape("Activ", Box(-1, low, 0, high), island=island, row=row, segment=segment))
             if net in (None, OPEN):
                 continue
             found, metal = self.strip(index, row, net)
@@ -350,7 +410,8 @@ class Placer:
         for row, net, low, high in self.gate_poly(index, element):
             crossed = tuple((key, self.member[key, index]) for key in ("n", "p") if (key, index) in self.member
                             and (row == key or row == "both"))
-            shapes.append(Shape("GatPoly", Box(0, low, width, high), net, island=crossed, row=row))
+            channels = tuple((self.segments(key, index)[0], *self.band(key, index)) for key, _ in crossed)
+            shapes.append(Shape("GatPoly", Box(0, low, width, high), net, island=crossed, row=row, segment=channels))
         stripes = self.gate_poly(index, element)
         for track in element.at:
             y = self.frame.track(track)
@@ -615,13 +676,15 @@ def _drawing(placer, name, plan, absolute, wires):
         shapes.append(_wire_shape(placer, wires, absolute, net, track))
 
     # islands
+    # Each stretch of one width within an island is drawn as its own box, and the boxes of an island abut.
     activ = {}
     for shape in shapes:
         if shape.layer == "Activ":
-            activ[shape.island] = activ[shape.island].hull(shape.box) if shape.island in activ else shape.box
+            key = (shape.island, shape.segment)
+            activ[key] = activ[key].hull(shape.box) if key in activ else shape.box
         elif shape.layer == "GatPoly" and shape.island:
-            for key in shape.island:
-                low, high = placer.bands[key]
+            for island, (segment, low, high) in zip(shape.island, shape.segment):
+                key = (island, segment)
                 channel = Box(shape.box.x0, low, shape.box.x1, high)
                 activ[key] = activ[key].hull(channel) if key in activ else channel
 
@@ -630,15 +693,19 @@ def _drawing(placer, name, plan, absolute, wires):
         keep = {"Activ": template.side_activ(shape.row == "p"), "GatPoly": template.side_gate(shape.row in ("p", "both")),
                 "Metal1": template.half("M1.b")}.get(shape.layer, 0)
         right = max(right, shape.box.x1 + keep)
-    for key, box in activ.items():
-        right = max(right, box.x1 + template.side_activ(key[0] == "p"))
+    for (island, _), box in activ.items():
+        right = max(right, box.x1 + template.side_activ(island[0] == "p"))
     width = sites(right)
     drawing = template.frame(name, width)
     template.wells(drawing)
 
-    for key, box in sorted(activ.items()):
-        if box.width * box.height < template.area("Act.d"):
-            raise ItsyError(f"{name}: a diffusion island of {box.width} x {box.height} nm is below Act.d; widen its devices")
+    areas = {}
+    for (island, _), box in activ.items():
+        areas[island] = areas.get(island, 0) + box.width * box.height
+    for island, area in sorted(areas.items()):
+        if area < template.area("Act.d"):
+            raise ItsyError(f"{name}: a diffusion island of {area / 1e6:.4f} um2 is below Act.d; widen its devices")
+    for _, box in sorted(activ.items()):
         drawing.add("Activ", box)
     layers = {"diffcont": "Cont", "polycont": "Cont", "GatPoly": "GatPoly", "Metal1": "Metal1"}
     for shape in shapes:

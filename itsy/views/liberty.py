@@ -104,6 +104,11 @@ class Cell:
     leakage: dict = field(default_factory=dict)  # {when: pW}; a cell with no inputs has one state, under ""
     pins: list = field(default_factory=list)
     storage: dict = None  # {"group": latch or ff, "states": (IQ, IQN), and the group's attributes}
+    bank: list = field(default_factory=list)  # a multi-bit cell's storage groups, one a bit, in place of storage
+
+    @property
+    def storages(self):
+        return self.bank or ([self.storage] if self.storage else [])
 
     @property
     def cell_leakage(self):
@@ -208,8 +213,8 @@ def _cell(cell):
                 lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
     for pin in cell.pins:
         lines += _pin(pin)
-    if cell.storage:
-        lines += _storage(cell.storage)
+    for storage in cell.storages:
+        lines += _storage(storage)
     return lines + ["  }"]
 
 
@@ -455,13 +460,14 @@ def _read_timing(group, where):
 
 
 def _read_storage(cell, where):
+    """[storage] of a cell: none, one, or one a bit of a multi-bit cell, which are all of one kind with their own states."""
     groups = [group for group in cell.groups if group.kind in STORAGE_KEYS]
-    if len(groups) > 1:
-        raise ItsyError(f"{where}:{cell.line}: cell {cell.name} has {len(groups)} latch and ff groups, not one")
-    if not groups:
-        return None
-    group = groups[0]
-    return {"group": group.kind, "states": tuple(group.arguments)} | {key: group.get(key) for key in STORAGE_KEYS[group.kind] if key in group.attributes}
+    states = [state for group in groups for state in group.arguments]
+    if len({group.kind for group in groups}) > 1 or len(set(states)) < len(states):
+        raise ItsyError(f"{where}:{cell.line}: cell {cell.name} has {len(groups)} latch and ff groups, of two kinds or "
+                        "with states in common")
+    return [{"group": group.kind, "states": tuple(group.arguments)}
+            | {key: group.get(key) for key in STORAGE_KEYS[group.kind] if key in group.attributes} for group in groups]
 
 
 def load(path):
@@ -483,7 +489,11 @@ def load_text(source, where="liberty"):
             cell.leakage[leakage.get("when", "")] = float_of(leakage, "value", where)
         if not cell.leakage and "cell_leakage_power" in group.attributes:
             cell.leakage[""] = float_of(group, "cell_leakage_power", where)
-        cell.storage = _read_storage(group, where)
+        storages = _read_storage(group, where)
+        if len(storages) == 1:
+            cell.storage = storages[0]
+        else:
+            cell.bank = storages
         for pin_group in group.all("pin"):
             pin = Pin(pin_group.name, pin_group.get("direction", ""), pin_group.get("function"), clock=pin_group.get("clock") == "true")
             for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):

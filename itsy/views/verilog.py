@@ -43,8 +43,20 @@ def _path(cell, pin, timing):
     edge = {"rising_edge": "posedge", "falling_edge": "negedge"}.get(timing.timing_type)
     if edge is None:
         raise ItsyError(f"{cell.name}: {timing.timing_type} from {timing.related_pin} to {pin.name} has no specify path here")
-    data = (cell.storage or {}).get("data_in") or (cell.storage or {}).get("next_state")
+    data = _data_of(cell, pin)
     return f"({edge} {timing.related_pin} => ({pin.name} +: {data}))" if data else f"({edge} {timing.related_pin} => {pin.name})"
+
+
+def _data_of(cell, pin):
+    """The data pin of the storage group that drives an output: the only one, or in a multi-bit cell the bit whose
+    state the output's function names."""
+    storages = cell.storages
+    if cell.bank:
+        storages = [storage for storage in cell.bank if pin.function in storage["states"]]
+        if len(storages) != 1:
+            raise ItsyError(f"{cell.name}: {len(storages)} storage groups hold the state {pin.function} of {pin.name}, not one")
+    storage = storages[0] if storages else {}
+    return storage.get("data_in") or storage.get("next_state")
 
 
 def _checks(cell, pin, library):
