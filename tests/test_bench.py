@@ -214,15 +214,20 @@ def test_a_case_wrong_from_the_start_holds_for_no_time():
 
 
 def test_retention_cases_cover_both_bits_both_data_and_each_stop():
-    assert {(case.cell, case.stop, case.stored, case.switched) for case in decks.RETENTION_CASES} == \
+    single = [case for case in decks.RETENTION_CASES if case.bit is None]
+    assert {(case.cell, case.stop, case.stored, case.switched) for case in single} == \
         {(cell, stop, stored, switched) for cell, stop in (("EPTSPC_X1", "P low"), ("DETSPC_X1", "CLK high"), ("DETSPC_X1", "CLK low"))
          for stored in (0, 1) for switched in (False, True)}
+    banked = [case for case in decks.RETENTION_CASES if case.bit is not None]
+    assert {(case.cell, case.stop, case.bit, case.stored, case.switched) for case in banked} == \
+        {("EPTSPC4_X1", "P low", bit, bit % 2, switched) for bit in range(4) for switched in (False, True)}
+    assert len({case.instance for case in banked}) == 2 and len({case.name for case in decks.RETENTION_CASES}) == len(decks.RETENTION_CASES)
 
 
 # Retention holds
 
 SWITCHED = [case for case in decks.RETENTION_CASES if case.switched]
-PORTS = {name: cells.get(name).SPEC.ports for name in ("EPTSPC_X1", "DETSPC_X1")}
+PORTS = {name: cells.get(name).SPEC.ports for name in ("EPTSPC_X1", "DETSPC_X1", "EPTSPC4_X1")}
 # (rise, fall) of each stop's hold table in the test Liberty at 50 ps on both pins
 TEST_HOLDS = {"P low": (0.04, 0.05), "CLK high": (0.025, 0.03), "CLK low": (0.04, 0.05)}
 

@@ -107,7 +107,7 @@ SPEC = library.get("EPTSPC4_X1").SPEC
 
 def test_the_bit_farthest_from_the_p_pin_is_characterised():
     kind = clocked.kind_of(SPEC)
-    assert (kind.data, kind.clock, kind.output) == ("D3", "P", "Q3")
+    assert (kind.data, kind.clock, kind.output) == ("D0", "P", "Q0")
     import dataclasses
     lost = dataclasses.replace(SPEC, storage=dict(SPEC.storage, data_in="D7"))
     with pytest.raises(ItsyError, match="0 bits take D7"):
@@ -120,8 +120,8 @@ def test_leakage_states_name_every_pin_with_the_other_bits_at_zero():
     for when, _, stored in states:
         terms = when.split("&")
         assert {term.lstrip("!") for term in terms} == {*SPEC.inputs, *SPEC.outputs}
-        assert {f"!D{bit}" for bit in range(3)} | {f"!Q{bit}" for bit in range(3)} <= set(terms)
-        assert ("Q3" if stored else "!Q3") in terms
+        assert {f"!D{bit}" for bit in range(1, 4)} | {f"!Q{bit}" for bit in range(1, 4)} <= set(terms)
+        assert ("Q0" if stored else "!Q0") in terms
 
 
 def table(value):
@@ -129,12 +129,12 @@ def table(value):
 
 
 def test_every_bit_takes_the_tables_of_the_one_characterised():
-    data = liberty.Pin("D3", "input", capacitance=0.001)
+    data = liberty.Pin("D0", "input", capacitance=0.001)
     clock = liberty.Pin("P", "input", capacitance=0.004, clock=True)
-    output = liberty.Pin("Q3", "output", "IQ3")
-    output.timing = [liberty.Timing("D3", "positive_unate", table(0.2), table(0.03), table(0.21), table(0.02)),
+    output = liberty.Pin("Q0", "output", "IQ0")
+    output.timing = [liberty.Timing("D0", "positive_unate", table(0.2), table(0.03), table(0.21), table(0.02)),
                      liberty.Timing("P", "non_unate", table(0.15), table(0.03), table(0.18), table(0.02), "rising_edge")]
-    output.internal_power = [liberty.Power("D3", table(1.0), table(2.0)), liberty.Power("P", table(3.0), table(4.0))]
+    output.internal_power = [liberty.Power("D0", table(1.0), table(2.0)), liberty.Power("P", table(3.0), table(4.0))]
     pins = {pin.name: pin for pin in clocked.bank_pins(SPEC, clocked.kind_of(SPEC), data, clock, output)}
     assert set(pins) == {*SPEC.inputs, *SPEC.outputs}
     for bit in range(BITS):
@@ -144,7 +144,7 @@ def test_every_bit_takes_the_tables_of_the_one_characterised():
         assert [power.related_pin for power in copy.internal_power] == [f"D{bit}", "P"]
         assert copy.timing[0].cell_rise == table(0.2)
         assert pins[f"D{bit}"].capacitance == 0.001
-    assert output.timing[0].related_pin == "D3"
+    assert output.timing[0].related_pin == "D0"
 
 
 def bank_cell():
@@ -264,3 +264,46 @@ def test_a_step_with_no_room_for_its_rules_fails():
     rules = RULES.replaced(Act_c=0.40)
     with pytest.raises(ItsyError, match="leaves no room for Act.c and Gat.d"):
         draw_plan(Template(rules), "TIGHT", stepped(420))
+
+
+# a setup raised where no hold keeps the bit
+
+@pytest.mark.parametrize("threshold", [1, 2, 37, 64, 65, 1000])
+def test_least_above_finds_the_least_passing_value(threshold):
+    calls = []
+
+    def passes(ps):
+        calls.append(ps)
+        return ps >= 78 + threshold
+
+    assert clocked.least_above(passes, 78) == 78 + threshold
+    assert len(calls) <= 2 * threshold.bit_length() + 2
+
+
+def test_a_window_with_no_hold_raises_its_setup_and_searches_again(monkeypatch):
+    arrival = {(0, 0): 78, (0, 1): 80}
+    raised = []
+
+    class Probe:
+        def __init__(self, *args):
+            self.arrival = args[7]
+            self.failed = False
+
+        def point_at(self, point, data_slew, clock_slew):
+            return point
+
+        def later_arrival(self, point, data_slew, clock_slew):
+            raised.append(point)
+            self.arrival[point] += 12
+
+    def searched(judges_at, slews, start, previous=None):
+        for point in ((0, 0), (0, 1)):
+            if judges_at(*point) == (0, 1) and arrival[0, 1] < 90:
+                raise clocked.NotTaken((0, 1), "not taken")
+        return {point: 5 for point in arrival}
+
+    monkeypatch.setattr(clocked, "WindowProbe", Probe)
+    monkeypatch.setattr(clocked, "searched_table", searched)
+    found = clocked.window_table(None, "latch", None, None, 0.001, None, "here", arrival, None, slews=(0.01, 0.1))
+    assert found == {(0, 0): 5, (0, 1): 5}
+    assert raised == [(0, 1)] and arrival == {(0, 0): 78, (0, 1): 92}

@@ -3,8 +3,8 @@ from itsy.layout.plan import Diff, Gate, Jumper, Pin, Plan, draw_plan
 
 BITS = 4
 
-# Bit 3 lies farthest from the P pin, so it is the bit that we characterise, and every bit takes its tables.
-CHARACTERISED = BITS - 1
+# Bit 0 lies farthest from the P pin, so it is the bit that we characterise, and every bit takes its tables.
+CHARACTERISED = 0
 
 SPEC = CellSpec(
     name="EPTSPC4_X1",
@@ -71,8 +71,6 @@ def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULT
         # input inverter and first stage
         elements += [Diff(db, db, n_to="lo", p_to="hi"), Gate(d, d, at=("mid_lo",)), Pin(d, "mid_lo"), Diff("VSS", "VDD"),
                      Gate(db, db, at=("lo", "hi")), Diff("~", "~"), Gate("P", None, at=("mid_hi",))]
-        if bit == 0:
-            elements.append(Pin("P", "mid_hi"))
         elements += [Diff(x, x, n_to="mid_lo", p_to="hi"), Jumper(x, ("mid_lo", "hi")), Diff(None, None)]
 
         # second stage and output inverter
@@ -80,6 +78,10 @@ def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULT
                      Gate("P", None, at=("mid_hi",)), Diff("~", "~"), Gate(x, x, at=("mid_lo",)), Diff("VSS", "VDD", step_n=_nm(out_n)),
                      Gate(y, y, at=("lo", "hi")), Diff(q, q, n_to="lo", p_to="hi"), Jumper(q, ("lo", "hi")), Pin(q, "hi"),
                      Diff(None, None)]
+        # The P pin sits in the last bit past its y gate, so that the P wire reaches over Q3 as it does over the
+        # other outputs. Without it, Q3 rose 6 % sooner than Q0 to Q2 at 1 fF.
+        if bit == BITS - 1:
+            elements.insert(-5, Pin("P", "mid_hi"))
     return Plan(elements, width_n=_nm(width_n), width_p=_nm(width_p), channel=4,
                 directions={f"Q{bit}": "OUTPUT" for bit in range(BITS)})
 

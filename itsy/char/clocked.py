@@ -28,6 +28,7 @@ CLOCKED_SETTLE = 0.5e-9  # s
 # so a hold run goes on this long after its last edge. Later flips are not seen.
 HOLD_WINDOW = 2e-9  # s
 LATEST_HOLD = 3000  # ps, beyond which such a search stops, rather than simulate ever longer runs
+RAISE_LIMIT = 3000  # ps, the latest arrival that a setup raised for its window may take
 PULSE_DRIVE = 8  # a pulse generator's output stage against an X1 inverter's, for its settling time
 PULSE_WINDOW = 1.5e-9  # s from the clock edge by which a pulse has passed at every corner; a later one fails the run
 LEAKAGE_SETTLE = 2e-9  # s that a state is held before its nets are read for its operating point
@@ -481,14 +482,47 @@ class WindowProbe(Probe):
         if ps + arrival < 1:
             return False, None, True
         if ps > LATEST_HOLD:
-            raise ItsyError(f"{self.where}: the data arriving at its setup of {arrival} ps is not taken even when it "
-                            f"stays {LATEST_HOLD} ps past the edge")
+            raise NotTaken(point, f"{self.where}: the data arriving at its setup of {arrival} ps is not taken even when "
+                                  f"it stays {LATEST_HOLD} ps past the edge")
         reference = self.reference_probe.reference(data_slew, clock_slew)
         run, edge = self.make(ps, data_slew, clock_slew, (reference, None if quick else HOLD_WINDOW), arrival)
         return self.judged(measure(self.session, run, self.corner), edge, 1 - self.constraint.edge, reference, quick)
 
     def point_at(self, point, data_slew, clock_slew):
         return Judges(lambda ps, quick: self.passes_at(point, ps, data_slew, clock_slew, quick))
+
+    def later_arrival(self, point, data_slew, clock_slew):
+        """Raise the arrival of a point to the least ps at which the data staying LATEST_HOLD ps past the edge is taken."""
+        def taken(arrival):
+            if arrival > RAISE_LIMIT:
+                raise ItsyError(f"{self.where}: the data is not taken at any arrival up to {RAISE_LIMIT} ps that stays "
+                                f"{LATEST_HOLD} ps past the edge")
+            reference = self.reference_probe.reference(data_slew, clock_slew)
+            run, edge = self.make(LATEST_HOLD, data_slew, clock_slew, (reference, HOLD_WINDOW), arrival)
+            return self.judged(measure(self.session, run, self.corner), edge, 1 - self.constraint.edge, reference, False)[0]
+
+        self.arrival[point] = least_above(taken, self.arrival[point])
+
+
+def least_above(passes, failed):
+    """The least whole ps above failed that passes, where every later value passes too: the step doubles from 1 ps
+    until a value passes, and the last step is then halved down to 1 ps."""
+    step = 1
+    while not passes(failed + step):
+        failed, step = failed + step, step * 2
+    passed = failed + step
+    while passed - failed > 1:
+        middle = (failed + passed) // 2
+        failed, passed = (failed, middle) if passes(middle) else (middle, passed)
+    return passed
+
+
+class NotTaken(ItsyError):
+    """A window whose data, arriving at its setup, no hold lets the cell take."""
+
+    def __init__(self, point, message):
+        super().__init__(message)
+        self.point = point
 
 
 def least_passing(judges, start, step, slope=None, known=None, quick=True):
@@ -570,12 +604,21 @@ def window_table(session, cell_kind, kind, hold, load, corner, where, arrival, r
     timed against the setup's Probe reference. The window is timed so because its arrival sits on that run's 10 %
     limit."""
     probe = WindowProbe(session, cell_kind, kind, hold, load, corner, where, arrival, reference)
-    return searched_table(lambda i, j: probe.point_at((i, j), slews[i] * 1e-9, slews[j] * 1e-9), slews, (0, COLD_STEP), previous=previous)
+    # Where the data leaving after the edge upsets a bit that its setup only just took, the setup of that point is
+    # raised in arrival until some hold takes it, and the table is searched again (EPTSPC4_X1 at the fast corner).
+    while True:
+        try:
+            return searched_table(lambda i, j: probe.point_at((i, j), slews[i] * 1e-9, slews[j] * 1e-9), slews, (0, COLD_STEP),
+                                  previous=previous)
+        except NotTaken as missed:
+            i, j = missed.point
+            probe.later_arrival(missed.point, slews[i] * 1e-9, slews[j] * 1e-9)
 
 
 def setup_and_hold(session, cell_kind, kind, setup, hold, grid, corner, where, slews=CONSTRAINT_SLEWS, starts=None):
     """{table name: {(i, j): ps}}: a setup, and the hold of the other data edge at the same clock edge, the later of
-    the hold with the data arriving at that setup and the hold on its own. Searches start from starts {table name:
+    the hold with the data arriving at that setup and the hold on its own. A setup that no hold lets the cell keep is
+    raised until one does (window_table). Searches start from starts {table name:
     {(i, j): ps}} where it holds a point; the window from the hold, which it is wherever it is the later."""
     load, starts = grid.loads[0], starts or {}
     arrival, reference = constraint_table(session, cell_kind, kind, setup, grid, corner, f"{where}, {setup.name}", slews,

@@ -85,6 +85,232 @@ library (itsy_typ_1p20V_25C) {
       function : "IQ";
     }
   }
+  /* EPTSPC4_X1 with the tables of EPTSPC_X1 at every bit */
+  cell (EPTSPC4_X1) {
+    area : 40;
+    pin (D0) {
+      direction : input;
+      /* setup_falling: rise (0.04, 0.2, 0.1), fall (0.05, 0.2, 0.1) */
+      timing () {
+        related_pin : "P";
+        timing_type : setup_falling;
+        rise_constraint (constraint_4x4) {
+          values ( \
+          "0.0430, 0.0470, 0.0620, 0.1420", \
+          "0.0510, 0.0550, 0.0700, 0.1500", \
+          "0.0810, 0.0850, 0.1000, 0.1800", \
+          "0.2410, 0.2450, 0.2600, 0.3400" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          values ( \
+          "0.0530, 0.0570, 0.0720, 0.1520", \
+          "0.0610, 0.0650, 0.0800, 0.1600", \
+          "0.0910, 0.0950, 0.1100, 0.1900", \
+          "0.2510, 0.2550, 0.2700, 0.3500" \
+          );
+        }
+      }
+      /* hold_falling: rise (0.02, 0.1, 0.3), fall (0.03, 0.1, 0.3) */
+      timing () {
+        related_pin : "P";
+        timing_type : hold_falling;
+        rise_constraint (constraint_4x4) {
+          values ( \
+          "0.0240, 0.0360, 0.0810, 0.3210", \
+          "0.0280, 0.0400, 0.0850, 0.3250", \
+          "0.0430, 0.0550, 0.1000, 0.3400", \
+          "0.1230, 0.1350, 0.1800, 0.4200" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          values ( \
+          "0.0340, 0.0460, 0.0910, 0.3310", \
+          "0.0380, 0.0500, 0.0950, 0.3350", \
+          "0.0530, 0.0650, 0.1100, 0.3500", \
+          "0.1330, 0.1450, 0.1900, 0.4300" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      /* setup_falling: rise (0.04, 0.2, 0.1), fall (0.05, 0.2, 0.1) */
+      timing () {
+        related_pin : "P";
+        timing_type : setup_falling;
+        rise_constraint (constraint_4x4) {
+          values ( \
+          "0.0430, 0.0470, 0.0620, 0.1420", \
+          "0.0510, 0.0550, 0.0700, 0.1500", \
+          "0.0810, 0.0850, 0.1000, 0.1800", \
+          "0.2410, 0.2450, 0.2600, 0.3400" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          values ( \
+          "0.0530, 0.0570, 0.0720, 0.1520", \
+          "0.0610, 0.0650, 0.0800, 0.1600", \
+          "0.0910, 0.0950, 0.1100, 0.1900", \
+          "0.2510, 0.2550, 0.2700, 0.3500" \
+          );
+        }
+      }
+      /* hold_falling: rise (0.02, 0.1, 0.3), fall (0.03, 0.1, 0.3) */
+      timing () {
+        related_pin : "P";
+        timing_type : hold_falling;
+        rise_constraint (constraint_4x4) {
+          values ( \
+          "0.0240, 0.0360, 0.0810, 0.3210", \
+          "0.0280, 0.0400, 0.0850, 0.3250", \
+          "0.0430, 0.0550, 0.1000, 0.3400", \
+          "0.1230, 0.1350, 0.1800, 0.4200" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          values ( \
+          "0.0340, 0.0460, 0.0910, 0.3310", \
+          "0.0380, 0.0500, 0.0950, 0.3350", \
+          "0.0530, 0.0650, 0.1100, 0.3500", \
+          "0.1330, 0.1450, 0.1900, 0.4300" \
+          );
+        }
+      }
+    }
+    pin (D2) {
+      direction : input;
+      /* setup_falling: rise (0.04, 0.2, 0.1), fall (0.05, 0.2, 0.1) */
+      timing () {
+        related_pin : "P";
+        timing_type : setup_falling;
+        rise_constraint (constraint_4x4) {
+          values ( \
+          "0.0430, 0.0470, 0.0620, 0.1420", \
+          "0.0510, 0.0550, 0.0700, 0.1500", \
+          "0.0810, 0.0850, 0.1000, 0.1800", \
+          "0.2410, 0.2450, 0.2600, 0.3400" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          values ( \
+          "0.0530, 0.0570, 0.0720, 0.1520", \
+          "0.0610, 0.0650, 0.0800, 0.1600", \
+          "0.0910, 0.0950, 0.1100, 0.1900", \
+          "0.2510, 0.2550, 0.2700, 0.3500" \
+          );
+        }
+      }
+      /* hold_falling: rise (0.02, 0.1, 0.3), fall (0.03, 0.1, 0.3) */
+      timing () {
+        related_pin : "P";
+        timing_type : hold_falling;
+        rise_constraint (constraint_4x4) {
+          values ( \
+          "0.0240, 0.0360, 0.0810, 0.3210", \
+          "0.0280, 0.0400, 0.0850, 0.3250", \
+          "0.0430, 0.0550, 0.1000, 0.3400", \
+          "0.1230, 0.1350, 0.1800, 0.4200" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          values ( \
+          "0.0340, 0.0460, 0.0910, 0.3310", \
+          "0.0380, 0.0500, 0.0950, 0.3350", \
+          "0.0530, 0.0650, 0.1100, 0.3500", \
+          "0.1330, 0.1450, 0.1900, 0.4300" \
+          );
+        }
+      }
+    }
+    pin (D3) {
+      direction : input;
+      /* setup_falling: rise (0.04, 0.2, 0.1), fall (0.05, 0.2, 0.1) */
+      timing () {
+        related_pin : "P";
+        timing_type : setup_falling;
+        rise_constraint (constraint_4x4) {
+          values ( \
+          "0.0430, 0.0470, 0.0620, 0.1420", \
+          "0.0510, 0.0550, 0.0700, 0.1500", \
+          "0.0810, 0.0850, 0.1000, 0.1800", \
+          "0.2410, 0.2450, 0.2600, 0.3400" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          values ( \
+          "0.0530, 0.0570, 0.0720, 0.1520", \
+          "0.0610, 0.0650, 0.0800, 0.1600", \
+          "0.0910, 0.0950, 0.1100, 0.1900", \
+          "0.2510, 0.2550, 0.2700, 0.3500" \
+          );
+        }
+      }
+      /* hold_falling: rise (0.02, 0.1, 0.3), fall (0.03, 0.1, 0.3) */
+      timing () {
+        related_pin : "P";
+        timing_type : hold_falling;
+        rise_constraint (constraint_4x4) {
+          values ( \
+          "0.0240, 0.0360, 0.0810, 0.3210", \
+          "0.0280, 0.0400, 0.0850, 0.3250", \
+          "0.0430, 0.0550, 0.1000, 0.3400", \
+          "0.1230, 0.1350, 0.1800, 0.4200" \
+          );
+        }
+        fall_constraint (constraint_4x4) {
+          values ( \
+          "0.0340, 0.0460, 0.0910, 0.3310", \
+          "0.0380, 0.0500, 0.0950, 0.3350", \
+          "0.0530, 0.0650, 0.1100, 0.3500", \
+          "0.1330, 0.1450, 0.1900, 0.4300" \
+          );
+        }
+      }
+    }
+    pin (P) {
+      direction : input;
+      timing () {
+        related_pin : "P";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_4) {
+          values ("0.09, 0.1, 0.12, 0.2");
+        }
+      }
+    }
+    pin (Q0) {
+      direction : output;
+      function : "IQ0";
+    }
+    pin (Q1) {
+      direction : output;
+      function : "IQ1";
+    }
+    pin (Q2) {
+      direction : output;
+      function : "IQ2";
+    }
+    pin (Q3) {
+      direction : output;
+      function : "IQ3";
+    }
+    latch (IQ0, IQN0) {
+      enable : "P";
+      data_in : "D0";
+    }
+    latch (IQ1, IQN1) {
+      enable : "P";
+      data_in : "D1";
+    }
+    latch (IQ2, IQN2) {
+      enable : "P";
+      data_in : "D2";
+    }
+    latch (IQ3, IQN3) {
+      enable : "P";
+      data_in : "D3";
+    }
+  }
   cell (DETSPC_X1) {
     area : 10;
     pin (D) {

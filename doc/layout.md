@@ -10,8 +10,9 @@ Every logic cell is drawn by `itsy/layout/plan.py` from a column plan in its mod
 | `Gate(n, p)` | the gate net of each row, or `None` where a row has no device; a net that both rows share makes one poly stripe | `Gate("P", None)` |
 | `Contact(net, track)` | a poly contact away from its gate, joined to the nearest gate of the net on its left by poly along the track | the A input of INV_X1 |
 | `Pin(net, track)` | a signal pin: a Metal1 pad on the pin grid (x = 0.24 + 0.48 k um) that holds one Via1 | |
+| `Jumper(net, tracks)` | a poly strap across the channel with a contact on each track named, clear of both diffusion rows | Q of EPTSPC4_X1 |
 
-A `Diff` can run its contact strip to a channel track (`n_to`, `p_to`) or join both strips across the channel (`strap`). A `Gate` can carry contacts on tracks (`at`) and can be tied (`tie`) to a poly wire shared by every gate of its net tied to the same place. Widths are set per island (`width_n`, `width_p` on any of its columns) or for the whole plan.
+A `Diff` can run its contact strip to a channel track (`n_to`, `p_to`) or join both strips across the channel (`strap`). A `Gate` can carry contacts on tracks (`at`) and can be tied (`tie`) to a poly wire shared by every gate of its net tied to the same place. Widths are set per island (`width_n`, `width_p` on any of its columns) or for the whole plan. A contacted `Diff` can also step the island to another width from its middle on (`step_n`, `step_p`). The edge on the channel side stays in line, the column's contacts keep to the narrower side, and the step sits where the wider side still reaches Act.c past its gate and the narrower side's gate keeps Gat.d from the wider diffusion.
 
 ## Channel tracks
 
@@ -22,11 +23,17 @@ Horizontal Metal1 runs only in the channel between the two rows, on one to four 
 | 1 | mid | 1.10, 1.06 | INV_X1, INV_X4 |
 | 2 | lo, hi | 0.96, 0.92 | BUF_X2, TIE |
 | 3 | lo, mid, hi | 0.78, 0.74 | EPTSPC_X1, PGEN_DE |
-| 4 | lo, mid_lo, mid_hi, hi | 0.59, 0.55 | DETSPC_X1 |
+| 4 | lo, mid_lo, mid_hi, hi | 0.59, 0.55 | DETSPC_X1, EPTSPC4_X1 |
 
 Every element of a net that reaches a track is joined along it, from the leftmost to the rightmost, and another net may not cross that span. A strap crosses every track, so it joins a track's wire only where some other element of its net is on the track. The widths above are for the rule table as committed.
 
 A net whose NMOS and PMOS drains sit in different columns is usually closed through poly. The NMOS drain goes to `lo`, the PMOS drain to `hi`, and the gate that the net drives carries a contact on both tracks, so its poly joins them. EPTSPC_X1 does this for each stage output, which leaves `mid` free for D and P across the whole cell. DETSPC_X1 does the same for its six local nets on `lo` and `hi`, with CLK on `mid_lo` and dyn on `mid_hi` from end to end.
+
+A net that must cross the span of another net's wire on every track, such as the Q outputs of EPTSPC4_X1 under P, joins its NMOS and PMOS drains through a `Jumper`. Its poly runs across the channel under the wire, and its contacts sit on the tracks that the drains reach.
+
+## EPTSPC4_X1
+
+The four latches share one P wire on `mid_hi`, which runs from the first bit to the last. Each bit has two islands. The first holds the input inverter and the first stage on one supply column, as in EPTSPC_X1. The second holds the second stage and the output inverter, which share its supply column, so x must cross the diffusion of y on the way to its gate. x takes `mid_lo`, and a jumper brings its PMOS drain down from `hi`. Q is closed by a jumper too, because a strap would cut P. The NMOS diffusion steps from 0.56 um to the output inverter's 0.42 um, EPTSPC_X1's width, in the middle of the shared supply column. In one fast-corner characterisation run with a 0.56 um output NMOS, y was left at 0.59 V when P fell and Q ended below 90 % of the supply, and the same run with 0.42 um ended at 97 %. The PMOS are 0.55 um, the widest that four tracks leave, against 0.56 um in EPTSPC_X1.
 
 ## Poly wires
 
