@@ -107,7 +107,7 @@ SPEC = library.get("EPTSPC4_X1").SPEC
 
 def test_the_bit_farthest_from_the_p_pin_is_characterised():
     kind = clocked.kind_of(SPEC)
-    assert (kind.data, kind.clock, kind.output) == ("D0", "P", "Q0")
+    assert (kind.data, kind.clock, kind.output) == ("D1", "P", "Q1")
     import dataclasses
     lost = dataclasses.replace(SPEC, storage=dict(SPEC.storage, data_in="D7"))
     with pytest.raises(ItsyError, match="0 bits take D7"):
@@ -120,8 +120,8 @@ def test_leakage_states_name_every_pin_with_the_other_bits_at_zero():
     for when, _, stored in states:
         terms = when.split("&")
         assert {term.lstrip("!") for term in terms} == {*SPEC.inputs, *SPEC.outputs}
-        assert {f"!D{bit}" for bit in range(1, 4)} | {f"!Q{bit}" for bit in range(1, 4)} <= set(terms)
-        assert ("Q0" if stored else "!Q0") in terms
+        assert {f"!D{bit}" for bit in (0, 2, 3)} | {f"!Q{bit}" for bit in (0, 2, 3)} <= set(terms)
+        assert ("Q1" if stored else "!Q1") in terms
 
 
 def table(value):
@@ -129,12 +129,12 @@ def table(value):
 
 
 def test_every_bit_takes_the_tables_of_the_one_characterised():
-    data = liberty.Pin("D0", "input", capacitance=0.001)
+    data = liberty.Pin("D1", "input", capacitance=0.001)
     clock = liberty.Pin("P", "input", capacitance=0.004, clock=True)
-    output = liberty.Pin("Q0", "output", "IQ0")
-    output.timing = [liberty.Timing("D0", "positive_unate", table(0.2), table(0.03), table(0.21), table(0.02)),
+    output = liberty.Pin("Q1", "output", "IQ1")
+    output.timing = [liberty.Timing("D1", "positive_unate", table(0.2), table(0.03), table(0.21), table(0.02)),
                      liberty.Timing("P", "non_unate", table(0.15), table(0.03), table(0.18), table(0.02), "rising_edge")]
-    output.internal_power = [liberty.Power("D0", table(1.0), table(2.0)), liberty.Power("P", table(3.0), table(4.0))]
+    output.internal_power = [liberty.Power("D1", table(1.0), table(2.0)), liberty.Power("P", table(3.0), table(4.0))]
     pins = {pin.name: pin for pin in clocked.bank_pins(SPEC, clocked.kind_of(SPEC), data, clock, output)}
     assert set(pins) == {*SPEC.inputs, *SPEC.outputs}
     for bit in range(BITS):
@@ -144,7 +144,7 @@ def test_every_bit_takes_the_tables_of_the_one_characterised():
         assert [power.related_pin for power in copy.internal_power] == [f"D{bit}", "P"]
         assert copy.timing[0].cell_rise == table(0.2)
         assert pins[f"D{bit}"].capacitance == 0.001
-    assert output.timing[0].related_pin == "D0"
+    assert output.timing[0].related_pin == "D1"
 
 
 def bank_cell():

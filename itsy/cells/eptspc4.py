@@ -3,8 +3,10 @@ from itsy.layout.plan import Diff, Gate, Jumper, Pin, Plan, draw_plan
 
 BITS = 4
 
-# Bit 0 lies farthest from the P pin, so it is the bit that we characterise, and every bit takes its tables.
-CHARACTERISED = 0
+# Every bit takes the tables of bit 1. Bits 0 to 2 each have the next bit's db beside their Q, and bit 3 has the
+# cell's edge there instead, so its Q carries about 0.1 fF less. Bit 1 lies between bit 0, whose Q the P wire
+# passes twice, and bit 3, so the others stay within the arcs check's 5 % or 2 ps of its tables.
+CHARACTERISED = 1
 
 SPEC = CellSpec(
     name="EPTSPC4_X1",
@@ -76,12 +78,14 @@ def plan(width_n=DEFAULTS["width_n"], width_p=DEFAULTS["width_p"], out_n=DEFAULT
         # second stage and output inverter
         elements += [Diff(y, y, n_to="lo", p_to="hi"),
                      Gate("P", None, at=("mid_hi",)), Diff("~", "~"), Gate(x, x, at=("mid_lo",)), Diff("VSS", "VDD", step_n=_nm(out_n)),
-                     Gate(y, y, at=("lo", "hi")), Diff(q, q, n_to="lo", p_to="hi"), Jumper(q, ("lo", "hi")), Pin(q, "hi"),
-                     Diff(None, None)]
-        # The P pin sits in the last bit past its y gate, so that the P wire reaches over Q3 as it does over the
-        # other outputs. Without it, Q3 rose 6 % sooner than Q0 to Q2 at 1 fF.
-        if bit == BITS - 1:
-            elements.insert(-5, Pin("P", "mid_hi"))
+                     Gate(y, y, at=("lo", "hi")), Diff(q, q, n_to="lo", p_to="hi"), Jumper(q, ("lo", "hi"))]
+
+        # The P pin comes last, so that the P wire passes over Q3's jumper as it does over the other outputs'. With
+        # the pin at bit 0, Q3 rose 6 % sooner than Q0 to Q2 at 1 fF. Q3's pin then takes lo to fit in the last site.
+        if bit < BITS - 1:
+            elements += [Pin(q, "hi"), Diff(None, None)]
+        else:
+            elements += [Pin("P", "mid_hi"), Pin(q, "lo"), Diff(None, None)]
     return Plan(elements, width_n=_nm(width_n), width_p=_nm(width_p), channel=4,
                 directions={f"Q{bit}": "OUTPUT" for bit in range(BITS)})
 

@@ -612,7 +612,10 @@ def window_table(session, cell_kind, kind, hold, load, corner, where, arrival, r
                                   previous=previous)
         except NotTaken as missed:
             i, j = missed.point
+            before = arrival[missed.point]
             probe.later_arrival(missed.point, slews[i] * 1e-9, slews[j] * 1e-9)
+            print(f"{where}: setup at data slew {slews[i]} ns and clock slew {slews[j]} ns raised from {before} to "
+                  f"{arrival[missed.point]} ps, where a hold keeps the bit", flush=True)
 
 
 def setup_and_hold(session, cell_kind, kind, setup, hold, grid, corner, where, slews=CONSTRAINT_SLEWS, starts=None):

@@ -81,6 +81,10 @@ Each search starts from the point's value in the committed Liberty file of its c
 
 That hold does not pass or fail monotonically at every point, because its arrival already sits on the delay limit. A scan of every ps from 400 to 450 ps of DETSPC_X1's hold of a falling D at the falling CLK edge at the fast corner, for 0.4 ns data and 0.01 ns clock slew, passed from 408 ps (the committed value), failed at 437 ps and from 440 to 444 ps, and passed again from 445 ps. There a search that takes another path lands on another boundary. A cold run moved four such holds at the fast corner by 5 to 37 ps and left the typical and slow corners byte-equal to the committed files. A start from the committed file repeats the committed boundary at such a point.
 
+A setup can take a bit that a later edge of D then loses. At the fast corner, EPTSPC4_X1 with D arriving at its setup left y at about 0.6 V when P fell, and Q ended just above 90 % of the supply. D leaving afterwards lifted x above the supply through the first stage, which moved y and pulled Q below 90 %, so no hold at all kept the bit. Where the window search meets such a point, the setup of that point is raised, in steps that double from 1 ps and then halve, to the least arrival at which D kept for 3 ns after the edge is taken, and the table is searched again. No other cell meets this, so their tables are as before.
+
+ngspice sometimes stops a run with "Timestep too small" at a breakpoint of an input edge. It did so for the first P to Q point of EPTSPC4_X1 at every corner, and the same run passed with a reltol of 1e-4 in place of 1e-3. Such a run is tried once more at the tighter reltol, and a second stop fails the job as before.
+
 On this 8-core machine with nothing else running, `itsy char` with 8 workers took 4,114 s of CPU (user and system) for the four characterised cells at three corners at commit 2b896e8, which searched by bisection. With the characterisation code of commit 28f1382 it took 1,704 s from the committed starts, with byte-equal Liberty files, and 2,563 s with the starts switched off. The analyses per corner fell from about 3,000 to about 1,200 from the committed starts and about 2,400 cold.
 
 ## Cells

@@ -33,7 +33,7 @@ A net that must cross the span of another net's wire on every track, such as the
 
 ## EPTSPC4_X1
 
-The four latches share one P wire on `mid_hi`, which runs from the first bit to the last. Each bit has two islands. The first holds the input inverter and the first stage on one supply column, as in EPTSPC_X1. The second holds the second stage and the output inverter, which share its supply column, so x must cross the diffusion of y on the way to its gate. x takes `mid_lo`, and a jumper brings its PMOS drain down from `hi`. Q is closed by a jumper too, because a strap would cut P. The NMOS diffusion steps from 0.56 um to the output inverter's 0.42 um, EPTSPC_X1's width, in the middle of the shared supply column. In one fast-corner characterisation run with a 0.56 um output NMOS, y was left at 0.59 V when P fell and Q ended below 90 % of the supply, and the same run with 0.42 um ended at 97 %. The PMOS are 0.55 um, the widest that four tracks leave, against 0.56 um in EPTSPC_X1.
+The four latches share one P wire on `mid_hi`, which runs from the first bit to the P pin past the last bit's Q jumper, so the wire passes over every Q jumper alike. Each bit has two islands. The first holds the input inverter and the first stage on one supply column, as in EPTSPC_X1. The second holds the second stage and the output inverter, which share its supply column, so x must cross the diffusion of y on the way to its gate. x takes `mid_lo`, and a jumper brings its PMOS drain down from `hi`. Q is closed by a jumper too, because a strap would cut P. The NMOS diffusion steps from 0.56 um to the output inverter's 0.42 um, EPTSPC_X1's width, in the middle of the shared supply column. In one fast-corner characterisation run with a 0.56 um output NMOS, y was left at 0.59 V when P fell and Q ended below 90 % of the supply, and the same run with 0.42 um ended at 97 %. The PMOS are 0.55 um, the widest that four tracks leave, against 0.56 um in EPTSPC_X1.
 
 ## Poly wires
 
