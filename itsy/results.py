@@ -267,7 +267,8 @@ def bank_report(ours, kit, lef="lef"):
         f"lef/PGEN_DE.lef ({lef_area(Path(lef) / 'EPTSPC4_X1.lef', 'EPTSPC4_X1'):.2f}, {lef_area(Path(lef) / 'EPTSPC_X1.lef', 'EPTSPC_X1'):.2f} "
         f"and {lef_area(Path(lef) / 'PGEN_DE.lef', 'PGEN_DE'):.2f} um2). The P pin capacitance of EPTSPC4_X1 is that of "
         "the whole cell, characterised with the other three bits holding 0, divided by four. Each bit gates two NMOS with P, "
-        "as EPTSPC_X1 does, so the two per-bit figures should lie close together.",
+        "as EPTSPC_X1 does, but the P wire of EPTSPC4_X1 runs on Metal1 over all four bits, past every jumper and "
+        "local wire, so its load per bit is higher than that of EPTSPC_X1, whose P wire is short.",
         "",
     ])
 

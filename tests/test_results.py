@@ -131,3 +131,32 @@ def test_a_bench_run_without_one_cost_line_fails(tmp_path, text, count):
 def test_a_folder_without_bench_runs_fails(tmp_path):
     with pytest.raises(ItsyError, match="holds no command bench runs"):
         results.bench_costs(tmp_path)
+
+
+def wiring_to(netlist, net):
+    """fF of the extracted capacitors on a net of a flat cell netlist."""
+    total = 0.0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("C") and net in words[1:3]:
+            total += float(words[3])
+    return total * 1e15
+
+
+def test_eptspc4_p_load_agrees_with_eptspc_x1_gates_and_its_own_wiring():
+    """A second look at EPTSPC4_X1's P capacitance: four times EPTSPC_X1's P gates (its Liberty figure less its P
+    wiring) and EPTSPC4_X1's own P wiring, both from the netlists that signoff extract wrote, within 10 %. The long P
+    wire over the four bits makes the load per bit larger than EPTSPC_X1's, which a gate-only estimate would miss."""
+    ours = results.Source.read(ROOT / results.OURS)
+    extracted = ROOT / "build" / "extracted"
+    gates = ours.capacitance("EPTSPC_X1", "P") - wiring_to(extracted / "EPTSPC_X1.spice", "P")
+    estimate = 4 * gates + wiring_to(extracted / "EPTSPC4_X1.spice", "P")
+    assert ours.capacitance("EPTSPC4_X1", "P") == pytest.approx(estimate, rel=0.1)
+
+
+def test_eptspc4_area_per_bit_adds_a_32nd_of_the_generator():
+    text = results.bank_report(results.Source.read(ROOT / results.OURS), results.Source.read(results.kit_root().parent / results.KIT))
+    ours = results.Source.read(ROOT / results.OURS)
+    row = re.search(r"^\| area per bit with PGEN_DE shared over 32 bits \(um2\) \| (\S+) \| (\S+) \|", text, re.M)
+    assert float(row[1]) == pytest.approx(ours.area("EPTSPC4_X1") / 4 + ours.area("PGEN_DE") / 32, abs=0.006)
+    assert float(row[2]) == pytest.approx(ours.area("EPTSPC_X1") + ours.area("PGEN_DE") / 32, abs=0.006)

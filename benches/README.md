@@ -7,7 +7,7 @@ These benches hold the central cells to the specification's rows in the circuit 
 | capture_de | command | CLK into PGEN_DE, the routed 32-bit pulse net, EPTSPC_X1 as the farthest bit | errors, ok, pw_ps | capture_de, capture_de_mismatch |
 | capture_det | command | DETSPC_X1 on an ideal CLK | errors, ok | capture_det |
 | pgen_de | command | CLK into PGEN_DE and the same pulse net | pulses_per_cycle, width_ps | pgen_de_pulses |
-| retention | command | twelve cells holding a bit with their clock stopped, D switched at their Liberty hold | hold_ns | retention |
+| retention | command | twelve cells and eight bits of EPTSPC4_X1 holding a bit with their clock stopped, D switched at their Liberty hold | hold_ns | retention |
 
 Every bench is a command, `itsy bench NAME`, run with the project's `.venv` python from the project's root. Each writes its own decks from `itsy/bench/decks.py` into its run folder, and ends with a line `# N ngspice runs, S s of CPU` that gives the ngspice processes it ran and their CPU time (user plus system). This folder holds no deck, because the decks are made at run time. `--decks-only` writes them without a run (see the last section).
 
@@ -89,7 +89,7 @@ PGEN_DE drives the same pulse net with 8 CLK edges (4 cycles). A full-swing puls
 
 ## retention
 
-Each sequential cell stores a bit with its clock stopped, in twelve cases: EPTSPC_X1 with P stopped low, DETSPC_X1 with CLK stopped high and with CLK stopped low, each holding 0 and 1, each once with D left at the stored value and once with D switched to the other value at the cell's Liberty hold after the last capture. Every cell captures twice (first the other value, then the stored one at 5 ns, so the dynamic node must actually move) and is then left alone for 200 ns. The bench writes one deck with all twelve cases for each corner and temperature, since the holds differ from corner to corner.
+Each sequential cell stores a bit with its clock stopped, in twelve cases: EPTSPC_X1 with P stopped low, DETSPC_X1 with CLK stopped high and with CLK stopped low, each holding 0 and 1, each once with D left at the stored value and once with D switched to the other value at the cell's Liberty hold after the last capture. EPTSPC4_X1 adds eight cases in two instances, one with D held and one with D switched. Each instance stores 0 in bits 0 and 2 and 1 in bits 1 and 3, so every bit sits beside the other value, and in the switched instance neighbouring D pins leave their values in opposite directions at once. Every cell captures twice (first the other value, then the stored one at 5 ns, so the dynamic node must actually move) and is then left alone for 200 ns. The bench writes one deck with all twelve cases for each corner and temperature, since the holds differ from corner to corner.
 
 The holds come from `liberty/itsy_CORNER.lib` of the corner being run. Each is taken against the last capture edge at its half-supply crossing: the fall of P for EPTSPC_X1 (hold_falling), the rise of CLK for DETSPC_X1 stopped high (hold_rising) and the fall of CLK for DETSPC_X1 stopped low (hold_falling). The table is that of D's leaving edge, fall_constraint for a stored 1 and rise_constraint for a stored 0, looked up at D's 50 ps slew and the 50 ps slew of the deck's P or CLK edge. A negative hold moves D before the edge. D takes the stored value 1 ns before the capture, far ahead of any setup, and a hold so negative that D would start to leave before its arriving edge has ended is an error. So is a missing file, cell, group or table, as in the capture benches.
 
@@ -101,7 +101,7 @@ Each run leaves its deck, waveforms and a table of the cases (`retention.txt`) i
 
 | column | meaning |
 |---|---|
-| cell, stop, stored | the case |
+| cell, stop, stored | the case, with the bit after a point for EPTSPC4_X1 (EPTSPC4_X1.2) |
 | d | held, or switched at the hold |
 | hold_table | the Liberty group and the edge of D whose table gave the hold |
 | hold_ps, switch_ns | the hold, and the time from the capture edge to D's half-supply crossing, which equals it |
