@@ -17,7 +17,7 @@ SITE = 480
 HEIGHT = 3360
 RAIL = 360
 WELL_EDGE = 1680
-CELLS = ["INV_X1", "TAP", "FILL1", "FILL2", "PGEN_DE", "EPTSPC_X1", "DETSPC_X1", "INV_X4", "BUF_X2", "TIE"]
+CELLS = ["INV_X1", "TAP", "FILL1", "FILL2", "PGEN_DE", "EPTSPC_X1", "DETSPC_X1", "INV_X4", "BUF_X2", "TIE", "PGEN_SE"]
 FULL_IMPLANT = [name for name in CELLS if name != "TAP"]
 
 RULES = load_rules()
@@ -462,3 +462,87 @@ def test_inv_x4_draws_even_finger_counts_and_refuses_odd_ones():
             draw("INV_X4", fingers=odd)
     with pytest.raises(ItsyError, match="INV_X4: fingers must be an even count of two or more, not 3"):
         library.get("INV_X4").devices(fingers=3)
+
+
+# pulse generators
+
+def switch_levels(devices, inputs):
+    """The level of every net that a device list drives, from its input levels, at switch level: a net is 0 where
+    conducting NMOS join it to VSS and 1 where conducting PMOS join it to VDD. Nets are settled in turn until none
+    moves, so a chain is followed to its end."""
+    levels = {"VSS": 0, "VDD": 1} | inputs
+    while True:
+        found = {}
+        for rail, kind, on in (("VSS", "sg13_lv_nmos", 1), ("VDD", "sg13_lv_pmos", 0)):
+            reached, grown = {rail}, True
+            while grown:
+                grown = False
+                for device in devices:
+                    if device.kind == kind and levels.get(device.gate) == on and len({device.drain, device.source} & reached) == 1:
+                        reached |= {device.drain, device.source}
+                        grown = True
+            for net in reached - {rail}:
+                assert net not in found, f"{net} is driven to both rails"
+                found[net] = levels[rail]
+        if all(levels.get(net) == level for net, level in found.items()):
+            return levels
+        levels |= found
+
+
+def test_pgen_se_makes_p_the_and_of_clk_and_clkd_b():
+    devices = library.get("PGEN_SE").devices()
+    for clk in (0, 1):
+        # at rest CLKD_B is the inverse of CLK, and P is low
+        assert switch_levels(devices, {"CLK": clk})["P"] == 0
+    gate = [device for device in devices if device.name.startswith(("MNA", "MPA"))]
+    for clk, clkd_b in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        # the NAND alone, with CLKD_B held where a CLK edge leaves it for one chain delay
+        levels = switch_levels(gate + [device for device in devices if device.name[:3] in ("MNB", "MPB", "MNC", "MPC", "MND", "MPD")],
+                               {"CLK": clk, "c7": clkd_b})
+        assert levels["x"] == 1 - (clk & clkd_b) and levels["P"] == clk & clkd_b
+
+
+def test_pgen_se_shares_the_chain_and_output_stages_of_pgen_de():
+    single, dual = (library.get(name).devices() for name in ("PGEN_SE", "PGEN_DE"))
+    shared = ("MNI", "MPI", "MNB", "MPB", "MNC", "MPC", "MND", "MPD")
+    assert [device for device in single if device.name.startswith(shared)] == [device for device in dual if device.name.startswith(shared)]
+    assert sorted(device.name for device in single if not device.name.startswith(shared)) == ["MNA1", "MNA2", "MPA1", "MPA2"]
+    (series,) = [device for device in single if device.name == "MNA2"]
+    assert (series.drain, series.gate, series.source) == ("x", "CLK", "n1")
+
+
+@pytest.mark.parametrize("stages", [3, 5, 9])
+def test_pgen_se_takes_any_odd_chain(stages):
+    devices = library.get("PGEN_SE").devices(stages=stages)
+    chain = [device for device in devices if device.name.startswith("MNI")]
+    assert len(chain) == stages and chain[-1].drain == f"c{stages}"
+    assert {device.gate for device in devices if device.name in ("MNA1", "MPA1")} == {f"c{stages}"}
+    assert switch_levels(devices, {"CLK": 1})["P"] == 0
+    assert draw("PGEN_SE", stages=stages).width < draw("PGEN_SE", stages=stages + 2).width
+
+
+@pytest.mark.parametrize("name", ["PGEN_DE", "PGEN_SE"])
+@pytest.mark.parametrize("stages", [1, 2, 4, 8])
+def test_pulse_generators_refuse_an_even_or_short_chain(name, stages):
+    module = library.get(name)
+    for make in (module.devices, module.plan, lambda **size: draw(name, **size)):
+        with pytest.raises(ItsyError, match=f"{name}: the delay chain needs an odd number of stages, three or more, not {stages}"):
+            make(stages=stages)
+
+
+def test_pgen_se_refuses_a_size_it_does_not_have():
+    with pytest.raises(ItsyError, match="PGEN_SE: no size named stage"):
+        library.get("PGEN_SE").devices(stage=7)
+    with pytest.raises(ItsyError, match="PGEN_SE: no size named nand_n"):
+        library.get("PGEN_SE").plan(nand_n=0.5)
+
+
+def test_pgen_se_carries_clk_on_the_bus_and_clkd_b_on_the_middle_track():
+    drawing = draw("PGEN_SE")
+    (bus,) = [box for box in drawing.on("GatPoly", "CLK") if box.height == nm("Gat.a") and box.y1 < WELL_EDGE]
+    tied = [box for box in drawing.on("GatPoly", "CLK") if box.height > WELL_EDGE]
+    # the first inverter of the chain and the NAND
+    assert len(tied) == 2
+    assert all(box.y0 <= bus.y0 and bus.x0 <= box.x0 and box.x1 <= bus.x1 for box in tied)
+    assert not [box for box in drawing.on("GatPoly", "c7") if box.y0 > WELL_EDGE and box.height == nm("Gat.a")]
+    assert draw("PGEN_SE").width < draw("PGEN_DE").width

@@ -32,6 +32,8 @@ class CellSpec:
     verilog: str = ""  # behaviour inside the module, without ports or specify
     about: str = ""
     storage: dict = field(default_factory=dict)  # Liberty latch or ff group: its kind, state names and attributes
+    pulse_edges: tuple = ()  # CLK edges after which a pulse generator pulses, 1 rising and 0 falling
+    pulse_loads: tuple = ()  # pF, a pulse generator's own delay-table loads, where the library's would squeeze its pulse
 
     @property
     def ports(self):
@@ -39,8 +41,8 @@ class CellSpec:
 
 
 def known():
-    from itsy.cells import buf, detspc, eptspc, fill, inv, inv4, pgen, tap, tie
-    return {module.SPEC.name: module for module in (inv, tap, fill.FILL1, fill.FILL2, pgen, eptspc, detspc, inv4, buf, tie)}
+    from itsy.cells import buf, detspc, eptspc, fill, inv, inv4, pgen, pgen_se, tap, tie
+    return {module.SPEC.name: module for module in (inv, tap, fill.FILL1, fill.FILL2, pgen, eptspc, detspc, inv4, buf, tie, pgen_se)}
 
 
 def get(name):

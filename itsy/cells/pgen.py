@@ -21,17 +21,86 @@ SPEC = CellSpec(
         assign P = pulse;
     """,
     about="pulse generator, one positive pulse on P after each CLK edge",
+    pulse_edges=(1, 0),
 )
 
 DEFAULTS = {"stages": 7, "chain_n": 0.42, "chain_p": 0.56, "gate_n": 0.44, "gate_p": 0.44,
             "buffer_n": 0.72, "buffer_p": 0.72, "buffer_fingers": 3, "drive_n": 0.7, "drive_p": 0.72, "drive_fingers": 10}
 
 
-def chain_nets(stages):
+def chain_nets(cell, stages):
     """CLK through the odd delay chain: the nets c1 to cN, where cN is CLKD_B."""
     if stages < 3 or stages % 2 == 0:
-        raise ItsyError(f"PGEN_DE: the delay chain needs an odd number of stages, three or more, not {stages}")
+        raise ItsyError(f"{cell}: the delay chain needs an odd number of stages, three or more, not {stages}")
     return [f"c{k}" for k in range(1, stages + 1)]
+
+
+def sized(cell, params):
+    """The sizes of a generator: the defaults, with those of params in their place."""
+    if unknown := sorted(set(params) - set(DEFAULTS)):
+        raise ItsyError(f"{cell}: no size named {', '.join(unknown)}")
+    found = DEFAULTS | params
+    check_sizes(cell, found, DEFAULTS)
+    return found
+
+
+# Parts that both generators share: the delay chain from CLK to CLKD_B, and the three inverting stages from the
+# gate's output x to the pulse net.
+
+def chain_devices(nets, chain_n, chain_p):
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    found = []
+    for k, (before, after) in enumerate(zip(["CLK", *nets], nets), start=1):
+        found += [Device(f"MNI{k}", n, after, before, "VSS", "VSS", chain_n),
+                  Device(f"MPI{k}", p, after, before, "VDD", "VDD", chain_p)]
+    return found
+
+
+def output_devices(buffer_n, buffer_p, buffer_fingers, drive_n, drive_p, drive_fingers):
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    found = [Device("MNB", n, "pa", "x", "VSS", "VSS", buffer_n), Device("MPB", p, "pa", "x", "VDD", "VDD", buffer_p)]
+    for k in range(buffer_fingers):
+        found += [Device(f"MNC{k}", n, "pb", "pa", "VSS", "VSS", buffer_n), Device(f"MPC{k}", p, "pb", "pa", "VDD", "VDD", buffer_p)]
+    for k in range(drive_fingers):
+        found += [Device(f"MND{k}", n, "P", "pb", "VSS", "VSS", drive_n), Device(f"MPD{k}", p, "P", "pb", "VDD", "VDD", drive_p)]
+    return found
+
+
+def chain_elements(nets, chain_n, chain_p):
+    """The chain from the CLK pin, with CLK on the poly bus under VSS on to the gate that follows."""
+    chain = {"width_n": _nm(chain_n), "width_p": _nm(chain_p)}
+    elements = []
+    for k, (before, after) in enumerate(zip(["CLK", *nets], nets)):
+        elements += [Diff(None, None), Diff("VSS", "VDD", **chain)] if k else [Diff("VSS", "VDD", **chain)]
+        if k:
+            elements.append(Gate(before, before, at=("mid",)))
+        else:
+            elements += [Gate("CLK", "CLK", tie="vss_bus"), Contact("CLK", "mid", pin=True)]
+        elements.append(Diff(after, after, strap=True))
+    return elements
+
+
+def output_elements(buffer_n, buffer_p, buffer_fingers, drive_n, drive_p, drive_fingers):
+    """The three inverting stages from x, which the gate before them leaves on the lo and hi tracks, to the P pin."""
+    buffer = {"width_n": _nm(buffer_n), "width_p": _nm(buffer_p)}
+    drive = {"width_n": _nm(drive_n), "width_p": _nm(drive_p)}
+
+    # first inverting stage
+    elements = [Diff(None, None), Diff("VSS", "VDD", **buffer), Gate("x", "x", at=("lo", "hi")), Diff("pa", "pa", strap=True)]
+
+    # second stage, its gates joined by poly along the lower track
+    elements += [Diff(None, None), Diff("VSS", "VDD", **buffer)]
+    for k in range(buffer_fingers):
+        elements.append(Gate("pa", "pa", at=("lo",) if k == 0 else (), tie="lo"))
+        elements.append(Diff("pb", "pb", strap=True) if k % 2 == 0 else Diff("VSS", "VDD"))
+
+    # driver on the pulse net
+    elements += [Diff(None, None), Diff("VSS", "VDD", **drive)]
+    for k in range(drive_fingers):
+        elements.append(Gate("pb", "pb", at=("lo",) if k == 0 else (), tie="lo"))
+        elements.append(Diff("P", "P", strap=True) if k % 2 == 0 else Diff("VSS", "VDD"))
+    elements.append(Pin("P"))
+    return elements
 
 
 def devices(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFAULTS["chain_p"],
@@ -40,14 +109,9 @@ def devices(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFA
             drive_p=DEFAULTS["drive_p"], drive_fingers=DEFAULTS["drive_fingers"]):
     check_sizes(SPEC.name, locals(), DEFAULTS)
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
-    nets = chain_nets(stages)
+    nets = chain_nets(SPEC.name, stages)
     clkd_b = nets[-1]
-    found = []
-
-    # delay chain
-    for k, (before, after) in enumerate(zip(["CLK", *nets], nets), start=1):
-        found += [Device(f"MNI{k}", n, after, before, "VSS", "VSS", chain_n),
-                  Device(f"MPI{k}", p, after, before, "VDD", "VDD", chain_p)]
+    found = chain_devices(nets, chain_n, chain_p)
 
     # x = XOR(CLK, CLKD_B) as AOI21(CLK, CLKD_B, NOR(CLK, CLKD_B)), low for one chain delay after each edge
     found += [Device("MNR1", n, "nr", clkd_b, "VSS", "VSS", gate_n),
@@ -60,14 +124,7 @@ def devices(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFA
               Device("MPA1", p, "p1", clkd_b, "VDD", "VDD", gate_p),
               Device("MPA2", p, "p1", "CLK", "VDD", "VDD", gate_p),
               Device("MPA3", p, "x", "nr", "p1", "VDD", gate_p)]
-
-    # three inverting stages to the pulse net
-    found += [Device("MNB", n, "pa", "x", "VSS", "VSS", buffer_n), Device("MPB", p, "pa", "x", "VDD", "VDD", buffer_p)]
-    for k in range(buffer_fingers):
-        found += [Device(f"MNC{k}", n, "pb", "pa", "VSS", "VSS", buffer_n), Device(f"MPC{k}", p, "pb", "pa", "VDD", "VDD", buffer_p)]
-    for k in range(drive_fingers):
-        found += [Device(f"MND{k}", n, "P", "pb", "VSS", "VSS", drive_n), Device(f"MPD{k}", p, "P", "pb", "VDD", "VDD", drive_p)]
-    return found
+    return found + output_devices(buffer_n, buffer_p, buffer_fingers, drive_n, drive_p, drive_fingers)
 
 
 def plan(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFAULTS["chain_p"],
@@ -81,22 +138,10 @@ def plan(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFAULT
     the lower bus, and the PMOS of the XOR of the upper one.
     """
     check_sizes(SPEC.name, locals(), DEFAULTS)
-    nets = chain_nets(stages)
+    nets = chain_nets(SPEC.name, stages)
     clkd_b = nets[-1]
-    chain = {"width_n": _nm(chain_n), "width_p": _nm(chain_p)}
     logic = {"width_n": _nm(gate_n), "width_p": _nm(gate_p)}
-    buffer = {"width_n": _nm(buffer_n), "width_p": _nm(buffer_p)}
-    drive = {"width_n": _nm(drive_n), "width_p": _nm(drive_p)}
-    elements = []
-
-    # delay chain
-    for k, (before, after) in enumerate(zip(["CLK", *nets], nets)):
-        elements += [Diff(None, None), Diff("VSS", "VDD", **chain)] if k else [Diff("VSS", "VDD", **chain)]
-        if k:
-            elements.append(Gate(before, before, at=("mid",)))
-        else:
-            elements += [Gate("CLK", "CLK", tie="vss_bus"), Contact("CLK", "mid", pin=True)]
-        elements.append(Diff(after, after, strap=True))
+    elements = chain_elements(nets, chain_n, chain_p)
 
     # nr = NOR(CLK, CLKD_B)
     elements += [Diff(None, None), Diff("VSS", "VDD", **logic),
@@ -114,21 +159,7 @@ def plan(stages=DEFAULTS["stages"], chain_n=DEFAULTS["chain_n"], chain_p=DEFAULT
                  Gate("nr", "nr", at=("mid",)),
                  Diff("VSS", "x", p_to="hi")]
 
-    # first inverting stage
-    elements += [Diff(None, None), Diff("VSS", "VDD", **buffer), Gate("x", "x", at=("lo", "hi")), Diff("pa", "pa", strap=True)]
-
-    # second stage, its gates joined by poly along the lower track
-    elements += [Diff(None, None), Diff("VSS", "VDD", **buffer)]
-    for k in range(buffer_fingers):
-        elements.append(Gate("pa", "pa", at=("lo",) if k == 0 else (), tie="lo"))
-        elements.append(Diff("pb", "pb", strap=True) if k % 2 == 0 else Diff("VSS", "VDD"))
-
-    # driver on the pulse net
-    elements += [Diff(None, None), Diff("VSS", "VDD", **drive)]
-    for k in range(drive_fingers):
-        elements.append(Gate("pb", "pb", at=("lo",) if k == 0 else (), tie="lo"))
-        elements.append(Diff("P", "P", strap=True) if k % 2 == 0 else Diff("VSS", "VDD"))
-    elements.append(Pin("P"))
+    elements += output_elements(buffer_n, buffer_p, buffer_fingers, drive_n, drive_p, drive_fingers)
     return Plan(elements, width_n=_nm(chain_n), width_p=_nm(chain_p), channel=3, directions={"P": "OUTPUT"})
 
 

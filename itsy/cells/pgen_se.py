@@ -1,0 +1,71 @@
+from itsy.cells import CellSpec, Device
+from itsy.cells.pgen import DEFAULTS, _nm, chain_devices, chain_elements, chain_nets, output_devices, output_elements, sized
+from itsy.layout.plan import Diff, Gate, Plan, draw_plan
+
+SPEC = CellSpec(
+    name="PGEN_SE",
+    kind="pulse",
+    inputs=("CLK",),
+    outputs=("P",),
+    verilog="""
+        reg pulse = 1'b0;
+        reg previous = 1'bx;
+        always @(CLK) begin
+          // Only a rise from a known 0 starts a pulse, not the first value at time zero.
+          if (previous === 1'b0 && CLK === 1'b1) begin
+            pulse <= 1'b1;
+            pulse <= #(WIDTH) 1'b0;
+          end
+          previous = CLK;
+        end
+        assign P = pulse;
+    """,
+    about="pulse generator, one positive pulse on P after each rising CLK edge",
+    pulse_edges=(1,),
+    # The NAND ends the pulse through one PMOS, where PGEN_DE's AOI21 has two in series, so the pulse is narrower.
+    # With a 0.2 ns CLK edge into 0.15 pF it peaked at 85 % of the supply at the typical corner and 81 % at the fast
+    # one, so the tables stop at 0.1 pF, where the same edge gave at least 95 % at every corner.
+    pulse_loads=(0.005, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1),
+)
+
+
+def devices(**sizes):
+    """PGEN_DE's chain and output stages around a NAND in place of its XOR."""
+    found = sized(SPEC.name, sizes)
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    nets = chain_nets(SPEC.name, found["stages"])
+    clkd_b = nets[-1]
+
+    # x = NAND(CLK, CLKD_B), low for one chain delay after a rising edge only
+    gate = [Device("MNA1", n, "n1", clkd_b, "VSS", "VSS", found["gate_n"]),
+            Device("MNA2", n, "x", "CLK", "n1", "VSS", found["gate_n"]),
+            Device("MPA1", p, "x", clkd_b, "VDD", "VDD", found["gate_p"]),
+            Device("MPA2", p, "x", "CLK", "VDD", "VDD", found["gate_p"])]
+    return chain_devices(nets, found["chain_n"], found["chain_p"]) + gate + output_devices(*_outputs(found))
+
+
+def plan(**sizes):
+    """The chain, the NAND and the drivers from left to right. CLKD_B reaches the NAND's one gate of it along the
+    middle track, so no bus under VDD is drawn."""
+    found = sized(SPEC.name, sizes)
+    nets = chain_nets(SPEC.name, found["stages"])
+    logic = {"width_n": _nm(found["gate_n"]), "width_p": _nm(found["gate_p"])}
+    elements = chain_elements(nets, found["chain_n"], found["chain_p"])
+
+    # x = NAND(CLK, CLKD_B)
+    elements += [Diff(None, None), Diff("VSS", "VDD", **logic),
+                 Gate(nets[-1], nets[-1], at=("mid",)),
+                 Diff("~", "x", p_to="hi"),
+                 Gate("CLK", "CLK", tie="vss_bus"),
+                 Diff("x", "VDD", n_to="lo")]
+
+    elements += output_elements(*_outputs(found))
+    return Plan(elements, width_n=_nm(found["chain_n"]), width_p=_nm(found["chain_p"]), channel=3, directions={"P": "OUTPUT"})
+
+
+def _outputs(found):
+    return [found[name] for name in ("buffer_n", "buffer_p", "buffer_fingers", "drive_n", "drive_p", "drive_fingers")]
+
+
+def draw(template, **sizes):
+    return draw_plan(template, SPEC.name, plan(**sizes))
