@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -417,9 +418,11 @@ def pulse_generator(tmp_path_factory):
     return found[0], netlist, folder
 
 
-def hand_pulse(netlist, folder):
-    """cell_rise, cell_fall and the 20 to 80 % times of the pulse, and the energy per edge from VDD, for a rising and a
-    falling CLK edge, measured by a deck of its own."""
+def hand_pulse(netlist, folder, cell="PGEN_DE"):
+    """cell_rise, cell_fall and the 20 to 80 % times of the pulse, and the energy per pulse from VDD, for a rising and
+    a falling CLK edge, measured by a deck of its own. PGEN_SE's falling edge gives no pulse, only its highest P and
+    its energy."""
+    pulsing = (0, 1) if cell == "PGEN_DE" else (0,)
     vdd, slew = 1.2, 0.1e-9
     points = []
     for start, rising in ((1e-9, True), (5e-9, False)):
@@ -428,23 +431,25 @@ def hand_pulse(netlist, folder):
         levels = [share if rising else 1 - share for share in waveform.levels()]
         points += [(start + (time - middle) * slew, level * vdd) for time, level in zip(times, levels)]
     pwl = " ".join(f"{time:.12g} {volts:.6g}" for time, volts in [(0, 0)] + points)
-    lines = [f"* PGEN_DE at one point", *spice.model_lines(TYPICAL), f'.include "{netlist}"', "xg clk p vdd vss PGEN_DE", "vdd vdd 0 1.2",
+    lines = [f"* {cell} at one point", *spice.model_lines(TYPICAL), f'.include "{netlist}"', f"xg clk p vdd vss {cell}", "vdd vdd 0 1.2",
              "vss vss 0 0", f"vclk clk 0 pwl({pwl})", "cp p 0 70f", ".control", *spice.limit_lines(9e-9, 5e-12), "tran 1p 9n 0 5p"]
     for k, (edge, begin, end) in enumerate((("rise", 0.5e-9, 4.5e-9), ("fall", 4.5e-9, 8.9e-9))):
-        lines += [f"meas tran up{k} trig v(clk) val=0.6 {edge}=1 td={begin} targ v(p) val=0.6 rise=1 td={begin}",
-                  f"meas tran down{k} trig v(clk) val=0.6 {edge}=1 td={begin} targ v(p) val=0.6 fall=1 td={begin}",
-                  f"meas tran rising{k} trig v(p) val=0.24 rise=1 td={begin} targ v(p) val=0.96 rise=1 td={begin}",
-                  f"meas tran falling{k} trig v(p) val=0.96 fall=1 td={begin} targ v(p) val=0.24 fall=1 td={begin}",
+        if k in pulsing:
+            lines += [f"meas tran up{k} trig v(clk) val=0.6 {edge}=1 td={begin} targ v(p) val=0.6 rise=1 td={begin}",
+                      f"meas tran down{k} trig v(clk) val=0.6 {edge}=1 td={begin} targ v(p) val=0.6 fall=1 td={begin}",
+                      f"meas tran rising{k} trig v(p) val=0.24 rise=1 td={begin} targ v(p) val=0.96 rise=1 td={begin}",
+                      f"meas tran falling{k} trig v(p) val=0.96 fall=1 td={begin} targ v(p) val=0.24 fall=1 td={begin}"]
+        lines += [f"meas tran peak{k} max v(p) from={begin} to={end}",
                   f"meas tran charge{k} integ i(vdd) from={begin} to={end}", f"meas tran rest{k} find i(vdd) at={end}",
                   f"meas tran clock{k} integ i(vclk) from={begin} to={end}", f"meas tran held{k} find i(vclk) at={end}"]
     lines += ["op", "let still = -1.2 * i(vdd)", "print still"]
     (folder / "hand.sp").write_text("\n".join(lines + ["quit", ".endc", ".end", ""]))
     text, _ = spice.run(folder / "hand.sp", error_lines=False)
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
-    energies = [-vdd * (values[f"charge{k}"] - values[f"rest{k}"] * 4e-9) - 70e-15 * vdd ** 2 for k in (0, 1)]
+    energies = [-vdd * (values[f"charge{k}"] - values[f"rest{k}"] * 4e-9) - 70e-15 * vdd ** 2 * (k in pulsing) for k in (0, 1)]
     capacitance = abs(values["clock0"] - values["held0"] * 4e-9) / vdd
-    return {name: max(values[f"{name}{k}"] for k in (0, 1)) for name in ("up", "down", "rising", "falling")} | {
-        "energy": sum(energies) / 2, "capacitance": capacitance, "leakage": values["still"]}
+    return {name: max(values[f"{name}{k}"] for k in pulsing) for name in ("up", "down", "rising", "falling")} | {
+        "energy": sum(energies) / len(pulsing), "capacitance": capacitance, "leakage": values["still"], "quiet_peak": values["peak1"]}
 
 
 def test_pulse_tables_agree_with_a_deck_of_their_own(pulse_generator):
@@ -471,6 +476,85 @@ def test_pulse_generator_has_no_function_and_a_non_unate_arc(pulse_generator):
     assert [(timing.timing_type, timing.timing_sense) for timing in output.timing] == [("combinational", "non_unate")]
     assert set(found.leakage) == {"!CLK", "CLK"} and all(value > 0 for value in found.leakage.values())
     assert 0.001 < clock.capacitance < 0.02
+
+
+@pytest.fixture(scope="module")
+def single_edge_generator(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pgen_se")
+    netlist = stand_in("PGEN_SE", folder)
+    spec = dataclasses.replace(cells.get("PGEN_SE").SPEC, pulse_loads=())
+    from itsy.char import characterise
+    found, _, _ = characterise([spec], TYPICAL, {spec.name: netlist}, {spec.name: 10.0}, folder / "char", 3, PULSE_POINT)
+    return found[0], netlist, folder
+
+
+def test_single_edge_tables_agree_with_a_deck_of_their_own(single_edge_generator):
+    """The delays come from the rising CLK edge alone, and the energy of a pulse is that of both edges, because one
+    pulse comes with each cycle. The falling edge's own share was about 15 % in the deck, so the 5 % here catches
+    it left out, and the mean over two edges that PGEN_DE takes."""
+    found, netlist, folder = single_edge_generator
+    hand = hand_pulse(netlist, folder, "PGEN_SE")
+    assert hand["quiet_peak"] < 0.05 * TYPICAL.vdd
+    (timing,) = found.pins[1].timing
+    assert (timing.timing_type, timing.timing_sense) == ("combinational", "non_unate")
+    assert timing.cell_rise.values[0][0] * 1e-9 == pytest.approx(hand["up"], rel=0.01)
+    assert timing.cell_fall.values[0][0] * 1e-9 == pytest.approx(hand["down"], rel=0.01)
+    assert timing.rise_transition.values[0][0] * 1e-9 == pytest.approx(hand["rising"], rel=0.02)
+    assert timing.fall_transition.values[0][0] * 1e-9 == pytest.approx(hand["falling"], rel=0.02)
+    (power,) = found.pins[1].internal_power
+    assert (power.rise_power.values[0][0] + power.fall_power.values[0][0]) * 1e-12 == pytest.approx(hand["energy"], rel=0.05)
+    assert found.pins[0].rise_capacitance * 1e-12 == pytest.approx(hand["capacitance"], rel=0.1)
+    assert found.leakage["!CLK"] * 1e-12 == pytest.approx(hand["leakage"], rel=0.05)
+
+
+def test_a_dual_edge_generator_fails_as_a_single_edge_one(tmp_path):
+    """PGEN_DE characterised as if it pulsed after rising edges only: its falling edge makes a pulse, which the
+    characteriser must refuse rather than leave out."""
+    netlist = stand_in("PGEN_DE", tmp_path)
+    spec = dataclasses.replace(cells.get("PGEN_DE").SPEC, pulse_edges=(1,))
+    from itsy.char import characterise
+    with pytest.raises(ItsyError, match=r"PGEN_DE CLK_fall_quiet: PGEN_DE at typ_1p20V_25C, fall of CLK at slew 0.1 ns and load "
+                                        r"0.07 pF: the output rises to 1\.[12]\d* V after an edge that must make no pulse"):
+        characterise([spec], TYPICAL, {spec.name: netlist}, {spec.name: 10.0}, tmp_path / "char", 3, PULSE_POINT)
+
+
+@pytest.mark.parametrize("edges", [(), (1, 1), (2,), (1, 0, 1)])
+def test_a_pulse_generator_with_no_or_odd_pulse_edges_is_refused(edges):
+    spec = dataclasses.replace(cells.get("PGEN_SE").SPEC, pulse_edges=edges)
+    with pytest.raises(ItsyError, match="PGEN_SE: a pulse generator pulses after its rising edge"):
+        clocked.pulse_edges(spec)
+    assert clocked.pulse_edges(cells.get("PGEN_SE").SPEC) == (1,) and clocked.pulse_edges(cells.get("PGEN_DE").SPEC) == (1, 0)
+
+
+@pytest.mark.parametrize("share, refused", [(0.1 + 1e-6, True), (0.1 - 1e-6, False)])
+def test_a_quiet_edge_just_past_a_tenth_of_the_supply_is_refused(share, refused):
+    run = Run({}, {"P": 0.01}, 2e-9)
+    values = {"peak": share * TYPICAL.vdd, "vend": 0.0, "qvdd": 0.0, "qvss": 0.0, "ivdd": 0.0, "ivss": 0.0}
+    if refused:
+        with pytest.raises(ItsyError, match="rises to 0.12 V after an edge that must make no pulse"):
+            clocked.quiet_point(run, Edge(0.5e-9, 0.1e-9, False), values, TYPICAL, "here")
+    else:
+        clocked.quiet_point(run, Edge(0.5e-9, 0.1e-9, False), values, TYPICAL, "here")
+
+
+def pulse_points(energy, delays=(0.2e-9, 0.4e-9)):
+    return [[{"cell_rise": delays[0], "rise_transition": 0.02e-9, "cell_fall": delays[1], "fall_transition": 0.03e-9, "energy": energy}]]
+
+
+def test_pulse_energy_counts_every_edge_of_a_cycle_over_its_pulses():
+    grid = Grid((0.1,), (0.01,))
+    dual = clocked.worst_pulse_tables([pulse_points(1e-12), pulse_points(3e-12)], grid)
+    assert dual["rise_power"].values[0][0] + dual["fall_power"].values[0][0] == pytest.approx(2)
+    single = clocked.worst_pulse_tables([pulse_points(1e-12)], grid, [[[{"energy": 3e-12}]]])
+    assert single["rise_power"].values[0][0] + single["fall_power"].values[0][0] == pytest.approx(4)
+    assert single["rise_power"].values[0][0] == pytest.approx(single["fall_power"].values[0][0])
+
+
+def test_pulse_delays_take_the_later_edge_in_either_order():
+    grid = Grid((0.1,), (0.01,))
+    for first, second in (((0.2e-9, 0.4e-9), (0.25e-9, 0.38e-9)), ((0.25e-9, 0.38e-9), (0.2e-9, 0.4e-9))):
+        tables = clocked.worst_pulse_tables([pulse_points(1e-12, first), pulse_points(1e-12, second)], grid)
+        assert tables["cell_rise"].values[0][0] == pytest.approx(0.25) and tables["cell_fall"].values[0][0] == pytest.approx(0.4)
 
 
 def hand_setup(netlist, folder, data_slew, clock_slew):

@@ -29,6 +29,7 @@ HOLD_WINDOW = 2e-9  # s
 LATEST_HOLD = 3000  # ps, beyond which such a search stops, rather than simulate ever longer runs
 PULSE_DRIVE = 8  # a pulse generator's output stage against an X1 inverter's, for its settling time
 PULSE_WINDOW = 1.5e-9  # s from the clock edge by which a pulse has passed at every corner; a later one fails the run
+QUIET_SHARE = 0.1  # share of the supply that P may reach after a clock edge that makes no pulse
 LEAKAGE_SETTLE = 2e-9  # s that a state is held before its nets are read for its operating point
 
 
@@ -119,17 +120,32 @@ def clock_run(kind, capture, edge, slew, load, corner):
     return switching_run(drives, (kind.clock, 1), kind.output, bool(edge), load, corner)
 
 
-def pulse_run(kind, clock_edge, slew, load, corner):
-    """Pulse generator: one clock edge and the whole pulse that follows it."""
+def one_clock_edge(kind, clock_edge, slew, load):
+    """(drives, the edge, stop) of a pulse generator's run with one clock edge, long enough for its pulse."""
     drives, _ = shifted({kind.clock: Drive(1 - clock_edge, (Edge(0.0, slew, bool(clock_edge)),))})
     edge = drives[kind.clock].edges[0]
     stop = max(last_end(drives), edge.time + PULSE_WINDOW) + CLOCKED_SETTLE + SETTLE_PER_FARAD * load * 1e-12 / PULSE_DRIVE
+    return drives, edge, stop
+
+
+def pulse_run(kind, clock_edge, slew, load, corner):
+    """Pulse generator: one clock edge and the whole pulse that follows it."""
+    drives, edge, stop = one_clock_edge(kind, clock_edge, slew, load)
     lower, half, upper = (share * corner.vdd for share in (0.2, 0.5, 0.8))
     out = kind.output
     measures = [crossing("trise", out, half, True, edge.begins), crossing("tfall", out, half, False, edge.begins),
                 crossing("trl", out, lower, True, edge.begins), crossing("tru", out, upper, True, edge.begins),
                 crossing("tfu", out, upper, False, edge.begins), crossing("tfl", out, lower, False, edge.begins),
                 *supply_measures(edge.begins, stop), value_at("vend", out, read_at(stop))]
+    return Run(drives, {out: load}, stop, measures), edge
+
+
+def quiet_run(kind, clock_edge, slew, load, corner):
+    """Pulse generator: a clock edge that makes no pulse, with the highest output and the energy from the edge on."""
+    drives, edge, stop = one_clock_edge(kind, clock_edge, slew, load)
+    out = kind.output
+    measures = [extreme("peak", out, edge.begins, stop, highest=True), *supply_measures(edge.begins, stop),
+                value_at("vend", out, read_at(stop))]
     return Run(drives, {out: load}, stop, measures), edge
 
 
@@ -164,6 +180,15 @@ def pulse_point(run, edge, values, corner, where):
             "energy": internal_energy(values, run.stop - edge.begins, corner, _load(run), 2)}
 
 
+def quiet_point(run, edge, values, corner, where):
+    """{energy: J from the edge on}, once the output has stayed below QUIET_SHARE of the supply."""
+    settled(values, 0, corner, where)
+    if values["peak"] > QUIET_SHARE * corner.vdd:
+        raise ItsyError(f"{where}: the output rises to {values['peak']:.4g} V after an edge that must make no pulse, "
+                        f"above {QUIET_SHARE:.0%} of the supply")
+    return {"energy": internal_energy(values, run.stop - edge.begins, corner, _load(run), 0)}
+
+
 def _load(run):
     (load,) = run.loads.values()
     return load
@@ -173,9 +198,10 @@ def grid_table(grid, rows):
     return Table(grid.slews, grid.loads, tuple(tuple(row) for row in rows))
 
 
-def worst_pulse_tables(points_by_edge, grid):
-    """Pulse tables over both clock edges: each delay with its own transition from the clock edge that gives the
-    longer delay, and the energy per edge as the mean of both, split between the pulse's rise and fall."""
+def worst_pulse_tables(points_by_edge, grid, quiet_by_edge=()):
+    """Pulse tables over the clock edges that make a pulse: each delay with its own transition from the edge that
+    gives the longer delay. The energy of a pulse is that of every edge of a clock cycle, the quiet ones of
+    quiet_by_edge included, over the pulses of the cycle, and is split between the pulse's rise and fall."""
     tables = {kind: [] for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
     for i in range(len(grid.slews)):
         rows = {kind: [] for kind in tables}
@@ -185,7 +211,8 @@ def worst_pulse_tables(points_by_edge, grid):
                 slowest = max(points, key=lambda point: point[delay])
                 rows[delay].append(slowest[delay] * 1e9)
                 rows[slew].append(slowest[slew] * 1e9)
-            energy = sum(point["energy"] for point in points) / len(points) * 1e12
+            quiet = [by_point[i][j] for by_point in quiet_by_edge]
+            energy = sum(point["energy"] for point in points + quiet) / len(points) * 1e12
             rows["rise_power"].append(energy / 2)
             rows["fall_power"].append(energy / 2)
         for kind in tables:
@@ -781,8 +808,9 @@ def constraint_pairs(spec):
 
 
 def cell_grid(spec, grid):
-    """The delay grid of a cell: the library's, with a pulse generator's own slews and loads."""
-    return Grid(grid.pulse_slews, grid.pulse_loads) if spec.kind == "pulse" else grid
+    """The delay grid of a cell: the library's, with a pulse generator's own slews and loads, or the loads of its
+    spec where it has them."""
+    return Grid(grid.pulse_slews, spec.pulse_loads or grid.pulse_loads) if spec.kind == "pulse" else grid
 
 
 def jobs(spec, netlist, corner, folder, grid=Grid(), starts=None):
@@ -815,15 +843,30 @@ def jobs(spec, netlist, corner, folder, grid=Grid(), starts=None):
                 switching(bool(edge)), grid, corner, where), 2 * cells)
     else:
         for clock_edge in (1, 0):
-            add(f"{kind.clock}_{kind.output}_{EDGES[clock_edge]}", grid_drive(
-                lambda slew, load, clock_edge=clock_edge: pulse_run(kind, clock_edge, slew, load, corner),
-                lambda run, edge, values, where: pulse_point(run, edge, values, corner, where), grid, corner, where), 2 * cells)
+            if clock_edge in pulse_edges(spec):
+                add(f"{kind.clock}_{kind.output}_{EDGES[clock_edge]}", grid_drive(
+                    lambda slew, load, clock_edge=clock_edge: pulse_run(kind, clock_edge, slew, load, corner),
+                    lambda run, edge, values, where: pulse_point(run, edge, values, corner, where), grid, corner, where), 2 * cells)
+            else:
+                add(f"{kind.clock}_{EDGES[clock_edge]}_quiet", grid_drive(
+                    lambda slew, load, clock_edge=clock_edge: quiet_run(kind, clock_edge, slew, load, corner),
+                    lambda run, edge, values, where: quiet_point(run, edge, values, corner, where), grid, corner,
+                    f"{where}, {EDGES[clock_edge]} of {kind.clock}"), 2 * cells)
     # Without starts a pair runs about twice as long as a flop's delay table
     for setup, hold in constraint_pairs(spec):
         add(f"{setup.name}_and_{hold.name}", lambda session, setup=setup, hold=hold: setup_and_hold(
             session, spec.kind, kind, setup, hold, grid, corner, where, starts=starts), 4 * cells)
     add("pins", pins_drive(spec, kind, grid, corner, where, netlist), 2 * len(grid.slews) + 8)
     return found
+
+
+def pulse_edges(spec):
+    """The clock edges after which a pulse generator pulses, checked: one or both of 1 (rising) and 0 (falling)."""
+    edges = spec.pulse_edges
+    if not edges or len(set(edges)) != len(edges) or not set(edges) <= {0, 1}:
+        raise ItsyError(f"{spec.name}: a pulse generator pulses after its rising edge (1), its falling edge (0) or both, "
+                        f"not after {edges!r}")
+    return edges
 
 
 def arc_tables(rows, grid):
@@ -877,7 +920,9 @@ def cell(spec, results, grid, area):
     output = liberty.Pin(kind.output, "output", spec.functions.get(kind.output), max_capacitance=grid.loads[-1])
     if spec.kind == "pulse":
         clock = input_pin(kind.clock)
-        tables = worst_pulse_tables([results[f"{kind.clock}_{kind.output}_{EDGES[edge]}"] for edge in (1, 0)], grid)
+        edges = pulse_edges(spec)
+        tables = worst_pulse_tables([results[f"{kind.clock}_{kind.output}_{EDGES[edge]}"] for edge in (1, 0) if edge in edges], grid,
+                                    [results[f"{kind.clock}_{EDGES[edge]}_quiet"] for edge in (1, 0) if edge not in edges])
         output.timing.append(liberty.Timing(kind.clock, "non_unate", *(tables[name] for name in liberty.TABLES)))
         output.internal_power.append(liberty.Power(kind.clock, tables["rise_power"], tables["fall_power"]))
         made.pins = [clock, output]
