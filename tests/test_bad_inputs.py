@@ -107,7 +107,7 @@ PATTERNS = {"unknown field": ("liberty/itsy_{corners}.lib", "{corners}"), "posit
 def test_liberty_pattern_with_an_unknown_field(tmp_path, case):
     pattern, named = PATTERNS[case]
     environment = signoff_run(tmp_path)
-    for bench in ("pgen_de", "capture_de", "capture_det", "retention"):
+    for bench in ("pgen_de", "pgen_se", "capture_de", "capture_se", "capture_det", "retention"):
         refused(itsy(tmp_path, "bench", bench, "--liberty", pattern, **environment), pattern, named)
     refused(itsy(tmp_path, "mismatch", "--liberty", pattern, "--work", tmp_path / "work", "--out", tmp_path / "out.md"), pattern, named)
     assert sorted(path.name for path in tmp_path.iterdir()) == ["header.lib", "netlist.spice", "run"]

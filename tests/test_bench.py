@@ -120,41 +120,41 @@ def test_a_pulse_across_a_clock_edge_counts_nothing_and_two_in_one_half_period_c
 
 
 def pgen_run(widths):
-    """CLK with PGEN_EDGES edges and a pulse of each width after each edge."""
+    """CLK with PGEN_EDGES edges and a pulse of each width after each edge, none where the width is 0."""
     edges = [decks.FIRST_EDGE * 1e12 + k * decks.HALF_PERIOD * 1e12 for k in range(decks.PGEN_EDGES)]
     clock = [(0, 0)] + [(edge + shift, SUPPLY * (k % 2 == 0) if shift > 0 else SUPPLY * (k % 2 == 1))
                         for k, edge in enumerate(edges) for shift in (-10, 10)] + [(edges[-1] + 2500, 0)]
     time, clk = trace(clock)
-    points = [(0, 0)] + [point for edge, width in zip(edges, widths) for point in pulse(edge + 300, width)] + [(edges[-1] + 2500, 0)]
+    points = [(0, 0)] + [point for edge, width in zip(edges, widths) if width for point in pulse(edge + 300, width)] + [(edges[-1] + 2500, 0)]
     _, far = trace(points)
     return run_of(time, vdd=np.full_like(time, SUPPLY), clk=clk, **{decks.FAR: far})
 
 
-def test_pgen_de_takes_the_narrowest_width_in_either_order():
+def test_pulse_bench_takes_the_narrowest_width_in_either_order():
     widths = [200] * decks.PGEN_EDGES
     early, late = list(widths), list(widths)
     early[1], late[-2] = 150, 150
     for run in (pgen_run(early), pgen_run(late)):
-        figures = measure.pgen_de(run)
+        figures = measure.pulses(run)
         assert figures["pulses_per_cycle"] == 2
         assert figures["width_ps"] == pytest.approx(150, abs=0.01)
 
 
-def test_pgen_de_counts_a_missing_pulse():
+def test_pulse_bench_counts_a_missing_pulse():
     run = pgen_run([200] * decks.PGEN_EDGES)
     run.vectors[decks.FAR][run.time > 6.1e-9] = 0
-    assert measure.pgen_de(run)["pulses_per_cycle"] == pytest.approx(2 / decks.PGEN_EDGES * 2)
+    assert measure.pulses(run)["pulses_per_cycle"] == pytest.approx(2 / decks.PGEN_EDGES * 2)
 
 
-def test_pgen_de_fails_on_a_wrong_clock_or_supply():
+def test_pulse_bench_fails_on_a_wrong_clock_or_supply():
     run = pgen_run([200] * decks.PGEN_EDGES)
     run.vectors["clk"][run.time > 9e-9] = 0
     with pytest.raises(ItsyError, match="CLK makes"):
-        measure.pgen_de(run)
+        measure.pulses(run)
     run = pgen_run([200] * decks.PGEN_EDGES)
     run.vectors["vdd"][-1] = 1.1
     with pytest.raises(ItsyError, match="not a steady"):
-        measure.pgen_de(run)
+        measure.pulses(run)
 
 
 # Retention
@@ -550,3 +550,149 @@ def test_p_resting_high_with_dips_gives_no_reference_and_an_error_for_each_captu
 def test_a_pulse_short_of_full_swing_gives_no_reference():
     found = references_of(pulse(300, 200, peak=0.9 * SUPPLY - 1e-4) + pulse(2300, 150))
     assert found[0].reference is None and found[1].reference is not None
+
+
+# pgen_se and capture_se
+
+SINGLE = capture.BENCHES["capture_se"]
+
+
+def test_pulse_bench_counts_every_pulse_so_a_dual_edge_generator_fails_pgen_se():
+    single = pgen_run([200 if k % 2 == 0 else 0 for k in range(decks.PGEN_EDGES)])
+    dual = pgen_run([200 if k % 2 == 0 else 150 for k in range(decks.PGEN_EDGES)])
+    assert measure.pulses(single) == {"pulses_per_cycle": 1, "width_ps": pytest.approx(200, abs=0.01)}
+    assert measure.pulsing_edges(single) == (4, 0)
+    assert measure.pulses(dual) == {"pulses_per_cycle": 2, "width_ps": pytest.approx(150, abs=0.01)}
+    assert measure.pulsing_edges(dual) == (4, 4)
+
+
+def test_pulse_bench_alone_passes_a_generator_that_pulses_after_falling_edges_only():
+    """A listed miss of pgen_se: it counts pulses per cycle and does not judge which edge they follow, so the row
+    passes this generator. The pulsing_edges line shows it, and capture_se fails it (next tests)."""
+    falling = pgen_run([0 if k % 2 == 0 else 200 for k in range(decks.PGEN_EDGES)])
+    assert measure.pulses(falling)["pulses_per_cycle"] == 1
+    assert measure.pulsing_edges(falling) == (0, 4)
+
+
+def test_capture_se_takes_a_bit_at_each_rising_edge_only():
+    captures = SINGLE.captures()
+    assert SINGLE.edges() == 2 * len(capture.PATTERN) == 32
+    assert [c.edge for c in captures] == list(range(0, 32, 2))
+    assert all(c.rising_clock for c in captures) and [c.bit for c in captures] == list(capture.PATTERN)
+    assert [c.edge for c in capture.BENCHES["capture_de"].captures()] == list(range(16))
+
+
+def test_capture_se_uses_the_falling_p_groups_of_the_latch():
+    tables = eptspc_tables()
+    one = capture.Capture(0, True, 1, related_slew=0.05)
+    assert capture.constraint_values(tables, SINGLE, one, 0.05) == pytest.approx((0.055, 0.05))
+    with pytest.raises(KeyError):
+        capture.constraint_values(tables, SINGLE, capture.Capture(1, False, 1, related_slew=0.05), 0.05)
+
+
+def placed_se(bits, setup=0.1, hold=0.05, references=None):
+    """Captures at every other CLK edge of a 2 ns half period, P falling 0.4 ns after each rising edge."""
+    bounds = [2e-9 + k * 2e-9 for k in range(2 * len(bits) + 1)]
+    references = references or [bounds[2 * k] + 0.4e-9 for k in range(len(bits))]
+    captures = [capture.Capture(2 * k, True, bit, reference, 0.05, setup, hold) for k, (bit, reference) in enumerate(zip(bits, references))]
+    return captures, capture.place(captures, bounds, 0.05, stride=2)
+
+
+def test_capture_se_holds_d_at_the_other_value_across_the_falling_edge():
+    captures, (edges, initial) = placed_se([1, 1, 0, 1])
+    assert initial == 0
+    centres = [(round(edge.centre * 1e12, 3), edge.rising) for edge in edges]
+    # Capture 0 at 2.4 ns: D in at 2.3 and out at 2.45, read halfway to the falling CLK edge at 4 ns. Capture 1 at
+    # 6.4 ns takes 1 again, so D stays low across the falling edge at 8 ns. Capture 2 at 10.4 ns takes 0, so D goes
+    # high again three quarters of the way from that falling edge to the rising one at 10 ns.
+    assert centres == [(2300, True), (2450, False), (6300, True), (6450, False), (9500, True), (10300, False), (10450, True),
+                       (13500, False), (14300, True), (14450, False)]
+    assert [round(c.sample * 1e12, 3) for c in captures] == [3225, 7225, 11225, 15225]
+    assert [round(c.watch * 1e12, 3) for c in captures] == [6000, 10000, 14000, 18000]
+
+
+def test_capture_de_places_d_as_before_and_watches_nothing():
+    captures, (edges, _) = placed([1, 1, 0])
+    assert all(c.watch is None for c in captures)
+    assert [round(edge.centre * 1e12, 3) for edge in edges][-3:] == [5612.5, 6300, 6450]
+
+
+def test_capture_se_refuses_a_hold_or_an_arrival_just_past_the_falling_edge():
+    # P falls at 2.4 ns and CLK at 4 ns
+    placed_se([1, 0], hold=1.599)
+    with pytest.raises(ItsyError, match="edge 0: the hold ends at 4 ns, after the next edge"):
+        placed_se([1, 0], hold=1.6)
+    # The second capture's P falls at 6.4 ns, so a setup of 2.4 ns would bring D at the falling CLK edge.
+    placed_se([1, 0], setup=2.399, hold=-2.3)
+    with pytest.raises(ItsyError, match="edge 0: the next capture's D arrives at 3.999 ns, not after the CLK edge at 4 ns"):
+        placed_se([1, 0], setup=2.401, hold=-2.3)
+
+
+def ideal_capture_se(pulsing):
+    """capture_se on hand-made waveforms: P pulses from 200 to 400 ps after each CLK edge whose kind (True for
+    rising) is in pulsing, D comes from place() at a 100 ps setup and 50 ps hold, and Q is an ideal latch that
+    follows D while P is above half supply. Returns the captures, judged."""
+    count = SINGLE.edges()
+    bounds = [decks.FIRST_EDGE + k * decks.HALF_PERIOD for k in range(count + 1)]
+    points = [(0, 0)]
+    for k in range(count):
+        if (k % 2 == 0) in pulsing:
+            points += pulse(bounds[k] * 1e12 + 300, 200)
+    time, level = trace(points + [(bounds[-1] * 1e12 + 100, 0)])
+    captures = SINGLE.captures()
+    capture.find_references(captures, time, level, SUPPLY, bounds)
+    for item in captures:
+        if item.reference is not None:
+            item.setup, item.hold = 0.1, 0.05
+    edges, initial = capture.place(captures, bounds, 0.05, SINGLE.stride)
+    data_points = decks.normalised(edges, initial)
+    data = np.interp(time, [t for t, _ in data_points], [v * SUPPLY for _, v in data_points])
+    output = np.empty_like(time)
+    stored = initial * SUPPLY
+    for at, (p, d) in enumerate(zip(level, data)):
+        stored = d if p > SUPPLY / 2 else stored
+        output[at] = stored
+    capture.judge(captures, time, output, SUPPLY)
+    return captures
+
+
+def test_capture_se_passes_a_generator_that_pulses_after_rising_edges():
+    found = ideal_capture_se({True})
+    assert [item.error for item in found] == [""] * 16
+
+
+def test_capture_se_fails_every_bit_when_a_dual_edge_generator_stands_in():
+    """PGEN_DE in PGEN_SE's place: the pulse after each falling edge takes the other value that D holds there."""
+    found = ideal_capture_se({True, False})
+    assert all(item.error.startswith(f"Q left {item.bit} at ") for item in found)
+    assert len(found) == 16
+
+
+def test_capture_se_fails_every_bit_when_the_generator_pulses_after_falling_edges_only():
+    found = ideal_capture_se({False})
+    assert [item.error for item in found] == ["P made no full-swing pulse after this edge"] * 16
+
+
+@pytest.mark.parametrize("dip, failed", [(0.9 * SUPPLY - 1e-4, True), (0.9 * SUPPLY + 1e-4, False)])
+def test_a_dip_of_q_just_past_its_band_between_captures_fails(dip, failed):
+    time, output = trace([(0, SUPPLY), (4900, SUPPLY), (5000, dip), (5100, SUPPLY), (7000, SUPPLY)])
+    watched = capture.Capture(0, True, 1, 2.4e-9, sample=3.2e-9, watch=6e-9)
+    assert capture.judge([watched], time, output, SUPPLY) == int(failed)
+    assert watched.error.startswith("Q left 1 at 4.99") == failed
+
+
+def test_q_may_leave_its_bit_after_the_watch():
+    # Q leaves the band of 0 at 6.010 ns
+    time, output = trace([(0, 0), (6000, 0), (6100, SUPPLY), (7000, SUPPLY)])
+    watched_past = capture.Capture(0, True, 0, 2.4e-9, sample=3.2e-9, watch=6.011e-9)
+    watched_short = capture.Capture(0, True, 0, 2.4e-9, sample=3.2e-9, watch=6.009e-9)
+    assert capture.judge([watched_past], time, output, SUPPLY) == 1
+    assert capture.judge([watched_short], time, output, SUPPLY) == 0
+
+
+def test_narrowest_pulse_after_rising_edges_only_in_either_order():
+    bounds = [0, 2000e-12, 4000e-12, 6000e-12, 8000e-12]
+    for first, second in ((200, 180), (180, 200)):
+        time, level = trace([(-50, 0), *pulse(400, first), *pulse(2400, 100), *pulse(4400, second), *pulse(6400, 120), (8100, 0)])
+        assert capture.narrowest_pulse(time, level, SUPPLY, bounds, 2) == pytest.approx(180, abs=0.01)
+        assert capture.narrowest_pulse(time, level, SUPPLY, bounds) == pytest.approx(100, abs=0.01)

@@ -1,7 +1,7 @@
-"""Capture benches. A latch or flop is clocked 16 times with D switching at its own Liberty setup before each
-capturing edge and its Liberty hold after it, and Q is read before the next edge. For EPTSPC_X1 the edge is the
-fall of P at the farthest latch of the routed pulse net, found in a first run with D held (a second run must
-reproduce it), so the latch is held to its constraints in the circuit where it is used."""
+"""Capture benches. A latch or flop takes 16 bits with D switching at its own Liberty setup before each capturing
+edge and its Liberty hold after it, and Q is read before the next edge. For EPTSPC_X1 the edge is the fall of P at
+the farthest latch of the routed pulse net, found in a first run with D held (a second run must reproduce it), so
+the latch is held to its constraints in the circuit where it is used."""
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +14,7 @@ from itsy.char import spice
 # after the other one.
 PATTERN = (1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 1, 0)
 
-# P may move this much between the two runs of capture_de before D's placement counts as void.
+# P may move this much between the two runs of a bench on a pulse generator before D's placement counts as void.
 REPEAT_TOLERANCE = 1e-12
 
 # Within the time from a capture's hold to the next edge, Q is read at the middle and a D edge that only sets up
@@ -26,11 +26,21 @@ SAMPLE_AT, REARM_AT = 0.5, 0.75
 class Bench:
     cell: str
     related: str  # the pin that D's constraints refer to
-    kinds: dict  # {rising CLK edge: (setup type, hold type)}
+    kinds: dict  # {rising CLK edge: (setup type, hold type)}, for each CLK edge that takes a bit
+    generator: str = None  # the pulse generator that drives the routed pulse net, or None for CLK straight into the cell
+    stride: int = 1  # CLK edges from one capture to the next: 2 where only the rising edges take a bit
+
+    def edges(self):
+        """The CLK edges of the run, two for each bit where only the rising edges take one."""
+        return len(PATTERN) * self.stride
+
+    def captures(self):
+        return [Capture(edge, edge % 2 == 0, bit) for edge, bit in zip(range(0, self.edges(), self.stride), PATTERN)]
 
 
 BENCHES = {
-    "capture_de": Bench("EPTSPC_X1", "P", {True: ("setup_falling", "hold_falling"), False: ("setup_falling", "hold_falling")}),
+    "capture_de": Bench("EPTSPC_X1", "P", {True: ("setup_falling", "hold_falling"), False: ("setup_falling", "hold_falling")}, "PGEN_DE"),
+    "capture_se": Bench("EPTSPC_X1", "P", {True: ("setup_falling", "hold_falling")}, "PGEN_SE", 2),
     "capture_det": Bench("DETSPC_X1", "CLK", {True: ("setup_rising", "hold_rising"), False: ("setup_falling", "hold_falling")}),
 }
 
@@ -46,6 +56,7 @@ class Capture:
     hold: float = None  # ns
     sample: float = None  # s
     level: float = None  # V, Q at the sample
+    watch: float = None  # s, up to which Q must keep the bit from its sample on, across CLK edges that take none
     error: str = ""
 
 
@@ -57,12 +68,17 @@ def constraint_values(tables, bench, capture, data_slew):
             tables[hold_kind, leaving].at(data_slew, capture.related_slew))
 
 
-def place(captures, bounds, data_slew):
+def place(captures, bounds, data_slew, stride=1):
     """D's edges for the captures that have a reference edge, and each one's sample time.
 
-    bounds[k] is the half-supply time of CLK edge k, with one more after the last. D holds the other value up to
-    the setup time, the bit up to the hold time and the other value again after it, so every capture sees a
-    late arrival and an early departure. Where the next bit differs, one more edge sets D up for it."""
+    bounds[k] is the half-supply time of CLK edge k, with one more after the last, and a capture takes its bit at
+    every stride-th edge. D holds the other value up to the setup time, the bit up to the hold time and the other
+    value again after it, so every capture sees a late arrival and an early departure. Where the next bit differs,
+    one more edge sets D up for it.
+
+    With a stride of 2 the falling CLK edge between two captures must take no bit. D then holds the other value
+    across it, so that a pulse after it would flip Q, and Q is watched from its sample up to the next capture's
+    CLK edge. The edge that sets up a differing next bit comes after the falling one."""
     placed = [capture for capture in captures if capture.reference is not None]
     if not placed:
         return [], 1 - captures[0].bit
@@ -74,24 +90,31 @@ def place(captures, bounds, data_slew):
             raise ItsyError(f"edge {capture.edge}: setup {capture.setup * 1e3:.1f} ps and hold {capture.hold * 1e3:.1f} ps "
                             "leave D no time at the captured value")
         following = placed[at + 1] if at + 1 < len(placed) else None
-        limit = bounds[capture.edge + 1]
+        after, limit = bounds[capture.edge + 1], bounds[capture.edge + stride]
         if following is not None:
             limit = min(limit, following.reference - following.setup * 1e-9)
         if edges and arrive <= edges[-1].centre:
             raise ItsyError(f"edge {capture.edge}: D must arrive at {arrive * 1e9:.4g} ns, before the previous "
                             f"capture lets it go at {edges[-1].centre * 1e9:.4g} ns")
-        if leave >= limit:
+        if leave >= min(after, limit):
             raise ItsyError(f"edge {capture.edge}: the hold ends at {leave * 1e9:.4g} ns, after the next edge or "
-                            f"arrival at {limit * 1e9:.4g} ns")
+                            f"arrival at {min(after, limit) * 1e9:.4g} ns")
         edges += [decks.Edge(arrive, bool(capture.bit), data_slew), decks.Edge(leave, not capture.bit, data_slew)]
-        capture.sample = leave + SAMPLE_AT * (limit - leave)
+        capture.sample = leave + SAMPLE_AT * (min(after, limit) - leave)
+        rearm_from = leave
+        if stride > 1:
+            if limit <= after:
+                raise ItsyError(f"edge {capture.edge}: the next capture's D arrives at {limit * 1e9:.4g} ns, not after "
+                                f"the CLK edge at {after * 1e9:.4g} ns that must take no bit")
+            capture.watch, rearm_from = bounds[capture.edge + stride], after
         if following is not None and following.bit != capture.bit:
-            edges.append(decks.Edge(leave + REARM_AT * (limit - leave), bool(capture.bit), data_slew))
+            edges.append(decks.Edge(rearm_from + REARM_AT * (limit - rearm_from), bool(capture.bit), data_slew))
     return edges, 1 - placed[0].bit
 
 
 def judge(captures, time, output, supply):
-    """Errors: a capture with no reference edge, or Q not within 10 % of the bit's rail at its sample."""
+    """Errors: a capture with no reference edge, Q not within 10 % of the bit's rail at its sample, or Q leaving
+    that band between its sample and its watch time."""
     for capture in captures:
         if capture.reference is None:
             capture.error = capture.error or "no fall of P after this edge"
@@ -99,13 +122,19 @@ def judge(captures, time, output, supply):
         capture.level = waves.value_at(time, output, capture.sample)
         if waves.bit(capture.level, supply) != capture.bit:
             capture.error = f"Q is {capture.level:.3f} V, and should be {capture.bit}"
+        elif capture.watch is not None:
+            left = waves.first_departure(time, output, capture.bit, supply, capture.sample)
+            if left is not None and left < capture.watch:
+                capture.error = (f"Q left {capture.bit} at {left * 1e9:.4f} ns, before the next capture's CLK edge at "
+                                 f"{capture.watch * 1e9:.4f} ns")
     return sum(1 for capture in captures if capture.error)
 
 
-def narrowest_pulse(time, pulse, supply, bounds):
-    """The narrowest positive pulse at half supply that starts and ends within one half period, in ps, or None."""
+def narrowest_pulse(time, pulse, supply, bounds, stride=1):
+    """The narrowest positive pulse at half supply that starts and ends within one half period, in ps, or None. With
+    a stride of 2 only the half periods after the rising CLK edges count."""
     widths = []
-    for start, end in zip(bounds[:-1], bounds[1:]):
+    for start, end in list(zip(bounds[:-1], bounds[1:]))[::stride]:
         found = waves.pulse_after(time, pulse, supply, start, end)
         if found:
             widths.append((found[1] - found[0]) * 1e12)
@@ -117,7 +146,9 @@ def find_references(captures, time, pulse, supply, bounds):
     pulse after the capture's CLK edge. Any other P, such as one that rests high and dips after each edge, takes no
     bit, so its captures keep no reference and count as errors."""
     swinging = {interval for interval, _, _ in waves.full_swing_pulses(time, pulse, supply, bounds)}
-    for capture, fall in zip(captures, falls_of_p(time, pulse, supply, bounds)):
+    falls = falls_of_p(time, pulse, supply, bounds)
+    for capture in captures:
+        fall = falls[capture.edge]
         if capture.edge not in swinging or fall is None:
             capture.error = "P made no full-swing pulse after this edge"
             continue
@@ -144,8 +175,8 @@ def environment():
     return found
 
 
-def clock_source():
-    return decks.source("clk", "clk", decks.normalised(decks.clock_edges(len(PATTERN)), 0))
+def clock_source(edges=len(PATTERN)):
+    return decks.source("clk", "clk", decks.normalised(decks.clock_edges(edges), 0))
 
 
 def data_source(edges, initial):
@@ -173,8 +204,8 @@ def run_ngspice(deck):
 
 
 def main(name, liberty_pattern, spef_path=decks.SPEF, settings=None, decks_only=False):
-    """The bench's figures. With decks_only its first deck is written and nothing runs: capture_de's second deck
-    places D against the falls of P that the first run finds."""
+    """The bench's figures. With decks_only its first deck is written and nothing runs: the second deck of a bench on
+    a pulse generator places D against the falls of P that the first run finds."""
     bench = BENCHES[name]
     settings = settings or environment()
     folder, corner = Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"]
@@ -183,55 +214,57 @@ def main(name, liberty_pattern, spef_path=decks.SPEF, settings=None, decks_only=
     tables = constraints.read(liberty, bench.cell, "D", bench.related, kinds)
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     cell_ports = spice.subcircuit_ports(netlist, bench.cell)
-    stop = decks.FIRST_EDGE + len(PATTERN) * decks.HALF_PERIOD
-    captures = [Capture(edge, edge % 2 == 0, bit) for edge, bit in enumerate(PATTERN)]
+    stop = decks.FIRST_EDGE + bench.edges() * decks.HALF_PERIOD
+    captures = bench.captures()
 
-    if name == "capture_de":
+    if bench.generator:
         network = decks.pulse_network(spef_path, liberty)
         print(decks.describe(network, spef_path))
-        circuit = [*clock_source(), *decks.pulse_net(network, spice.subcircuit_ports(netlist, "PGEN_DE"), cell_ports,
-                                                     reduced=load.subcircuits(netlist))]
+        circuit = [*clock_source(bench.edges()),
+                   *decks.pulse_net(network, spice.subcircuit_ports(netlist, bench.generator), cell_ports,
+                                    reduced=load.subcircuits(netlist), generator=bench.generator)]
         vectors = ["vdd", "clk", decks.FAR, "d", "q"]
         held = simulate(folder / "held", f"{name} at {corner}, D held", header, netlist,
                         circuit + ["vd d 0 0"], vectors, stop, decks_only=decks_only)
         if decks_only:
             return None
         supply = measure.supply_of(held)
-        bounds = measure.clock_bounds(held, supply, len(PATTERN))
+        bounds = measure.clock_bounds(held, supply, bench.edges())
         find_references(captures, held.time, held[decks.FAR], supply, bounds)
     else:
-        circuit = [*clock_source(),
+        circuit = [*clock_source(bench.edges()),
                    decks.instance("xdut", cell_ports, bench.cell, {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "0"}),
                    f"cq q 0 {decks.Q_LOAD:.6g}"]
         vectors = ["vdd", "clk", "d", "q"]
-        bounds = [decks.FIRST_EDGE + k * decks.HALF_PERIOD for k in range(len(PATTERN) + 1)]
+        bounds = [decks.FIRST_EDGE + k * decks.HALF_PERIOD for k in range(bench.edges() + 1)]
         for capture in captures:
             capture.reference, capture.related_slew = bounds[capture.edge], decks.CLK_SLEW
 
     for capture in captures:
         if capture.reference is not None:
             capture.setup, capture.hold = constraint_values(tables, bench, capture, decks.D_SLEW)
-    edges, initial = place(captures, bounds, decks.D_SLEW)
+    edges, initial = place(captures, bounds, decks.D_SLEW, bench.stride)
     run = simulate(folder / "capture", f"{name} at {corner}, D at its setup and hold", header, netlist,
                    circuit + data_source(edges, initial), vectors, stop, decks_only=decks_only)
     if decks_only:
         return None
     supply = measure.supply_of(run)
-    measured = measure.clock_bounds(run, supply, len(PATTERN))
+    measured = measure.clock_bounds(run, supply, bench.edges())
     if any(abs(a - b) > 1e-13 for a, b in zip(measured, bounds)):
         raise ItsyError(f"CLK crosses half supply at {[round(t * 1e12, 2) for t in measured]} ps, not at the planned "
                         f"{[round(t * 1e12, 2) for t in bounds]} ps")
-    if name == "capture_de":
+    if bench.generator:
         repeated = falls_of_p(run.time, run[decks.FAR], supply, bounds)
-        for capture, fall in zip(captures, repeated):
+        for capture in captures:
+            fall = repeated[capture.edge]
             if capture.reference is not None and (fall is None or abs(fall - capture.reference) > REPEAT_TOLERANCE):
                 moved = "vanished" if fall is None else f"moved by {(fall - capture.reference) * 1e12:.2f} ps"
                 raise ItsyError(f"edge {capture.edge}: the fall of P {moved} between the two runs, so D was not "
                                 "placed at its constraints")
     errors = judge(captures, run.time, run["q"], supply)
     figures = {"errors": errors, "ok": int(errors == 0)}
-    if name == "capture_de":
-        width = narrowest_pulse(run.time, run[decks.FAR], supply, bounds)
+    if bench.generator:
+        width = narrowest_pulse(run.time, run[decks.FAR], supply, bounds, bench.stride)
         if width is not None:
             figures["pw_ps"] = width
     report(folder / f"{name}.txt", captures, figures)
@@ -243,11 +276,12 @@ def shown(value, scale, digits):
 
 
 def report(path, captures, figures):
-    lines = ["edge  clock  bit  reference_ns  related_slew_ps  setup_ps  hold_ps  sample_ns  q_v  result"]
+    lines = ["edge  clock  bit  reference_ns  related_slew_ps  setup_ps  hold_ps  sample_ns  q_v  watched_to_ns  result"]
     for capture in captures:
         lines.append(f"{capture.edge:4d}  {'rise' if capture.rising_clock else 'fall':5s}  {capture.bit:3d}  "
                      f"{shown(capture.reference, 1e9, 4):>12s}  {shown(capture.related_slew, 1e3, 1):>15s}  "
                      f"{shown(capture.setup, 1e3, 1):>8s}  {shown(capture.hold, 1e3, 1):>7s}  "
-                     f"{shown(capture.sample, 1e9, 4):>9s}  {shown(capture.level, 1, 3):>5s}  {capture.error or 'ok'}")
+                     f"{shown(capture.sample, 1e9, 4):>9s}  {shown(capture.level, 1, 3):>5s}  "
+                     f"{shown(capture.watch, 1e9, 4):>13s}  {capture.error or 'ok'}")
     lines += [f"{name}: {value:g}" for name, value in figures.items()]
     Path(path).write_text("\n".join(lines) + "\n")

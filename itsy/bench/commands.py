@@ -22,12 +22,12 @@ def cost_line(tally):
     return f"# {tally.runs} ngspice runs, {tally.cpu:.1f} s of CPU"
 
 
-def pgen_de(args):
+def pgen(args):
     from itsy.bench import pulse
     if args.decks_only:
-        write_decks(args, lambda settings, _: pulse.main(args.liberty, args.spef, settings, decks_only=True))
+        write_decks(args, lambda settings, _: pulse.main(args.bench, args.liberty, args.spef, settings, decks_only=True))
         return
-    show(pulse.main(args.liberty, args.spef))
+    show(pulse.main(args.bench, args.liberty, args.spef))
 
 
 def retention(args):
@@ -45,7 +45,7 @@ def retention(args):
 
 def capture(args):
     from itsy.bench import capture as bench
-    spef = [args.spef] if args.bench == "capture_de" else []
+    spef = [args.spef] if bench.BENCHES[args.bench].generator else []
     if args.decks_only:
         write_decks(args, lambda settings, _: bench.main(args.bench, args.liberty, *spef, settings=settings, decks_only=True))
         return

@@ -120,9 +120,9 @@ def describe(network, spef_path):
             f"Elmore delay of {network.delays[far.node] * 1e12:.2f} ps (the nearest {nearest * 1e12:.2f} ps)")
 
 
-def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q", reduced=None):
-    """PGEN_DE, the routed RC network of the pulse net and an EPTSPC_X1 at each of its latch pins, the bench's own at
-    the farthest one by Elmore delay.
+def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q", reduced=None, generator="PGEN_DE"):
+    """The generator (PGEN_DE or PGEN_SE) at the bank's PGEN_DE, the routed RC network of the pulse net and an
+    EPTSPC_X1 at each of its latch pins, the bench's own at the farthest one by Elmore delay.
 
     The further latches hold fixed data, taken nearest first and tied high and low in turn, so that P sees both
     states of their inputs. Their data must not switch with the bench's own: with all 32 bits switching together,
@@ -132,7 +132,7 @@ def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q
 
     # Mismatch is drawn in the order of the instances, so the generator and the bench's own latch come first. Their
     # draws for a seed then stay the same whatever load the further latches are given.
-    lines = [instance("xpgen", pgen_ports, "PGEN_DE", {"CLK": clock, "P": "p0", "VDD": "vdd", "VSS": "0"}),
+    lines = [instance("xpgen", pgen_ports, generator, {"CLK": clock, "P": "p0", "VDD": "vdd", "VSS": "0"}),
              instance(f"x{far.instance}", latch_ports, "EPTSPC_X1", {"D": data, "P": FAR, "Q": output, "VDD": "vdd", "VSS": "0"})]
     lines += spef.spice_lines(network.net, {network.driver.node: "p0", far.node: FAR})
     further = sorted((pin for pin in network.latches if pin != far), key=lambda pin: (network.delays[pin.node], pin.node))

@@ -20,10 +20,10 @@ def clock_bounds(run, supply, count, half_period=decks.HALF_PERIOD):
     return times + [times[-1] + half_period]
 
 
-def pgen_de(run, edges=decks.PGEN_EDGES):
+def pulses(run, edges=decks.PGEN_EDGES):
     """pulses_per_cycle: full-swing pulses at the farthest latch (through 90 % of the supply and back below 10 %,
-    both inside one half period of CLK) over the clock cycles of the run. width_ps: the narrowest of them at
-    half supply."""
+    both inside one half period of CLK) over the clock cycles of the run, after either CLK edge. width_ps: the
+    narrowest of them at half supply."""
     supply = supply_of(run)
     bounds = clock_bounds(run, supply, edges)
     pulses = waves.full_swing_pulses(run.time, run[decks.FAR], supply, bounds)
@@ -36,6 +36,13 @@ def pgen_de(run, edges=decks.PGEN_EDGES):
     if widths:
         figures["width_ps"] = min(widths)
     return figures
+
+
+def pulsing_edges(run, edges=decks.PGEN_EDGES):
+    """(rising, falling): how many CLK edges of each kind a full-swing pulse at the farthest latch follows."""
+    supply = supply_of(run)
+    found = {interval for interval, _, _ in waves.full_swing_pulses(run.time, run[decks.FAR], supply, clock_bounds(run, supply, edges))}
+    return sum(1 for interval in found if interval % 2 == 0), sum(1 for interval in found if interval % 2 == 1)
 
 
 def retention(run, cases=decks.RETENTION_CASES, window=decks.WINDOW):

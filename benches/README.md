@@ -6,7 +6,9 @@ These benches hold the central cells to the specification's rows in the circuit 
 |---|---|---|---|---|
 | capture_de | command | CLK into PGEN_DE, the routed 32-bit pulse net, EPTSPC_X1 as the farthest bit | errors, ok, pw_ps | capture_de, capture_de_mismatch |
 | capture_det | command | DETSPC_X1 on an ideal CLK | errors, ok | capture_det |
+| capture_se | command | CLK into PGEN_SE on the same pulse net and latch, a bit taken at each rising CLK edge only | errors, ok, pw_ps | capture_se |
 | pgen_de | command | CLK into PGEN_DE and the same pulse net | pulses_per_cycle, width_ps | pgen_de_pulses |
+| pgen_se | command | CLK into PGEN_SE and the same pulse net | pulses_per_cycle, width_ps | pgen_se_pulses |
 | retention | command | twelve cells holding a bit with their clock stopped, D switched at their Liberty hold | hold_ns | retention |
 
 Every bench is a command, `itsy bench NAME`, run with the project's `.venv` python from the project's root. Each writes its own decks from `itsy/bench/decks.py` into its run folder, and ends with a line `# N ngspice runs, S s of CPU` that gives the ngspice processes it ran and their CPU time (user plus system). This folder holds no deck, because the decks are made at run time. `--decks-only` writes them without a run (see the last section).
@@ -25,13 +27,13 @@ Every bench is a command, `itsy bench NAME`, run with the project's `.venv` pyth
 
 ### Pulse net
 
-capture_de and pgen_de drive the pulse net of the routed bank, read from the SPEF that `make block` writes (`build/block/regbank32.spef`, `--spef` on the bench's command line for another file). OpenRCX extracts it with the RC rules of the kit's OpenROAD platform. These rules hold one process corner, so the benches use the same resistors and capacitors at all three corners.
+capture_de, capture_se, pgen_de and pgen_se drive the pulse net of the routed bank, read from the SPEF that `make block` writes (`build/block/regbank32.spef`, `--spef` on the bench's command line for another file). OpenRCX extracts it with the RC rules of the kit's OpenROAD platform. These rules hold one process corner, so the benches use the same resistors and capacitors at all three corners. The bank is routed with PGEN_DE, and capture_se and pgen_se put PGEN_SE in its place on the same pin.
 
 | item | value |
 |---|---|
 | network | every resistor and capacitor of the net `pulse` in the SPEF, each capacitor to another net tied to ground |
-| driver | PGEN_DE's P at the net's P pin of `pulse_gen` |
-| bench's latch | the latch whose P pin has the largest Elmore delay from PGEN_DE's P, counting the EPTSPC_X1 P pin capacitance of the corner's Liberty at every latch pin |
+| driver | the generator's P (PGEN_DE, or PGEN_SE in capture_se and pgen_se) at the net's P pin of `pulse_gen` |
+| bench's latch | the latch whose P pin has the largest Elmore delay from that pin, counting the EPTSPC_X1 P pin capacitance of the corner's Liberty at every latch pin |
 | further latches | the other 31 EPTSPC_X1 as reduced cells (below), each at its own pin of the net, D tied high and low in turn, nearest first |
 
 The bench's latch is chosen by Elmore delay and not by wire distance. Each of the 33 pins is reached through a Via1 of 20 ohm, about as much as 40 um of Metal2, so the length of wire says little about where the pulse arrives last, and the SPEF gives no coordinates to measure it anyway. In the routed bank that `results/regbank32.md` describes, the Elmore delays lie close together, from 3.9 ps at the nearest latch to 16.2 ps at the farthest, latch_20. Each bench prints the latch it took and its delay on a line starting with `#`.
@@ -52,7 +54,7 @@ The generator and the bench's own latch are instanced first, ahead of the networ
 
 The reduced cell serves the timing of P only. It draws none of a latch's own data and clock current, so no energy figure may come from a run that uses it, and a bench that reports energy must use whole cells.
 
-`tests/test_bench_sim.py` proves the reduction at every corner. It simulates the pulse net with whole and with reduced further latches on three CLK edges (the first from the operating point, then one settled edge of each kind) and requires every fall of P at the far latch through half supply to agree within 1 ps and every pulse width within 1 %. In its run at commit 94df292 the reduced load was slightly heavier:
+`tests/test_bench_sim.py` proves the reduction at every corner, once with each generator. It simulates the pulse net with whole and with reduced further latches on three CLK edges (the first from the operating point, then one settled edge of each kind) and requires every fall of P at the far latch through half supply to agree within 1 ps and every pulse width within 1 %. PGEN_SE pulses after the two rising edges of the three and must make no pulse after the falling one. In its run at commit 94df292 with PGEN_DE the reduced load was slightly heavier:
 
 | corner | fall of P moved, first edge (ps) | fall of P moved, later edges (ps) | width, first edge | width, later edges |
 |---|---|---|---|---|
@@ -62,30 +64,50 @@ The reduced cell serves the timing of P only. It draws none of a latch's own dat
 
 The first edge differs most. It starts from the operating point, where no pulse has yet set the dynamic nodes of the whole cells.
 
-## capture_de and capture_det
+With PGEN_SE the settled rising edge meets the proof and the first one does not. The test holds these first-edge figures as listed misses, each to within 0.3 ps and 0.3 %:
 
-Each bench clocks its cell 16 times and captures the pattern 1 0 0 1 1 1 0 0 0 1 0 1 1 0 1 0, which gives 0 and 1 at both CLK edges, each after the same bit and after the other one.
+| corner | fall of P moved, first edge (ps) | fall of P moved, settled edge (ps) | width, first edge | width, settled edge |
+|---|---|---|---|---|
+| typ_1p20V_25C | +3.40 | +0.15 | +2.11 % | -0.57 % |
+| slow_1p08V_125C | +4.71 | +0.15 | +1.71 % | -0.47 % |
+| fast_1p32V_m40C | +2.70 | +0.16 | +2.95 % | -0.69 % |
 
-EPTSPC_X1's setup and hold in Liberty are taken against the fall of P at its own pin, which comes several hundred picoseconds after CLK. capture_de therefore runs twice. The first run holds D low and finds, for each CLK edge, the first fall of P through half supply at the far latch and its 20 to 80 % fall time. D is then placed against those edges and the second run must reproduce every fall of P within 1 ps, or the bench stops with an error. capture_det needs one run because DETSPC_X1's constraints refer to CLK itself.
+The proof compares half-supply times only. PGEN_SE's narrower pulse also reaches less of the supply at the far latch, and there the first edge differs more. In a run outside CI at the fast corner, P peaked at 92.3 % of the supply on the first edge with reduced further latches and at 86.4 % with whole ones, and at 92.6 and 92.1 % on settled edges. capture_se with whole further latches, also run outside CI, counted no error at the typical and slow corners and one at the fast corner, its first capture, after which P made no full-swing pulse.
+
+## capture_de, capture_se and capture_det
+
+Each bench captures the pattern 1 0 0 1 1 1 0 0 0 1 0 1 1 0 1 0, which gives 0 and 1 at each capturing CLK edge kind, each after the same bit and after the other one. capture_de and capture_det take a bit at each of 16 CLK edges, and capture_se at each rising edge of 16 cycles (32 edges).
+
+EPTSPC_X1's setup and hold in Liberty are taken against the fall of P at its own pin, which comes several hundred picoseconds after CLK. capture_de and capture_se therefore run twice. The first run holds D low and finds, for each CLK edge, the first fall of P through half supply at the far latch and its 20 to 80 % fall time. D is then placed against those edges and the second run must reproduce every fall of P within 1 ps, or the bench stops with an error. capture_det needs one run because DETSPC_X1's constraints refer to CLK itself.
 
 For each capture, D holds the other value until the setup time before the edge, holds the bit until the hold time after it and then returns to the other value, so every capture sees a late arrival and an early departure. Setup is read from the table of D's arriving edge (rise_constraint when the bit is 1) and hold from the table of D's leaving edge. The tables are looked up at D's slew and at the related pin's slew (P's measured fall time, or CLK's 50 ps), by bilinear interpolation. A slew outside a table is an error. Q is read halfway between the end of the hold and the next CLK edge, and where the next bit differs, D makes one more edge three quarters of the way there to set it up.
 
 | figure | meaning |
 |---|---|
-| errors | captures whose Q is not within 10 % of the bit's rail when read, plus CLK edges after which P made no full-swing pulse at the far latch (the same 90 and 10 % test as pgen_de) |
+| errors | captures whose Q is not within 10 % of the bit's rail when read, plus capturing CLK edges after which P made no full-swing pulse at the far latch (the same 90 and 10 % test as pgen_de), plus in capture_se captures whose Q leaves that band before the next rising CLK edge |
 | ok | 1 when errors is 0, else 0 (signoff's mismatch row takes its mean over 20 samples) |
-| pw_ps | the narrowest pulse at the far latch in the second run, from rise to fall through half supply, over the 16 edges |
+| pw_ps | the narrowest pulse at the far latch in the second run, from rise to fall through half supply, over the 16 capturing edges |
 
-The constraints come from `liberty/itsy_CORNER.lib`, in the form agreed for EPTSPC_X1 (D against P, setup_falling and hold_falling) and DETSPC_X1 (D against CLK, setup and hold on both edges). A missing file, cell, group, table or point is an error, and so is a library whose thresholds differ from the ones above. Each run leaves its decks, waveforms and a table of every capture (`capture_de.txt` or `capture_det.txt`) in its run folder. Under mismatch, both runs of a sample carry the same `.option seed`, so they simulate the same circuit.
+The constraints come from `liberty/itsy_CORNER.lib`, in the form agreed for EPTSPC_X1 (D against P, setup_falling and hold_falling) and DETSPC_X1 (D against CLK, setup and hold on both edges). A missing file, cell, group, table or point is an error, and so is a library whose thresholds differ from the ones above. Each run leaves its decks, waveforms and a table of every capture (`capture_de.txt`, `capture_se.txt` or `capture_det.txt`) in its run folder. Under mismatch, both runs of a sample carry the same `.option seed`, so they simulate the same circuit.
 
-## pgen_de
+### capture_se
 
-PGEN_DE drives the same pulse net with 8 CLK edges (4 cycles). A full-swing pulse rises through 90 % of the supply from below 10 % and falls back below 10 %, with both crossings between one CLK edge and the next. A P that rests high and dips after each edge therefore counts no pulse at all, and neither does one that is too slow to end before the next edge.
+PGEN_SE must pulse after each rising CLK edge and never after a falling one, so in capture_se the falling edge between two captures is a test of its own. D is placed against the fall of P after each rising edge as in capture_de, and after the hold it keeps the other value across the falling edge. The edge that sets D up for a differing next bit comes three quarters of the way from the falling edge to the next rising one (or to D's next arrival, if that is earlier), after any pulse that the falling edge could make. Q is read halfway between the end of the hold and the falling edge, and from there it must stay within 10 % of the bit's rail up to the next rising CLK edge, which the table gives as `watched_to_ns`.
+
+A pulse after a falling edge opens the latch while D holds the other value, so Q leaves its bit. In a run outside CI with the extracted PGEN_DE in the place of PGEN_SE at the typical corner, Q left each of the 16 bits 0.35 to 0.41 ns after the falling edge, and the bench counted 16 errors. `tests/test_bench_sim.py` runs the command on a copy of the schematics in which PGEN_DE is called PGEN_SE and requires the same. A generator that pulses after falling edges only leaves no fall of P after the rising ones, so every capture is an error there too. `tests/test_bench.py` shows both cases on hand-made waveforms with an ideal latch.
+
+pw_ps counts the pulses after the rising edges only.
+
+## pgen_de and pgen_se
+
+PGEN_DE (pgen_de) or PGEN_SE (pgen_se) drives the same pulse net with 8 CLK edges (4 cycles). A full-swing pulse rises through 90 % of the supply from below 10 % and falls back below 10 %, with both crossings between one CLK edge and the next. A P that rests high and dips after each edge therefore counts no pulse at all, and neither does one that is too slow to end before the next edge.
 
 | figure | meaning |
 |---|---|
-| pulses_per_cycle | full-swing pulses at the far latch divided by the 4 CLK cycles |
+| pulses_per_cycle | full-swing pulses at the far latch after either CLK edge, divided by the 4 CLK cycles |
 | width_ps | the narrowest of those pulses, from rise to fall through half supply |
+
+Both benches also print, on a line starting with `#`, after how many of the 4 rising and 4 falling edges a full-swing pulse came. PGEN_DE in PGEN_SE's place gives 2 pulses per cycle and fails pgen_se_pulses. A generator that pulses after falling edges only gives 1 and meets that row, so pgen_se alone does not show which edge the pulse follows. capture_se fails such a generator, and the `#` line shows it.
 
 ## retention
 
@@ -109,7 +131,7 @@ Each run leaves its deck, waveforms and a table of the cases (`retention.txt`) i
 
 ## Entries for signoff/itsy.toml
 
-The three cells must be in `[library] cells`.
+The cells that the benches name must be in `[library] cells`.
 
 ```toml
 [[bench]]
@@ -131,6 +153,18 @@ cell = ["PGEN_DE", "EPTSPC_X1"]
 minutes = 10
 
 [[bench]]
+name = "pgen_se"
+command = ".venv/bin/python -m itsy.cli bench pgen_se"
+cell = ["PGEN_SE", "EPTSPC_X1"]
+minutes = 10
+
+[[bench]]
+name = "capture_se"
+command = ".venv/bin/python -m itsy.cli bench capture_se"
+cell = ["PGEN_SE", "EPTSPC_X1"]
+minutes = 20
+
+[[bench]]
 name = "retention"
 command = ".venv/bin/python -m itsy.cli bench retention"
 cell = ["EPTSPC_X1", "DETSPC_X1"]
@@ -139,7 +173,7 @@ minutes = 10
 
 ## Trying a bench
 
-While the layouts are drawn, a copy of `signoff/itsy.toml` in `build/try.toml` with these entries and the three cells runs a bench on the schematics, for example `signoff sim build/try.toml retention --schematic --at temp=25,125`. capture_de and pgen_de need `make block` first, for the pulse net. Until the characteriser writes EPTSPC_X1 and DETSPC_X1 into the corner Liberty files, the capture and retention benches can read another file with `--liberty 'PATH/itsy_{corner}.lib'` on their command line.
+While the layouts are drawn, a copy of `signoff/itsy.toml` in `build/try.toml` with these entries and the three cells runs a bench on the schematics, for example `signoff sim build/try.toml retention --schematic --at temp=25,125`. capture_de, capture_se, pgen_de and pgen_se need `make block` first, for the pulse net. Until the characteriser writes EPTSPC_X1 and DETSPC_X1 into the corner Liberty files, the capture and retention benches can read another file with `--liberty 'PATH/itsy_{corner}.lib'` on their command line.
 
 ## Reading a bench's decks
 
@@ -155,7 +189,8 @@ FOLDER is laid out like signoff's run folder for that corner. `header.spice` hol
 |---|---|
 | capture_de | `held/deck.sp`, the first run with D held low |
 | capture_det | `capture/deck.sp` |
-| pgen_de | `deck.sp` |
+| capture_se | `held/deck.sp`, the first run with D held low |
+| pgen_de, pgen_se | `deck.sp` |
 | retention | `25C/deck.sp` and `125C/deck.sp`, one for each temperature of the retention row, each with its own header |
 
-capture_de's second deck is not written, because it places D against the falls of P that the first run finds. No deck is a mismatch sample. The command needs the same inputs as a run: the Liberty file of the corner, `make extract` for the netlists and, for capture_de and pgen_de, `make block` for the pulse net.
+The second deck of capture_de and capture_se is not written, because it places D against the falls of P that the first run finds. No deck is a mismatch sample. The command needs the same inputs as a run: the Liberty file of the corner, `make extract` for the netlists and, for the benches on the pulse net, `make block`.
