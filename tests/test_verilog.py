@@ -135,9 +135,9 @@ def flop_cell():
     return liberty.Cell("DETSPC_X1", 9.0, "logic", {"": 1.0}, pins, FLOP.storage)
 
 
-def pulse_cell(rise=0.2, fall=0.4):
+def pulse_cell(rise=0.2, fall=0.4, name="PGEN_DE"):
     timing = liberty.Timing("CLK", "non_unate", table(rise), table(0.03), table(fall), table(0.03))
-    return liberty.Cell("PGEN_DE", 12.0, "logic", {"": 1.0}, [liberty.Pin("CLK", "input", capacitance=0.004), liberty.Pin("P", "output", timing=[timing])])
+    return liberty.Cell(name, 12.0, "logic", {"": 1.0}, [liberty.Pin("CLK", "input", capacitance=0.004), liberty.Pin("P", "output", timing=[timing])])
 
 
 def clocked_library(*cells):
@@ -200,6 +200,20 @@ def test_pulse_model_gives_one_pulse_of_its_width_at_each_edge(tmp_path):
     changes = [line.split()[1:] for line in shown.split("\n") if line.startswith("P ")]
     assert [change for change in changes if change[0] == "1"] == [["1", "10000"], ["1", "20000"]]
     assert [change for change in changes if change[0] == "0" and int(change[1]) > 0] == [["0", "12000"], ["0", "22000"]]
+
+
+def test_single_edge_pulse_model_pulses_after_rising_edges_only(tmp_path):
+    """CLK starts unknown, rises from it, then makes two rising and two falling edges: only the rises from 0 pulse."""
+    spec = cells.get("PGEN_SE").SPEC
+    (tmp_path / "PGEN_SE.v").write_text(verilog.text(spec, clocked_library(pulse_cell(name="PGEN_SE")), "lib"))
+    (tmp_path / "bench.v").write_text("`timescale 1ns/1ps\nmodule bench; reg clk; wire p; PGEN_SE dut (.CLK(clk), .P(p));\n"
+                                      "initial begin #5 clk = 1; #5 clk = 0; #10 clk = 1; #10 clk = 0; #10 clk = 1; #10 clk = 0; #10 $finish; end\n"
+                                      "always @(p) $display(\"P %0d %t\", p, $realtime);\nendmodule\n")
+    subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "PGEN_SE.v")], check=True)
+    shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True).stdout
+    changes = [line.split()[1:] for line in shown.split("\n") if line.startswith("P ")]
+    assert [change for change in changes if change[0] == "1"] == [["1", "20000"], ["1", "40000"]]
+    assert [change for change in changes if change[0] == "0" and int(change[1]) > 0] == [["0", "22000"], ["0", "42000"]]
 
 
 def test_pulse_model_turns_off_pulse_rejection_on_its_path():
