@@ -351,21 +351,22 @@ def test_single_edge_benches_stop_on_a_netlist_without_pgen_se(tmp_path, bench):
     assert not any((tmp_path / "run").iterdir())
 
 
-GARBLED = {"a number": ("capacitance : 0.00185353;", "capacitance : 0.0018x353;"), "a cell": ("cell (EPTSPC_X1)", "cell (EPTSPC_X2)")}
+# The P pin capacitance of EPTSPC_X1 made no number, or the cell renamed
+GARBLED = {"a number": (r"(cell \(EPTSPC_X1\).*?pin \(P\) \{.*?capacitance : )([0-9.]+)", r"\1\2x"),
+           "a cell": (r"cell \(EPTSPC_X1\)", "cell (EPTSPC_X2)")}
 
 
 @pytest.mark.parametrize("bench", ["pgen_se", "capture_se"])
 @pytest.mark.parametrize("case", list(GARBLED))
 def test_single_edge_benches_stop_on_a_garbled_liberty(tmp_path, bench, case):
-    """The typical Liberty with the P pin capacitance of EPTSPC_X1 garbled, or the cell renamed, which the pulse net and
-    capture_se's constraints read."""
-    old, new = GARBLED[case]
-    text = (ROOT / "liberty" / "itsy_typ_1p20V_25C.lib").read_text()
-    assert old in text
-    (tmp_path / "itsy_typ_1p20V_25C.lib").write_text(text.replace(old, new))
+    """The committed typical Liberty with EPTSPC_X1 garbled, which the pulse net and capture_se's constraints read."""
+    pattern, replacement = GARBLED[case]
+    text, count = re.subn(pattern, replacement, (ROOT / "liberty" / "itsy_typ_1p20V_25C.lib").read_text(), count=1, flags=re.S)
+    assert count == 1
+    (tmp_path / "itsy_typ_1p20V_25C.lib").write_text(text)
     environment = signoff_environment(tmp_path, TYPICAL, ["PGEN_SE", "EPTSPC_X1"], tmp_path / "run")
     done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", bench, "--liberty", str(tmp_path / "itsy_{corner}.lib")],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 2 and done.stderr.startswith("itsy: error: "), done.stderr
-    assert "itsy_typ_1p20V_25C.lib" in done.stderr
+    assert re.search(r"itsy_typ_1p20V_25C.lib(:\d+: capacitance is '[0-9.]+x', not a number|: 0 cells named EPTSPC_X1)", done.stderr), done.stderr
     assert not any((tmp_path / "run").iterdir())
