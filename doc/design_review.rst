@@ -42,8 +42,8 @@ Findings
        check would fail on its first vector.
      - serious
      - EPTSPC has an input inverter. DETSPC is built with the same polarity.
-     - signoff logic of EPTSPC_X1 and DETSPC_X1; EPTSPC4_X1 is pending as
-       ``itsy-project:cells.EPTSPC4_X1``
+     - signoff logic of EPTSPC_X1, EPTSPC4_X1 (every bit, from its four
+       latch groups) and DETSPC_X1
    * - R3
      - Dividing setup and hold by the kit's values, which are negative or
        close to zero (hold is -56 ps at the typical corner), made the score
@@ -356,6 +356,19 @@ Findings
        Netlists are summed in a normalised form (sorted devices, rounded
        values) so that the same layout always gives the same sum.
      - ``itsy-project:review.yield_checksum``, ``itsy-project:mc.gate``
+
+Rows of the last cells
+----------------------
+
+PGEN_SE and EPTSPC4_X1 are held by the same kinds of run as the central
+cells. The locked rows capture_se and pgen_se_pulses are met by the
+capture_se and pgen_se benches on the bank's routed pulse net, with PGEN_SE
+in the place of PGEN_DE (benches/README.md). The four-bit capture is the
+row capture4_de of signoff/itsy.toml: PGEN_DE drives the same net with an
+EPTSPC4_X1 at its farthest pin, and every bit takes its own pattern with D
+at its Liberty setup and hold, so that neighbouring bits switch against
+each other. The retention row covers the eight EPTSPC4_X1 cases of the
+retention bench.
 
 Runs behind S2 to S5
 --------------------

@@ -5,15 +5,15 @@ set liberty liberty/itsy_typ_1p20V_25C.lib
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set rcx_rules $platform/rcx_patterns.rules
-set cells {INV_X1 TAP FILL1 FILL2 PGEN_DE EPTSPC_X1 DETSPC_X1 INV_X4 BUF_X2 TIE}
+set cells {INV_X1 TAP FILL1 FILL2 PGEN_DE EPTSPC_X1 DETSPC_X1 INV_X4 BUF_X2 TIE PGEN_SE EPTSPC4_X1}
 
 set fillers {FILL2 FILL1}
 
 # The core starts on the 0.48 um pin grid. Its rows are 90 sites long, so that the rows whose first
-# TAP comes two tap distances in still get one, and there are eight of them, an even number, so
+# TAP comes two tap distances in still get one, and there are ten of them, an even number, so
 # that the top row too meets its neighbour across VSS.
-set die_area {0 0 52.80 40.32}
-set core_area {4.80 6.72 48.00 33.60}
+set die_area {0 0 52.80 47.04}
+set core_area {4.80 6.72 48.00 40.32}
 
 # TAP distance in um, from LU.a and LU.b of the rule table by itsy tap-distance, which make block runs
 if {![info exists ::env(ITSY_TAP_DISTANCE)]} {

@@ -33,6 +33,8 @@ class CellSpec:
     about: str = ""
     storage: dict = field(default_factory=dict)  # Liberty latch or ff group: its kind, state names and attributes
     bank: tuple = ()  # a multi-bit cell's bits, each {data_in, output, states}; storage is the bit characterised
+    pulse_edges: tuple = ()  # CLK edges after which a pulse generator pulses, 1 rising and 0 falling
+    pulse_loads: tuple = ()  # pF, a pulse generator's own delay-table loads, where the library's would squeeze its pulse
 
     @property
     def ports(self):
@@ -40,8 +42,9 @@ class CellSpec:
 
 
 def known():
-    from itsy.cells import buf, detspc, eptspc, eptspc4, fill, inv, inv4, pgen, tap, tie
-    return {module.SPEC.name: module for module in (inv, tap, fill.FILL1, fill.FILL2, pgen, eptspc, detspc, inv4, buf, tie, eptspc4)}
+    from itsy.cells import buf, detspc, eptspc, eptspc4, fill, inv, inv4, pgen, pgen_se, tap, tie
+    return {module.SPEC.name: module for module in (inv, tap, fill.FILL1, fill.FILL2, pgen, eptspc, detspc, inv4, buf, tie, pgen_se,
+                                                    eptspc4)}
 
 
 def get(name):
