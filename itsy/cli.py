@@ -304,11 +304,12 @@ def main(argv=None):
     benches = command.add_subparsers(dest="bench", required=True)
     for name, run, each in (("pgen_de", "pgen", "corner"), ("pgen_se", "pgen", "corner"), ("capture_de", "capture", "corner and sample"),
                             ("capture_se", "capture", "corner and sample"), ("capture_det", "capture", "corner and sample"),
+                            ("capture4_de", "capture", "corner"),
                             ("retention", "retention", "corner and temperature")):
         command = benches.add_parser(name, help=f"the {name} bench, run by signoff for each {each}")
         command.add_argument("--liberty", default="liberty/itsy_{corner}.lib",
                              help="Liberty file, with {corner} for the corner's name")
-        if name in ("pgen_de", "pgen_se", "capture_de", "capture_se"):
+        if name in ("pgen_de", "pgen_se", "capture_de", "capture_se", "capture4_de"):
             command.add_argument("--spef", type=Path, default=decks.SPEF, help="parasitics of the routed bank, from make block")
         if name == "retention":
             command.add_argument("--window", type=float, default=decks.WINDOW * 1e9,

@@ -14,6 +14,12 @@ from itsy.char import spice
 # after the other one.
 PATTERN = (1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 1, 0)
 
+# EPTSPC4_X1's bits in capture4_de: the pattern, its complement, and both again two edges on, so that the bits on
+# either side of each one switch against it at most edges and every bit keeps the pattern's mix of 0 and 1 at both
+# edge kinds.
+TURNED = PATTERN[2:] + PATTERN[:2]
+BANK_PATTERNS = (PATTERN, tuple(1 - bit for bit in PATTERN), TURNED, tuple(1 - bit for bit in TURNED))
+
 # P may move this much between the two runs of a bench on a pulse generator before D's placement counts as void.
 REPEAT_TOLERANCE = 1e-12
 
@@ -29,19 +35,28 @@ class Bench:
     kinds: dict  # {rising CLK edge: (setup type, hold type)}, for each CLK edge that takes a bit
     generator: str = None  # the pulse generator that drives the routed pulse net, or None for CLK straight into the cell
     stride: int = 1  # CLK edges from one capture to the next: 2 where only the rising edges take a bit
+    bits: tuple = (("D", "Q", PATTERN),)  # (data pin, output pin, the bits it takes) of each bit of the cell
 
     def edges(self):
         """The CLK edges of the run, two for each bit where only the rising edges take one."""
         return len(PATTERN) * self.stride
 
-    def captures(self):
-        return [Capture(edge, edge % 2 == 0, bit) for edge, bit in zip(range(0, self.edges(), self.stride), PATTERN)]
+    def captures(self, pattern=PATTERN):
+        return [Capture(edge, edge % 2 == 0, bit) for edge, bit in zip(range(0, self.edges(), self.stride), pattern)]
+
+    def nodes(self):
+        """(data node, output node) of each bit: d and q for a cell of one bit."""
+        if len(self.bits) == 1:
+            return [("d", "q")]
+        return [(f"d{k}", f"q{k}") for k in range(len(self.bits))]
 
 
 BENCHES = {
     "capture_de": Bench("EPTSPC_X1", "P", {True: ("setup_falling", "hold_falling"), False: ("setup_falling", "hold_falling")}, "PGEN_DE"),
     "capture_se": Bench("EPTSPC_X1", "P", {True: ("setup_falling", "hold_falling")}, "PGEN_SE", 2),
     "capture_det": Bench("DETSPC_X1", "CLK", {True: ("setup_rising", "hold_rising"), False: ("setup_falling", "hold_falling")}),
+    "capture4_de": Bench("EPTSPC4_X1", "P", {True: ("setup_falling", "hold_falling"), False: ("setup_falling", "hold_falling")},
+                         "PGEN_DE", bits=tuple((f"D{k}", f"Q{k}", pattern) for k, pattern in enumerate(BANK_PATTERNS))),
 }
 
 
@@ -179,8 +194,8 @@ def clock_source(edges=len(PATTERN)):
     return decks.source("clk", "clk", decks.normalised(decks.clock_edges(edges), 0))
 
 
-def data_source(edges, initial):
-    return decks.source("d", "d", decks.normalised(edges, initial))
+def data_source(edges, initial, node="d"):
+    return decks.source(node, node, decks.normalised(edges, initial))
 
 
 def simulate(folder, title, header, netlist, circuit, vectors, stop, step=decks.MAX_STEP, decks_only=False):
@@ -211,41 +226,50 @@ def main(name, liberty_pattern, spef_path=decks.SPEF, settings=None, decks_only=
     folder, corner = Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"]
     liberty = decks.liberty_file(liberty_pattern, corner)
     kinds = sorted({kind for pair in bench.kinds.values() for kind in pair})
-    tables = constraints.read(liberty, bench.cell, "D", bench.related, kinds)
+    tables = [constraints.read(liberty, bench.cell, data, bench.related, kinds) for data, _, _ in bench.bits]
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     cell_ports = spice.subcircuit_ports(netlist, bench.cell)
     stop = decks.FIRST_EDGE + bench.edges() * decks.HALF_PERIOD
-    captures = bench.captures()
+    nodes = bench.nodes()
+    taken = [bench.captures(pattern) for _, _, pattern in bench.bits]
+    pins = {pin: node for (data, output, _), pair in zip(bench.bits, nodes) for pin, node in zip((data, output), pair)}
+    signals = [node for pair in nodes for node in pair]
 
     if bench.generator:
         network = decks.pulse_network(spef_path, liberty)
         print(decks.describe(network, spef_path))
         circuit = [*clock_source(bench.edges()),
-                   *decks.pulse_net(network, spice.subcircuit_ports(netlist, bench.generator), cell_ports,
-                                    reduced=load.subcircuits(netlist), generator=bench.generator)]
-        vectors = ["vdd", "clk", decks.FAR, "d", "q"]
+                   *decks.pulse_net(network, spice.subcircuit_ports(netlist, bench.generator),
+                                    spice.subcircuit_ports(netlist, "EPTSPC_X1"), reduced=load.subcircuits(netlist),
+                                    generator=bench.generator, far_cell=bench.cell, far_pins=pins, far_ports=cell_ports)]
+        vectors = ["vdd", "clk", decks.FAR, *signals]
         held = simulate(folder / "held", f"{name} at {corner}, D held", header, netlist,
-                        circuit + ["vd d 0 0"], vectors, stop, decks_only=decks_only)
+                        circuit + [f"v{data} {data} 0 0" for data, _ in nodes], vectors, stop, decks_only=decks_only)
         if decks_only:
             return None
         supply = measure.supply_of(held)
         bounds = measure.clock_bounds(held, supply, bench.edges())
-        find_references(captures, held.time, held[decks.FAR], supply, bounds)
+        for captures in taken:
+            find_references(captures, held.time, held[decks.FAR], supply, bounds)
     else:
         circuit = [*clock_source(bench.edges()),
-                   decks.instance("xdut", cell_ports, bench.cell, {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "0"}),
-                   f"cq q 0 {decks.Q_LOAD:.6g}"]
-        vectors = ["vdd", "clk", "d", "q"]
+                   decks.instance("xdut", cell_ports, bench.cell, {**pins, "CLK": "clk", "VDD": "vdd", "VSS": "0"}),
+                   *(f"c{output} {output} 0 {decks.Q_LOAD:.6g}" for _, output in nodes)]
+        vectors = ["vdd", "clk", *signals]
         bounds = [decks.FIRST_EDGE + k * decks.HALF_PERIOD for k in range(bench.edges() + 1)]
-        for capture in captures:
-            capture.reference, capture.related_slew = bounds[capture.edge], decks.CLK_SLEW
+        for captures in taken:
+            for capture in captures:
+                capture.reference, capture.related_slew = bounds[capture.edge], decks.CLK_SLEW
 
-    for capture in captures:
-        if capture.reference is not None:
-            capture.setup, capture.hold = constraint_values(tables, bench, capture, decks.D_SLEW)
-    edges, initial = place(captures, bounds, decks.D_SLEW, bench.stride)
+    sources = []
+    for captures, table, (data, _) in zip(taken, tables, nodes):
+        for capture in captures:
+            if capture.reference is not None:
+                capture.setup, capture.hold = constraint_values(table, bench, capture, decks.D_SLEW)
+        edges, initial = place(captures, bounds, decks.D_SLEW, bench.stride)
+        sources += data_source(edges, initial, data)
     run = simulate(folder / "capture", f"{name} at {corner}, D at its setup and hold", header, netlist,
-                   circuit + data_source(edges, initial), vectors, stop, decks_only=decks_only)
+                   circuit + sources, vectors, stop, decks_only=decks_only)
     if decks_only:
         return None
     supply = measure.supply_of(run)
@@ -255,19 +279,23 @@ def main(name, liberty_pattern, spef_path=decks.SPEF, settings=None, decks_only=
                         f"{[round(t * 1e12, 2) for t in bounds]} ps")
     if bench.generator:
         repeated = falls_of_p(run.time, run[decks.FAR], supply, bounds)
-        for capture in captures:
+        for capture in taken[0]:
             fall = repeated[capture.edge]
             if capture.reference is not None and (fall is None or abs(fall - capture.reference) > REPEAT_TOLERANCE):
                 moved = "vanished" if fall is None else f"moved by {(fall - capture.reference) * 1e12:.2f} ps"
                 raise ItsyError(f"edge {capture.edge}: the fall of P {moved} between the two runs, so D was not "
                                 "placed at its constraints")
-    errors = judge(captures, run.time, run["q"], supply)
+    errors = sum(judge(captures, run.time, run[output], supply) for captures, (_, output) in zip(taken, nodes))
     figures = {"errors": errors, "ok": int(errors == 0)}
     if bench.generator:
         width = narrowest_pulse(run.time, run[decks.FAR], supply, bounds, bench.stride)
         if width is not None:
             figures["pw_ps"] = width
-    report(folder / f"{name}.txt", captures, figures)
+    if len(taken) == 1:
+        report(folder / f"{name}.txt", taken[0], figures)
+    else:
+        report(folder / f"{name}.txt", [capture for captures in taken for capture in captures], figures,
+               [data for data, _, _ in bench.bits for _ in range(len(taken[0]))])
     return figures
 
 
@@ -275,10 +303,11 @@ def shown(value, scale, digits):
     return "-" if value is None else f"{value * scale:.{digits}f}"
 
 
-def report(path, captures, figures):
-    lines = ["edge  clock  bit  reference_ns  related_slew_ps  setup_ps  hold_ps  sample_ns  q_v  watched_to_ns  result"]
-    for capture in captures:
-        lines.append(f"{capture.edge:4d}  {'rise' if capture.rising_clock else 'fall':5s}  {capture.bit:3d}  "
+def report(path, captures, figures, pins=None):
+    """A table of the captures, with each one's data pin in a first column where pins are given."""
+    lines = [("pin  " if pins else "") + "edge  clock  bit  reference_ns  related_slew_ps  setup_ps  hold_ps  sample_ns  q_v  watched_to_ns  result"]
+    for at, capture in enumerate(captures):
+        lines.append((f"{pins[at]:3s}  " if pins else "") + f"{capture.edge:4d}  {'rise' if capture.rising_clock else 'fall':5s}  {capture.bit:3d}  "
                      f"{shown(capture.reference, 1e9, 4):>12s}  {shown(capture.related_slew, 1e3, 1):>15s}  "
                      f"{shown(capture.setup, 1e3, 1):>8s}  {shown(capture.hold, 1e3, 1):>7s}  "
                      f"{shown(capture.sample, 1e9, 4):>9s}  {shown(capture.level, 1, 3):>5s}  "

@@ -120,20 +120,25 @@ def describe(network, spef_path):
             f"Elmore delay of {network.delays[far.node] * 1e12:.2f} ps (the nearest {nearest * 1e12:.2f} ps)")
 
 
-def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q", reduced=None, generator="PGEN_DE"):
+def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q", reduced=None, generator="PGEN_DE",
+              far_cell="EPTSPC_X1", far_pins=None, far_ports=None):
     """The generator (PGEN_DE or PGEN_SE) at the bank's PGEN_DE, the routed RC network of the pulse net and an
-    EPTSPC_X1 at each of its latch pins, the bench's own at the farthest one by Elmore delay.
+    EPTSPC_X1 at each of its latch pins, the bench's own at the farthest one by Elmore delay. far_cell, with its
+    ports far_ports and its data and output pins on the nets of far_pins, takes the farthest pin in place of the
+    bench's EPTSPC_X1, each of its outputs loaded as Q.
 
     The further latches hold fixed data, taken nearest first and tied high and low in turn, so that P sees both
     states of their inputs. Their data must not switch with the bench's own: with all 32 bits switching together,
     D's coupling moved the fall of P by 11 ps at the slow corner, and D could no longer be placed against it.
     reduced, the lines of load.subcircuits, puts the reduced cell in place of each further latch."""
     far = network.far
+    far_pins = far_pins or {"D": data, "Q": output}
+    outputs = [net for pin, net in far_pins.items() if pin.upper().startswith("Q")]
 
     # Mismatch is drawn in the order of the instances, so the generator and the bench's own latch come first. Their
     # draws for a seed then stay the same whatever load the further latches are given.
     lines = [instance("xpgen", pgen_ports, generator, {"CLK": clock, "P": "p0", "VDD": "vdd", "VSS": "0"}),
-             instance(f"x{far.instance}", latch_ports, "EPTSPC_X1", {"D": data, "P": FAR, "Q": output, "VDD": "vdd", "VSS": "0"})]
+             instance(f"x{far.instance}", far_ports or latch_ports, far_cell, {**far_pins, "P": FAR, "VDD": "vdd", "VSS": "0"})]
     lines += spef.spice_lines(network.net, {network.driver.node: "p0", far.node: FAR})
     further = sorted((pin for pin in network.latches if pin != far), key=lambda pin: (network.delays[pin.node], pin.node))
     lines += reduced or []
@@ -144,7 +149,7 @@ def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q
             continue
         latch = {"D": "vdd" if tied else "0", "P": spef.spice_node(pin.node), "Q": f"q_{pin.instance}", "VDD": "vdd", "VSS": "0"}
         lines.append(instance(f"x{pin.instance}", latch_ports, "EPTSPC_X1", latch))
-    return lines + [f"cq {output} 0 {Q_LOAD:.6g}"]
+    return lines + [f"c{net} {net} 0 {Q_LOAD:.6g}" for net in outputs]
 
 
 def transient(stop, step=MAX_STEP):
