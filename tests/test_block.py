@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from itsy import ItsyError, block, results, spef
+from itsy import ItsyError, block, cells, results, spef
 from itsy.tech import RULES, load_rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,12 +30,16 @@ def test_committed_netlist_is_the_generators():
     assert COMMITTED.split("\n")[0] == block.HEADER
 
 
-def test_bank_has_one_generator_and_32_latches():
+def test_bank_has_one_generator_and_32_latches_and_a_rising_edge_slice():
     netlist = block.parse(COMMITTED)
-    assert block.cell_counts(netlist) == {"BUF_X2": 1, "INV_X1": 1, "INV_X4": 1, "PGEN_DE": 1, "EPTSPC_X1": 32, "DETSPC_X1": 1,
-                                          "TIE": 1}
+    assert block.cell_counts(netlist) == {"BUF_X2": 1, "INV_X1": 1, "INV_X4": 1, "PGEN_DE": 1, "EPTSPC_X1": 33, "DETSPC_X1": 1,
+                                          "TIE": 1, "PGEN_SE": 1, "EPTSPC4_X1": 1}
     assert sorted(netlist.ports) == sorted(["CLK", "STATUS_D", "STATUS_Q", "REV[0]", "REV[1]", *(f"D[{bit}]" for bit in range(32)),
-                                            *(f"Q[{bit}]" for bit in range(32))])
+                                            *(f"Q[{bit}]" for bit in range(32)), "EDGE_D", "EDGE_Q",
+                                            *(f"NIBBLE_{kind}[{bit}]" for kind in "DQ" for bit in range(4))])
+    pulses = {net: [(instance.cell, pin) for instance, pin in pins] for net, pins in netlist.nets().items() if net.endswith("pulse")}
+    assert sorted(pulses[block.EDGE_PULSE]) == [("EPTSPC4_X1", "P"), ("EPTSPC_X1", "P"), ("PGEN_SE", "P")]
+    assert set(block.cell_counts(netlist)) == set(cells.known()) - {"TAP", "FILL1", "FILL2"}
 
 
 # pulse nets
@@ -76,8 +80,8 @@ def test_pulse_net_on_a_port_fails():
 
 def test_latch_clocked_without_a_generator_fails():
     text = COMMITTED.replace(".D(D[5]), .P(pulse)", ".D(D[5]), .P(clock)")
-    assert faults_of(text) == ["pulse net clock has 0 generator outputs (clock_in.Y, pulse_gen.CLK, latch_5.P, status_flop.CLK)",
-                               "pulse net clock holds clock_in.Y, pulse_gen.CLK, status_flop.CLK besides its generator and latch enables"]
+    assert faults_of(text) == ["pulse net clock has 0 generator outputs (clock_in.Y, pulse_gen.CLK, latch_5.P, status_flop.CLK, edge_gen.CLK)",
+                               "pulse net clock holds clock_in.Y, pulse_gen.CLK, status_flop.CLK, edge_gen.CLK besides its generator and latch enables"]
 
 
 def test_generator_without_latches_fails():
