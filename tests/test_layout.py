@@ -498,12 +498,13 @@ def test_pgen_se_makes_p_the_and_of_clk_and_clkd_b():
     for clk, clkd_b in ((0, 0), (0, 1), (1, 0), (1, 1)):
         # the NAND alone, with CLKD_B held where a CLK edge leaves it for one chain delay
         levels = switch_levels(gate + [device for device in devices if device.name[:3] in ("MNB", "MPB", "MNC", "MPC", "MND", "MPD")],
-                               {"CLK": clk, "c7": clkd_b})
+                               {"CLK": clk, f"c{library.get('PGEN_SE').DEFAULTS['stages']}": clkd_b})
         assert levels["x"] == 1 - (clk & clkd_b) and levels["P"] == clk & clkd_b
 
 
 def test_pgen_se_shares_the_chain_and_output_stages_of_pgen_de():
-    single, dual = (library.get(name).devices() for name in ("PGEN_SE", "PGEN_DE"))
+    single = library.get("PGEN_SE").devices()
+    dual = library.get("PGEN_DE").devices(stages=library.get("PGEN_SE").DEFAULTS["stages"])
     shared = ("MNI", "MPI", "MNB", "MPB", "MNC", "MPC", "MND", "MPD")
     assert [device for device in single if device.name.startswith(shared)] == [device for device in dual if device.name.startswith(shared)]
     assert sorted(device.name for device in single if not device.name.startswith(shared)) == ["MNA1", "MNA2", "MPA1", "MPA2"]
@@ -544,5 +545,6 @@ def test_pgen_se_carries_clk_on_the_bus_and_clkd_b_on_the_middle_track():
     # the first inverter of the chain and the NAND
     assert len(tied) == 2
     assert all(box.y0 <= bus.y0 and bus.x0 <= box.x0 and box.x1 <= bus.x1 for box in tied)
-    assert not [box for box in drawing.on("GatPoly", "c7") if box.y0 > WELL_EDGE and box.height == nm("Gat.a")]
-    assert draw("PGEN_SE").width < draw("PGEN_DE").width
+    stages = library.get("PGEN_SE").DEFAULTS["stages"]
+    assert not [box for box in drawing.on("GatPoly", f"c{stages}") if box.y0 > WELL_EDGE and box.height == nm("Gat.a")]
+    assert draw("PGEN_SE").width < draw("PGEN_DE", stages=stages).width

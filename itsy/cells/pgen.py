@@ -35,12 +35,12 @@ def chain_nets(cell, stages):
     return [f"c{k}" for k in range(1, stages + 1)]
 
 
-def sized(cell, params):
+def sized(cell, params, defaults=DEFAULTS):
     """The sizes of a generator: the defaults, with those of params in their place."""
-    if unknown := sorted(set(params) - set(DEFAULTS)):
+    if unknown := sorted(set(params) - set(defaults)):
         raise ItsyError(f"{cell}: no size named {', '.join(unknown)}")
-    found = DEFAULTS | params
-    check_sizes(cell, found, DEFAULTS)
+    found = defaults | params
+    check_sizes(cell, found, defaults)
     return found
 
 

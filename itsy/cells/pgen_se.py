@@ -1,5 +1,6 @@
 from itsy.cells import CellSpec, Device
-from itsy.cells.pgen import DEFAULTS, _nm, chain_devices, chain_elements, chain_nets, output_devices, output_elements, sized
+from itsy.cells import pgen
+from itsy.cells.pgen import _nm, chain_devices, chain_elements, chain_nets, output_devices, output_elements, sized
 from itsy.layout.plan import Diff, Gate, Plan, draw_plan
 
 SPEC = CellSpec(
@@ -29,9 +30,15 @@ SPEC = CellSpec(
 )
 
 
+# Two more chain stages than PGEN_DE. With seven, the pulse at the farthest latch peaked at only 92 % of the supply
+# at the fast corner, and at 86 % on the first edge with all 31 further latches as whole cells, where capture_se lost
+# its first bit. Nine gave about 99 % on the schematics.
+DEFAULTS = pgen.DEFAULTS | {"stages": 9}
+
+
 def devices(**sizes):
     """PGEN_DE's chain and output stages around a NAND in place of its XOR."""
-    found = sized(SPEC.name, sizes)
+    found = sized(SPEC.name, sizes, DEFAULTS)
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     nets = chain_nets(SPEC.name, found["stages"])
     clkd_b = nets[-1]
@@ -47,7 +54,7 @@ def devices(**sizes):
 def plan(**sizes):
     """The chain, the NAND and the drivers from left to right. CLKD_B reaches the NAND's one gate of it along the
     middle track, so no bus under VDD is drawn."""
-    found = sized(SPEC.name, sizes)
+    found = sized(SPEC.name, sizes, DEFAULTS)
     nets = chain_nets(SPEC.name, found["stages"])
     logic = {"width_n": _nm(found["gate_n"]), "width_p": _nm(found["gate_p"])}
     elements = chain_elements(nets, found["chain_n"], found["chain_p"])

@@ -101,14 +101,16 @@ On this 8-core machine with nothing else running, `itsy char` with 8 workers too
 | INV_X4 | Y = !A, four fingers | 9.68 | drawn, characterised, signed off in CI; compared with sg13g2_inv_4 in `results/inv_x4.md` |
 | BUF_X2 | Y = A, two-finger output stage | 9.68 | drawn, characterised, signed off in CI; compared with sg13g2_buf_2 in `results/buf_x2.md`; the CLK buffer of the register bank |
 | TIE | HI = 1 and LO = 0, each from a drain whose gate hangs on the other output | 6.45 | drawn, characterised, signed off in CI; the kit needs sg13g2_tiehi and sg13g2_tielo, 7.26 um2 each in its typical Liberty, for the same two outputs |
+| PGEN_SE | one positive pulse on P after each rising CLK edge | 64.51 | drawn, characterised, signed off in CI; held to one full-swing pulse per cycle by the pgen_se bench, and its latch to capture at rising edges only by capture_se |
+| EPTSPC4_X1 | four latches on one P pin, Qn = Dn while P is high | 59.67 | drawn, characterised, signed off in CI; held to capture on all four bits at their Liberty setup and hold by capture4_de; area and P load per bit in `results/eptspc4_x1.md` |
 
 The areas are the LEF sizes of the committed views. Every logic cell is drawn from a column plan in its module under `itsy/cells`, and TAP and the fillers straight from the row template; `doc/layout.md` explains the plans, the channel tracks and the poly buses under the rails. The testbenches and what they print are described in `benches/README.md`.
 
-The rest of the library (PGEN_SE, EPTSPC4_X1), the sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
+The sizing loop and the Monte Carlo study are not built yet. Each stands as a row in `signoff/pending`.
 
 ## Register bank
 
-`regbank32` is a 32-bit bank of EPTSPC_X1 latches on one PGEN_DE behind a BUF_X2, with a status slice of INV_X1, DETSPC_X1 and INV_X4 and a TIE, placed and routed by `make block`. `doc/block.md` describes it and its flow, and `results/regbank32.md` gives its figures. The capture_de and pgen_de benches drive the bank's routed pulse net from its SPEF.
+`regbank32` is a 32-bit bank of EPTSPC_X1 latches on one PGEN_DE behind a BUF_X2, with a status slice of INV_X1, DETSPC_X1 and INV_X4, a rising-edge slice of one EPTSPC_X1 and one EPTSPC4_X1 on a PGEN_SE, and a TIE, placed and routed by `make block`. `doc/block.md` describes it and its flow, and `results/regbank32.md` gives its figures. The capture_de and pgen_de benches drive the bank's routed pulse net from its SPEF.
 
 ## Layout of the repository
 

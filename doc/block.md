@@ -1,6 +1,6 @@
 # Register bank
 
-`regbank32` is a 32-bit register bank made of our own cells and placed and routed by OpenROAD. Its 32 EPTSPC_X1 latches hang on the pulse net of one PGEN_DE, so every bit takes D once after each CLK edge, rising and falling. CLK reaches PGEN_DE through a BUF_X2. A status slice uses the other cells: an INV_X1 on its input, a DETSPC_X1 on the same buffered clock and an INV_X4 on its output. A TIE drives the two bits of a fixed revision code.
+`regbank32` is a 32-bit register bank made of our own cells and placed and routed by OpenROAD. Its 32 EPTSPC_X1 latches hang on the pulse net of one PGEN_DE, so every bit takes D once after each CLK edge, rising and falling. CLK reaches PGEN_DE through a BUF_X2. A status slice uses the other cells: an INV_X1 on its input, a DETSPC_X1 on the same buffered clock and an INV_X4 on its output. A rising-edge slice has its own PGEN_SE on the buffered clock, whose pulse net drives one EPTSPC_X1 and one EPTSPC4_X1. A TIE drives the two bits of a fixed revision code.
 
 | port | direction | function |
 |---|---|---|
@@ -10,9 +10,13 @@
 | STATUS_D | input | status bit |
 | STATUS_Q | output | STATUS_D as taken at the last CLK edge |
 | REV[1:0] | output | revision code, 2'b10 |
+| EDGE_D | input | bit taken at rising CLK edges |
+| EDGE_Q | output | EDGE_D as taken at the last rising CLK edge |
+| NIBBLE_D[3:0] | input | four bits taken at rising CLK edges |
+| NIBBLE_Q[3:0] | output | NIBBLE_D as taken at the last rising CLK edge |
 | VDD, VSS | supply | pins on the Metal4 straps |
 
-The pulse net joins PGEN_DE's P to the 32 latch P pins and to nothing else, because a buffer would turn a pulse of a few inverter delays into a blip at the slow corner (design review, R5). `itsy pulse-nets` checks every pulse net of the netlist at the start of the flow. tests/test_block.py shows it failing on a copy of the netlist with two inverters in the pulse net.
+The pulse net joins PGEN_DE's P to the 32 latch P pins and to nothing else, and edge_pulse joins PGEN_SE's P to the P pins of the rising-edge slice, because a buffer would turn a pulse of a few inverter delays into a blip at the slow corner (design review, R5). `itsy pulse-nets` checks every pulse net of the netlist at the start of the flow. tests/test_block.py shows it failing on a copy of the netlist with two inverters in the pulse net.
 
 The netlist `flow/regbank32/regbank32.v` is written by `itsy bank` from `itsy/block.py`, and a test holds the committed file equal to what the generator writes. After a change to the bank, run `itsy bank` and commit both.
 
@@ -22,7 +26,7 @@ The netlist `flow/regbank32/regbank32.v` is written by `itsy bank` from `itsy/bl
 
 | step | what it does |
 |---|---|
-| floorplan | reads the kit's technology LEF in place and our cell LEF, makes 8 rows of 90 itsy_site sites from (4.80, 6.72) um with the first row flipped, and sets tracks with Metal2 on x = 0.24 + 0.48 k |
+| floorplan | reads the kit's technology LEF in place and our cell LEF, makes 10 rows of 90 itsy_site sites from (4.80, 6.72) um with the first row flipped, and sets tracks with Metal2 on x = 0.24 + 0.48 k |
 | pins | places the ports on Metal2 and Metal3 at the die edge |
 | tapcell | places TAP at the tap distance in staggered rows and fails if a row holds no TAP |
 | pdn | Metal1 followpins of 0.36 um on the cell rails, joined by Metal4 straps that are also the supply pins |
@@ -44,13 +48,14 @@ tapcell puts its first TAP one tap distance into some rows and two into the othe
 
 `itsy bank-report` writes `results/regbank32.md` from the outputs of `make block` and the pgen_de runs of a signoff folder. It gives the bank's size, cells, utilisation and wire length, the pulse net's length, resistance and capacitance against a hand calculation, and the pulse width at the farthest latch on the routed net beside the lumped estimate. A test holds the committed report equal to the generator's output.
 
-The CI run of commit b45b0fe printed these figures from `make block`, beside those of the report.
+A run of `make block` on the bank with its rising-edge slice, outside CI, printed these figures.
 
 | figure | value |
 |---|---|
 | router violations after the last iteration | 0 |
-| TAPs per row | 2 in the top and bottom rows, 1 in each of the other six |
-| junctions | TAP beside logic 4, TAP above or below logic 11, pSD sides one site apart 47, TAP corners across pSD 0 |
-| wall time of the stage | 12 s |
+| TAPs per row | 2 in the top and bottom rows, 1 in each of the other eight |
+| junctions | TAP beside logic 7, TAP above or below logic 9, pSD sides one site apart 73, TAP corners across pSD 0 |
+| cells without fillers | 837.0 um2, 57.7 % of the core |
+| wall time of the stage | 18 s |
 
 `signoff run signoff/itsy.toml --only routed` passes: every row cell is used as drawn, the kit's DRC deck finds no violation in the merged GDS, and LVS matches its 399 devices. That check leaves out the block's timing, antennas and metal density.
