@@ -6,7 +6,7 @@ module PGEN_SE (CLK, P);
   output P;
 
   // WIDTH is cell_fall less cell_rise of itsy_typ_1p20V_25C at input slew 0.075 ns and load 0.01 pF
-  localparam WIDTH = 0.183;
+  localparam WIDTH = 0.241;
 
   reg pulse = 1'b0;
   reg previous = 1'bx;
@@ -25,7 +25,7 @@ module PGEN_SE (CLK, P);
     // A pulse on P is narrower than its path delay. PATHPULSE$ of 0 keeps it where the simulator honours PATHPULSE$.
     // Icarus Verilog ignores it, so with -gspecify the pulse is rejected and without -gspecify it comes at zero delay.
     specparam PATHPULSE$CLK$P = 0;
-    (CLK => P) = (0.202, 0.385);
+    (CLK => P) = (0.202, 0.443);
   endspecify
 endmodule
 `endcelldefine
