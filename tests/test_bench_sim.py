@@ -169,11 +169,10 @@ def pulse_at_far_latch(folder, corner, netlist, reduced, edges, generator="PGEN_
     return [fall for _, fall in pulses], [fall - rise for rise, fall in pulses]
 
 
-# The first pulse of PGEN_SE, from the operating point, misses the proof at every corner: with the whole further
-# latches it falls earlier and is narrower than with the reduced ones. These listed misses {(generator, corner, pulse):
-# (fall moved in ps, width ratio)} must still miss by as much, within MISS_TOLERANCE. Its settled edge meets the proof.
-REDUCED_LOAD_MISSES = {("PGEN_SE", "typ_1p20V_25C", 0): (3.40, 0.0211), ("PGEN_SE", "slow_1p08V_125C", 0): (4.71, 0.0171),
-                       ("PGEN_SE", "fast_1p32V_m40C", 0): (2.70, 0.0295)}
+# Misses of the proof that are listed instead of failing, {(generator, corner, pulse): (fall moved in ps, width
+# ratio)}, each held to its own values within MISS_TOLERANCE. None is listed: with a seven-stage chain, PGEN_SE's
+# first pulse missed at every corner (+2.7 to +4.7 ps), and the nine-stage chain meets the proof.
+REDUCED_LOAD_MISSES = {}
 MISS_TOLERANCE = (0.3, 0.003)  # ps, width ratio
 
 
