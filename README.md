@@ -22,7 +22,7 @@ Every command, `make` and `itsy` alike, runs from the project's root, because th
 | `make update` | copies the views rebuilt in `build/views` over the committed ones |
 | `make compare` | writes `results/inv_x1.md`, `inv_x4.md` and `buf_x2.md`, INV_X1, INV_X4 and BUF_X2 against the kit's sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_2 |
 | `make mismatch` | after `make extract`, writes `results/eptspc_x1_mismatch.md`, EPTSPC_X1 at its Liberty setup and hold in 20 slow-corner mismatch samples |
-| `make results` | after `make`, writes `results/eptspc_x1.md` and `results/detspc_x1.md`, our latch, pulse generator and dual-edge flip-flop against the kit's latch and flip-flop |
+| `make results` | after `make`, writes `results/eptspc_x1.md`, `results/detspc_x1.md` and `results/eptspc4_x1.md`, our latch, pulse generator, dual-edge flip-flop and four-bit latch against the kit's latch and flip-flop |
 | `make bench-cost` | after `make`, prints the ngspice runs and CPU time of every command bench in the last signoff run |
 | `make bank-report` | after `make`, writes `results/regbank32.md`, the routed bank's size, wires and pulse net, with the pulse width at its farthest latch |
 | `make stage-table` | prints the wall and CPU time of each stage of the last `make` or `make test` |
@@ -42,7 +42,7 @@ Each stage prints its wall time and the CPU time (user plus system) of all its p
 | `itsy verilog [CELL ...]` | writes the Verilog models, with delays from the typical Liberty in `build/views` |
 | `itsy update` | copies the views in `build/views` over the committed ones |
 | `itsy compare [CELL ...]` | writes the report of each of INV_X1, INV_X4 and BUF_X2 against its kit cell, or of those named |
-| `itsy results` | writes `results/eptspc_x1.md` and `results/detspc_x1.md` from Liberty and the last signoff run |
+| `itsy results` | writes `results/eptspc_x1.md`, `results/detspc_x1.md` and `results/eptspc4_x1.md` from Liberty and the last signoff run |
 | `itsy mismatch` | writes `results/eptspc_x1_mismatch.md`, with one line for each sample as it finishes |
 | `itsy bench NAME` | prints a bench's figures for signoff, and with `--decks-only FOLDER` writes its decks for one corner without running them (`benches/README.md`) |
 | `itsy bench-cost` | prints the ngspice runs and CPU time of every command bench in the last signoff run |
@@ -81,7 +81,9 @@ Each search starts from the point's value in the committed Liberty file of its c
 
 That hold does not pass or fail monotonically at every point, because its arrival already sits on the delay limit. A scan of every ps from 400 to 450 ps of DETSPC_X1's hold of a falling D at the falling CLK edge at the fast corner, for 0.4 ns data and 0.01 ns clock slew, passed from 408 ps (the committed value), failed at 437 ps and from 440 to 444 ps, and passed again from 445 ps. There a search that takes another path lands on another boundary. A cold run moved four such holds at the fast corner by 5 to 37 ps and left the typical and slow corners byte-equal to the committed files. A start from the committed file repeats the committed boundary at such a point.
 
-A setup can take a bit that a later edge of D then loses. At the fast corner, EPTSPC4_X1 with D arriving at its setup left y at about 0.6 V when P fell, and Q ended just above 90 % of the supply. D leaving afterwards lifted x above the supply through the first stage, which moved y and pulled Q below 90 %, so no hold at all kept the bit. Where the window search meets such a point, the setup of that point is raised, in steps that double from 1 ps and then halve, to the least arrival at which D kept for 3 ns after the edge is taken, and the table is searched again. No other cell meets this, so their tables are as before.
+EPTSPC4_X1 is characterised on bit 1, with the other three bits holding 0, and all four bits take its tables. signoff's arcs check simulates each bit at one grid point, and bits 0 to 3 lay within its 5 % or 2 ps there. Bit 3 sits at the cell's edge with less load on its Q, which is why bit 1 and not the far bit is the one characterised (`doc/layout.md`).
+
+A setup can take a bit that a later edge of D then loses. At the fast corner, in trial characterisations of EPTSPC4_X1 on bits 0 and 3, D arriving at its setup left y at about 0.6 V when P fell, and Q ended just above 90 % of the supply. D leaving afterwards lifted x above the supply through the first stage, which moved y and pulled Q below 90 %, so no hold at all kept the bit. Where the window search meets such a point, the setup of that point is raised, in steps that double from 1 ps and then halve, to the least arrival at which D kept for 3 ns after the edge is taken, and the table is searched again. No committed table needed a raise, so the library's tables are as they were, and the raise is held by its unit tests.
 
 ngspice sometimes stops a run with "Timestep too small" at a breakpoint of an input edge. It did so for the first P to Q point of EPTSPC4_X1 at every corner, and the same run passed with a reltol of 1e-4 in place of 1e-3. Such a run is tried once more at the tighter reltol, and a second stop fails the job as before.
 

@@ -7,6 +7,7 @@ These benches hold the central cells to the specification's rows in the circuit 
 | capture_de | command | CLK into PGEN_DE, the routed 32-bit pulse net, EPTSPC_X1 as the farthest bit | errors, ok, pw_ps | capture_de, capture_de_mismatch |
 | capture_det | command | DETSPC_X1 on an ideal CLK | errors, ok | capture_det |
 | capture_se | command | CLK into PGEN_SE on the same pulse net and latch, a bit taken at each rising CLK edge only | errors, ok, pw_ps | capture_se |
+| capture4_de | command | CLK into PGEN_DE on the same pulse net, EPTSPC4_X1 as the farthest latch, each of its bits with its own pattern | errors, ok, pw_ps | capture4_de (signoff/itsy.toml) |
 | pgen_de | command | CLK into PGEN_DE and the same pulse net | pulses_per_cycle, width_ps | pgen_de_pulses |
 | pgen_se | command | CLK into PGEN_SE and the same pulse net | pulses_per_cycle, width_ps | pgen_se_pulses |
 | retention | command | twelve cells and eight bits of EPTSPC4_X1 holding a bit with their clock stopped, D switched at their Liberty hold | hold_ns | retention |
@@ -98,6 +99,10 @@ A pulse after a falling edge opens the latch while D holds the other value, so Q
 
 pw_ps counts the pulses after the rising edges only.
 
+### capture4_de
+
+capture4_de is capture_de with an EPTSPC4_X1 at the farthest pin of the pulse net in place of the bench's EPTSPC_X1. Its four bits take the pattern, its complement, and both again two edges on (1 0 0 1 1 1 0 0 0 1 0 1 1 0 1 0, 0 1 1 0 0 0 1 1 1 0 1 0 0 1 0 1, 0 1 1 1 0 0 0 1 0 1 1 0 1 0 1 0 and 1 0 0 0 1 1 1 0 1 0 0 1 0 1 0 1), so that at most edges each bit switches against the bits beside it. Each bit has its own D source, placed against the same falls of P at the setup and hold of its own pin in the Liberty file, and its own Q load. errors adds up the captures of all four bits, 64 in all, and the capture table has a first column with the bit's D pin. The further latches are the same reduced EPTSPC_X1 as in capture_de, so the net carries the P pins of 31 EPTSPC_X1 and one EPTSPC4_X1, whose P capacitance in the typical Liberty is 5.5 times that of one EPTSPC_X1.
+
 ## pgen_de and pgen_se
 
 PGEN_DE (pgen_de) or PGEN_SE (pgen_se) drives the same pulse net with 8 CLK edges (4 cycles). A full-swing pulse rises through 90 % of the supply from below 10 % and falls back below 10 %, with both crossings between one CLK edge and the next. A P that rests high and dips after each edge therefore counts no pulse at all, and neither does one that is too slow to end before the next edge.
@@ -165,11 +170,19 @@ cell = ["PGEN_SE", "EPTSPC_X1"]
 minutes = 20
 
 [[bench]]
+name = "capture4_de"
+command = ".venv/bin/python -m itsy.cli bench capture4_de"
+cell = ["PGEN_DE", "EPTSPC_X1", "EPTSPC4_X1"]
+minutes = 20
+
+[[bench]]
 name = "retention"
 command = ".venv/bin/python -m itsy.cli bench retention"
-cell = ["EPTSPC_X1", "DETSPC_X1"]
+cell = ["EPTSPC_X1", "DETSPC_X1", "EPTSPC4_X1"]
 minutes = 10
 ```
+
+capture4_de's spec row is one of the project's own, in signoff/itsy.toml beside these entries, because the locked limits hold no four-bit row.
 
 ## Trying a bench
 
@@ -190,6 +203,7 @@ FOLDER is laid out like signoff's run folder for that corner. `header.spice` hol
 | capture_de | `held/deck.sp`, the first run with D held low |
 | capture_det | `capture/deck.sp` |
 | capture_se | `held/deck.sp`, the first run with D held low |
+| capture4_de | `held/deck.sp`, the first run with all four D held low |
 | pgen_de, pgen_se | `deck.sp` |
 | retention | `25C/deck.sp` and `125C/deck.sp`, one for each temperature of the retention row, each with its own header |
 

@@ -28,7 +28,7 @@ The netlist `flow/regbank32/regbank32.v` is written by `itsy bank` from `itsy/bl
 |---|---|
 | floorplan | reads the kit's technology LEF in place and our cell LEF, makes 10 rows of 90 itsy_site sites from (4.80, 6.72) um with the first row flipped, and sets tracks with Metal2 on x = 0.24 + 0.48 k |
 | pins | places the ports on Metal2 and Metal3 at the die edge |
-| tapcell | places TAP at the tap distance in staggered rows and fails if a row holds no TAP |
+| tapcell | places a FILL1 at both ends of every row and TAP at the tap distance in staggered rows, and fails if a row holds no TAP |
 | pdn | Metal1 followpins of 0.36 um on the cell rails, joined by Metal4 straps that are also the supply pins |
 | place | global placement at a density of 0.70, then detailed placement |
 | route | the platform's RC settings, global route and detailed route on Metal2 to Metal5; prints the router's final violation count and fails unless it is zero |
@@ -48,14 +48,16 @@ tapcell puts its first TAP one tap distance into some rows and two into the othe
 
 `itsy bank-report` writes `results/regbank32.md` from the outputs of `make block` and the pgen_de runs of a signoff folder. It gives the bank's size, cells, utilisation and wire length, the pulse net's length, resistance and capacitance against a hand calculation, and the pulse width at the farthest latch on the routed net beside the lumped estimate. A test holds the committed report equal to the generator's output.
 
+A row of cells needs a neighbour beyond its last PMOS, because the NWell ends at the cell's side and NW.c asks 0.31 um of well around P+ diffusion. Until the rising-edge slice came in, tapcell and the fillers happened to leave a FILL2 or a TAP at every row end. Then PGEN_DE and PGEN_SE were placed first in two rows, and the routed DRC found NW.c at their first PMOS. tapcell now places a FILL1 at both ends of every row, so the well runs at least one site past any cell's diffusion.
+
 A run of `make block` on the bank with its rising-edge slice, outside CI, printed these figures.
 
 | figure | value |
 |---|---|
 | router violations after the last iteration | 0 |
 | TAPs per row | 2 in the top and bottom rows, 1 in each of the other eight |
-| junctions | TAP beside logic 7, TAP above or below logic 9, pSD sides one site apart 73, TAP corners across pSD 0 |
-| cells without fillers | 837.0 um2, 57.7 % of the core |
+| junctions | TAP beside logic 5, TAP above or below logic 11, pSD sides one site apart 92, TAP corners across pSD 0 |
+| cells without fillers | 845.1 um2, 58.2 % of the core |
 | wall time of the stage | 18 s |
 
 `signoff run signoff/itsy.toml --only routed` passes: every row cell is used as drawn, the kit's DRC deck finds no violation in the merged GDS, and LVS matches its 399 devices. That check leaves out the block's timing, antennas and metal density.

@@ -35,6 +35,8 @@ A net that must cross the span of another net's wire on every track, such as the
 
 The four latches share one P wire on `mid_hi`, which runs from the first bit to the P pin past the last bit's Q jumper, so the wire passes over every Q jumper alike. Each bit has two islands. The first holds the input inverter and the first stage on one supply column, as in EPTSPC_X1. The second holds the second stage and the output inverter, which share its supply column, so x must cross the diffusion of y on the way to its gate. x takes `mid_lo`, and a jumper brings its PMOS drain down from `hi`. Q is closed by a jumper too, because a strap would cut P. The NMOS diffusion steps from 0.56 um to the output inverter's 0.42 um, EPTSPC_X1's width, in the middle of the shared supply column. In one fast-corner characterisation run with a 0.56 um output NMOS, y was left at 0.59 V when P fell and Q ended below 90 % of the supply, and the same run with 0.42 um ended at 97 %. The PMOS are 0.55 um, the widest that four tracks leave, against 0.56 um in EPTSPC_X1.
 
+The bits are drawn alike, but their surroundings differ at the ends. Q0 to Q2 each have the next bit's db beside them, and Q3 has the cell's edge. With the P pin at bit 0, the P wire stopped short of Q3's jumper, Q3 carried 0.50 fF against 0.70 fF, and at 1 fF it rose 6 % sooner than Q0 to Q2, past the 2 ps that signoff allows a slew. The P pin therefore comes last, past Q3's jumper, and Q3's pin takes `lo` to fit in the last site. Q3 then carries 0.59 fF and Q0 0.74 fF, and bit 1, between the two, is the bit that is characterised.
+
 ## Poly wires
 
 Two poly buses run under the rails, `vss_bus` and `vdd_bus`, each half of Gat.b from the cell edge so that the bus of the next row keeps Gat.b. A gate tied to a bus runs on to it, and the bus joins every gate of the net tied there. PGEN_DE carries CLK on the bus under VSS from the first chain inverter to the XOR, and CLKD_B on the bus under VDD across the XOR, which frees the channel for the XOR's own nets. Gates that are not tied must end Gat.b short of a bus, which bounds the widths of the islands that it passes (0.47 um in a three-track cell).
