@@ -482,7 +482,7 @@ def test_pulse_generator_has_no_function_and_a_non_unate_arc(pulse_generator):
 def single_edge_generator(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pgen_se")
     netlist = stand_in("PGEN_SE", folder)
-    spec = dataclasses.replace(cells.get("PGEN_SE").SPEC, pulse_loads=())
+    spec = cells.get("PGEN_SE").SPEC
     from itsy.char import characterise
     found, _, _ = characterise([spec], TYPICAL, {spec.name: netlist}, {spec.name: 10.0}, folder / "char", 3, PULSE_POINT)
     return found[0], netlist, folder

@@ -34,7 +34,6 @@ class CellSpec:
     storage: dict = field(default_factory=dict)  # Liberty latch or ff group: its kind, state names and attributes
     bank: tuple = ()  # a multi-bit cell's bits, each {data_in, output, states}; storage is the bit characterised
     pulse_edges: tuple = ()  # CLK edges after which a pulse generator pulses, 1 rising and 0 falling
-    pulse_loads: tuple = ()  # pF, a pulse generator's own delay-table loads, where the library's would squeeze its pulse
 
     @property
     def ports(self):

@@ -23,16 +23,14 @@ SPEC = CellSpec(
     """,
     about="pulse generator, one positive pulse on P after each rising CLK edge",
     pulse_edges=(1,),
-    # The NAND ends the pulse through one PMOS, where PGEN_DE's AOI21 has two in series, so the pulse is narrower.
-    # With a 0.2 ns CLK edge into 0.15 pF it peaked at 85 % of the supply at the typical corner and 81 % at the fast
-    # one, so the tables stop at 0.1 pF, where the same edge gave at least 95 % at every corner.
-    pulse_loads=(0.005, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1),
 )
 
 
-# Two more chain stages than PGEN_DE. With seven, the pulse at the farthest latch peaked at only 92 % of the supply
-# at the fast corner, and at 86 % on the first edge with all 31 further latches as whole cells, where capture_se lost
-# its first bit. Nine gave about 99 % on the schematics.
+# Two more chain stages than PGEN_DE, because the NAND ends the pulse through one PMOS where PGEN_DE's AOI21 has two
+# in series. With seven, the pulse at the farthest latch peaked at only 92 % of the supply at the fast corner, at 86 %
+# on the first edge with all 31 further latches as whole cells, where capture_se lost its first bit, and at 81 % into
+# 0.15 pF after a 0.2 ns CLK edge, where characterisation failed. With nine it reaches the supply in the pgen_se bench
+# at every corner and characterises over PGEN_DE's loads.
 DEFAULTS = pgen.DEFAULTS | {"stages": 9}
 
 

@@ -861,9 +861,8 @@ def constraint_pairs(spec):
 
 
 def cell_grid(spec, grid):
-    """The delay grid of a cell: the library's, with a pulse generator's own slews and loads, or the loads of its
-    spec where it has them."""
-    return Grid(grid.pulse_slews, spec.pulse_loads or grid.pulse_loads) if spec.kind == "pulse" else grid
+    """The delay grid of a cell: the library's, with a pulse generator's own slews and loads."""
+    return Grid(grid.pulse_slews, grid.pulse_loads) if spec.kind == "pulse" else grid
 
 
 def jobs(spec, netlist, corner, folder, grid=Grid(), starts=None):
