@@ -170,9 +170,11 @@ def pulse_at_far_latch(folder, corner, netlist, reduced, edges, generator="PGEN_
 
 
 # Misses of the proof that are listed instead of failing, {(generator, corner, pulse): (fall moved in ps, width
-# ratio)}, each held to its own values within MISS_TOLERANCE. None is listed: with a seven-stage chain, PGEN_SE's
-# first pulse missed at every corner (+2.7 to +4.7 ps), and the nine-stage chain meets the proof.
-REDUCED_LOAD_MISSES = {}
+# ratio)}, each held to its own values within MISS_TOLERANCE. They are the first pulse, from the operating point, on
+# the pulse net routed with FILL1 at the row ends, where the whole further latches let P fall 1.03 to 1.08 ps sooner
+# than the reduced ones. With a seven-stage chain, PGEN_SE's first pulse missed at every corner by 2.7 to 4.7 ps.
+REDUCED_LOAD_MISSES = {("PGEN_DE", "fast_1p32V_m40C", 0): (1.07, 0.0108), ("PGEN_SE", "typ_1p20V_25C", 0): (1.03, 0.0056),
+                       ("PGEN_SE", "fast_1p32V_m40C", 0): (1.08, 0.0109)}
 MISS_TOLERANCE = (0.3, 0.003)  # ps, width ratio
 
 
@@ -284,9 +286,9 @@ def test_retention_switches_d_at_each_cells_liberty_hold(tmp_path):
     falling in a stand-in Liberty. In the run itself, each switched D must cross half supply that long after the
     last capture edge, and every case must keep its bit through the window. signoff's runs judge the 200 ns window,
     so this one watches 10 ns."""
-    liberty = standin(tmp_path, 0.5, (0.3, 0.35), ("EPTSPC_X1", "DETSPC_X1"))
+    liberty = standin(tmp_path, 0.5, (0.3, 0.35), ("EPTSPC_X1", "DETSPC_X1", "EPTSPC4_X1"))
     run = tmp_path / "run"
-    environment = signoff_environment(tmp_path, TYPICAL, ["EPTSPC_X1", "DETSPC_X1"], run)
+    environment = signoff_environment(tmp_path, TYPICAL, ["EPTSPC_X1", "DETSPC_X1", "EPTSPC4_X1"], run)
     done = subprocess.run([os.sys.executable, "-m", "itsy.cli", "bench", "retention", "--liberty", str(tmp_path / "itsy_{corner}.lib"),
                            "--window", "10"],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
