@@ -65,15 +65,15 @@ The reduced cell serves the timing of P only. It draws none of a latch's own dat
 
 The first edge differs most. It starts from the operating point, where no pulse has yet set the dynamic nodes of the whole cells.
 
-With PGEN_SE the settled rising edge meets the proof and the first one does not. The test holds these first-edge figures as listed misses, each to within 0.3 ps and 0.3 %:
+PGEN_SE first had a chain of seven stages, and with it the first edge missed the proof at every corner by 2.7 to 4.7 ps. Its pulse also reached less of the supply: in a run outside CI at the fast corner, P peaked at 92.3 % of the supply on the first edge with reduced further latches and at 86.4 % with whole ones, and capture_se with whole further latches counted one error, its first capture. PGEN_SE now has nine stages, and its pulse reaches the supply at every corner.
 
-| corner | fall of P moved, first edge (ps) | fall of P moved, settled edge (ps) | width, first edge | width, settled edge |
-|---|---|---|---|---|
-| typ_1p20V_25C | +3.40 | +0.15 | +2.11 % | -0.57 % |
-| slow_1p08V_125C | +4.71 | +0.15 | +1.71 % | -0.47 % |
-| fast_1p32V_m40C | +2.70 | +0.16 | +2.95 % | -0.69 % |
+The bank was later routed with a FILL1 at both ends of every row (`doc/block.md`), which moved the pulse net. On that net the first edge misses the proof by a little, and the test holds these figures as listed misses, each to within 0.3 ps and 0.3 %, while the settled edges stay within 0.16 ps and 0.67 %:
 
-The proof compares half-supply times only. PGEN_SE's narrower pulse also reaches less of the supply at the far latch, and there the first edge differs more. In a run outside CI at the fast corner, P peaked at 92.3 % of the supply on the first edge with reduced further latches and at 86.4 % with whole ones, and at 92.6 and 92.1 % on settled edges. capture_se with whole further latches, also run outside CI, counted no error at the typical and slow corners and one at the fast corner, its first capture, after which P made no full-swing pulse.
+| generator | corner | fall of P moved, first edge (ps) | width, first edge |
+|---|---|---|---|
+| PGEN_DE | fast_1p32V_m40C | +1.07 | +1.08 % |
+| PGEN_SE | typ_1p20V_25C | +1.03 | +0.56 % |
+| PGEN_SE | fast_1p32V_m40C | +1.08 | +1.09 % |
 
 ## capture_de, capture_se and capture_det
 
