@@ -257,8 +257,8 @@ def bank_report(ours, kit, lef="lef"):
         "",
         "EPTSPC4_X1 holds four EPTSPC latches on one P pin. Each bit has two diffusion islands where EPTSPC_X1 has three, "
         "because its second stage and output inverter share one supply column, and the four bits share the cell's edges. "
-        f"A register bank on one PGEN_DE shares the generator over {BITS} bits, so its area is added here at one "
-        f"{BITS}th a bit. The kit's sg13g2_dfrbp_1 needs no generator.",
+        f"A register bank on one PGEN_DE shares the generator over {BITS} bits, so its area divided by {BITS} is added "
+        "to each bit here. The kit's sg13g2_dfrbp_1 needs no generator.",
         "",
         *rows,
         "",

@@ -37,7 +37,7 @@ capture_de, capture_se, pgen_de and pgen_se drive the pulse net of the routed ba
 | bench's latch | the latch whose P pin has the largest Elmore delay from that pin, counting the EPTSPC_X1 P pin capacitance of the corner's Liberty at every latch pin |
 | further latches | the other 31 EPTSPC_X1 as reduced cells (below), each at its own pin of the net, D tied high and low in turn, nearest first |
 
-The bench's latch is chosen by Elmore delay and not by wire distance. Each of the 33 pins is reached through a Via1 of 20 ohm, about as much as 40 um of Metal2, so the length of wire says little about where the pulse arrives last, and the SPEF gives no coordinates to measure it anyway. In the routed bank that `results/regbank32.md` describes, the Elmore delays lie close together, from 3.9 ps at the nearest latch to 16.2 ps at the farthest, latch_20. Each bench prints the latch it took and its delay on a line starting with `#`.
+The bench's latch is chosen by Elmore delay and not by wire distance. Each of the 33 pins is reached through a Via1 of 20 ohm, about as much as 40 um of Metal2, so the length of wire says little about where the pulse arrives last, and the SPEF gives no coordinates to measure it anyway. In the routed bank that `results/regbank32.md` describes, the Elmore delays run from 1.92 ps at the nearest latch to 21.32 ps at the farthest, latch_6. Each bench prints the latch it took and its delay on a line starting with `#`.
 
 A missing or unreadable SPEF stops the bench with an error, and so does a SPEF without the net `pulse` or one whose pulse net joins anything other than PGEN_DE's P and 32 EPTSPC_X1 P pins. `make block` runs the same check with `itsy pulse-parasitics`. `tests/test_parasitics.py` tests the SPEF reader, the choice of the latch and the circuit on hand-made cases.
 

@@ -25,8 +25,8 @@ PGEN_DE drives the 32-bit pulse net of the pgen_de bench (benches/README.md), an
 
 | corner | narrowest pulse at the farthest latch (ps) | run |
 |---|---|---|
-| typ_1p20V_25C | 203.3 | pgen_de bench, build/signoff/itsy/spec/pgen_de/typ_1p20V_25C/command.log |
-| slow_1p08V_125C | 334.1 | pgen_de bench, build/signoff/itsy/spec/pgen_de/slow_1p08V_125C/command.log |
-| fast_1p32V_m40C | 128.6 | pgen_de bench, build/signoff/itsy/spec/pgen_de/fast_1p32V_m40C/command.log |
+| typ_1p20V_25C | 204.2 | pgen_de bench, build/signoff/itsy/spec/pgen_de/typ_1p20V_25C/command.log |
+| slow_1p08V_125C | 335.6 | pgen_de bench, build/signoff/itsy/spec/pgen_de/slow_1p08V_125C/command.log |
+| fast_1p32V_m40C | 128.9 | pgen_de bench, build/signoff/itsy/spec/pgen_de/fast_1p32V_m40C/command.log |
 
-As a hand estimate, the chain of 7 inverters sets the pulse, each stage driving one like it. INV_X1's FO1 delay in our typical Liberty, the mean of rise and fall, times 7 gives 192.0 ps, against 203.3 ps from the bench (1.06 times). The XOR and the three driving stages add to both edges of the pulse alike, so they shift it more than they widen it.
+As a hand estimate, the chain of 7 inverters sets the pulse, each stage driving one like it. INV_X1's FO1 delay in our typical Liberty, the mean of rise and fall, times 7 gives 192.0 ps, against 204.2 ps from the bench (1.06 times). The XOR and the three driving stages add to both edges of the pulse alike, so they shift it more than they widen it.

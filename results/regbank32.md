@@ -7,11 +7,11 @@ These figures describe the bank as `make block` placed, routed and extracted it.
 
 | figure | value |
 |---|---|
-| die | 52.80 x 40.32 um |
-| core | 43.20 x 26.88 um (1161.2 um2) |
-| cells without fillers | 690.3 um2 |
-| utilisation | 59.4 % |
-| wire length of all signal nets | 2094.8 um |
+| die | 52.80 x 47.04 um |
+| core | 43.20 x 33.60 um (1451.5 um2) |
+| cells without fillers | 845.1 um2 |
+| utilisation | 58.2 % |
+| wire length of all signal nets | 2451.5 um |
 
 Cell areas are the SIZE of each cell's LEF in lef/, and TAP counts as used. Wire lengths add up the centre lines of the routes in the DEF.
 
@@ -19,14 +19,16 @@ Cell areas are the SIZE of each cell's LEF in lef/, and TAP counts as used. Wire
 |---|---|
 | BUF_X2 | 1 |
 | DETSPC_X1 | 1 |
-| EPTSPC_X1 | 32 |
+| EPTSPC4_X1 | 1 |
+| EPTSPC_X1 | 33 |
 | INV_X1 | 1 |
 | INV_X4 | 1 |
 | PGEN_DE | 1 |
-| TAP | 10 |
+| PGEN_SE | 1 |
+| TAP | 12 |
 | TIE | 1 |
-| FILL1 | 10 |
-| FILL2 | 141 |
+| FILL1 | 40 |
+| FILL2 | 168 |
 
 ## Pulse net
 
@@ -34,27 +36,26 @@ The pulse net joins PGEN_DE's P to the P pins of the 32 latches. In the benches 
 
 | figure | value |
 |---|---|
-| wire length on Metal2 | 102.48 um |
-| wire length on Metal3 | 57.84 um |
-| wire length on Metal4 | 4.62 um |
-| wire length | 164.94 um |
-| vias | 34 Via1, 28 Via2, 2 Via3 |
-| resistance, all 64 segments | 1358.7 ohm |
-| resistance from P to the farthest latch | 392.7 ohm |
-| wire capacitance, coupling included | 29.75 fF |
+| wire length on Metal2 | 83.83 um |
+| wire length on Metal3 | 61.14 um |
+| wire length | 144.97 um |
+| vias | 37 Via1, 30 Via2 |
+| resistance, all 63 segments | 1409.6 ohm |
+| resistance from P to the farthest latch | 515.3 ohm |
+| wire capacitance, coupling included | 24.79 fF |
 | latch pin capacitance | 32 x 1.854 = 59.31 fF |
-| load on P | 89.06 fF |
-| farthest latch | latch_20, Elmore delay 16.22 ps (the nearest 3.93 ps) |
+| load on P | 84.11 fF |
+| farthest latch | latch_6, Elmore delay 21.32 ps (the nearest 1.92 ps) |
 
 ## Against a hand calculation
 
 | figure | SPEF | hand | SPEF over hand |
 |---|---|---|---|
-| wire capacitance (fF) | 29.75 | 28.68 | 1.037 |
-| load on P (fF) | 89.06 | 87.99 | 1.012 |
-| resistance, all segments (ohm) | 1358.7 | 1364.9 | 0.995 |
+| wire capacitance (fF) | 24.79 | 25.36 | 0.978 |
+| load on P (fF) | 84.11 | 84.67 | 0.993 |
+| resistance, all segments (ohm) | 1409.6 | 1414.7 | 0.996 |
 
-The hand capacitance is 102.48 um x 0.1691 fF/um + 57.84 um x 0.1828 fF/um + 4.62 um x 0.1665 fF/um, with the per-um capacitance of each layer from the set_layer_rc lines of $FLOW_HOME/platforms/ihp-sg13g2/setRC.tcl, and the load adds the latch pins. The hand resistance takes every length as squares of its layer's WIDTH at its RESISTANCE RPERSQ, and every via at its cut layer's RESISTANCE, all from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef.
+The hand capacitance is 83.83 um x 0.1691 fF/um + 61.14 um x 0.1828 fF/um, with the per-um capacitance of each layer from the set_layer_rc lines of $FLOW_HOME/platforms/ihp-sg13g2/setRC.tcl, and the load adds the latch pins. The hand resistance takes every length as squares of its layer's WIDTH at its RESISTANCE RPERSQ, and every via at its cut layer's RESISTANCE, all from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef.
 
 ## Pulse width at the farthest latch
 
@@ -62,6 +63,6 @@ The narrowest of the 8 full-swing pulses of the pgen_de bench, from rise to fall
 
 | corner | routed net (ps) | run | lumped estimate (ps) | run |
 |---|---|---|---|---|
-| typ_1p20V_25C | 203.3 | pgen_de bench, build/signoff/itsy/spec/pgen_de/typ_1p20V_25C/command.log | 204.3 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
-| slow_1p08V_125C | 334.1 | pgen_de bench, build/signoff/itsy/spec/pgen_de/slow_1p08V_125C/command.log | 335.1 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
-| fast_1p32V_m40C | 128.6 | pgen_de bench, build/signoff/itsy/spec/pgen_de/fast_1p32V_m40C/command.log | 129.9 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
+| typ_1p20V_25C | 204.2 | pgen_de bench, build/signoff/itsy/spec/pgen_de/typ_1p20V_25C/command.log | 204.3 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
+| slow_1p08V_125C | 335.6 | pgen_de bench, build/signoff/itsy/spec/pgen_de/slow_1p08V_125C/command.log | 335.1 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
+| fast_1p32V_m40C | 128.9 | pgen_de bench, build/signoff/itsy/spec/pgen_de/fast_1p32V_m40C/command.log | 129.9 | pgen_de deck, the signoff run reported in results/eptspc_x1.md at commit d4057ae |
