@@ -4,8 +4,8 @@ from itsy.layout.plan import Diff, Gate, Jumper, Pin, Plan, draw_plan
 BITS = 4
 
 # Every bit takes the tables of bit 1. Bits 0 to 2 each have the next bit's db beside their Q, and bit 3 has the
-# cell's edge there instead, so its Q carries about 0.1 fF less. Bit 1 lies between bit 0, whose Q the P wire
-# passes twice, and bit 3, so the others stay within the arcs check's 5 % or 2 ps of its tables.
+# cell's edge there instead, so its Q carries about 0.1 fF less. Q1 lies between Q0, which carries the most, and Q3,
+# so every bit stays within the arcs check's 5 % or 2 ps of bit 1's tables.
 CHARACTERISED = 1
 
 SPEC = CellSpec(
