@@ -452,9 +452,7 @@ def hand_pulse(netlist, folder, cell="PGEN_DE"):
         "energy": sum(energies) / len(pulsing), "capacitance": capacitance, "leakage": values["still"], "quiet_peak": values["peak1"]}
 
 
-def test_pulse_tables_agree_with_a_deck_of_their_own(pulse_generator):
-    found, netlist, folder = pulse_generator
-    hand = hand_pulse(netlist, folder)
+def assert_pulse_cell_matches(found, hand):
     (timing,) = found.pins[1].timing
     assert timing.cell_rise.values[0][0] * 1e-9 == pytest.approx(hand["up"], rel=0.01)
     assert timing.cell_fall.values[0][0] * 1e-9 == pytest.approx(hand["down"], rel=0.01)
@@ -467,6 +465,11 @@ def test_pulse_tables_agree_with_a_deck_of_their_own(pulse_generator):
     assert found.pins[0].rise_capacitance * 1e-12 == pytest.approx(hand["capacitance"], rel=0.1)
     # The operating point at CLK low against the mean over a late window of a run that holds it there
     assert found.leakage["!CLK"] * 1e-12 == pytest.approx(hand["leakage"], rel=0.05)
+
+
+def test_pulse_tables_agree_with_a_deck_of_their_own(pulse_generator):
+    found, netlist, folder = pulse_generator
+    assert_pulse_cell_matches(found, hand_pulse(netlist, folder))
 
 
 def test_pulse_generator_has_no_function_and_a_non_unate_arc(pulse_generator):
@@ -497,14 +500,7 @@ def test_single_edge_tables_agree_with_a_deck_of_their_own(single_edge_generator
     assert hand["quiet_peak"] < 0.05 * TYPICAL.vdd
     (timing,) = found.pins[1].timing
     assert (timing.timing_type, timing.timing_sense) == ("combinational", "non_unate")
-    assert timing.cell_rise.values[0][0] * 1e-9 == pytest.approx(hand["up"], rel=0.01)
-    assert timing.cell_fall.values[0][0] * 1e-9 == pytest.approx(hand["down"], rel=0.01)
-    assert timing.rise_transition.values[0][0] * 1e-9 == pytest.approx(hand["rising"], rel=0.02)
-    assert timing.fall_transition.values[0][0] * 1e-9 == pytest.approx(hand["falling"], rel=0.02)
-    (power,) = found.pins[1].internal_power
-    assert (power.rise_power.values[0][0] + power.fall_power.values[0][0]) * 1e-12 == pytest.approx(hand["energy"], rel=0.05)
-    assert found.pins[0].rise_capacitance * 1e-12 == pytest.approx(hand["capacitance"], rel=0.1)
-    assert found.leakage["!CLK"] * 1e-12 == pytest.approx(hand["leakage"], rel=0.05)
+    assert_pulse_cell_matches(found, hand)
 
 
 def test_a_dual_edge_generator_fails_as_a_single_edge_one(tmp_path):

@@ -190,28 +190,27 @@ def test_clocked_models_compile_in_icarus(tmp_path):
         assert (done.returncode, said) == (0, []), spec.name
 
 
-def test_pulse_model_gives_one_pulse_of_its_width_at_each_edge(tmp_path):
-    (tmp_path / "PGEN_DE.v").write_text(verilog.text(PULSE, clocked_library(pulse_cell()), "lib"))
-    (tmp_path / "bench.v").write_text("`timescale 1ns/1ps\nmodule bench; reg clk = 0; wire p; PGEN_DE dut (.CLK(clk), .P(p));\n"
-                                      "initial begin #10 clk = 1; #10 clk = 0; #10 $finish; end\n"
+def pulse_changes(tmp_path, spec, name, clock, stimulus):
+    """[[level, ps]] of each change of P in Icarus, with the generator's model made from a stand-in Liberty."""
+    (tmp_path / f"{name}.v").write_text(verilog.text(spec, clocked_library(pulse_cell(name=name)), "lib"))
+    (tmp_path / "bench.v").write_text(f"`timescale 1ns/1ps\nmodule bench; {clock} wire p; {name} dut (.CLK(clk), .P(p));\n"
+                                      f"initial begin {stimulus} $finish; end\n"
                                       "always @(p) $display(\"P %0d %t\", p, $realtime);\nendmodule\n")
-    subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "PGEN_DE.v")], check=True)
+    subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / f"{name}.v")], check=True)
     shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True).stdout
-    changes = [line.split()[1:] for line in shown.split("\n") if line.startswith("P ")]
+    return [line.split()[1:] for line in shown.split("\n") if line.startswith("P ")]
+
+
+def test_pulse_model_gives_one_pulse_of_its_width_at_each_edge(tmp_path):
+    changes = pulse_changes(tmp_path, PULSE, "PGEN_DE", "reg clk = 0;", "#10 clk = 1; #10 clk = 0; #10")
     assert [change for change in changes if change[0] == "1"] == [["1", "10000"], ["1", "20000"]]
     assert [change for change in changes if change[0] == "0" and int(change[1]) > 0] == [["0", "12000"], ["0", "22000"]]
 
 
 def test_single_edge_pulse_model_pulses_after_rising_edges_only(tmp_path):
     """CLK starts unknown, rises from it, then makes two rising and two falling edges: only the rises from 0 pulse."""
-    spec = cells.get("PGEN_SE").SPEC
-    (tmp_path / "PGEN_SE.v").write_text(verilog.text(spec, clocked_library(pulse_cell(name="PGEN_SE")), "lib"))
-    (tmp_path / "bench.v").write_text("`timescale 1ns/1ps\nmodule bench; reg clk; wire p; PGEN_SE dut (.CLK(clk), .P(p));\n"
-                                      "initial begin #5 clk = 1; #5 clk = 0; #10 clk = 1; #10 clk = 0; #10 clk = 1; #10 clk = 0; #10 $finish; end\n"
-                                      "always @(p) $display(\"P %0d %t\", p, $realtime);\nendmodule\n")
-    subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "PGEN_SE.v")], check=True)
-    shown = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True).stdout
-    changes = [line.split()[1:] for line in shown.split("\n") if line.startswith("P ")]
+    changes = pulse_changes(tmp_path, cells.get("PGEN_SE").SPEC, "PGEN_SE", "reg clk;",
+                            "#5 clk = 1; #5 clk = 0; #10 clk = 1; #10 clk = 0; #10 clk = 1; #10 clk = 0; #10")
     assert [change for change in changes if change[0] == "1"] == [["1", "20000"], ["1", "40000"]]
     assert [change for change in changes if change[0] == "0" and int(change[1]) > 0] == [["0", "22000"], ["0", "42000"]]
 

@@ -2,7 +2,7 @@ import string
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsy import ItsyError, block, spef, waveform
+from itsy import ItsyError, block, cells, spef, waveform
 from itsy.bench import load
 from itsy.char import spice
 
@@ -133,7 +133,7 @@ def pulse_net(network, pgen_ports, latch_ports, clock="clk", data="d", output="q
     reduced, the lines of load.subcircuits, puts the reduced cell in place of each further latch."""
     far = network.far
     far_pins = far_pins or {"D": data, "Q": output}
-    outputs = [net for pin, net in far_pins.items() if pin.upper().startswith("Q")]
+    outputs = [far_pins[pin] for pin in cells.get(far_cell).SPEC.outputs]
 
     # Mismatch is drawn in the order of the instances, so the generator and the bench's own latch come first. Their
     # draws for a seed then stay the same whatever load the further latches are given.

@@ -632,7 +632,8 @@ def window_table(session, cell_kind, kind, hold, load, corner, where, arrival, r
     limit."""
     probe = WindowProbe(session, cell_kind, kind, hold, load, corner, where, arrival, reference)
     # Where the data leaving after the edge upsets a bit that its setup only just took, the setup of that point is
-    # raised in arrival until some hold takes it, and the table is searched again (EPTSPC4_X1 at the fast corner).
+    # raised in arrival until some hold takes it, and the table is searched again (trial runs of EPTSPC4_X1 at the
+    # fast corner).
     while True:
         try:
             return searched_table(lambda i, j: probe.point_at((i, j), slews[i] * 1e-9, slews[j] * 1e-9), slews, (0, COLD_STEP),
@@ -1020,7 +1021,7 @@ def bank_pins(spec, kind, data, clock, output):
     pins = [clock]
     for bit in spec.bank:
         renamed = {kind.data: bit["data_in"], kind.output: bit["output"]}
-        pins.append(dataclasses.replace(data, name=bit["data_in"]))
+        pins.append(dataclasses.replace(data, name=bit["data_in"], timing=list(data.timing), internal_power=list(data.internal_power)))
         timings = [dataclasses.replace(timing, related_pin=renamed.get(timing.related_pin, timing.related_pin)) for timing in output.timing]
         powers = [dataclasses.replace(power, related_pin=renamed.get(power.related_pin, power.related_pin)) for power in output.internal_power]
         pins.append(dataclasses.replace(output, name=bit["output"], function=spec.functions[bit["output"]], timing=timings,

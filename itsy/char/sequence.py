@@ -139,7 +139,7 @@ def commands(run, corner):
 
 def measure(session, run, corner):
     """The run's values. ngspice can stop a transient on "Timestep too small" at an input's breakpoint by numerical
-    chance (EPTSPC4_X1's first P to Q3 point), so such a run is tried once more with a tighter reltol, and only then fails."""
+    chance (the first P to Q point of EPTSPC4_X1), so such a run is tried once more with a tighter reltol, and only then fails."""
     try:
         return session.ask(commands(run, corner), run.names(), run.may_fail)
     except ItsyError as error:

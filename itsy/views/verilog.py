@@ -50,12 +50,12 @@ def _path(cell, pin, timing):
 def _data_of(cell, pin):
     """The data pin of the storage group that drives an output: the only one, or in a multi-bit cell the bit whose
     state the output's function names."""
-    storages = cell.storages
+    storage = cell.storage or {}
     if cell.bank:
-        storages = [storage for storage in cell.bank if pin.function in storage["states"]]
-        if len(storages) != 1:
-            raise ItsyError(f"{cell.name}: {len(storages)} storage groups hold the state {pin.function} of {pin.name}, not one")
-    storage = storages[0] if storages else {}
+        holding = [storage for storage in cell.bank if pin.function in storage["states"]]
+        if len(holding) != 1:
+            raise ItsyError(f"{cell.name}: {len(holding)} storage groups hold the state {pin.function} of {pin.name}, not one")
+        storage = holding[0]
     return storage.get("data_in") or storage.get("next_state")
 
 
