@@ -572,3 +572,24 @@ def constraint(library, cell, pin, related, timing_type, edge):
     if table is None:
         raise ItsyError(f"{library.name}: the {timing_type} of {pin} to {related} in {cell} has no {edge}_constraint")
     return table
+
+
+# (input rising, output rising) pairs that a combinational arc of each timing_sense carries
+SENSE_EDGES = {"positive_unate": ((True, True), (False, False)), "negative_unate": ((False, True), (True, False)),
+               "non_unate": ((True, True), (True, False), (False, True), (False, False))}
+
+
+def edge_tables(cell, pin, related, input_rising, output_rising):
+    """[(delay, transition)] of every combinational group of a pin that a timing tool takes for one edge of the
+    related pin and one edge of the output, in the order of the file."""
+    kinds = ("cell_rise", "rise_transition") if output_rising else ("cell_fall", "fall_transition")
+    found = []
+    for timing in find_pin(cell, pin).timing:
+        if timing.related_pin != related or timing.timing_type != "combinational":
+            continue
+        if timing.timing_sense not in SENSE_EDGES:
+            raise ItsyError(f"{cell.name}: the arc from {related} to {pin} has timing_sense {timing.timing_sense}, "
+                            f"not one of {', '.join(SENSE_EDGES)}")
+        if (input_rising, output_rising) in SENSE_EDGES[timing.timing_sense]:
+            found.append(tuple(getattr(timing, kind) for kind in kinds))
+    return found
