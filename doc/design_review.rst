@@ -7,7 +7,8 @@ case, how serious it is, the fix or the reason for none, and the test or run
 that covers it. Rows R1 to R11 come from the first review of the plan, and
 rows R12 to R15 from a review of its cost plan (simulation cost, the loop's
 yield and the study's reproduction). Rows S1 to S6 come from a second review,
-and each says whether a short simulation bore the case out. Where the covering part is not built yet, the row names
+and each says whether a short simulation bore the case out. Row L1 is a fault
+found later in the built library. Where the covering part is not built yet, the row names
 the entry of ``signoff/pending`` that stands for it, either a sign-off row
 (``itsy:spec:ROW``) or one of the project's own rows (``itsy-project:NAME``).
 
@@ -356,6 +357,13 @@ Findings
        Netlists are summed in a normalised form (sorted devices, rounded
        values) so that the same layout always gives the same sum.
      - ``itsy-project:review.yield_checksum``, ``itsy-project:mc.gate``
+   * - L1
+     - PGEN_DE's one non_unate CLK to P arc gave P's rise after a rising
+       CLK edge the falling edge's delay, 19 to 23 % late, so hold checks
+       were optimistic.
+     - serious
+     - An arc of each sense, from its own edge.
+     - tests/test_pgen_arcs.py, three corners
 
 Rows of the last cells
 ----------------------

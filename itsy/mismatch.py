@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsy import ItsyError, writable
+from itsy import ItsyError, cells, writable
 from itsy.bench import capture, constraints, decks, measure, waves
 from itsy.char import check_workers, spice
 from itsy.views import liberty, verilog
@@ -46,7 +46,7 @@ def pulse_width(path):
     cell = next((cell for cell in library.cells if cell.name == GENERATOR), None)
     if cell is None:
         raise ItsyError(f"{path}: no cell {GENERATOR}")
-    return verilog.pulse_width(cell, library)
+    return verilog.pulse_width(cell, library, cells.get(GENERATOR).SPEC.pulse_edges)
 
 
 def plan(tables, width):

@@ -308,16 +308,26 @@ def pulse(rise, fall, energy=1e-13):
     return {"cell_rise": rise, "rise_transition": rise / 10, "cell_fall": fall, "fall_transition": fall / 10, "energy": energy}
 
 
-def test_pulse_tables_take_each_delay_from_the_slower_clock_edge_in_either_order():
+def test_pulse_arcs_take_each_delay_from_its_own_clock_edge():
+    """Unequal delays after each edge, given in either order: a rising CLK edge's rise and a falling one's fall go
+    into the positive_unate arc, the other two into the negative_unate one."""
     grid = Grid((0.1,), (0.01,))
-    one, other = [[pulse(200e-12, 450e-12, 1e-13)]], [[pulse(210e-12, 440e-12, 3e-13)]]
-    for order in ((one, other), (other, one)):
-        tables = clocked.worst_pulse_tables(list(order), grid)
-        assert tables["cell_rise"].values[0][0] == pytest.approx(0.21)
-        assert tables["rise_transition"].values[0][0] == pytest.approx(0.021)
-        assert tables["cell_fall"].values[0][0] == pytest.approx(0.45)
-        assert tables["fall_transition"].values[0][0] == pytest.approx(0.045)
-        assert tables["rise_power"].values[0][0] == tables["fall_power"].values[0][0] == pytest.approx(0.1)
+    rising, falling = [[pulse(200e-12, 450e-12)]], [[pulse(240e-12, 430e-12)]]
+    for points in ({1: rising, 0: falling}, {0: falling, 1: rising}):
+        arcs = dict(clocked.pulse_arcs(points, grid))
+        assert list(arcs) == ["positive_unate", "negative_unate"]
+        found = {sense: tuple(tables[kind].values[0][0] for kind in liberty.TABLES) for sense, tables in arcs.items()}
+        assert found["positive_unate"] == pytest.approx((0.2, 0.02, 0.43, 0.043))
+        assert found["negative_unate"] == pytest.approx((0.24, 0.024, 0.45, 0.045))
+
+
+def test_a_single_edge_generator_has_one_non_unate_arc_from_its_edge():
+    grid = Grid((0.1,), (0.01,))
+    (sense, tables), = clocked.pulse_arcs({1: [[pulse(200e-12, 450e-12)]]}, grid)
+    assert sense == "non_unate" and tables["cell_rise"].values[0][0] == pytest.approx(0.2)
+    assert tables["cell_fall"].values[0][0] == pytest.approx(0.45)
+    with pytest.raises(ItsyError, match=r"not after \[\]"):
+        clocked.pulse_arcs({}, grid)
 
 
 def test_pulse_width_table_in_ns():
@@ -448,16 +458,18 @@ def hand_pulse(netlist, folder, cell="PGEN_DE"):
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
     energies = [-vdd * (values[f"charge{k}"] - values[f"rest{k}"] * 4e-9) - 70e-15 * vdd ** 2 * (k in pulsing) for k in (0, 1)]
     capacitance = abs(values["clock0"] - values["held0"] * 4e-9) / vdd
-    return {name: max(values[f"{name}{k}"] for k in pulsing) for name in ("up", "down", "rising", "falling")} | {
-        "energy": sum(energies) / len(pulsing), "capacitance": capacitance, "leakage": values["still"], "quiet_peak": values["peak1"]}
+    edges = {k == 0: {name: values[f"{name}{k}"] for name in ("up", "down", "rising", "falling")} for k in pulsing}
+    return {"edges": edges, "energy": sum(energies) / len(pulsing), "capacitance": capacitance, "leakage": values["still"],
+            "quiet_peak": values["peak1"]}
 
 
 def assert_pulse_cell_matches(found, hand):
-    (timing,) = found.pins[1].timing
-    assert timing.cell_rise.values[0][0] * 1e-9 == pytest.approx(hand["up"], rel=0.01)
-    assert timing.cell_fall.values[0][0] * 1e-9 == pytest.approx(hand["down"], rel=0.01)
-    assert timing.rise_transition.values[0][0] * 1e-9 == pytest.approx(hand["rising"], rel=0.02)
-    assert timing.fall_transition.values[0][0] * 1e-9 == pytest.approx(hand["falling"], rel=0.02)
+    """Each pulse's delays and transitions against the tables that a timing tool takes after its own CLK edge."""
+    for rising, measured in hand["edges"].items():
+        for output_rising, delay, transition in ((True, "up", "rising"), (False, "down", "falling")):
+            ((delays, transitions),) = liberty.edge_tables(found, "P", "CLK", rising, output_rising)
+            assert delays.values[0][0] * 1e-9 == pytest.approx(measured[delay], rel=0.01)
+            assert transitions.values[0][0] * 1e-9 == pytest.approx(measured[transition], rel=0.02)
     # The deck counts VDD alone; the tables take the mean of VDD and VSS. They differ by what CLK's source passes.
     (power,) = found.pins[1].internal_power
     assert (power.rise_power.values[0][0] + power.fall_power.values[0][0]) * 1e-12 == pytest.approx(hand["energy"], rel=0.05)
@@ -472,11 +484,12 @@ def test_pulse_tables_agree_with_a_deck_of_their_own(pulse_generator):
     assert_pulse_cell_matches(found, hand_pulse(netlist, folder))
 
 
-def test_pulse_generator_has_no_function_and_a_non_unate_arc(pulse_generator):
+def test_pulse_generator_has_no_function_and_an_arc_of_each_sense(pulse_generator):
     found, _, _ = pulse_generator
     clock, output = found.pins
     assert (clock.name, output.name, output.function) == ("CLK", "P", None)
-    assert [(timing.timing_type, timing.timing_sense) for timing in output.timing] == [("combinational", "non_unate")]
+    assert [(timing.timing_type, timing.timing_sense) for timing in output.timing] == [("combinational", "positive_unate"),
+                                                                                      ("combinational", "negative_unate")]
     assert set(found.leakage) == {"!CLK", "CLK"} and all(value > 0 for value in found.leakage.values())
     assert 0.001 < clock.capacitance < 0.02
 
@@ -539,18 +552,11 @@ def pulse_points(energy, delays=(0.2e-9, 0.4e-9)):
 
 def test_pulse_energy_counts_every_edge_of_a_cycle_over_its_pulses():
     grid = Grid((0.1,), (0.01,))
-    dual = clocked.worst_pulse_tables([pulse_points(1e-12), pulse_points(3e-12)], grid)
-    assert dual["rise_power"].values[0][0] + dual["fall_power"].values[0][0] == pytest.approx(2)
-    single = clocked.worst_pulse_tables([pulse_points(1e-12)], grid, [[[{"energy": 3e-12}]]])
-    assert single["rise_power"].values[0][0] + single["fall_power"].values[0][0] == pytest.approx(4)
-    assert single["rise_power"].values[0][0] == pytest.approx(single["fall_power"].values[0][0])
-
-
-def test_pulse_delays_take_the_later_edge_in_either_order():
-    grid = Grid((0.1,), (0.01,))
-    for first, second in (((0.2e-9, 0.4e-9), (0.25e-9, 0.38e-9)), ((0.25e-9, 0.38e-9), (0.2e-9, 0.4e-9))):
-        tables = clocked.worst_pulse_tables([pulse_points(1e-12, first), pulse_points(1e-12, second)], grid)
-        assert tables["cell_rise"].values[0][0] == pytest.approx(0.25) and tables["cell_fall"].values[0][0] == pytest.approx(0.4)
+    rise, fall = clocked.pulse_power({1: pulse_points(1e-12), 0: pulse_points(3e-12)}, grid)
+    assert rise.values[0][0] + fall.values[0][0] == pytest.approx(2)
+    rise, fall = clocked.pulse_power({1: pulse_points(1e-12)}, grid, [[[{"energy": 3e-12}]]])
+    assert rise.values[0][0] + fall.values[0][0] == pytest.approx(4)
+    assert rise.values[0][0] == pytest.approx(fall.values[0][0])
 
 
 def hand_setup(netlist, folder, data_slew, clock_slew):

@@ -60,6 +60,7 @@ def resimulated(corner, library_path, netlist, folder):
     (cell,) = [group for group in top.all("cell") if group.name == CELL]
     at_input, at_output, lower, upper = thresholds(top, where)
     vdd = corner.vdd
+    netlist = Path(netlist).resolve()
     ports = {port.upper(): port for port in spice.subcircuit_ports(netlist, CELL)}
     lines = [f"* {CELL} arcs at {corner.name} against {library_path.name}", *spice.model_lines(corner), f'.include "{netlist}"',
              f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]

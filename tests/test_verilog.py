@@ -28,7 +28,7 @@ def library(*cells):
 
 
 def delays_of(text):
-    return [(path, float(rise), float(fall)) for path, rise, fall in re.findall(r"\(((?:posedge |negedge )?\w+ [-+]?=> \(?\w+(?: \+: \w+)?)\)+ = \(([\d.]+), ([\d.]+)\);", text)]
+    return [(path, float(rise), float(fall)) for path, rise, fall in re.findall(r"\(((?:posedge |negedge )?\w+ [-+]?=> \(?\w+(?: \+?: [\w']+)?)\)+ = \(([\d.]+), ([\d.]+)\);", text)]
 
 
 def test_inverter_model():
@@ -135,9 +135,14 @@ def flop_cell():
     return liberty.Cell("DETSPC_X1", 9.0, "logic", {"": 1.0}, pins, FLOP.storage)
 
 
-def pulse_cell(rise=0.2, fall=0.4, name="PGEN_DE"):
-    timing = liberty.Timing("CLK", "non_unate", table(rise), table(0.03), table(fall), table(0.03))
-    return liberty.Cell(name, 12.0, "logic", {"": 1.0}, [liberty.Pin("CLK", "input", capacitance=0.004), liberty.Pin("P", "output", timing=[timing])])
+def pulse_cell(rise=0.2, fall=0.4, name="PGEN_DE", after_fall=None):
+    """One non_unate arc, or with after_fall (rise, fall) an arc of each sense: P's rise after a rising CLK edge and
+    its fall after a falling one in positive_unate, the other two in negative_unate."""
+    timings = [liberty.Timing("CLK", "non_unate", table(rise), table(0.03), table(fall), table(0.03))]
+    if after_fall:
+        timings = [liberty.Timing("CLK", "positive_unate", table(rise), table(0.03), table(after_fall[1]), table(0.03)),
+                   liberty.Timing("CLK", "negative_unate", table(after_fall[0]), table(0.03), table(fall), table(0.03))]
+    return liberty.Cell(name, 12.0, "logic", {"": 1.0}, [liberty.Pin("CLK", "input", capacitance=0.004), liberty.Pin("P", "output", timing=timings)])
 
 
 def clocked_library(*cells):
@@ -163,12 +168,41 @@ def test_dual_edge_flop_has_both_edges():
 def test_pulse_width_is_filled_from_the_typical_liberty():
     text = verilog.text(PULSE, clocked_library(pulse_cell()), "itsy_typ_1p20V_25C.lib")
     assert "  localparam WIDTH = 2.000;" in text
-    assert "// WIDTH is cell_fall less cell_rise of itsy_typ_1p20V_25C" in text
-    assert delays_of(text) == [("CLK => P", 2.0, 4.0)]
+    assert "// WIDTH is the narrowest pulse, cell_fall less cell_rise after the same clock edge, of itsy_typ_1p20V_25C" in text
+    assert delays_of(text) == [("posedge CLK => (P : 1'b1", 2.0, 4.0), ("negedge CLK => (P : 1'b1", 2.0, 4.0)]
     with pytest.raises(ItsyError, match="no later than it rises"):
         verilog.text(PULSE, clocked_library(pulse_cell(0.4, 0.4)), "lib")
     with pytest.raises(ItsyError, match="no later than it rises"):
         verilog.text(PULSE, clocked_library(pulse_cell(0.4, 0.2)), "lib")
+
+
+def test_each_clock_edge_has_its_own_path_and_the_narrower_pulse_sets_the_width():
+    """Unequal pulses after the two edges, the narrower one after either edge."""
+    for after_fall, paths, width in (((0.25, 0.43), [("posedge CLK => (P : 1'b1", 2.0, 4.5), ("negedge CLK => (P : 1'b1", 2.5, 4.3)], "1.800"),
+                                     ((0.15, 0.43), [("posedge CLK => (P : 1'b1", 2.0, 4.5), ("negedge CLK => (P : 1'b1", 1.5, 4.3)], "2.500")):
+        text = verilog.text(PULSE, clocked_library(pulse_cell(0.2, 0.45, after_fall=after_fall)), "lib")
+        assert delays_of(text) == paths and f"  localparam WIDTH = {width};" in text
+    text = verilog.text(cells.get("PGEN_SE").SPEC, clocked_library(pulse_cell(name="PGEN_SE")), "lib")
+    assert delays_of(text) == [("posedge CLK => (P : 1'b1", 2.0, 4.0)]
+
+
+def test_a_pulse_edge_with_no_or_two_arcs_fails():
+    found = pulse_cell(after_fall=(0.25, 0.43))
+    found.pins[1].timing.pop()
+    with pytest.raises(ItsyError, match="PGEN_DE: 0 arcs give P's fall after the rising edge of CLK, not one"):
+        verilog.text(PULSE, clocked_library(found), "lib")
+    found.pins[1].timing.append(pulse_cell().pins[1].timing[0])
+    with pytest.raises(ItsyError, match="PGEN_DE: 2 arcs give P's rise after the rising edge of CLK, not one"):
+        verilog.text(PULSE, clocked_library(found), "lib")
+
+
+def test_a_pulse_cell_of_two_outputs_or_no_pulsing_edge_fails():
+    found = pulse_cell()
+    found.pins.append(liberty.Pin("P2", "output", timing=list(found.pins[1].timing)))
+    with pytest.raises(ItsyError, match="PGEN_DE: a pulse generator needs one output with arcs from one input, and it has 2 outputs"):
+        verilog.pulse_width(found, clocked_library(found), (1, 0))
+    with pytest.raises(ItsyError, match="PGEN_DE: a pulse generator pulses after one clock edge or both, and no edge is given"):
+        verilog.pulse_width(pulse_cell(), clocked_library(pulse_cell()), ())
 
 
 def test_a_setup_without_its_hold_fails():
@@ -218,17 +252,17 @@ def test_single_edge_pulse_model_pulses_after_rising_edges_only(tmp_path):
 def test_pulse_model_turns_off_pulse_rejection_on_its_path():
     text = verilog.text(PULSE, clocked_library(pulse_cell()), "lib")
     assert "specparam PATHPULSE$CLK$P = 0;" in text
-    assert text.index("PATHPULSE$CLK$P") < text.index("(CLK => P)")
+    assert text.index("PATHPULSE$CLK$P") < text.index("(posedge CLK => (P : 1'b1))")
 
 
 def test_pulse_model_says_what_icarus_does_with_its_path(tmp_path):
-    """Icarus Verilog has no PATHPULSE$. With -gspecify it drops the pulse, which is narrower than its path delay,
-    and the model's comment must say so rather than claim that rejection is off. Here the pulse is 2 ns wide and
+    """Icarus Verilog has no PATHPULSE$. With -gspecify it drops a pulse narrower than its rise delay, and the
+    model's comment must say so rather than claim that rejection is off. Here the pulse is 2 ns wide and
     the path rises in 3 ns."""
     text = verilog.text(PULSE, clocked_library(pulse_cell(0.3, 0.5)), "lib")
-    assert "localparam WIDTH = 2.000;" in text and delays_of(text) == [("CLK => P", 3.0, 5.0)]
+    assert "localparam WIDTH = 2.000;" in text and delays_of(text) == [("posedge CLK => (P : 1'b1", 3.0, 5.0), ("negedge CLK => (P : 1'b1", 3.0, 5.0)]
     assert "pulse rejection is off" not in text
-    assert "Icarus Verilog ignores it, so with -gspecify the pulse is rejected and without -gspecify it comes at zero delay." in text
+    assert "Icarus Verilog ignores it, so with -gspecify such a pulse is rejected and without -gspecify it comes at zero delay." in text
     (tmp_path / "PGEN_DE.v").write_text(text)
     (tmp_path / "bench.v").write_text("`timescale 1ns/1ps\nmodule bench; reg clk = 0; wire p; PGEN_DE dut (.CLK(clk), .P(p));\n"
                                       "initial begin #10 clk = 1; #10 clk = 0; #10 $finish; end\n"

@@ -5,7 +5,7 @@ module PGEN_DE (CLK, P);
   input CLK;
   output P;
 
-  // WIDTH is cell_fall less cell_rise of itsy_typ_1p20V_25C at input slew 0.075 ns and load 0.01 pF
+  // WIDTH is the narrowest pulse, cell_fall less cell_rise after the same clock edge, of itsy_typ_1p20V_25C at input slew 0.075 ns and load 0.01 pF
   localparam WIDTH = 0.212;
 
   reg pulse = 1'b0;
@@ -22,10 +22,11 @@ module PGEN_DE (CLK, P);
 
   specify
     // cell_rise and cell_fall of itsy_typ_1p20V_25C at input slew 0.075 ns and load 0.01 pF
-    // A pulse on P is narrower than its path delay. PATHPULSE$ of 0 keeps it where the simulator honours PATHPULSE$.
-    // Icarus Verilog ignores it, so with -gspecify the pulse is rejected and without -gspecify it comes at zero delay.
+    // A pulse on P can be narrower than its rise delay. PATHPULSE$ of 0 keeps it where the simulator honours PATHPULSE$.
+    // Icarus Verilog ignores it, so with -gspecify such a pulse is rejected and without -gspecify it comes at zero delay.
     specparam PATHPULSE$CLK$P = 0;
-    (CLK => P) = (0.263, 0.475);
+    (posedge CLK => (P : 1'b1)) = (0.214, 0.459);
+    (negedge CLK => (P : 1'b1)) = (0.263, 0.475);
   endspecify
 endmodule
 `endcelldefine

@@ -204,26 +204,38 @@ def grid_table(grid, rows):
     return Table(grid.slews, grid.loads, tuple(tuple(row) for row in rows))
 
 
-def worst_pulse_tables(points_by_edge, grid, quiet_by_edge=()):
-    """Pulse tables over the clock edges that make a pulse: each delay with its own transition from the edge that
-    gives the longer delay. The energy of a pulse is that of every edge of a clock cycle, the quiet ones of
-    quiet_by_edge included, over the pulses of the cycle, and is split between the pulse's rise and fall."""
-    tables = {kind: [] for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+def pulse_arcs(points_by_edge, grid):
+    """[(timing_sense, {cell_rise, rise_transition, cell_fall, fall_transition: table})] of a pulse generator from
+    {clock edge: points} of the edges that make a pulse. After both edges, each edge's rise and fall go into the arc
+    of their own sense, so that a timing tool takes each pulse's own delays. After one edge, one non_unate arc."""
+    def tables(rise_edge, fall_edge):
+        found = {}
+        for edge, delay, slew in ((rise_edge, "cell_rise", "rise_transition"), (fall_edge, "cell_fall", "fall_transition")):
+            rows = points_by_edge[edge]
+            for kind in (delay, slew):
+                found[kind] = grid_table(grid, [[point[kind] * 1e9 for point in row] for row in rows])
+        return found
+
+    edges = sorted(points_by_edge, reverse=True)
+    if edges == [1, 0]:
+        return [("positive_unate", tables(1, 0)), ("negative_unate", tables(0, 1))]
+    if len(edges) == 1:
+        return [("non_unate", tables(edges[0], edges[0]))]
+    raise ItsyError(f"a pulse generator pulses after its rising edge (1), its falling edge (0) or both, not after {edges}")
+
+
+def pulse_power(points_by_edge, grid, quiet_by_edge=()):
+    """(rise_power, fall_power) tables in pJ: the energy of every edge of a clock cycle, the quiet ones included, over
+    the pulses of the cycle, split between the pulse's rise and fall."""
+    rows = []
     for i in range(len(grid.slews)):
-        rows = {kind: [] for kind in tables}
+        row = []
         for j in range(len(grid.loads)):
-            points = [by_point[i][j] for by_point in points_by_edge]
-            for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-                slowest = max(points, key=lambda point: point[delay])
-                rows[delay].append(slowest[delay] * 1e9)
-                rows[slew].append(slowest[slew] * 1e9)
-            quiet = [by_point[i][j] for by_point in quiet_by_edge]
-            energy = sum(point["energy"] for point in points + quiet) / len(points) * 1e12
-            rows["rise_power"].append(energy / 2)
-            rows["fall_power"].append(energy / 2)
-        for kind in tables:
-            tables[kind].append(rows[kind])
-    return {kind: grid_table(grid, rows) for kind, rows in tables.items()}
+            points = [by_point[i][j] for by_point in points_by_edge.values()] + [by_point[i][j] for by_point in quiet_by_edge]
+            row.append(sum(point["energy"] for point in points) / len(points_by_edge) * 1e12 / 2)
+        rows.append(row)
+    half = grid_table(grid, rows)
+    return half, half
 
 
 # Constraint runs
@@ -974,10 +986,11 @@ def cell(spec, results, grid, area):
     if spec.kind == "pulse":
         clock = input_pin(kind.clock)
         edges = pulse_edges(spec)
-        tables = worst_pulse_tables([results[f"{kind.clock}_{kind.output}_{EDGES[edge]}"] for edge in (1, 0) if edge in edges], grid,
-                                    [results[f"{kind.clock}_{EDGES[edge]}_quiet"] for edge in (1, 0) if edge not in edges])
-        output.timing.append(liberty.Timing(kind.clock, "non_unate", *(tables[name] for name in liberty.TABLES)))
-        output.internal_power.append(liberty.Power(kind.clock, tables["rise_power"], tables["fall_power"]))
+        points = {edge: results[f"{kind.clock}_{kind.output}_{EDGES[edge]}"] for edge in (1, 0) if edge in edges}
+        for sense, tables in pulse_arcs(points, grid):
+            output.timing.append(liberty.Timing(kind.clock, sense, *(tables[name] for name in liberty.TABLES)))
+        quiet = [results[f"{kind.clock}_{EDGES[edge]}_quiet"] for edge in (1, 0) if edge not in edges]
+        output.internal_power.append(liberty.Power(kind.clock, *pulse_power(points, grid, quiet)))
         made.pins = [clock, output]
         return made
 

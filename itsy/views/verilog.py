@@ -88,17 +88,52 @@ def _checks(cell, pin, library):
     return lines
 
 
-def specify(cell, library, pulse=False):
+def _edge_delays(cell, pin, related, rising, row, column):
+    """(rise, fall) in ns of an output after one edge of the related pin, from the one table of each that a timing
+    tool takes for that edge."""
+    found = []
+    for output_rising in (True, False):
+        tables = liberty.edge_tables(cell, pin.name, related, rising, output_rising)
+        if len(tables) != 1:
+            raise ItsyError(f"{cell.name}: {len(tables)} arcs give {pin.name}'s {'rise' if output_rising else 'fall'} after the "
+                            f"{'rising' if rising else 'falling'} edge of {related}, not one")
+        found.append(tables[0][0])
+    rise, fall = (round(table.values[row][column], 3) for table in found)
+    _within(cell, f"delays from {related}", (rise, fall), found)
+    return rise, fall
+
+
+def _pulse(cell):
+    """(output pin, related pin) of a pulse generator, which has one output with arcs from one input."""
+    outputs = [pin for pin in cell.pins if pin.direction == "output"]
+    related = {timing.related_pin for pin in outputs for timing in pin.timing if timing.timing_type in liberty.DELAY_TYPES}
+    if len(outputs) != 1 or len(related) != 1:
+        raise ItsyError(f"{cell.name}: a pulse generator needs one output with arcs from one input, and it has "
+                        f"{len(outputs)} outputs with arcs from {len(related)} inputs")
+    return outputs[0], related.pop()
+
+
+def pulse_paths(cell, library, edges):
+    """An edge path for each clock edge that makes a pulse, with the output's rise and fall after that edge."""
     row, column = entry(library)
-    paths, checks = [], []
+    pin, related = _pulse(cell)
+    lines = [f"    // A pulse on {pin.name} can be narrower than its rise delay. PATHPULSE$ of 0 keeps it where the simulator honours PATHPULSE$.",
+             "    // Icarus Verilog ignores it, so with -gspecify such a pulse is rejected and without -gspecify it comes at zero delay.",
+             f"    specparam PATHPULSE${related}${pin.name} = 0;"]
+    # Icarus Verilog takes an edge path only with a data source, and the pulse carries a 1.
+    for edge in edges:
+        rise, fall = _edge_delays(cell, pin, related, edge == 1, row, column)
+        lines.append(f"    ({'posedge' if edge == 1 else 'negedge'} {related} => ({pin.name} : 1'b1)) = ({rise:.3f}, {fall:.3f});")
+    return lines
+
+
+def specify(cell, library, pulse_edges=()):
+    row, column = entry(library)
+    paths, checks = pulse_paths(cell, library, pulse_edges) if pulse_edges else [], []
     for pin in cell.pins:
         for timing in pin.timing:
-            if timing.timing_type in liberty.DELAY_TYPES:
+            if timing.timing_type in liberty.DELAY_TYPES and not pulse_edges:
                 rise, fall = _delays(cell, timing, row, column)
-                if pulse:
-                    paths += [f"    // A pulse on {pin.name} is narrower than its path delay. PATHPULSE$ of 0 keeps it where the simulator honours PATHPULSE$.",
-                              "    // Icarus Verilog ignores it, so with -gspecify the pulse is rejected and without -gspecify it comes at zero delay.",
-                              f"    specparam PATHPULSE${timing.related_pin}${pin.name} = 0;"]
                 paths.append(f"    {_path(cell, pin, timing)} = ({rise:.3f}, {fall:.3f});")
         checks += _checks(cell, pin, library)
     if not paths and not checks:
@@ -116,16 +151,21 @@ def specify(cell, library, pulse=False):
     return lines + ["  endspecify"]
 
 
-def pulse_width(cell, library):
-    """ns from the rise to the fall of a pulse output at the specify entry: cell_fall less cell_rise."""
+def pulse_width(cell, library, edges):
+    """ns from the rise to the fall of the narrowest pulse at the specify entry, over the clock edges that make one:
+    cell_fall less cell_rise after the same edge."""
     row, column = entry(library)
-    timings = [timing for pin in cell.pins for timing in pin.timing if timing.timing_type in liberty.DELAY_TYPES]
-    if len(timings) != 1:
-        raise ItsyError(f"{cell.name}: a pulse generator needs one arc to its output, and it has {len(timings)}")
-    rise, fall = _delays(cell, timings[0], row, column)
-    if fall <= rise:
-        raise ItsyError(f"{cell.name}: the pulse falls at {fall} ns, no later than it rises at {rise} ns")
-    return round(fall - rise, 3)
+    pin, related = _pulse(cell)
+    widths = []
+    for edge in edges:
+        rise, fall = _edge_delays(cell, pin, related, edge == 1, row, column)
+        if fall <= rise:
+            raise ItsyError(f"{cell.name}: after the {'rising' if edge == 1 else 'falling'} edge of {related} the pulse falls at "
+                            f"{fall} ns, no later than it rises at {rise} ns")
+        widths.append(round(fall - rise, 3))
+    if not widths:
+        raise ItsyError(f"{cell.name}: a pulse generator pulses after one clock edge or both, and no edge is given")
+    return min(widths)
 
 
 def text(spec, library, source):
@@ -146,10 +186,11 @@ def text(spec, library, source):
     if spec.kind == "pulse":
         row, column = entry(library)
         table = next(timing.cell_rise for pin in cell.pins for timing in pin.timing)
-        lines += ["", f"  // WIDTH is cell_fall less cell_rise of {library.name} at input slew {table.index_1[row]:g} ns and load {table.index_2[column]:g} pF",
-                  f"  localparam WIDTH = {pulse_width(cell, library):.3f};"]
+        lines += ["", f"  // WIDTH is the narrowest pulse, cell_fall less cell_rise after the same clock edge, of {library.name} at input slew "
+                      f"{table.index_1[row]:g} ns and load {table.index_2[column]:g} pF",
+                  f"  localparam WIDTH = {pulse_width(cell, library, spec.pulse_edges):.3f};"]
     lines += (["", *behaviour] if spec.verilog.strip() else [])
-    timing = specify(cell, library, pulse=spec.kind == "pulse")
+    timing = specify(cell, library, spec.pulse_edges if spec.kind == "pulse" else ())
     lines += ["", *timing] if timing else []
     return "\n".join(lines + ["endmodule", "`endcelldefine", ""])
 

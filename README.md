@@ -75,6 +75,8 @@ Every spacing, width and enclosure comes from `itsy/tech/sg13g2_rules.csv`, whos
 
 Liberty files are written for the three corners of `signoff/itsy.limits.toml` from ngspice runs on the netlists that `signoff extract` writes. Delay and slew follow the kit's thresholds (50 % delay, 20 to 80 % slew) on a 7 by 7 grid of input slew and load. The input edge is not a straight ramp. It has the shape of the edge that an INV_X1 gives in an FO4 chain, held in `itsy/waveform.py` and written into each Liberty file as its normalized driver waveform, so that a re-simulation uses the same edge.
 
+A pulse generator's CLK to P arc is measured after each CLK edge that makes a pulse. PGEN_DE pulses after both, and in the typical Liberty, at a 0.025 ns CLK slew and 0.01 pF, P rises 54 ps sooner after a rising CLK edge than after a falling one, so it has one arc of each sense. The positive_unate arc holds P's rise after a rising CLK edge and its fall after a falling one, and the negative_unate arc the other two, so that a timing tool takes each pulse's own delays. Its Verilog model has an edge path for each CLK edge with the same delays. PGEN_SE has one non_unate arc from its rising edge.
+
 Setup, hold and minimum pulse width are found to 1 ps on 4 by 4 tables of data and clock slew. A point passes only if the output ends at the right level with its delay at most 10 % above a run with the data early. Each hold is searched twice, once with the data long settled and once with it arriving at the setup of its other edge, and the table takes the later of the two. Taken apart, the two values can describe a data pulse too short for the cell: at the typical corner EPTSPC_X1's setup for a falling D and its hold for a rising D left D low for 18 ps, and the latch kept its 1. Setup and hold carry no pad for mismatch. Instead `make mismatch` clocks EPTSPC_X1 with D at exactly its Liberty setup and hold in 20 mismatch samples at the slow corner (seeds 1001 to 1020) and counts the samples that capture every bit, in `results/eptspc_x1_mismatch.md`. PGEN_DE's CLK pin has its own slews up to 0.2 ns, because a slower clock edge eats into the chain delay and the pulse no longer reaches the rails.
 
 Each search starts from the point's value in the committed Liberty file of its corner. An unchanged point is settled by two runs, that value passing and the value 1 ps below it failing, so a rebuild confirms every committed entry as a pass and fail boundary of the current netlist and searches on from any entry that moved. A cell with no committed tables, and every cell under `itsy char --cold`, is searched from a plane through each point's neighbours instead. Most tries are quick runs, which stop 10 % of the reference delay past the delay limit and only show whether the output crossed in time. Up to the limit a quick run is the full run, so it fails exactly the values that the full run fails for lateness, and only the answer runs through the whole window to have its end level checked. Where the end level decides instead, as at some points of EPTSPC_X1 where Q flips back after D leaves, the point is searched in full runs. The hold with the data arriving at its setup is the later one at every point of both cells at every corner, so the hold on its own is run once at that value and searched only where it fails there.
