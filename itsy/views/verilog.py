@@ -113,16 +113,22 @@ def _pulse(cell):
     return outputs[0], related.pop()
 
 
-def pulse_paths(cell, library, edges):
-    """An edge path for each clock edge that makes a pulse, with the output's rise and fall after that edge."""
+def pulse_delays(cell, library, edges):
+    """(output pin, related pin, {edge: (rise, fall) in ns}) of a pulse generator at the specify entry, for each
+    clock edge that makes a pulse."""
     row, column = entry(library)
     pin, related = _pulse(cell)
+    return pin, related, {edge: _edge_delays(cell, pin, related, edge == 1, row, column) for edge in edges}
+
+
+def pulse_paths(cell, library, edges):
+    """An edge path for each clock edge that makes a pulse, with the output's rise and fall after that edge."""
+    pin, related, delays = pulse_delays(cell, library, edges)
     lines = [f"    // A pulse on {pin.name} can be narrower than its rise delay. PATHPULSE$ of 0 keeps it where the simulator honours PATHPULSE$.",
              "    // Icarus Verilog ignores it, so with -gspecify such a pulse is rejected and without -gspecify it comes at zero delay.",
              f"    specparam PATHPULSE${related}${pin.name} = 0;"]
     # Icarus Verilog takes an edge path only with a data source, and the pulse carries a 1.
-    for edge in edges:
-        rise, fall = _edge_delays(cell, pin, related, edge == 1, row, column)
+    for edge, (rise, fall) in delays.items():
         lines.append(f"    ({'posedge' if edge == 1 else 'negedge'} {related} => ({pin.name} : 1'b1)) = ({rise:.3f}, {fall:.3f});")
     return lines
 
@@ -154,18 +160,14 @@ def specify(cell, library, pulse_edges=()):
 def pulse_width(cell, library, edges):
     """ns from the rise to the fall of the narrowest pulse at the specify entry, over the clock edges that make one:
     cell_fall less cell_rise after the same edge."""
-    row, column = entry(library)
-    pin, related = _pulse(cell)
-    widths = []
-    for edge in edges:
-        rise, fall = _edge_delays(cell, pin, related, edge == 1, row, column)
+    _, related, delays = pulse_delays(cell, library, edges)
+    if not delays:
+        raise ItsyError(f"{cell.name}: a pulse generator pulses after one clock edge or both, and no edge is given")
+    for edge, (rise, fall) in delays.items():
         if fall <= rise:
             raise ItsyError(f"{cell.name}: after the {'rising' if edge == 1 else 'falling'} edge of {related} the pulse falls at "
                             f"{fall} ns, no later than it rises at {rise} ns")
-        widths.append(round(fall - rise, 3))
-    if not widths:
-        raise ItsyError(f"{cell.name}: a pulse generator pulses after one clock edge or both, and no edge is given")
-    return min(widths)
+    return min(round(fall - rise, 3) for rise, fall in delays.values())
 
 
 def text(spec, library, source):
