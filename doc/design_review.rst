@@ -7,10 +7,11 @@ case, how serious it is, the fix or the reason for none, and the test or run
 that covers it. Rows R1 to R11 come from the first review of the plan, and
 rows R12 to R15 from a review of its cost plan (simulation cost, the loop's
 yield and the study's reproduction). Rows S1 to S6 come from a second review,
-and each says whether a short simulation bore the case out. Row L1 is a fault
-found later in the built library. Where the covering part is not built yet, the row names
-the entry of ``signoff/pending`` that stands for it, either a sign-off row
-(``itsy:spec:ROW``) or one of the project's own rows (``itsy-project:NAME``).
+and each says whether a short simulation bore the case out. Rows L1 and L2
+are faults found later in the built library. Where the covering part is not
+built yet, the row names the entry of ``signoff/pending`` that stands for it,
+either a sign-off row (``itsy:spec:ROW``) or one of the project's own rows
+(``itsy-project:NAME``).
 
 Findings
 --------
@@ -364,6 +365,13 @@ Findings
      - serious
      - An arc of each sense, from its own edge.
      - tests/test_pgen_arcs.py, three corners
+   * - L2
+     - Under iverilog -g2012, a CLK set by a declaration initialiser made no
+       event, so the generator models dropped the first edge and regbank32
+       lost its first 32 captures.
+     - minor
+     - The models sample CLK at time zero.
+     - tests/test_first_edge.py
 
 Rows of the last cells
 ----------------------

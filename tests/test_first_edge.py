@@ -16,16 +16,6 @@ STANDARDS = ("-g2012", "-g2005")
 STARTS = {"reg clk = 0;": 0, "reg clk = 1;": 1, "reg clk; initial clk = 0;": 0}
 EDGES = 8
 PERIOD = 10
-# listed misses: the models drop the first edge after a declaration initialiser under -g2012 (signoff/pending, models.first_edge)
-MISSED = {("PGEN_DE", "reg clk = 0;", "-g2012"), ("PGEN_DE", "reg clk = 1;", "-g2012"), ("PGEN_SE", "reg clk = 0;", "-g2012"),
-          ("regbank32", "reg clk = 0;", "-g2012"), ("regbank32", "reg clk = 1;", "-g2012")}
-
-
-def cases(name, *head):
-    """(*head, start, standard) of each run of name, a listed miss marked to fail."""
-    miss = pytest.mark.xfail(strict=True, reason="listed miss models.first_edge")
-    return [pytest.param(*head, start, standard, marks=[miss] if (name, start, standard) in MISSED else [])
-            for start in STARTS for standard in STANDARDS]
 
 
 def simulate(tmp_path, standard, bench, *sources):
@@ -49,7 +39,9 @@ def clock(start):
     return f"{start} initial begin repeat ({EDGES}) #{PERIOD} clk = !clk; #{PERIOD} $finish; end\n"
 
 
-@pytest.mark.parametrize("name, edges, start, standard", cases("PGEN_DE", "PGEN_DE", (0, 1)) + cases("PGEN_SE", "PGEN_SE", (1,)))
+@pytest.mark.parametrize("standard", STANDARDS)
+@pytest.mark.parametrize("start", STARTS)
+@pytest.mark.parametrize("name, edges", [("PGEN_DE", (0, 1)), ("PGEN_SE", (1,))])
 def test_generator_pulses_once_at_each_edge_after_time_zero(tmp_path, name, edges, start, standard):
     bench = ("`timescale 1ns/1ps\nmodule bench; wire p;\n" + clock(start) + f"{name} dut (.CLK(clk), .P(p));\n"
              "always @(p) $display(\"P %0d %0d\", p, $realtime * 1000);\nendmodule\n")
@@ -63,7 +55,8 @@ def test_generator_pulses_once_at_each_edge_after_time_zero(tmp_path, name, edge
     assert falls == [ps + round(width_of(name) * 1000) for ps in expected]
 
 
-@pytest.mark.parametrize("start, standard", cases("regbank32"))
+@pytest.mark.parametrize("standard", STANDARDS)
+@pytest.mark.parametrize("start", STARTS)
 def test_bank_captures_at_its_first_edge(tmp_path, start, standard):
     """regbank32 on the committed models: the first CLK edge is a rise or a fall. All 32 bits of PGEN_DE's bank take
     D at it; the rising-edge slice's 5 bits take theirs at the first rise."""

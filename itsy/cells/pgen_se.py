@@ -10,10 +10,12 @@ SPEC = CellSpec(
     outputs=("P",),
     verilog="""
         reg pulse = 1'b0;
-        reg previous = 1'bx;
+        reg previous;
+        // CLK's level at time zero, also where a declaration initialiser gives it with no event
+        initial #0 previous = CLK;
         always @(CLK) begin
-          // Only a rise from a known 0 starts a pulse, not the first value at time zero.
-          if (previous === 1'b0 && CLK === 1'b1) begin
+          // A rise from a known 0 after time zero starts a pulse, not CLK's value at time zero.
+          if ($realtime > 0 && previous === 1'b0 && CLK === 1'b1) begin
             pulse <= 1'b1;
             pulse <= #(WIDTH) 1'b0;
           end
