@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from itsy import block
+from itsy import block, cells
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = sorted((ROOT / "verilog").glob("*.v"))
@@ -16,6 +16,7 @@ STANDARDS = ("-g2012", "-g2005")
 STARTS = {"reg clk = 0;": 0, "reg clk = 1;": 1, "reg clk; initial clk = 0;": 0}
 EDGES = 8
 PERIOD = 10
+GENERATORS = [name for name in cells.known() if cells.get(name).SPEC.kind == "pulse"]
 
 
 def simulate(tmp_path, standard, bench, *sources):
@@ -41,14 +42,14 @@ def clock(start):
 
 @pytest.mark.parametrize("standard", STANDARDS)
 @pytest.mark.parametrize("start", STARTS)
-@pytest.mark.parametrize("name, edges", [("PGEN_DE", (0, 1)), ("PGEN_SE", (1,))])
-def test_generator_pulses_once_at_each_edge_after_time_zero(tmp_path, name, edges, start, standard):
+@pytest.mark.parametrize("name", GENERATORS)
+def test_generator_pulses_once_at_each_edge_after_time_zero(tmp_path, name, start, standard):
     bench = ("`timescale 1ns/1ps\nmodule bench; wire p;\n" + clock(start) + f"{name} dut (.CLK(clk), .P(p));\n"
              "always @(p) $display(\"P %0d %0d\", p, $realtime * 1000);\nendmodule\n")
     changes = [line.split()[1:] for line in simulate(tmp_path, standard, bench, ROOT / f"verilog/{name}.v") if line.startswith("P ")]
     # edge k, at k * PERIOD ns, takes CLK to the level opposite the start for odd k
     levels = {k: (STARTS[start] + k) % 2 for k in range(1, EDGES + 1)}
-    expected = [k * PERIOD * 1000 for k in range(1, EDGES + 1) if levels[k] in edges]
+    expected = [k * PERIOD * 1000 for k in range(1, EDGES + 1) if levels[k] in cells.get(name).SPEC.pulse_edges]
     rises = [int(ps) for level, ps in changes if level == "1"]
     falls = [int(ps) for level, ps in changes if level == "0" and int(ps) > 0]
     assert rises == expected
