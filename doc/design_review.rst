@@ -7,7 +7,7 @@ case, how serious it is, the fix or the reason for none, and the test or run
 that covers it. Rows R1 to R11 come from the first review of the plan, and
 rows R12 to R15 from a review of its cost plan (simulation cost, the loop's
 yield and the study's reproduction). Rows S1 to S6 come from a second review,
-and each says whether a short simulation bore the case out. Rows L1 and L2
+and each says whether a short simulation bore the case out. Rows L1 to L3
 are faults found later in the built library. Where the covering part is not
 built yet, the row names the entry of ``signoff/pending`` that stands for it,
 either a sign-off row (``itsy:spec:ROW``) or one of the project's own rows
@@ -372,6 +372,13 @@ Findings
      - minor
      - The models sample CLK at time zero.
      - tests/test_first_edge.py
+   * - L3
+     - With all 32 bits of regbank32 switching together at their Liberty
+       setup and hold, the bank lost captures of 0 at every corner;
+       capture_de switches one bit.
+     - serious
+     - None yet.
+     - ``itsy-project:bench.simultaneous_data``
 
 Rows of the last cells
 ----------------------

@@ -77,7 +77,7 @@ Liberty files are written for the three corners of `signoff/itsy.limits.toml` fr
 
 A pulse generator's CLK to P arc is measured after each CLK edge that makes a pulse. PGEN_DE pulses after both, and in the typical Liberty, at a 0.025 ns CLK slew and 0.01 pF, P rises 54 ps sooner after a rising CLK edge than after a falling one, so it has one arc of each sense. The positive_unate arc holds P's rise after a rising CLK edge and its fall after a falling one, and the negative_unate arc the other two, so that a timing tool takes each pulse's own delays. Its Verilog model has an edge path for each CLK edge with the same delays. PGEN_SE has one non_unate arc from its rising edge.
 
-Setup, hold and minimum pulse width are found to 1 ps on 4 by 4 tables of data and clock slew. A point passes only if the output ends at the right level with its delay at most 10 % above a run with the data early. Each hold is searched twice, once with the data long settled and once with it arriving at the setup of its other edge, and the table takes the later of the two. Taken apart, the two values can describe a data pulse too short for the cell: at the typical corner EPTSPC_X1's setup for a falling D and its hold for a rising D left D low for 18 ps, and the latch kept its 1. Setup and hold carry no pad for mismatch. Instead `make mismatch` clocks EPTSPC_X1 with D at exactly its Liberty setup and hold in 20 mismatch samples at the slow corner (seeds 1001 to 1020) and counts the samples that capture every bit, in `results/eptspc_x1_mismatch.md`. PGEN_DE's CLK pin has its own slews up to 0.2 ns, because a slower clock edge eats into the chain delay and the pulse no longer reaches the rails.
+Setup, hold and minimum pulse width are found to 1 ps on 4 by 4 tables of data and clock slew. A point passes only if the output ends at the right level with its delay at most 10 % above a run with the data early. Each hold is searched twice, once with the data long settled and once with it arriving at the setup of its other edge, and the table takes the later of the two. Taken apart, the two values can describe a data pulse too short for the cell: at the typical corner EPTSPC_X1's setup for a falling D and its hold for a rising D left D low for 18 ps, and the latch kept its 1. The pair of values holds only while the latch is pulsed again within the 2 ns that a run is watched after its last edge, as it is in the 250 MHz bank. With D at both its setup and the following hold, at some table points EPTSPC_X1 and EPTSPC4_X1 took a 1 and kept it for those 2 ns, but x was left part-way when P fell and Q flipped back later (`itsy-project:char.late_hold_flip`). Setup and hold carry no pad for mismatch. Instead `make mismatch` clocks EPTSPC_X1 with D at exactly its Liberty setup and hold in 20 mismatch samples at the slow corner (seeds 1001 to 1020) and counts the samples that capture every bit, in `results/eptspc_x1_mismatch.md`. PGEN_DE's CLK pin has its own slews up to 0.2 ns, because a slower clock edge eats into the chain delay and the pulse no longer reaches the rails.
 
 Each search starts from the point's value in the committed Liberty file of its corner. An unchanged point is settled by two runs, that value passing and the value 1 ps below it failing, so a rebuild confirms every committed entry as a pass and fail boundary of the current netlist and searches on from any entry that moved. A cell with no committed tables, and every cell under `itsy char --cold`, is searched from a plane through each point's neighbours instead. Most tries are quick runs, which stop 10 % of the reference delay past the delay limit and only show whether the output crossed in time. Up to the limit a quick run is the full run, so it fails exactly the values that the full run fails for lateness, and only the answer runs through the whole window to have its end level checked. Where the end level decides instead, as at some points of EPTSPC_X1 where Q flips back after D leaves, the point is searched in full runs. The hold with the data arriving at its setup is the later one at every point of both cells at every corner, so the hold on its own is run once at that value and searched only where it fails there.
 
@@ -100,12 +100,12 @@ On this 8-core machine with nothing else running, `itsy char` with 8 workers too
 | FILL1 | one-site filler, no devices | 1.61 | drawn, signed off in CI, fills the rows of the register bank |
 | FILL2 | two-site filler, no devices | 3.23 | drawn, signed off in CI, fills the rows of the register bank |
 | PGEN_DE | one positive pulse on P after each CLK edge | 72.58 | drawn, characterised, signed off in CI; held to one full-swing pulse per edge by the pgen_de bench |
-| EPTSPC_X1 | latch, Q = D while P is high | 16.13 | drawn, characterised, signed off in CI; held to capture at its Liberty setup and hold by capture_de; against the kit in `results/eptspc_x1.md` |
+| EPTSPC_X1 | latch, Q = D while P is high | 16.13 | drawn, characterised, signed off in CI; held to capture at its Liberty setup and hold by capture_de as one switching bit, while the other 31 hold their D; with all 32 bits of regbank32 switching together at their setup and hold, the bank lost captures of 0 at all three corners (`itsy-project:bench.simultaneous_data`); against the kit in `results/eptspc_x1.md` |
 | DETSPC_X1 | dual-edge flip-flop, Q takes D at both CLK edges | 38.71 | drawn, characterised, signed off in CI; held to capture at both edges by capture_det; against the kit in `results/detspc_x1.md` |
 | INV_X4 | Y = !A, four fingers | 9.68 | drawn, characterised, signed off in CI; compared with sg13g2_inv_4 in `results/inv_x4.md` |
 | BUF_X2 | Y = A, two-finger output stage | 9.68 | drawn, characterised, signed off in CI; compared with sg13g2_buf_2 in `results/buf_x2.md`; the CLK buffer of the register bank |
 | TIE | HI = 1 and LO = 0, each from a drain whose gate hangs on the other output | 6.45 | drawn, characterised, signed off in CI; the kit needs sg13g2_tiehi and sg13g2_tielo, 7.26 um2 each in its typical Liberty, for the same two outputs |
-| PGEN_SE | one positive pulse on P after each rising CLK edge | 64.51 | drawn, characterised, signed off in CI; held to one full-swing pulse per cycle by the pgen_se bench, and its latch to capture at rising edges only by capture_se |
+| PGEN_SE | one positive pulse on P after each rising CLK edge | 72.58 | drawn, characterised, signed off in CI; held to one full-swing pulse per cycle by the pgen_se bench, and its latch to capture at rising edges only by capture_se |
 | EPTSPC4_X1 | four latches on one P pin, Qn = Dn while P is high | 59.67 | drawn, characterised, signed off in CI; held to capture on all four bits at their Liberty setup and hold by capture4_de; area and P load per bit in `results/eptspc4_x1.md` |
 
 The areas are the LEF sizes of the committed views. Every logic cell is drawn from a column plan in its module under `itsy/cells`, and TAP and the fillers straight from the row template; `doc/layout.md` explains the plans, the channel tracks and the poly buses under the rails. The testbenches and what they print are described in `benches/README.md`.

@@ -10,7 +10,7 @@ These benches hold the central cells to the specification's rows in the circuit 
 | capture4_de | command | CLK into PGEN_DE on the same pulse net, EPTSPC4_X1 as the farthest latch, each of its bits with its own pattern | errors, ok, pw_ps | capture4_de (signoff/itsy.toml) |
 | pgen_de | command | CLK into PGEN_DE and the same pulse net | pulses_per_cycle, width_ps | pgen_de_pulses |
 | pgen_se | command | CLK into PGEN_SE and the same pulse net | pulses_per_cycle, width_ps | pgen_se_pulses |
-| retention | command | twelve cells and eight bits of EPTSPC4_X1 holding a bit with their clock stopped, D switched at their Liberty hold | hold_ns | retention |
+| retention | command | twelve cases of EPTSPC_X1 and DETSPC_X1 and eight bits of EPTSPC4_X1 holding a bit with their clock stopped, D set 1 ns before the last capture and then held, or switched at the Liberty hold | hold_ns | retention |
 
 Every bench is a command, `itsy bench NAME`, run with the project's `.venv` python from the project's root. Each writes its own decks from `itsy/bench/decks.py` into its run folder, and ends with a line `# N ngspice runs, S s of CPU` that gives the ngspice processes it ran and their CPU time (user plus system). This folder holds no deck, because the decks are made at run time. `--decks-only` writes them without a run (see the last section).
 
@@ -41,7 +41,7 @@ The bench's latch is chosen by Elmore delay and not by wire distance. Each of th
 
 A missing or unreadable SPEF stops the bench with an error, and so does a SPEF without the net `pulse` or one whose pulse net joins anything other than PGEN_DE's P and 32 EPTSPC_X1 P pins. `make block` runs the same check with `itsy pulse-parasitics`. `tests/test_parasitics.py` tests the SPEF reader, the choice of the latch and the circuit on hand-made cases.
 
-The further latches hold fixed data because their D must not switch with the bench's own. In a trial with every bit switching together, the coupling from D moved the first fall of P at the far latch by 3.5 ps at the typical corner and by 11 ps at the slow corner, so D could not be placed against an edge that the first run had found.
+The further latches hold fixed data because their D must not switch with the bench's own. In a trial with every bit switching together, the coupling from D moved the first fall of P at the far latch by 3.5 ps at the typical corner and by 11 ps at the slow corner, so D could not be placed against an edge that the first run had found. capture_de therefore holds the setup and hold for one switching bit. With every bit of regbank32 at its own setup and hold and switching together, the bank lost captures of 0 at all three corners, also with each bit's window placed on the falls of P that moved (`itsy-project:bench.simultaneous_data`).
 
 Until the bank was routed, the benches used a lumped estimate of 150 um of Metal2, 80 ohm and 30 fF in 32 equal steps. In `results/regbank32.md` the routed net has 163 um of Metal2 and Metal3 with 27.4 fF, and most of its resistance lies in the vias. The report sets the pulse widths on the two nets side by side.
 
@@ -118,7 +118,7 @@ Both benches also print, on a line starting with `#`, after how many of the 4 ri
 
 Each sequential cell stores a bit with its clock stopped, in twelve cases: EPTSPC_X1 with P stopped low, DETSPC_X1 with CLK stopped high and with CLK stopped low, each holding 0 and 1, each once with D left at the stored value and once with D switched to the other value at the cell's Liberty hold after the last capture. EPTSPC4_X1 adds eight cases in two instances, one with D held and one with D switched. Each instance stores 0 in bits 0 and 2 and 1 in bits 1 and 3, so every bit sits beside the other value, and in the switched instance neighbouring D pins leave their values in opposite directions at once. Every cell captures twice (first the other value, then the stored one at 5 ns, so the dynamic node must actually move) and is then left alone for 200 ns. The bench writes one deck with all twelve cases for each corner and temperature, since the holds differ from corner to corner.
 
-The holds come from `liberty/itsy_CORNER.lib` of the corner being run. Each is taken against the last capture edge at its half-supply crossing: the fall of P for EPTSPC_X1 (hold_falling), the rise of CLK for DETSPC_X1 stopped high (hold_rising) and the fall of CLK for DETSPC_X1 stopped low (hold_falling). The table is that of D's leaving edge, fall_constraint for a stored 1 and rise_constraint for a stored 0, looked up at D's 50 ps slew and the 50 ps slew of the deck's P or CLK edge. A negative hold moves D before the edge. D takes the stored value 1 ns before the capture, far ahead of any setup, and a hold so negative that D would start to leave before its arriving edge has ended is an error. So is a missing file, cell, group or table, as in the capture benches.
+The holds come from `liberty/itsy_CORNER.lib` of the corner being run. Each is taken against the last capture edge at its half-supply crossing: the fall of P for EPTSPC_X1 (hold_falling), the rise of CLK for DETSPC_X1 stopped high (hold_rising) and the fall of CLK for DETSPC_X1 stopped low (hold_falling). The table is that of D's leaving edge, fall_constraint for a stored 1 and rise_constraint for a stored 0, looked up at D's 50 ps slew and the 50 ps slew of the deck's P or CLK edge. A negative hold moves D before the edge. D takes the stored value 1 ns before the capture, far ahead of any setup, so the 100 ns that the bench holds are those of a bit set up long before its edge. With D at both its setup and its hold, a stored 1 of EPTSPC_X1 flipped back long before 100 ns, which fails (`itsy-project:char.late_hold_flip`). A hold so negative that D would start to leave before its arriving edge has ended is an error. So is a missing file, cell, group or table, as in the capture benches.
 
 hold_ns is the least time over all cases from the last capture until Q first leaves 10 % of its rail, judged from 0.5 ns after the capture. A case that holds through the whole window counts as 200 ns, so **hold_ns = 200 means that no case failed within the 200 ns window**. The window is twice the specification's 100 ns, so a case that fails between the two is still measured and not cut off. The bench also prints each case's time on a line starting with `#`. `--window NS` watches a shorter or longer window while trying the bench; signoff's row runs the default.
 
